@@ -1,0 +1,263 @@
+# Deck rendering and result parsing
+
+import math
+import re
+from dataclasses import dataclass, field
+from importlib import resources
+
+# Transient accuracy: tight charge and truncation tolerances let the step grow on quiet stretches
+TRAN_OPTIONS = "reltol=1e-4 trtol=1 chgtol=1e-16"
+
+# Step limit bounds
+STEP_FLOOR_PS = 1.0
+STEP_CEILING_PS = 100.0
+STEP_EDGE_SHARE = 0.5
+
+# Quiet time between the data edge and the clock edge
+DATA_RAMP_PS = 50.0
+
+
+class DeckError(Exception):
+    pass
+
+
+def template(kind):
+    try:
+        return resources.files(__name__).joinpath(f"{kind}.sp").read_text()
+    except FileNotFoundError as error:
+        raise DeckError(f"no deck template {kind}.sp") from error
+
+
+def render(kind, fields):
+    """Fill the named fields of a template; SPICE parameters in braces are left alone."""
+    text = template(kind)
+    for key, value in fields.items():
+        marker = "{" + key + "}"
+        if marker not in text:
+            raise DeckError(f"template {kind}.sp has no field {marker}")
+        text = text.replace(marker, str(value))
+    return text
+
+
+def delay_bound_ps(load_ff, vdd):
+    """Generous upper bound of an output delay, to size the window."""
+    return (200.0 + 12.0 * load_ff) * (1.2 / vdd) ** 3
+
+
+def slew_floor_ps(load_ff, vdd):
+    """Lower bound of an output slew, to tie the step limit to the fastest edge."""
+    return (4.0 + 4.0 * load_ff) * (1.2 / vdd)
+
+
+def step_limit_ps(slew_ps, load_ff, vdd, share=STEP_EDGE_SHARE):
+    ramp = slew_ps / 0.6
+    fastest = min(ramp, slew_floor_ps(load_ff, vdd))
+    return min(max(share * fastest, STEP_FLOOR_PS), STEP_CEILING_PS)
+
+
+@dataclass
+class Measure:
+    """One ngspice measurement and the response it feeds."""
+    name: str
+    command: str
+    response: str = ""
+
+
+@dataclass
+class SampleDeck:
+    """The control-block text of one sample and what its result line must hold."""
+    index: int
+    params: dict
+    temp: float
+    stop_ps: float
+    step_ps: float
+    measures: list = field(default_factory=list)
+    checks: list = field(default_factory=list)
+
+    def control(self):
+        lines = [f"* sample {self.index}", "destroy all"]
+        for key, value in self.params.items():
+            lines.append(f"alterparam {key}={value:.6g}")
+        lines += ["reset",
+                  "* set temperature after reset, because reset restores 27 C",
+                  f"option temp={self.temp:.6g}",
+                  f"option {TRAN_OPTIONS}",
+                  f"tran {self.step_ps / 4:.6g}p {self.stop_ps:.6g}p 0 {self.step_ps:.6g}p",
+                  "let tlast = time[length(time)-1]",
+                  "meas tran tused find v(tprobe) at=1e-12"]
+        lines += [measure.command for measure in self.measures]
+        names = ["tlast", "tused"] + [measure.name for measure in self.measures]
+        lines.append(f"echo MOCORR sample={self.index} " + " ".join(f"{n}=$&{n}" for n in names))
+        return "\n".join(lines)
+
+
+def edge_word(rising):
+    return "rise" if rising else "fall"
+
+
+def delay_measure(name, trigger, trigger_rising, target, target_rising, vdd, after_ps, count=1):
+    half = vdd / 2
+    return Measure(name, (
+        f"meas tran {name} trig v({trigger}) val={half:.6g} td={after_ps:.6g}p {edge_word(trigger_rising)}=1 "
+        f"targ v({target}) val={half:.6g} td={after_ps:.6g}p {edge_word(target_rising)}={count}"))
+
+
+def slew_measure(name, target, rising, vdd, after_ps):
+    low, high = 0.2 * vdd, 0.8 * vdd
+    first, second = (low, high) if rising else (high, low)
+    word = edge_word(rising)
+    return Measure(name, (
+        f"meas tran {name} trig v({target}) val={first:.6g} td={after_ps:.6g}p {word}=1 "
+        f"targ v({target}) val={second:.6g} td={after_ps:.6g}p {word}=1"))
+
+
+def level_measure(name, node, at_ps):
+    return Measure(name, f"meas tran {name} find v({node}) at={at_ps:.6g}p")
+
+
+def clock_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, share=STEP_EDGE_SHARE):
+    """Clear, write a one and then a zero; measure both edges of both outputs."""
+    ramp = slew_ps / 0.6
+    bound = delay_bound_ps(load_ff, vdd)
+    settle = ramp + 2.0 * bound + 100.0
+    margin = 1000.0 * (1.2 / vdd) ** 2 + 500.0
+    t_clear = 200.0
+    t_data1 = 500.0
+    t_clock1 = t_data1 + DATA_RAMP_PS + margin
+    t_clock_fall = t_clock1 + settle
+    t_data2 = t_clock_fall + ramp + 200.0
+    t_clock2 = t_data2 + DATA_RAMP_PS + margin
+    stop = t_clock2 + settle
+    params = {"vdd": vdd, "ramp": ramp * 1e-12, "dramp": DATA_RAMP_PS * 1e-12, "load": load_ff * 1e-15,
+              "tclear": t_clear * 1e-12, "tdata1": t_data1 * 1e-12, "tclock1": t_clock1 * 1e-12,
+              "tclockfall": t_clock_fall * 1e-12, "tdata2": t_data2 * 1e-12, "tclock2": t_clock2 * 1e-12}
+    sample = SampleDeck(index, params, temp, stop, step_limit_ps(slew_ps, load_ff, vdd, share))
+    clock = pins["clock"]
+    for output, first_rising in ((pins["true"], True), (pins["false"], False)):
+        label = f"{clock}-{output}"
+        tag = output.lower()
+        for number, start, rising in ((1, t_clock1, first_rising), (2, t_clock2, not first_rising)):
+            group = "rise" if rising else "fall"
+            sample.measures.append(delay_measure(
+                f"{tag}_d{number}", clock, True, output, rising, vdd, start))
+            sample.measures[-1].response = f"{label}.cell_{group}"
+            sample.measures.append(slew_measure(f"{tag}_s{number}", output, rising, vdd, start))
+            sample.measures[-1].response = f"{label}.{group}_transition"
+        # check the state held before the second edge and at the end
+        sample.measures.append(level_measure(f"{tag}_mid", output, t_clock2))
+        sample.measures.append(level_measure(f"{tag}_end", output, stop - 1.0))
+        sample.checks.append((f"{tag}_mid", vdd if first_rising else 0.0, vdd))
+        sample.checks.append((f"{tag}_end", 0.0 if first_rising else vdd, vdd))
+    return sample
+
+
+def comb_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, sense, share=STEP_EDGE_SHARE):
+    """Raise then lower the related input; measure both output edges."""
+    ramp = slew_ps / 0.6
+    bound = delay_bound_ps(load_ff, vdd)
+    settle = ramp + 2.0 * bound + 100.0
+    t_edge1 = 200.0
+    t_edge2 = t_edge1 + settle
+    stop = t_edge2 + settle
+    params = {"vdd": vdd, "ramp": ramp * 1e-12, "load": load_ff * 1e-15,
+              "tedge1": t_edge1 * 1e-12, "tedge2": t_edge2 * 1e-12}
+    sample = SampleDeck(index, params, temp, stop, step_limit_ps(slew_ps, load_ff, vdd, share))
+    related, output = pins["input"], pins["output"]
+    label = f"{related}-{output}"
+    first_rising = sense == "positive_unate"
+    for number, start, input_rising, rising in ((1, t_edge1, True, first_rising),
+                                               (2, t_edge2, False, not first_rising)):
+        group = "rise" if rising else "fall"
+        sample.measures.append(delay_measure(f"d{number}", related, input_rising, output, rising, vdd, start))
+        sample.measures[-1].response = f"{label}.cell_{group}"
+        sample.measures.append(slew_measure(f"s{number}", output, rising, vdd, start))
+        sample.measures[-1].response = f"{label}.{group}_transition"
+    sample.measures.append(level_measure("out_mid", output, t_edge2))
+    sample.measures.append(level_measure("out_end", output, stop - 1.0))
+    sample.checks.append(("out_mid", vdd if first_rising else 0.0, vdd))
+    sample.checks.append(("out_end", 0.0 if first_rising else vdd, vdd))
+    return sample
+
+
+def pin_cap_sample(index, vdd, temp, pin, slew_ps=100.0):
+    """Charge drawn from the pin's source over each edge, divided by the swing."""
+    ramp = slew_ps / 0.6
+    t_edge1, t_edge2 = 500.0, 2500.0
+    stop = 4500.0
+    params = {"vdd": vdd, "ramp": ramp * 1e-12, "tedge1": t_edge1 * 1e-12, "tedge2": t_edge2 * 1e-12}
+    sample = SampleDeck(index, params, temp, stop, step_limit_ps(slew_ps, 1.0, vdd))
+    sample.measures.append(Measure("qrise", f"meas tran qrise integ i(Vin) from={t_edge1 - 100:.6g}p "
+                                            f"to={t_edge2 - 100:.6g}p", f"{pin}.rise_charge"))
+    sample.measures.append(Measure("qfall", f"meas tran qfall integ i(Vin) from={t_edge2 - 100:.6g}p "
+                                            f"to={stop - 1:.6g}p", f"{pin}.fall_charge"))
+    return sample
+
+
+# Result line of one sample
+LINE = re.compile(r"^MOCORR sample=(\d+)(.*)$")
+FIELD = re.compile(r"(\w+)=(\S*)")
+
+
+@dataclass
+class Outcome:
+    index: int
+    values: dict
+    reason: str = ""
+
+    @property
+    def accepted(self):
+        return not self.reason
+
+
+def parse_output(text, samples, kind):
+    """Read each sample's result line and reject what ngspice did not finish or measure."""
+    lines = {}
+    for raw in text.splitlines():
+        match = LINE.match(raw.strip())
+        if match:
+            lines[int(match.group(1))] = dict(FIELD.findall(match.group(2)))
+    return [judge_sample(sample, lines.get(sample.index), kind) for sample in samples]
+
+
+def judge_sample(sample, fields, kind):
+    if fields is None:
+        return Outcome(sample.index, {}, "no result line (ngspice stopped before this sample)")
+    numbers = {}
+    for name in ["tlast", "tused"] + [measure.name for measure in sample.measures]:
+        text = fields.get(name, "")
+        try:
+            numbers[name] = float(text)
+        except ValueError:
+            return Outcome(sample.index, {}, f"measurement {name} missing or failed ({text!r})")
+        if not math.isfinite(numbers[name]):
+            return Outcome(sample.index, {}, f"measurement {name} is not finite")
+
+    # reject transients that stopped short or ran at the wrong temperature
+    # allow for the six digits that echo prints
+    if numbers["tlast"] * 1e12 < sample.stop_ps * (1 - 1e-5):
+        return Outcome(sample.index, {}, f"transient ended at {numbers['tlast'] * 1e12:.6g} ps, "
+                                         f"short of {sample.stop_ps:.6g} ps")
+    if abs(numbers["tused"] - sample.temp) > 1e-3:
+        return Outcome(sample.index, {}, f"ngspice ran at {numbers['tused']:.6g} C, not {sample.temp:.6g} C")
+
+    # check the stored states
+    for name, expected, vdd in sample.checks:
+        if abs(numbers[name] - expected) > 0.1 * vdd:
+            return Outcome(sample.index, {}, f"{name} is {numbers[name]:.4g} V, not within 10 % of the "
+                                             f"rail at {expected:.4g} V")
+
+    # collect responses in ps
+    values = {}
+    for measure in sample.measures:
+        if not measure.response:
+            continue
+        value = numbers[measure.name]
+        if measure.response.endswith("_charge"):
+            values[measure.response] = value
+            continue
+        value *= 1e12
+        is_delay = ".cell_" in measure.response
+        if value <= 0 and not (is_delay and kind == "comb_arc"):
+            return Outcome(sample.index, {}, f"{measure.response} is {value:.6g} ps, zero or negative")
+        values[measure.response] = value
+    return Outcome(sample.index, values)

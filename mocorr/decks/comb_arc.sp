@@ -1,0 +1,29 @@
+* input-to-output arc of a combinational cell in one side state
+.lib cornerMOSlv.lib mos_{corner}
+.include {netlist}
+
+.param vdd=1.2 ramp=100p load=1f tedge1=1n tedge2=4n
+
+* supplies
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+
+* related input: rising edge, then falling edge
+Vin {input} 0 pwl(0 0 {tedge1} 0 {tedge1+ramp} {vdd} {tedge2} {vdd} {tedge2+ramp} 0)
+
+* side inputs held at their side state
+{sides}
+
+* output load
+Cload {output} 0 {load}
+
+* temperature probe
+Btemp tprobe 0 V=temper
+
+Xdut {ports} {cell}
+
+.control
+set noaskquit
+{samples}
+.endc
+.end
