@@ -103,7 +103,7 @@ class Cache:
 def run_batch(job, samples, folder, kit):
     """Run samples in one deck; rerun each rejected one alone, once."""
     log = run_deck(deck_text(job, samples), folder, kit, job.netlist)
-    outcomes = decks.parse_output(log, samples, job.kind)
+    outcomes = decks.parse_output(log, samples)
     accepted, failures = {}, []
     for sample, outcome in zip(samples, outcomes):
         if outcome.accepted:
@@ -111,7 +111,7 @@ def run_batch(job, samples, folder, kit):
             continue
         alone = Path(folder) / f"rerun-{sample.index}"
         rerun_log = run_deck(deck_text(job, [sample]), alone, kit, job.netlist)
-        second = decks.parse_output(rerun_log, [sample], job.kind)[0]
+        second = decks.parse_output(rerun_log, [sample])[0]
         if second.accepted:
             accepted[sample.index] = second.values
         else:

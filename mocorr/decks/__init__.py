@@ -1,17 +1,18 @@
 # Deck rendering and result parsing
 
 import math
+import os
 import re
 from dataclasses import dataclass, field
 from importlib import resources
 
 # Transient accuracy: tight charge and truncation tolerances let the step grow on quiet stretches
-TRAN_OPTIONS = "reltol=1e-4 trtol=1 chgtol=1e-16"
+TRAN_OPTIONS = os.environ.get("MOCORR_TRAN_OPTIONS", "reltol=1e-4 trtol=1 chgtol=1e-16")
 
 # Step limit bounds
 STEP_FLOOR_PS = 1.0
 STEP_CEILING_PS = 100.0
-STEP_EDGE_SHARE = 0.5
+STEP_EDGE_SHARE = 2.0
 
 # Quiet time between the data edge and the clock edge
 DATA_RAMP_PS = 50.0
@@ -22,6 +23,12 @@ class DeckError(Exception):
 
 
 def template(kind):
+    """A shipped template by name, or a template file by path (tests use their own)."""
+    if kind.endswith(".sp"):
+        try:
+            return open(kind).read()
+        except OSError as error:
+            raise DeckError(f"no deck template {kind}") from error
     try:
         return resources.files(__name__).joinpath(f"{kind}.sp").read_text()
     except FileNotFoundError as error:
@@ -73,6 +80,7 @@ class SampleDeck:
     step_ps: float
     measures: list = field(default_factory=list)
     checks: list = field(default_factory=list)
+    signed_delays: bool = False
 
     def control(self):
         lines = [f"* sample {self.index}", "destroy all"]
@@ -161,7 +169,9 @@ def comb_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, sense, share=STEP_
     stop = t_edge2 + settle
     params = {"vdd": vdd, "ramp": ramp * 1e-12, "load": load_ff * 1e-15,
               "tedge1": t_edge1 * 1e-12, "tedge2": t_edge2 * 1e-12}
-    sample = SampleDeck(index, params, temp, stop, step_limit_ps(slew_ps, load_ff, vdd, share))
+    # a slow input ramp can let the output cross before the input does, so delays may be negative
+    sample = SampleDeck(index, params, temp, stop, step_limit_ps(slew_ps, load_ff, vdd, share),
+                        signed_delays=True)
     related, output = pins["input"], pins["output"]
     label = f"{related}-{output}"
     first_rising = sense == "positive_unate"
@@ -209,17 +219,17 @@ class Outcome:
         return not self.reason
 
 
-def parse_output(text, samples, kind):
+def parse_output(text, samples):
     """Read each sample's result line and reject what ngspice did not finish or measure."""
     lines = {}
     for raw in text.splitlines():
         match = LINE.match(raw.strip())
         if match:
             lines[int(match.group(1))] = dict(FIELD.findall(match.group(2)))
-    return [judge_sample(sample, lines.get(sample.index), kind) for sample in samples]
+    return [judge_sample(sample, lines.get(sample.index)) for sample in samples]
 
 
-def judge_sample(sample, fields, kind):
+def judge_sample(sample, fields):
     if fields is None:
         return Outcome(sample.index, {}, "no result line (ngspice stopped before this sample)")
     numbers = {}
@@ -257,7 +267,7 @@ def judge_sample(sample, fields, kind):
             continue
         value *= 1e12
         is_delay = ".cell_" in measure.response
-        if value <= 0 and not (is_delay and kind == "comb_arc"):
+        if value <= 0 and not (is_delay and sample.signed_delays):
             return Outcome(sample.index, {}, f"{measure.response} is {value:.6g} ps, zero or negative")
         values[measure.response] = value
     return Outcome(sample.index, values)

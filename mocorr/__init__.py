@@ -1,0 +1,1 @@
+# Mocorr surrogate characterisation kit

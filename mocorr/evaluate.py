@@ -1,0 +1,214 @@
+# Accuracy on held-out points
+
+import csv
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+# Acceptance of the specification: within 5 % or 2 ps, whichever is larger
+SPEC_REL = 0.05
+SPEC_ABS_PS = 2.0
+
+# Bound for writing a response into Liberty
+WRITE_REL = 0.035
+WRITE_ABS_PS = 1.5
+
+# A ratio this close above 1 is float rounding of a value exactly at a bound
+TOLERANCE = 1e-9
+
+HISTOGRAM_EDGES_PCT = (0.5, 1.0, 2.0, 3.5, 5.0)
+HISTOGRAM_LABELS = ("0-0.5 %", "0.5-1 %", "1-2 %", "2-3.5 %", "3.5-5 %", "over 5 %")
+
+TABLE_COLUMNS = ("response", "method", "group", "points", "failed", "worst %", "worst ps", "mean %", "outside", "verdict")
+
+
+@dataclass(frozen=True)
+class PointErrors:
+    abs_ps: np.ndarray
+    rel: np.ndarray
+    spec_ratio: np.ndarray
+    write_ratio: np.ndarray
+
+
+@dataclass(frozen=True)
+class Verdict:
+    response: str
+    method: str
+    group: str
+    count: int
+    failed: int
+    worst_abs_ps: float
+    worst_rel: float
+    worst_index: int
+    worst_truth: float
+    worst_pred: float
+    mean_rel: float
+    outside: int
+    passes: bool
+    writable: bool
+
+    @property
+    def label(self):
+        if self.writable:
+            return "writable"
+        return "pass" if self.passes else "fail"
+
+
+def _finite_pair(pred, truth):
+    pred = np.asarray(pred, dtype=float).ravel()
+    truth = np.asarray(truth, dtype=float).ravel()
+    if pred.size == 0:
+        raise ValueError("no points to judge")
+    if pred.shape != truth.shape:
+        raise ValueError(f"{pred.size} predictions against {truth.size} simulated values")
+    if not (np.all(np.isfinite(pred)) and np.all(np.isfinite(truth))):
+        raise ValueError("a prediction or a simulated value is NaN or infinite")
+    return pred, truth
+
+
+def bound_ratio(pred, truth, rel, abs_ps):
+    pred, truth = _finite_pair(pred, truth)
+    return np.abs(pred - truth) / np.maximum(rel * np.abs(truth), abs_ps)
+
+
+def point_errors(pred, truth):
+    pred, truth = _finite_pair(pred, truth)
+    error = np.abs(pred - truth)
+
+    # relative error of a zero value is infinite unless the prediction is exact
+    with np.errstate(divide="ignore", invalid="ignore"):
+        rel = np.where(error == 0, 0.0, error / np.abs(truth))
+
+    return PointErrors(
+        abs_ps=error,
+        rel=rel,
+        spec_ratio=bound_ratio(pred, truth, SPEC_REL, SPEC_ABS_PS),
+        write_ratio=bound_ratio(pred, truth, WRITE_REL, WRITE_ABS_PS),
+    )
+
+
+def judge(response, method, group, pred, truth, failed=0):
+    if int(failed) != failed or failed < 0:
+        raise ValueError(f"{response} {group}: the count of failed samples must be a whole number, got {failed!r}")
+    try:
+        errors = point_errors(pred, truth)
+    except ValueError as error:
+        raise ValueError(f"{response} {method} {group}: {error}") from None
+    pred, truth = _finite_pair(pred, truth)
+
+    # find the worst point by its ratio to the spec bound
+    worst = int(np.argmax(errors.spec_ratio))
+    outside = int(np.sum(errors.spec_ratio > 1 + TOLERANCE))
+    within_write = bool(np.all(errors.write_ratio <= 1 + TOLERANCE))
+
+    return Verdict(
+        response=response,
+        method=method,
+        group=group,
+        count=int(pred.size),
+        failed=int(failed),
+        worst_abs_ps=float(np.max(errors.abs_ps)),
+        worst_rel=float(np.max(errors.rel)),
+        worst_index=worst,
+        worst_truth=float(truth[worst]),
+        worst_pred=float(pred[worst]),
+        mean_rel=float(np.mean(errors.rel)),
+        outside=outside,
+        passes=outside == 0 and failed == 0,
+        writable=within_write and failed == 0,
+    )
+
+
+def arc_passes(verdicts):
+    verdicts = list(verdicts)
+    if not verdicts:
+        raise ValueError("an arc with no verdicts can't pass")
+    return all(verdict.passes and verdict.writable for verdict in verdicts)
+
+
+def histogram_counts(rel_errors):
+    rel_errors = np.asarray(rel_errors, dtype=float).ravel()
+    if rel_errors.size == 0:
+        raise ValueError("no relative errors to count")
+    if not np.all(np.isfinite(rel_errors)) or np.any(rel_errors < 0):
+        raise ValueError("relative errors must be finite and not negative")
+
+    # round off float noise so that a value exactly at an edge falls into the lower bin
+    percent = np.round(rel_errors * 100.0, 9)
+    bins = np.searchsorted(HISTOGRAM_EDGES_PCT, percent, side="left")
+    return np.bincount(bins, minlength=len(HISTOGRAM_LABELS))
+
+
+def histogram_text(rel_errors, title, width=40):
+    counts = histogram_counts(rel_errors)
+    scale = width / max(int(counts.max()), 1)
+    lines = [title]
+    for label, count in zip(HISTOGRAM_LABELS, counts):
+        bar = "#" * int(round(count * scale))
+        lines.append(f"{label:>9} | {bar:<{width}} {count}")
+    return "\n".join(lines)
+
+
+def histogram_png(rel_errors_by_method, path, title):
+    if not rel_errors_by_method:
+        raise ValueError("no methods to plot")
+    counts = {method: histogram_counts(errors) for method, errors in rel_errors_by_method.items()}
+
+    figure = Figure(figsize=(7, 4))
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+
+    # place the bars of each method side by side in every bin
+    positions = np.arange(len(HISTOGRAM_LABELS))
+    step = 0.8 / len(counts)
+    for number, (method, values) in enumerate(counts.items()):
+        axes.bar(positions + (number - (len(counts) - 1) / 2) * step, values, width=step, label=method)
+
+    axes.set_xticks(positions, HISTOGRAM_LABELS)
+    axes.set_xlabel("relative error")
+    axes.set_ylabel("held-out points")
+    axes.set_title(title)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    return Path(path)
+
+
+def table_rows(verdicts):
+    verdicts = list(verdicts)
+    if not verdicts:
+        raise ValueError("no verdicts to tabulate")
+    return [
+        (
+            verdict.response,
+            verdict.method,
+            verdict.group,
+            str(verdict.count),
+            str(verdict.failed),
+            f"{verdict.worst_rel * 100:.2f}",
+            f"{verdict.worst_abs_ps:.2f}",
+            f"{verdict.mean_rel * 100:.2f}",
+            str(verdict.outside),
+            verdict.label,
+        )
+        for verdict in verdicts
+    ]
+
+
+def write_error_table(verdicts, path):
+    rows = table_rows(verdicts)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(TABLE_COLUMNS)
+        writer.writerows(rows)
+    return Path(path)
+
+
+def markdown_table(verdicts):
+    rows = table_rows(verdicts)
+    lines = ["| " + " | ".join(TABLE_COLUMNS) + " |", "|" + "---|" * len(TABLE_COLUMNS)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines) + "\n"

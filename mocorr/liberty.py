@@ -1,0 +1,500 @@
+# Liberty tables and writer
+
+import math
+import numbers
+import os
+import re
+import tempfile
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from mocorr.space import WRITTEN_TEMP, WRITTEN_VDD
+
+DELAY_GROUPS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+DELAY_VARIABLES = ["input_net_transition", "total_output_net_capacitance"]
+PIN_DIRECTIONS = ("input", "output", "inout")
+NAME_PATTERN = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+CAP_UNIT_PATTERN = re.compile(r"^\s*(\d+(?:\.\d*)?)\s*,?\s*([A-Za-z]+)\s*$")
+
+
+@dataclass
+class Table:
+    group: str
+    index_1_ps: object
+    index_2_ff: object
+    values_ps: object
+
+
+@dataclass
+class TimingArc:
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    when: str | None = None
+    sdf_cond: str | None = None
+    tables: list = field(default_factory=list)
+
+
+@dataclass
+class PinSpec:
+    name: str
+    direction: str
+    function: str | None = None
+    clock: bool = False
+    nextstate_type: str | None = None
+    capacitance_ff: float | None = None
+    rise_capacitance_ff: float | None = None
+    fall_capacitance_ff: float | None = None
+    max_capacitance_ff: float | None = None
+    max_transition_ps: float | None = None
+    timing: list = field(default_factory=list)
+
+
+@dataclass
+class CellSpec:
+    name: str
+    area: float
+    footprint: str | None = None
+    ff: dict | None = None
+    pins: list = field(default_factory=list)
+
+
+@dataclass
+class Condition:
+    name: str
+    process: float
+    vdd: float
+    temp: float
+    extrapolated: bool = False
+
+
+class RefinementMiss(Exception):
+    """A table that needs more points on an axis than refine_table allows."""
+
+    def __init__(self, group, axis, error_ps, error_pct, max_points):
+        self.group = group
+        self.axis = axis
+        self.error_ps = error_ps
+        self.error_pct = error_pct
+        self.max_points = max_points
+        super().__init__(
+            f"{group or 'table'}: {axis} needs more than {max_points} points, "
+            f"worst remaining interpolation error {error_ps:.4g} ps ({error_pct:.4g} %)"
+        )
+
+
+# Interpolation
+
+def _axis(index, name):
+    index = np.asarray(index, dtype=float)
+    if index.ndim != 1 or index.size < 2:
+        raise ValueError(f"{name} must be a list of at least two values, got shape {index.shape}")
+    if not np.all(np.isfinite(index)):
+        raise ValueError(f"{name} contains NaN or inf: {index.tolist()}")
+    if np.any(np.diff(index) <= 0):
+        raise ValueError(f"{name} is not strictly increasing: {index.tolist()}")
+    return index
+
+
+def _locate(index, x):
+    # Clamp the interval, not the fraction, so points outside the grid extrapolate
+    position = np.clip(np.searchsorted(index, x, side="right") - 1, 0, index.size - 2)
+    low = index[position]
+    return position, (x - low) / (index[position + 1] - low)
+
+
+def bilinear(index_1, index_2, values, x1, x2):
+    index_1 = _axis(index_1, "index_1")
+    index_2 = _axis(index_2, "index_2")
+    values = np.asarray(values, dtype=float)
+    if values.shape != (index_1.size, index_2.size):
+        raise ValueError(f"values have shape {values.shape}, the indices need ({index_1.size}, {index_2.size})")
+
+    x1, x2 = np.broadcast_arrays(np.asarray(x1, dtype=float), np.asarray(x2, dtype=float))
+    i, t = _locate(index_1, x1)
+    j, u = _locate(index_2, x2)
+    result = ((1 - t) * (1 - u) * values[i, j] + t * (1 - u) * values[i + 1, j]
+              + (1 - t) * u * values[i, j + 1] + t * u * values[i + 1, j + 1])
+    return float(result) if result.ndim == 0 else result
+
+
+# Table refinement
+
+def _evaluate(func, slew, load, group):
+    result = np.asarray(func(slew, load), dtype=float)
+    if result.shape != slew.shape:
+        raise ValueError(f"{group or 'table'}: the model returned shape {result.shape} for {slew.shape} points")
+    if not np.all(np.isfinite(result)):
+        raise ValueError(f"{group or 'table'}: the model returned NaN or inf")
+    return result
+
+
+def _midpoints(index):
+    return 0.5 * (index[:-1] + index[1:])
+
+
+def _interleave(index):
+    # grid values and midpoints in order
+    points = np.empty(2 * index.size - 1)
+    points[0::2] = index
+    points[1::2] = _midpoints(index)
+    return points
+
+
+def _excess(error, reference, rel, floor_ps):
+    tolerance = np.maximum(rel * np.abs(reference), floor_ps)
+    magnitude = np.abs(error)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = np.where(tolerance > 0, magnitude / tolerance, np.where(magnitude > 0, np.inf, 0.0))
+    return ratio
+
+
+def _needs(func, index_1, index_2, values, rel, floor_ps, group):
+    """Excess ratio for every interval of both axes, over every sample along it."""
+    samples_1 = _interleave(index_1)
+    samples_2 = _interleave(index_2)
+    slew, load = np.meshgrid(samples_1, samples_2, indexing="ij")
+    exact = _evaluate(func, slew, load, group)
+    error = bilinear(index_1, index_2, values, slew, load) - exact
+    ratio = _excess(error, exact, rel, floor_ps)
+
+    # The error at a cell centre is the axis 1 error along the middle row plus the mean axis 2
+    # error of the two edges. An axis takes the blame only when its term exceeds half the limit,
+    # so a curve in slew alone never splits the load axis.
+    centre_error = error[1::2, 1::2]
+    edge_error_2 = error[0::2, 1::2]
+    term_2 = 0.5 * (edge_error_2[:-1] + edge_error_2[1:])
+    term_1 = centre_error - term_2
+    centre_exact = exact[1::2, 1::2]
+    centre_limit = 0.5 * np.maximum(rel * np.abs(centre_exact), floor_ps)
+    centre_bad = ratio[1::2, 1::2] > 1
+    blame_1 = centre_bad & (np.abs(term_1) > centre_limit)
+    blame_2 = centre_bad & (np.abs(term_2) > centre_limit)
+
+    # Axis 1 at its midpoints, axis 2 at its midpoints
+    along_1 = ratio[1::2, 0::2].max(axis=1)
+    along_2 = ratio[0::2, 1::2].max(axis=0)
+    along_1 = np.maximum(along_1, np.where(blame_1, ratio[1::2, 1::2], 0).max(axis=1))
+    along_2 = np.maximum(along_2, np.where(blame_2, ratio[1::2, 1::2], 0).max(axis=0))
+
+    # Worst point for the report
+    def worst(mask_ratio):
+        where = np.unravel_index(np.argmax(mask_ratio), mask_ratio.shape)
+        magnitude = abs(error[where])
+        reference = abs(exact[where])
+        percent = 100.0 * magnitude / reference if reference > 0 else math.inf
+        return magnitude, percent
+
+    mask_1 = np.zeros_like(ratio)
+    mask_1[1::2, 0::2] = ratio[1::2, 0::2]
+    mask_1[1::2, 1::2] = np.where(blame_1, ratio[1::2, 1::2], 0)
+    mask_2 = np.zeros_like(ratio)
+    mask_2[0::2, 1::2] = ratio[0::2, 1::2]
+    mask_2[1::2, 1::2] = np.where(blame_2, ratio[1::2, 1::2], 0)
+    return (along_1, worst(mask_1)), (along_2, worst(mask_2))
+
+
+def refine_table(func, index_1_ps, index_2_ff, rel=0.005, floor_ps=0.2, max_points=16, group=None):
+    axes = [_axis(index_1_ps, "index_1"), _axis(index_2_ff, "index_2")]
+    names = ("index_1 (slew)", "index_2 (load)")
+    for axis, name in zip(axes, names):
+        if axis.size > max_points:
+            raise ValueError(f"{group or 'table'}: {name} starts with {axis.size} points, more than {max_points}")
+    if rel < 0 or floor_ps < 0:
+        raise ValueError("rel and floor_ps must not be negative")
+
+    while True:
+        slew, load = np.meshgrid(axes[0], axes[1], indexing="ij")
+        values = _evaluate(func, slew, load, group)
+        needs = _needs(func, axes[0], axes[1], values, rel, floor_ps, group)
+        if all(np.all(ratio <= 1) for ratio, _ in needs):
+            return axes[0], axes[1], values
+
+        # Insert midpoints, worst intervals first when room runs out
+        for number, (ratio, (error_ps, error_pct)) in enumerate(needs):
+            flagged = np.flatnonzero(ratio > 1)
+            if flagged.size == 0:
+                continue
+            room = max_points - axes[number].size
+            if room <= 0:
+                raise RefinementMiss(group, names[number], error_ps, error_pct, max_points)
+            chosen = flagged[np.argsort(-ratio[flagged], kind="stable")][:room]
+            added = _midpoints(axes[number])[chosen]
+            axes[number] = np.sort(np.concatenate([axes[number], added]))
+
+
+# Writer
+
+def _number(value):
+    text = f"{float(value):.6g}"
+    return "0" if text == "-0" else text
+
+
+def _number_list(values):
+    return ", ".join(_number(value) for value in values)
+
+
+def _quoted(text):
+    return '"' + str(text) + '"'
+
+
+def _finite_positive(value, what):
+    if value is None:
+        return None
+    value = float(value)
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{what} must be a positive number, got {value}")
+    return value
+
+
+def _checked_table(table, where):
+    if table.group not in DELAY_GROUPS:
+        raise ValueError(f"{where}: unknown table group {table.group!r}, expected one of {', '.join(DELAY_GROUPS)}")
+    where = f"{where} {table.group}"
+    index_1 = _axis(table.index_1_ps, f"{where} index_1")
+    index_2 = _axis(table.index_2_ff, f"{where} index_2")
+    try:
+        values = np.asarray(table.values_ps, dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{where}: values are not a rectangular table ({error})") from None
+    if values.shape != (index_1.size, index_2.size):
+        raise ValueError(f"{where}: values have shape {values.shape}, the indices need ({index_1.size}, {index_2.size})")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{where}: values contain NaN or inf")
+    return index_1, index_2, values
+
+
+def _index_text(values, scale, where):
+    # Rounding to six digits can merge close points, which Liberty readers reject
+    text = _number_list(np.asarray(values) / scale)
+    printed = np.array([float(item) for item in text.split(", ")])
+    if np.any(np.diff(printed) <= 0):
+        raise ValueError(f"{where}: points closer than six significant digits ({text})")
+    return text
+
+
+def _delay_template(header):
+    found = [name for name, template in header.templates.items()
+             if template.kind == "lu_table_template" and list(template.variables) == DELAY_VARIABLES]
+    if len(found) != 1:
+        raise ValueError(f"the header must hold exactly one lu_table_template over "
+                         f"{' and '.join(DELAY_VARIABLES)}, found {found or 'none'}")
+    return found[0]
+
+
+def _check_condition(condition):
+    if not NAME_PATTERN.match(str(condition.name)):
+        raise ValueError(f"condition name {condition.name!r} is not a plain Liberty name")
+    for what in ("process", "vdd", "temp"):
+        value = getattr(condition, what)
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise ValueError(f"condition {condition.name}: {what} must be a finite number, got {value!r}")
+    if not WRITTEN_VDD[0] <= condition.vdd <= WRITTEN_VDD[1]:
+        raise ValueError(f"condition {condition.name}: supply {condition.vdd} V lies outside "
+                         f"{WRITTEN_VDD[0]} V to {WRITTEN_VDD[1]} V")
+    outside = not WRITTEN_TEMP[0] <= condition.temp <= WRITTEN_TEMP[1]
+    if outside != bool(condition.extrapolated):
+        state = "outside" if outside else "inside"
+        raise ValueError(f"condition {condition.name}: temperature {condition.temp} C lies {state} "
+                         f"{WRITTEN_TEMP[0]:g} C to {WRITTEN_TEMP[1]:g} C but extrapolated is {condition.extrapolated}")
+
+
+def _header_lines(header, condition, template_name):
+    units = header.units
+    voltage_scale = header.voltage_scale_v
+    match = CAP_UNIT_PATTERN.match(units["capacitive_load_unit"])
+    if not match:
+        raise ValueError(f"capacitive_load_unit {units['capacitive_load_unit']!r} is not 'number,unit'")
+    number, unit = match.groups()
+    lines = [
+        f"library (mocorr_{condition.name}) {{",
+        f"  delay_model : {header.delay_model};",
+        f"  capacitive_load_unit ({number},{unit});",
+    ]
+    for name in ("current_unit", "leakage_power_unit", "pulling_resistance_unit", "time_unit", "voltage_unit"):
+        lines.append(f"  {name} : {_quoted(units[name])};")
+
+    # Thresholds and nominal values in the kit's alphabetical order
+    attributes = dict(header.thresholds)
+    attributes["nom_process"] = 1
+    attributes["nom_temperature"] = condition.temp
+    attributes["nom_voltage"] = condition.vdd / voltage_scale
+    for name in sorted(attributes):
+        lines.append(f"  {name} : {_number(attributes[name])};")
+
+    lines += [
+        f"  voltage_map (VDD, {_number(condition.vdd / voltage_scale)});",
+        "  voltage_map (VSS, 0);",
+        f"  operating_conditions ({condition.name}) {{",
+        f"    process : {_number(condition.process)};",
+        f"    temperature : {_number(condition.temp)};",
+        f"    voltage : {_number(condition.vdd / voltage_scale)};",
+        "  }",
+        f"  default_operating_conditions : {condition.name};",
+    ]
+
+    template = header.templates[template_name]
+    lines.append(f"  lu_table_template ({template_name}) {{")
+    for number, variable in enumerate(template.variables, start=1):
+        lines.append(f"    variable_{number} : {variable};")
+    for number, index in enumerate(template.indices, start=1):
+        lines.append(f'    index_{number} ("{_number_list(index)}");')
+    lines.append("  }")
+    return lines
+
+
+def _table_lines(table, template_name, header, where):
+    index_1, index_2, values = _checked_table(table, where)
+    where = f"{where} {table.group}"
+    scale = header.time_scale_ps
+    lines = [
+        f"        {table.group} ({template_name}) {{",
+        f'          index_1 ("{_index_text(index_1, scale, where + " index_1")}");',
+        f'          index_2 ("{_index_text(index_2, header.cap_scale_ff, where + " index_2")}");',
+        "          values ( \\",
+    ]
+    for row_number, row in enumerate(values / scale):
+        ending = ", \\" if row_number < len(values) - 1 else " \\"
+        lines.append(f'            "{_number_list(row)}"{ending}')
+    lines += ["          );", "        }"]
+    return lines
+
+
+def _pin_lines(pin, cell, pin_names, template_name, header):
+    where = f"cell {cell.name} pin {pin.name}"
+    if pin.direction not in PIN_DIRECTIONS:
+        raise ValueError(f"{where}: direction {pin.direction!r} is not one of {', '.join(PIN_DIRECTIONS)}")
+    driven = pin.direction in ("output", "inout")
+    loading = pin.direction in ("input", "inout")
+    if loading and pin.capacitance_ff is None:
+        raise ValueError(f"{where}: an input pin needs its capacitance")
+    if pin.timing and not driven:
+        raise ValueError(f"{where}: an input pin cannot carry delay tables")
+    if pin.function is not None and not driven:
+        raise ValueError(f"{where}: an input pin cannot have a function")
+
+    cap_scale = header.cap_scale_ff
+    lines = [
+        f"    pin ({pin.name}) {{",
+        f"      direction : {_quoted(pin.direction)};",
+        "      related_power_pin : VDD;",
+        "      related_ground_pin : VSS;",
+    ]
+    if pin.clock:
+        lines.append("      clock : true;")
+    if pin.function is not None:
+        lines.append(f"      function : {_quoted(pin.function)};")
+    if pin.nextstate_type is not None:
+        lines.append(f"      nextstate_type : {_quoted(pin.nextstate_type)};")
+    max_transition = _finite_positive(pin.max_transition_ps, f"{where} max_transition")
+    if max_transition is not None:
+        lines.append(f"      max_transition : {_number(max_transition / header.time_scale_ps)};")
+    if loading:
+        for attribute in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            value = _finite_positive(getattr(pin, attribute + "_ff"), f"{where} {attribute}")
+            if value is not None:
+                lines.append(f"      {attribute} : {_number(value / cap_scale)};")
+    max_capacitance = _finite_positive(pin.max_capacitance_ff, f"{where} max_capacitance")
+    if max_capacitance is not None:
+        lines.append(f"      max_capacitance : {_number(max_capacitance / cap_scale)};")
+
+    for arc in pin.timing:
+        arc_where = f"{where} arc from {arc.related_pin}"
+        if arc.related_pin not in pin_names:
+            raise ValueError(f"{arc_where}: related pin {arc.related_pin!r} is not a pin of the cell")
+        for kind in ("timing_type", "timing_sense"):
+            if not NAME_PATTERN.match(str(getattr(arc, kind) or "")):
+                raise ValueError(f"{arc_where}: {kind} {getattr(arc, kind)!r} is not a plain Liberty name")
+        if not arc.tables:
+            raise ValueError(f"{arc_where} ({arc.timing_type}): the arc has no tables")
+        groups = [table.group for table in arc.tables]
+        unknown = [group for group in groups if group not in DELAY_GROUPS]
+        if unknown:
+            raise ValueError(f"{arc_where}: unknown table groups {unknown}, expected {', '.join(DELAY_GROUPS)}")
+        if len(set(groups)) != len(groups):
+            raise ValueError(f"{arc_where} ({arc.timing_type}): repeated table groups {groups}")
+        lines += [
+            "      timing () {",
+            f"        related_pin : {_quoted(arc.related_pin)};",
+            f"        timing_sense : {arc.timing_sense};",
+            f"        timing_type : {arc.timing_type};",
+        ]
+        if arc.when is not None:
+            lines.append(f"        when : {_quoted(arc.when)};")
+        if arc.sdf_cond is not None:
+            lines.append(f"        sdf_cond : {_quoted(arc.sdf_cond)};")
+        for table in sorted(arc.tables, key=lambda table: DELAY_GROUPS.index(table.group)):
+            lines += _table_lines(table, template_name, header, arc_where)
+        lines.append("      }")
+    lines.append("    }")
+    return lines
+
+
+def _cell_lines(cell, template_name, header):
+    if not cell.pins:
+        raise ValueError(f"cell {cell.name} has no pins")
+    pin_names = [pin.name for pin in cell.pins]
+    if len(set(pin_names)) != len(pin_names):
+        raise ValueError(f"cell {cell.name}: repeated pin names {pin_names}")
+    area = _finite_positive(cell.area, f"cell {cell.name} area")
+
+    lines = [f"  cell ({cell.name}) {{", f"    area : {_number(area)};"]
+    if cell.footprint is not None:
+        lines.append(f"    cell_footprint : {_quoted(cell.footprint)};")
+    for name, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+        lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};", f"      pg_type : {kind};", "    }"]
+    if cell.ff is not None:
+        state, inverted = cell.ff["names"]
+        lines.append(f"    ff ({state},{inverted}) {{")
+        for name, value in cell.ff["attributes"].items():
+            lines.append(f"      {name} : {_quoted(value)};")
+        lines.append("    }")
+    for pin in cell.pins:
+        lines += _pin_lines(pin, cell, pin_names, template_name, header)
+    lines.append("  }")
+    return lines
+
+
+def write_library(path, header, condition, cells, comment_lines):
+    if header.delay_model != "table_lookup":
+        raise ValueError(f"delay_model {header.delay_model!r} is not table_lookup")
+    _check_condition(condition)
+    if not cells:
+        raise ValueError("a library needs at least one cell")
+    cell_names = [cell.name for cell in cells]
+    if len(set(cell_names)) != len(cell_names):
+        raise ValueError(f"repeated cell names {cell_names}")
+    template_name = _delay_template(header)
+
+    # Comment block
+    notes = list(comment_lines)
+    if condition.extrapolated:
+        notes.append(f"The temperature of {condition.temp:g} C lies outside the characterised range of "
+                     f"{WRITTEN_TEMP[0]:g} C to {WRITTEN_TEMP[1]:g} C and no accuracy figure is claimed.")
+    for note in notes:
+        if "\n" in note or "*/" in note:
+            raise ValueError(f"comment line {note!r} holds a line break or '*/'")
+    lines = ["/*", " Generated by Mocorr (mocorr.liberty)."]
+    lines += [f" {note}" for note in notes]
+    lines += ["*/", ""]
+
+    lines += _header_lines(header, condition, template_name)
+    for cell in cells:
+        lines += _cell_lines(cell, template_name, header)
+    lines.append("}")
+    text = "\n".join(lines) + "\n"
+
+    # Write beside the target, then rename
+    path = os.fspath(path)
+    directory = os.path.dirname(os.path.abspath(path))
+    handle, temporary = tempfile.mkstemp(dir=directory, prefix=".mocorr_", suffix=".lib.tmp")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+        raise
+    return path

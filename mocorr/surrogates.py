@@ -1,0 +1,203 @@
+# Surrogate models of cell responses
+
+import warnings
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import joblib
+import numpy as np
+from scipy.interpolate import RBFInterpolator
+from sklearn.exceptions import ConvergenceWarning
+from sklearn.gaussian_process import GaussianProcessRegressor
+from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
+from sklearn.model_selection import KFold
+from threadpoolctl import threadpool_limits
+
+from .evaluate import WRITE_ABS_PS, WRITE_REL, bound_ratio
+from .space import Space, response_forward, response_inverse
+
+
+def _checked_inputs(X, y=None):
+    X = np.atleast_2d(np.asarray(X, dtype=float))
+    if not np.all(np.isfinite(X)):
+        raise ValueError("an input point is NaN or infinite")
+    if y is None:
+        return X
+    y = np.asarray(y, dtype=float).ravel()
+    if y.size != X.shape[0]:
+        raise ValueError(f"{X.shape[0]} points against {y.size} responses")
+    if not np.all(np.isfinite(y)):
+        raise ValueError("a response is NaN or infinite")
+    return X, y
+
+
+class Kriging:
+    """Gaussian process with an anisotropic Matern 5/2 kernel and a small noise term."""
+
+    def __init__(self, restarts=3, random_state=0):
+        self.restarts = restarts
+        self.random_state = random_state
+        self.kernel = None
+        self.regressor = None
+
+    def _default_kernel(self, dimension):
+        return ConstantKernel(1.0, (1e-3, 1e5)) * Matern(
+            length_scale=np.ones(dimension), length_scale_bounds=(1e-2, 1e3), nu=2.5
+        ) + WhiteKernel(noise_level=1e-6, noise_level_bounds=(1e-10, 1e-2))
+
+    def fit(self, X_unit, y):
+        X_unit, y = _checked_inputs(X_unit, y)
+        frozen = self.kernel is not None
+        self.regressor = GaussianProcessRegressor(
+            kernel=self.kernel if frozen else self._default_kernel(X_unit.shape[1]),
+            optimizer=None if frozen else "fmin_l_bfgs_b",
+            normalize_y=True,
+            n_restarts_optimizer=0 if frozen else self.restarts,
+            random_state=self.random_state,
+        )
+
+        # Silence the optimizer's convergence warnings, because clean simulations drive the noise term
+        # to its floor. Keep BLAS on one thread, because threads made 176-point fits three times slower
+        # on a loaded machine.
+        with warnings.catch_warnings(), threadpool_limits(limits=1, user_api="blas"):
+            warnings.simplefilter("ignore", ConvergenceWarning)
+            self.regressor.fit(X_unit, y)
+        return self
+
+    def predict(self, X_unit):
+        if self.regressor is None:
+            raise RuntimeError("the Kriging model is not fitted")
+        return self.regressor.predict(_checked_inputs(X_unit))
+
+    def frozen(self):
+        # Keep the fitted hyperparameters, so a refit is one factorisation and no search
+        if self.regressor is None:
+            raise RuntimeError("fit the Kriging model before freezing its kernel")
+        copy = Kriging(restarts=0, random_state=self.random_state)
+        copy.kernel = self.regressor.kernel_
+        return copy
+
+
+class RBF:
+    """Thin-plate spline radial basis interpolation with a linear tail."""
+
+    def __init__(self, smoothing=0.0):
+        self.smoothing = smoothing
+        self.interpolator = None
+
+    def fit(self, X_unit, y):
+        X_unit, y = _checked_inputs(X_unit, y)
+        self.interpolator = RBFInterpolator(X_unit, y, kernel="thin_plate_spline", degree=1, smoothing=self.smoothing)
+        return self
+
+    def predict(self, X_unit):
+        if self.interpolator is None:
+            raise RuntimeError("the RBF model is not fitted")
+        return self.interpolator(_checked_inputs(X_unit))
+
+
+def _kriging(seed):
+    return Kriging(random_state=seed)
+
+
+def _rbf(seed):
+    return RBF()
+
+
+# Factories by method name; each takes the seed and returns an unfitted model
+METHODS = {"kriging": _kriging, "rbf": _rbf}
+
+
+class ResponseModel:
+    """One response over physical inputs, fitted on the transformed scale of its kind."""
+
+    def __init__(self, method, kind, space=None, seed=0):
+        if method not in METHODS:
+            raise ValueError(f"unknown surrogate method {method!r}; known: {', '.join(METHODS)}")
+        response_forward(kind, [1.0])
+        self.method = method
+        self.kind = kind
+        self.space = space if space is not None else Space()
+        self.seed = seed
+        self.model = None
+
+    def fit(self, X_phys, y_phys):
+        X_phys, y_phys = _checked_inputs(X_phys, y_phys)
+        model = METHODS[self.method](self.seed)
+        model.fit(self.space.to_unit(X_phys), response_forward(self.kind, y_phys))
+        self.model = model
+        return self
+
+    def predict(self, X_phys):
+        if self.model is None:
+            raise RuntimeError(f"the {self.method} model of this {self.kind} response is not fitted")
+        unit = self.space.to_unit(_checked_inputs(X_phys))
+        return response_inverse(self.kind, self.model.predict(unit))
+
+    def save(self, path):
+        if self.model is None:
+            raise RuntimeError("an unfitted model can't be saved")
+        joblib.dump(self, path)
+        return Path(path)
+
+    @staticmethod
+    def load(path):
+        path = Path(path)
+        if not path.is_file():
+            raise FileNotFoundError(f"no surrogate model file at {path}")
+        try:
+            loaded = joblib.load(path)
+        except Exception as error:
+            raise ValueError(f"{path} can't be read as a surrogate model: {error}") from error
+        if not isinstance(loaded, ResponseModel) or loaded.model is None:
+            raise ValueError(f"{path} holds no fitted surrogate model")
+        return loaded
+
+
+@dataclass(frozen=True)
+class Choice:
+    winner: str
+    scores: dict = field(default_factory=dict)
+    worst: dict = field(default_factory=dict)
+    folds: int = 5
+    seed: int = 0
+
+
+def score_ratios(ratios):
+    ratios = np.asarray(ratios, dtype=float).ravel()
+    if ratios.size == 0 or not np.all(np.isfinite(ratios)):
+        raise ValueError("cross-validation ratios must be present and finite")
+    return float(np.sqrt(np.mean(ratios**2))), float(np.max(ratios))
+
+
+def choose_method(X, y, kind, space, methods=("kriging", "rbf"), folds=5, seed=0):
+    X, y = _checked_inputs(X, y)
+    methods = tuple(methods)
+    if not methods:
+        raise ValueError("no surrogate methods to choose from")
+    if len(set(methods)) != len(methods):
+        raise ValueError(f"a method is listed twice in {methods}")
+    if y.size < folds:
+        raise ValueError(f"{y.size} training points are too few for {folds}-fold cross-validation")
+
+    # split once so every method sees the same folds
+    splits = list(KFold(n_splits=folds, shuffle=True, random_state=seed).split(X))
+
+    scores, worst = {}, {}
+    for method in methods:
+        predicted = np.empty_like(y)
+        for train, test in splits:
+            model = ResponseModel(method, kind, space, seed).fit(X[train], y[train])
+            predicted[test] = model.predict(X[test])
+        try:
+            ratios = bound_ratio(predicted, y, WRITE_REL, WRITE_ABS_PS)
+        except ValueError as error:
+            raise ValueError(f"cross-validation of {method}: {error}") from None
+        scores[method], worst[method] = score_ratios(ratios)
+
+    # pick the lowest score, the earlier method on a tie
+    winner = methods[0]
+    for method in methods[1:]:
+        if scores[method] < scores[winner]:
+            winner = method
+    return Choice(winner=winner, scores=scores, worst=worst, folds=folds, seed=seed)

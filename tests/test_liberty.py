@@ -1,0 +1,508 @@
+# Liberty writer and table refinement tests
+
+import copy
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from mocorr import kitlib
+from mocorr.liberty import (
+    CellSpec, Condition, PinSpec, RefinementMiss, Table, TimingArc, bilinear, refine_table, write_library,
+)
+
+CASES = Path(__file__).parent / "cases"
+KIT_LIB = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+           / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
+
+# Delay grid of the kit template (ps, fF)
+KIT_SLEW = np.array([18.6, 96.6, 174.0, 329.4, 640.8, 1263.0, 2507.4])
+KIT_LOAD = np.array([1.0, 23.4, 39.0, 64.8, 108.0, 180.0, 300.0])
+
+
+def ratio_to_limit(index_1, index_2, values, func, slew, load, rel=0.005, floor_ps=0.2):
+    exact = func(slew, load)
+    error = np.abs(bilinear(index_1, index_2, values, slew, load) - exact)
+    return error / np.maximum(rel * np.abs(exact), floor_ps)
+
+
+# Bilinear interpolation
+
+INDEX_1 = [10.0, 20.0, 40.0]
+INDEX_2 = [1.0, 4.0, 10.0]
+VALUES = [[1.0, 3.0, 7.0],
+          [2.0, 6.0, 11.0],
+          [5.0, 8.0, 20.0]]
+
+
+@pytest.mark.parametrize("x1, x2, expected, where", [
+    (30.0, 8.0, 38.0 / 3.0, "last interval of both axes"),
+    (12.0, 2.0, 2.0, "first interval of both axes"),
+    (30.0, 2.0, 14.0 / 3.0, "last interval of axis 1, first of axis 2"),
+    (12.0, 8.0, 6.4, "first interval of axis 1, last of axis 2"),
+    (50.0, 16.0, 40.0, "beyond the high end of both axes"),
+    (5.0, 0.0, 1.0 / 6.0, "below the low end of both axes"),
+    (40.0, 10.0, 20.0, "the far corner"),
+    (20.0, 4.0, 6.0, "an inner grid point"),
+])
+def test_bilinear_by_hand(x1, x2, expected, where):
+    print(f"bilinear at ({x1}, {x2}), {where}")
+    assert bilinear(INDEX_1, INDEX_2, VALUES, x1, x2) == pytest.approx(expected, rel=1e-12)
+
+
+def test_bilinear_vectorised():
+    print("bilinear on arrays")
+    result = bilinear(INDEX_1, INDEX_2, VALUES, np.array([30.0, 12.0]), np.array([8.0, 2.0]))
+    np.testing.assert_allclose(result, [38.0 / 3.0, 2.0])
+
+
+@pytest.mark.parametrize("index_1, index_2, values, message", [
+    ([10.0, 20.0, 20.0], INDEX_2, VALUES, "strictly increasing"),
+    ([10.0, 30.0, 20.0], INDEX_2, VALUES, "strictly increasing"),
+    ([10.0, np.nan, 40.0], INDEX_2, VALUES, "NaN"),
+    ([10.0], [1.0], [[1.0]], "at least two"),
+    (INDEX_1, INDEX_2, [[1.0, 2.0], [3.0, 4.0], [5.0, 6.0]], "shape"),
+])
+def test_bilinear_rejects_bad_tables(index_1, index_2, values, message):
+    print(f"bilinear on a bad table ({message})")
+    with pytest.raises(ValueError, match=message):
+        bilinear(index_1, index_2, values, 15.0, 2.0)
+
+
+# Table refinement
+
+def smooth_delay(slew, load):
+    return 15 + 2.1 * load + 0.12 * slew + 0.0015 * slew * load - 1.5e-5 * slew ** 2 + 6 * np.sqrt(load + 4)
+
+
+def test_refinement_converges():
+    corners = smooth_delay(KIT_SLEW[[0, 0, -1, -1]], KIT_LOAD[[0, -1, 0, -1]])
+    print(f"refining a smooth delay with corners {np.round(corners, 2)} ps")
+    assert len(set(np.round(corners, 6))) == 4
+    index_1, index_2, values = refine_table(smooth_delay, KIT_SLEW, KIT_LOAD, group="cell_rise")
+    print(f"  {len(index_1)} x {len(index_2)} points")
+    assert set(KIT_SLEW) <= set(index_1) and set(KIT_LOAD) <= set(index_2)
+    assert len(index_1) <= 16 and len(index_2) <= 16
+    np.testing.assert_allclose(values, smooth_delay(*np.meshgrid(index_1, index_2, indexing="ij")))
+
+    print("  checking random points off the grid in both axes")
+    generator = np.random.default_rng(7)
+    slew = generator.uniform(index_1[0], index_1[-1], 20000)
+    load = generator.uniform(index_2[0], index_2[-1], 20000)
+    assert ratio_to_limit(index_1, index_2, values, smooth_delay, slew, load).max() <= 1
+
+    print("  checking the last interval of both axes")
+    slew = generator.uniform(index_1[-2], index_1[-1], 2000)
+    load = generator.uniform(index_2[-2], index_2[-1], 2000)
+    assert ratio_to_limit(index_1, index_2, values, smooth_delay, slew, load).max() <= 1
+
+
+def bent_delay(slew, load):
+    return 30 + 1.5 * load + 0.05 * slew + 3.75 * np.logaddexp(0, (slew - 800) / 15) + 0.001 * slew * load
+
+
+def test_sharp_bend_gets_points():
+    print("refining a delay that bends sharply at 800 ps")
+    index_1, index_2, values = refine_table(bent_delay, KIT_SLEW, KIT_LOAD, group="cell_fall")
+    added = sorted(set(index_1) - set(KIT_SLEW))
+    print(f"  added slew points {np.round(added, 1)}")
+    assert len(added) >= 4
+    assert all(640.8 < point < 1263.0 for point in added)
+    generator = np.random.default_rng(8)
+    slew = generator.uniform(640.8, 1263.0, 20000)
+    load = generator.uniform(index_2[0], index_2[-1], 20000)
+    assert ratio_to_limit(index_1, index_2, values, bent_delay, slew, load).max() <= 1
+
+
+@pytest.mark.parametrize("axis", [1, 2])
+def test_too_many_points(axis):
+    # 0.05 x^2 on 0..100 needs intervals of 6.25 to meet a 1 ps floor, so 17 points
+    def curved(slew, load):
+        return 0.05 * (slew if axis == 1 else load) ** 2
+
+    print(f"refining a curve on axis {axis} that needs 17 points")
+    grid = [0.0, 100.0]
+    with pytest.raises(RefinementMiss) as caught:
+        refine_table(curved, grid, grid, rel=0.0, floor_ps=1.0, max_points=16, group="cell_rise")
+    miss = caught.value
+    print(f"  {miss}")
+    assert miss.group == "cell_rise"
+    assert miss.axis.startswith(f"index_{axis}")
+    assert miss.error_ps > 1.0
+
+    index_1, index_2, _ = refine_table(curved, grid, grid, rel=0.0, floor_ps=1.0, max_points=17)
+    refined = index_1 if axis == 1 else index_2
+    other = index_2 if axis == 1 else index_1
+    assert len(refined) == 17 and len(other) == 2
+
+
+def quadratic_bump(error_ps, offset_ps, axis):
+    # Midpoint error of exactly error_ps on a 0..100 interval, nothing on the other axis
+    def func(slew, load):
+        x = slew if axis == 1 else load
+        return offset_ps + error_ps * x * (100 - x) / 2500
+    return func
+
+
+@pytest.mark.parametrize("axis", [1, 2])
+@pytest.mark.parametrize("ratio, splits", [(0.00501, True), (0.00499, False)])
+def test_relative_limit(axis, ratio, splits):
+    # The midpoint value is offset + error, so error = ratio * offset / (1 - ratio)
+    offset = 1000.0
+    error = ratio * offset / (1 - ratio)
+    print(f"axis {axis}: midpoint error {100 * ratio:.3f} % of the value, expecting a split: {splits}")
+    index_1, index_2, _ = refine_table(quadratic_bump(error, offset, axis), [0.0, 100.0], [0.0, 100.0])
+    refined = index_1 if axis == 1 else index_2
+    other = index_2 if axis == 1 else index_1
+    assert list(refined) == ([0.0, 50.0, 100.0] if splits else [0.0, 100.0])
+    assert list(other) == [0.0, 100.0]
+
+
+@pytest.mark.parametrize("error, splits", [(0.2005, True), (0.1995, False)])
+def test_floor_limit(error, splits):
+    print(f"midpoint error {error} ps on a value near zero, expecting a split: {splits}")
+    index_1, _, _ = refine_table(quadratic_bump(error, 0.0, 1), [0.0, 100.0], [0.0, 100.0])
+    assert list(index_1) == ([0.0, 50.0, 100.0] if splits else [0.0, 100.0])
+
+
+def crossing_delay(slew, load):
+    return 40 + 0.8 * load - 0.06 * slew + 4e-6 * slew ** 2
+
+
+def test_zero_crossing_needs_the_floor():
+    values = crossing_delay(*np.meshgrid(KIT_SLEW, KIT_LOAD, indexing="ij"))
+    print(f"refining a delay from {values.min():.1f} ps to {values.max():.1f} ps")
+    assert values.min() < 0 < values.max()
+    index_1, index_2, values = refine_table(crossing_delay, KIT_SLEW, KIT_LOAD, group="cell_rise")
+    print(f"  with the floor: {len(index_1)} x {len(index_2)} points")
+    assert len(index_1) <= 12 and len(index_2) == len(KIT_LOAD)
+    generator = np.random.default_rng(9)
+    slew = generator.uniform(index_1[0], index_1[-1], 20000)
+    load = generator.uniform(index_2[0], index_2[-1], 20000)
+    assert ratio_to_limit(index_1, index_2, values, crossing_delay, slew, load).max() <= 1
+
+    print("  without the floor the refinement must run out of points")
+    with pytest.raises(RefinementMiss):
+        refine_table(crossing_delay, KIT_SLEW, KIT_LOAD, floor_ps=0.0, group="cell_rise")
+
+
+def two_bumps(left_ps, right_ps, axis):
+    # Midpoint errors of left_ps on 0..100 and right_ps on 100..200
+    def func(slew, load):
+        x = slew if axis == 1 else load
+        left = np.where(x < 100, x * (100 - x), 0.0) * left_ps / 2500
+        right = np.where(x > 100, (x - 100) * (200 - x), 0.0) * right_ps / 2500
+        return 500 + left + right
+    return func
+
+
+@pytest.mark.parametrize("axis", [1, 2])
+@pytest.mark.parametrize("left, right", [(3.0, 2.0), (2.0, 3.0)])
+def test_worst_interval_first(axis, left, right):
+    grid = [0.0, 100.0, 200.0]
+    print(f"axis {axis}: errors {left} and {right} ps with no room left")
+    with pytest.raises(RefinementMiss) as caught:
+        refine_table(two_bumps(left, right, axis), grid, grid, rel=0.0, floor_ps=1.0, max_points=3)
+    assert caught.value.error_ps == pytest.approx(max(left, right))
+    assert caught.value.error_pct == pytest.approx(100 * max(left, right) / (500 + max(left, right)))
+
+    print(f"axis {axis}: errors {left} and {right} ps with room for one point")
+    with pytest.raises(RefinementMiss) as caught:
+        refine_table(two_bumps(left, right, axis), grid, grid, rel=0.0, floor_ps=1.0, max_points=4)
+    assert caught.value.error_ps == pytest.approx(min(left, right))
+
+
+@pytest.mark.parametrize("func, grid, message", [
+    (lambda slew, load: slew * np.nan, KIT_SLEW, "NaN"),
+    (lambda slew, load: np.zeros(3), KIT_SLEW, "shape"),
+    (smooth_delay, np.linspace(10, 2000, 17), "more than 16"),
+    (smooth_delay, KIT_SLEW[::-1], "strictly increasing"),
+])
+def test_refinement_rejects_bad_input(func, grid, message):
+    print(f"refining with bad input ({message})")
+    with pytest.raises(ValueError, match=message):
+        refine_table(func, grid, KIT_LOAD, group="cell_rise")
+
+
+# Writer
+
+SLEW = np.array([18.6, 50.0, 200.0, 900.0, 2507.4])
+LOAD = np.array([1.0, 12.5, 80.0, 300.0])
+GROUP_OFFSETS = {"cell_rise": 0.0, "rise_transition": 7.0, "cell_fall": 19.0, "fall_transition": 31.0}
+
+
+def table(group, scale=1.0):
+    slew, load = np.meshgrid(SLEW, LOAD, indexing="ij")
+    values = scale * (10 + 0.07 * slew + 1.3 * load + 0.0002 * slew * load) + GROUP_OFFSETS[group]
+    return Table(group, SLEW.copy(), LOAD.copy(), values)
+
+
+def demo_cells():
+    flop = CellSpec(
+        name="demo_flop", area=40.5, footprint="flop",
+        ff={"names": ("IQ", "IQN"), "attributes": {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}},
+        pins=[
+            PinSpec("Q", "output", function="IQ", max_capacitance_ff=300.0, timing=[
+                TimingArc("CLK", "rising_edge", "non_unate",
+                          tables=[table(group) for group in ("fall_transition", "cell_fall", "rise_transition", "cell_rise")]),
+                TimingArc("RESET_B", "clear", "positive_unate",
+                          tables=[table("cell_fall", 1.5), table("fall_transition", 1.5)]),
+            ]),
+            PinSpec("CLK", "input", clock=True, capacitance_ff=2.5, rise_capacitance_ff=2.6,
+                    fall_capacitance_ff=2.4, max_transition_ps=2507.4),
+            PinSpec("D", "input", nextstate_type="data", capacitance_ff=1.5),
+            PinSpec("RESET_B", "input", capacitance_ff=5.125),
+        ],
+    )
+    gate = CellSpec(
+        name="demo_nand", area=7.25, footprint="nand2",
+        pins=[
+            PinSpec("Y", "output", function="!(A&B)", max_capacitance_ff=300.0, timing=[
+                TimingArc("A", "combinational", "negative_unate", when="B", sdf_cond="B == 1'b1",
+                          tables=[table(group, 0.5) for group in GROUP_OFFSETS]),
+            ]),
+            PinSpec("A", "input", capacitance_ff=3.0),
+            PinSpec("B", "input", capacitance_ff=3.25),
+        ],
+    )
+    return [flop, gate]
+
+
+TYPICAL = Condition("typ_1p20V_25C", 1, 1.2, 25.0)
+
+
+def kit_header():
+    if not KIT_LIB.is_file():
+        pytest.fail(f"kit Liberty {KIT_LIB} is missing, so the writer cannot be checked")
+    return kitlib.read_header(KIT_LIB)
+
+
+def group_of(parent, kind, name):
+    found = [group for group in parent.get_groups(kind) if str(group.args[0]).strip('"') == name]
+    assert len(found) == 1, f"{kind} {name}: found {len(found)}"
+    return found[0]
+
+
+def text_of(value):
+    return getattr(value, "value", value)
+
+
+@pytest.mark.parametrize("header_source", ["kit", "synthetic"])
+def test_round_trip(tmp_path, header_source):
+    header = kit_header() if header_source == "kit" else kitlib.read_header(CASES / "liberty_header_good.lib")
+    path = tmp_path / "out.lib"
+    cells = demo_cells()
+    print(f"writing with the {header_source} header ({header.units['time_unit']}, {header.units['capacitive_load_unit']})")
+    write_library(path, header, TYPICAL, cells, ["Run: round trip test"])
+
+    text = path.read_text()
+    assert text.startswith("/*\n Generated by Mocorr (mocorr.liberty).\n Run: round trip test\n*/")
+    assert "outside the characterised" not in text
+    library = parse_liberty(text)
+    time_scale, cap_scale = header.time_scale_ps, header.cap_scale_ff
+
+    print("  checking the library header")
+    assert library.args[0] == "mocorr_typ_1p20V_25C"
+    assert library["delay_model"] == "table_lookup"
+    assert text_of(library["time_unit"]) == header.units["time_unit"]
+    assert [str(item) for item in library["capacitive_load_unit"]] == header.units["capacitive_load_unit"].split(",")
+    for name, value in header.thresholds.items():
+        assert float(library[name]) == value
+    assert (library["nom_process"], library["nom_voltage"], library["nom_temperature"]) == (1, 1.2, 25)
+    assert [list(item) for item in library.get_attributes("voltage_map")] == [["VDD", 1.2], ["VSS", 0]]
+    conditions = group_of(library, "operating_conditions", "typ_1p20V_25C")
+    assert (conditions["process"], conditions["temperature"], conditions["voltage"]) == (1, 25, 1.2)
+    assert library["default_operating_conditions"] == "typ_1p20V_25C"
+    assert len(library.get_groups("lu_table_template")) == 1
+
+    for cell in cells:
+        print(f"  checking cell {cell.name}")
+        written = group_of(library, "cell", cell.name)
+        assert written["area"] == cell.area
+        assert {text_of(pg["voltage_name"]): pg["pg_type"] for pg in written.get_groups("pg_pin")} == \
+            {"VDD": "primary_power", "VSS": "primary_ground"}
+        if cell.ff:
+            flop = written.get_group("ff")
+            assert tuple(flop.args) == cell.ff["names"]
+            assert {attribute.name: text_of(attribute.value) for attribute in flop.attributes} == cell.ff["attributes"]
+        for pin in cell.pins:
+            written_pin = group_of(written, "pin", pin.name)
+            assert text_of(written_pin["direction"]) == pin.direction
+            assert written_pin["related_power_pin"] == "VDD" and written_pin["related_ground_pin"] == "VSS"
+            assert (written_pin["clock"] == "true") == pin.clock
+            for attribute in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
+                expected = getattr(pin, attribute + "_ff")
+                if expected is None:
+                    assert attribute not in written_pin
+                else:
+                    assert written_pin[attribute] * cap_scale == pytest.approx(expected, rel=1e-6)
+            if pin.max_transition_ps is not None:
+                assert written_pin["max_transition"] * time_scale == pytest.approx(pin.max_transition_ps, rel=1e-6)
+
+            arcs = written_pin.get_groups("timing")
+            assert len(arcs) == len(pin.timing)
+            for arc, written_arc in zip(pin.timing, arcs):
+                assert text_of(written_arc["related_pin"]) == arc.related_pin
+                assert written_arc["timing_type"] == arc.timing_type
+                assert written_arc["timing_sense"] == arc.timing_sense
+                assert text_of(written_arc.get("when")) == arc.when
+                assert text_of(written_arc.get("sdf_cond")) == arc.sdf_cond
+                order = [group.group_name for group in written_arc.groups]
+                assert order == [name for name in GROUP_OFFSETS if name in {t.group for t in arc.tables}]
+                for expected in arc.tables:
+                    written_table = written_arc.get_group(expected.group)
+                    np.testing.assert_allclose(written_table.get_array("index_1")[0] * time_scale,
+                                               expected.index_1_ps, rtol=1e-6)
+                    np.testing.assert_allclose(written_table.get_array("index_2")[0] * cap_scale,
+                                               expected.index_2_ff, rtol=1e-6)
+                    np.testing.assert_allclose(written_table.get_array("values") * time_scale,
+                                               expected.values_ps, rtol=1e-5)
+
+
+def test_extrapolated_condition_is_noted(tmp_path):
+    path = tmp_path / "hot.lib"
+    print("writing a 130 C library")
+    write_library(path, kit_header(), Condition("hot_1p20V_130C", 1, 1.2, 130.0, extrapolated=True),
+                  demo_cells(), ["Run: extrapolation test"])
+    text = path.read_text()
+    comment = text.split("*/")[0]
+    assert "130 C lies outside the characterised range of -40 C to 125 C" in comment
+    assert "no accuracy figure is claimed" in comment
+    assert parse_liberty(text).args[0] == "mocorr_hot_1p20V_130C"
+
+
+def break_nan(cells):
+    cells[0].pins[0].timing[0].tables[1].values_ps[2, 1] = np.nan
+
+
+def break_inf(cells):
+    cells[1].pins[0].timing[0].tables[0].values_ps[0, 0] = np.inf
+
+
+def break_shape(cells):
+    cells[0].pins[0].timing[1].tables[0].values_ps = np.ones((4, 5))
+
+
+def break_index(cells):
+    cells[1].pins[0].timing[0].tables[2].index_2_ff = np.array([1.0, 80.0, 12.5, 300.0])
+
+
+def break_close_index(cells):
+    cells[1].pins[0].timing[0].tables[2].index_1_ps = np.array([18.6, 50.0, 50.0000001, 900.0, 2507.4])
+
+
+def break_pins(cells):
+    cells[1].pins = []
+
+
+def break_capacitance(cells):
+    cells[0].pins[2].capacitance_ff = None
+
+
+def break_related_pin(cells):
+    cells[1].pins[0].timing[0].related_pin = "C"
+
+
+def break_group(cells):
+    cells[1].pins[0].timing[0].tables[0].group = "cell_rize"
+
+
+def break_repeat(cells):
+    arc = cells[0].pins[0].timing[1]
+    arc.tables.append(copy.deepcopy(arc.tables[0]))
+
+
+def break_input_function(cells):
+    cells[1].pins[1].function = "A"
+
+
+def break_sense(cells):
+    cells[1].pins[0].timing[0].timing_sense = None
+
+
+@pytest.mark.parametrize("breaker, message", [
+    (break_nan, "NaN or inf"),
+    (break_inf, "NaN or inf"),
+    (break_shape, "shape"),
+    (break_index, "strictly increasing"),
+    (break_close_index, "six significant digits"),
+    (break_pins, "no pins"),
+    (break_capacitance, "capacitance"),
+    (break_related_pin, "related pin 'C'"),
+    (break_group, "cell_rize"),
+    (break_repeat, "repeated table groups"),
+    (break_input_function, "cannot have a function"),
+    (break_sense, "timing_sense None"),
+])
+def test_bad_cells_write_nothing(tmp_path, breaker, message):
+    cells = demo_cells()
+    breaker(cells)
+    path = tmp_path / "out.lib"
+    print(f"writing after {breaker.__name__}, expecting '{message}'")
+    with pytest.raises(ValueError, match=message):
+        write_library(path, kit_header(), TYPICAL, cells, ["Run: failure test"])
+    assert os.listdir(tmp_path) == []
+
+
+def test_failed_write_keeps_old_file(tmp_path):
+    path = tmp_path / "out.lib"
+    write_library(path, kit_header(), TYPICAL, demo_cells(), ["Run: first"])
+    before = path.read_text()
+    cells = demo_cells()
+    break_nan(cells)
+    print("a failed write over an existing file must leave it as it was")
+    with pytest.raises(ValueError):
+        write_library(path, kit_header(), TYPICAL, cells, ["Run: second"])
+    assert path.read_text() == before
+    assert os.listdir(tmp_path) == ["out.lib"]
+
+
+@pytest.mark.parametrize("vdd, temp, extrapolated, fails", [
+    (0.80, 25.0, False, False),
+    (0.7999, 25.0, False, True),
+    (1.65, 25.0, False, False),
+    (1.6501, 25.0, False, True),
+    (1.2, 125.0, False, False),
+    (1.2, 125.01, False, True),
+    (1.2, 125.01, True, False),
+    (1.2, 125.0, True, True),
+    (1.2, -40.0, False, False),
+    (1.2, -40.01, False, True),
+    (1.2, -40.01, True, False),
+])
+def test_condition_limits(tmp_path, vdd, temp, extrapolated, fails):
+    condition = Condition("corner", 1, vdd, temp, extrapolated)
+    path = tmp_path / "out.lib"
+    print(f"condition {vdd} V, {temp} C, extrapolated {extrapolated}, expecting failure: {fails}")
+    if fails:
+        with pytest.raises(ValueError, match="corner"):
+            write_library(path, kit_header(), condition, demo_cells(), ["Run: limit test"])
+        assert not path.exists()
+    else:
+        write_library(path, kit_header(), condition, demo_cells(), ["Run: limit test"])
+        assert parse_liberty(path.read_text())["nom_voltage"] == pytest.approx(vdd)
+
+
+@pytest.mark.parametrize("name", ["bad name", "1corner", ""])
+def test_condition_name(tmp_path, name):
+    print(f"condition name {name!r}")
+    with pytest.raises(ValueError, match="plain Liberty name"):
+        write_library(tmp_path / "out.lib", kit_header(), Condition(name, 1, 1.2, 25.0), demo_cells(), [])
+
+
+def test_comment_cannot_close_the_block(tmp_path):
+    print("a comment line holding */ must fail")
+    with pytest.raises(ValueError, match="comment line"):
+        write_library(tmp_path / "out.lib", kit_header(), TYPICAL, demo_cells(), ["Run: a */ b"])
+    assert os.listdir(tmp_path) == []
+
+
+def test_unknown_header_unit_writes_nothing(tmp_path):
+    header = copy.deepcopy(kit_header())
+    header.units["time_unit"] = "1fortnight"
+    print("writing with a header whose time unit is unknown")
+    with pytest.raises(kitlib.KitLibertyError, match="1fortnight"):
+        write_library(tmp_path / "out.lib", header, TYPICAL, demo_cells(), ["Run: unit test"])
+    assert os.listdir(tmp_path) == []
