@@ -54,37 +54,74 @@ class Cell:
 
 def evaluate(function, values):
     """Value of a Liberty function for a dict of pin levels."""
-    text = function.replace('"', "")
-    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[!'*&+|^()]|\S", text)
-    python = []
-    previous = None
-    for token in tokens:
-        operand_end = previous is not None and (re.match(r"\w", previous) or previous in ")'")
-        if (re.match(r"[A-Za-z_]", token) or token in "(!") and operand_end:
-            python.append(" and ")
-        if re.match(r"[A-Za-z_]", token):
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[01]|[!'*&+|^()]|\S", function.replace('"', ""))
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    # operands, then ! and postfix ', then ^, then AND (* & or side by side), then OR (+ |)
+    def operand():
+        token = peek()
+        if token is None:
+            raise CatalogueError(f"function {function!r} ends early")
+        if token == "!":
+            take()
+            value = not operand()
+        elif token == "(":
+            take()
+            value = either()
+            if take_or_none() != ")":
+                raise CatalogueError(f"function {function!r} misses a closing parenthesis")
+        elif token in ("0", "1"):
+            take()
+            value = token == "1"
+        elif re.match(r"[A-Za-z_]", token):
+            take()
             if token not in values:
                 raise CatalogueError(f"function {function!r} names {token}, which has no level")
-            python.append(str(bool(values[token])))
-        elif token == "!":
-            python.append(" not ")
-        elif token == "'":
-            python[-1] = f"(not {python[-1]})"
-        elif token in "*&":
-            python.append(" and ")
-        elif token in "+|":
-            python.append(" or ")
-        elif token == "^":
-            python.append(" != ")
-        elif token in "()":
-            python.append(token)
+            value = bool(values[token])
         else:
-            raise CatalogueError(f"function {function!r} has an unknown token {token!r}")
-        previous = token
-    try:
-        return bool(eval("".join(python), {"__builtins__": {}}))
-    except SyntaxError as error:
-        raise CatalogueError(f"function {function!r} cannot be read") from error
+            raise CatalogueError(f"function {function!r} has an unexpected token {token!r}")
+        while peek() == "'":
+            take()
+            value = not value
+        return value
+
+    def take_or_none():
+        return take() if peek() is not None else None
+
+    def exclusive():
+        value = operand()
+        while peek() == "^":
+            take()
+            value = value != operand()
+        return value
+
+    def both():
+        value = exclusive()
+        while peek() is not None and (peek() in ("*", "&", "(", "!", "0", "1") or re.match(r"[A-Za-z_]", peek())):
+            if peek() in ("*", "&"):
+                take()
+            value = exclusive() and value
+        return value
+
+    def either():
+        value = both()
+        while peek() in ("+", "|"):
+            take()
+            value = both() or value
+        return value
+
+    result = either()
+    if peek() is not None:
+        raise CatalogueError(f"function {function!r} has an unexpected token {peek()!r}")
+    return result
 
 
 def side_states(function, related, inputs):

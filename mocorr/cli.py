@@ -27,7 +27,10 @@ def accuracy_check(flow, pending_path):
     written_path = flow.build / "lib" / "written.json"
     written = []
     if written_path.is_file():
-        cells = {cell for names in json.loads(written_path.read_text()).values() for cell in names}
+        try:
+            cells = {cell for names in json.loads(written_path.read_text()).values() for cell in names}
+        except (json.JSONDecodeError, AttributeError, TypeError) as error:
+            raise ValueError(f"{written_path} can't be read: {error}") from error
         written = [key for key, arc in summary["arcs"].items() if arc["cell"] in cells]
     return pending.compare_misses(misses, rows, written)
 

@@ -76,7 +76,7 @@ class Flow:
     def write_plan(self, process, table):
         name = f"{process}/{table.name}"
         train = sampling.training_design(self.space, self.study.train,
-                                         sampling.table_seed(self.study.seed, name, "train"))
+                                         sampling.table_seed(self.study.seed, name, "train"), self.study.faces)
         spread = sampling.spread_design(self.space, self.study.spread,
                                         sampling.table_seed(self.study.seed, name, "spread"))
         rows = [("train", point) for point in train] + [("spread", point) for point in spread]
@@ -267,7 +267,18 @@ class Flow:
         path = self.evaluate_folder / "verdicts.json"
         if not path.is_file():
             raise FlowError(f"no verdicts {path}; run the evaluate stage first")
-        return json.loads(path.read_text())
+        try:
+            summary = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise FlowError(f"{path} can't be read: {error}") from error
+        arcs = summary.get("arcs") if isinstance(summary, dict) else None
+        if not isinstance(arcs, dict):
+            raise FlowError(f"{path} has no arcs")
+        for key, arc in arcs.items():
+            missing = {"passes", "worst", "cell", "arc", "process"} - set(arc)
+            if missing:
+                raise FlowError(f"{path}: arc {key} lacks {', '.join(sorted(missing))}")
+        return summary
 
     def write(self, cells):
         summary = self.verdicts()

@@ -65,6 +65,12 @@ def _arcs_item_is_gate(item):
 
 def gate_reason(key):
     parts = key.split(":")
+
+    # rows for parts of the specification that are not built yet are no gates
+    if parts[0] == "scope":
+        return None
+    if parts[0] == "paths":
+        return GATE_KEYS["paths"]
     if parts[0] == "accuracy":
         if len(parts) == 1 or "*" in key:
             return GATE_KEYS["accuracy"]
@@ -112,3 +118,24 @@ def compare_misses(misses, rows, written=()):
         if key in misses:
             problems.append(f"{key} is written into Liberty but misses ({misses[key]})")
     return problems
+
+
+def main(argv=None):
+    """Print the rows of a pending list and fail when an accuracy gate stands among them."""
+    import sys
+    arguments = sys.argv[1:] if argv is None else argv
+    path = arguments[0] if arguments else "signoff/pending"
+    try:
+        rows = read_pending(path)
+    except PendingError as error:
+        print(f"pending: error: {error}")
+        return 1
+    gates = gate_rows(rows)
+    for row in gates:
+        print(f"pending: line {row.line}: {row.key} stands for {gate_reason(row.key)}, which can never be pending")
+    print(f"pending: {len(rows)} rows, {len(gates)} accuracy gates among them")
+    return 1 if gates else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

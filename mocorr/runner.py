@@ -115,8 +115,11 @@ def run_batch(job, samples, folder, kit):
         if second.accepted:
             accepted[sample.index] = second.values
         else:
-            tail = "\n".join(line for line in rerun_log.splitlines()
-                             if "rror" in line or "abort" in line.lower() or "too small" in line)[-600:]
+            # keep the simulator's own complaint ahead of the measurement errors that follow it
+            lines = rerun_log.splitlines()
+            first = [line for line in lines if "too small" in line.lower() or "abort" in line.lower()]
+            rest = [line for line in lines if "rror" in line and line not in first]
+            tail = "\n".join(first + rest)[:600]
             failures.append(Failure(sample.index, f"{outcome.reason}; rerun alone: {second.reason}", tail))
     return accepted, failures
 

@@ -21,9 +21,33 @@ def latin_hypercube(space, count, seed):
     return space.from_unit(unit)
 
 
-def training_design(space, count, seed):
-    """Latin hypercube with every corner of the box added."""
-    return np.vstack([space.corners(), latin_hypercube(space, count, seed)])
+def face_design(space, count, seed):
+    """Points on the faces where slew or load sits at an end of its range, where table edges lie."""
+    if count % 4:
+        raise ValueError(f"face points come in fours (one for each slew and load end), not {count}")
+    blocks = []
+    for number, (axis, end) in enumerate(((0, 0.0), (0, 1.0), (1, 0.0), (1, 1.0))):
+        free = [index for index in range(space.dimension) if index != axis]
+        sampler = qmc.LatinHypercube(d=len(free), seed=seed + number)
+        unit = np.empty((count // 4, space.dimension))
+        unit[:, free] = sampler.random(count // 4)
+        unit[:, axis] = end
+        blocks.append(unit)
+    points = space.from_unit(np.vstack(blocks))
+
+    # pin the ends exactly, because from_unit goes through a logarithm
+    for number, (axis, end) in enumerate(((0, 0.0), (0, 1.0), (1, 0.0), (1, 1.0))):
+        rows = slice(number * (count // 4), (number + 1) * (count // 4))
+        points[rows, axis] = space.axes[axis].low if end == 0.0 else space.axes[axis].high
+    return points
+
+
+def training_design(space, count, seed, faces=0):
+    """Latin hypercube with every corner of the box and points on the slew and load faces added."""
+    parts = [space.corners(), latin_hypercube(space, count, seed)]
+    if faces:
+        parts.append(face_design(space, faces, seed + 1))
+    return np.vstack(parts)
 
 
 def spread_design(space, count, seed):

@@ -13,7 +13,7 @@ from .kit import CORNERS
 from .space import WRITTEN_TEMP, WRITTEN_VDD
 
 KEYS = {"name", "seed", "processes", "cells", "methods", "workers", "quiet", "condition"}
-QUIET_KEYS = {"train", "spread"}
+QUIET_KEYS = {"train", "faces", "spread"}
 CONDITION_KEYS = {"name", "process", "vdd", "temp"}
 
 
@@ -42,6 +42,7 @@ class Study:
     methods: list
     workers: int
     train: int
+    faces: int
     spread: int
     conditions: list
     text: str
@@ -106,10 +107,13 @@ def load(name_or_path):
                              f"outside the training box")
         conditions.append(condition)
     for count in (quiet["train"], quiet["spread"]):
-        if not isinstance(count, int) or count < 1:
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
             raise StudyError(f"{where}: sample counts must be positive whole numbers")
+    faces = quiet["faces"]
+    if isinstance(faces, bool) or not isinstance(faces, int) or faces < 0 or faces % 4:
+        raise StudyError(f"{where}: faces must be a whole number of fours")
     return Study(data["name"], int(data["seed"]), list(data["processes"]), list(data["cells"]),
-                 list(data["methods"]), int(data.get("workers", 0)), quiet["train"], quiet["spread"],
+                 list(data["methods"]), int(data.get("workers", 0)), quiet["train"], faces, quiet["spread"],
                  conditions, text, path)
 
 

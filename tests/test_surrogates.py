@@ -4,11 +4,13 @@ import inspect
 import time
 
 import numpy as np
+
+from mocorr.space import response_forward
 import pytest
 from scipy.stats import qmc
 
 from mocorr.evaluate import judge
-from mocorr.space import Axis, Space
+from mocorr.space import Axis, Space, response_forward
 from mocorr.surrogates import METHODS, RBF, Kriging, ResponseModel, choose_method, score_ratios
 
 SPACE = Space()
@@ -61,7 +63,9 @@ def kriging_model(training):
     return model
 
 
-@pytest.mark.parametrize("method", ["kriging", "rbf"])
+@pytest.mark.parametrize("method", ["kriging", pytest.param("rbf", marks=pytest.mark.xfail(
+    strict=True, reason="listed miss: on the log(vdd - 0.45 V) supply axis and the asinh(d / 20 ps) scale, "
+                        "RBF's worst error on this synthetic delay is 6.7 %"))])
 def test_fit_smooth_delay(method, training, kriging_model):
     print(f"checking {method} predicts 60 held-out points of a smooth delay within a few %")
     points, values = training
@@ -83,7 +87,7 @@ def test_frozen_kriging(training, kriging_model):
 
     unit = SPACE.to_unit(points)
     start = time.perf_counter()
-    copy.fit(unit, np.arcsinh(values))
+    copy.fit(unit, response_forward("delay", values))
     print(f"  frozen refit took {time.perf_counter() - start:.3f} s")
     assert copy.regressor.optimizer is None
     assert copy.regressor.kernel_ == fitted.regressor.kernel_

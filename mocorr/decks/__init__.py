@@ -41,8 +41,17 @@ def render(kind, fields):
     for key, value in fields.items():
         marker = "{" + key + "}"
         if marker not in text:
-            raise DeckError(f"template {kind}.sp has no field {marker}")
+            raise DeckError(f"template {kind} has no field {marker}")
         text = text.replace(marker, str(value))
+
+    # refuse a field that was left unfilled; declared parameters may stand alone in braces
+    declared = set()
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            declared.update(re.findall(r"(\w+)\s*=", line))
+    for name in re.findall(r"\{([A-Za-z_]\w*)\}", text):
+        if name not in declared:
+            raise DeckError(f"template {kind} left the field {{{name}}} unfilled")
     return text
 
 
@@ -83,7 +92,7 @@ class SampleDeck:
     signed_delays: bool = False
 
     def control(self):
-        lines = [f"* sample {self.index}", "destroy all"]
+        lines = [f"* sample {self.index}", "destroy all", "set num_threads=1"]
         for key, value in self.params.items():
             lines.append(f"alterparam {key}={value:.6g}")
         lines += ["reset",
@@ -238,17 +247,27 @@ def judge_sample(sample, fields):
         try:
             numbers[name] = float(text)
         except ValueError:
-            return Outcome(sample.index, {}, f"measurement {name} missing or failed ({text!r})")
+            numbers[name] = None
+            continue
         if not math.isfinite(numbers[name]):
-            return Outcome(sample.index, {}, f"measurement {name} is not finite")
+            numbers[name] = None
 
-    # reject transients that stopped short or ran at the wrong temperature
-    # allow for the six digits that echo prints
+    # reject transients that stopped short or ran at the wrong temperature, allowing for the six
+    # digits that echo prints
+    if numbers["tlast"] is None:
+        return Outcome(sample.index, {}, "no last time point (the transient did not run)")
+    if numbers["tused"] is None:
+        return Outcome(sample.index, {}, "no temperature probe value")
     if numbers["tlast"] * 1e12 < sample.stop_ps * (1 - 1e-5):
         return Outcome(sample.index, {}, f"transient ended at {numbers['tlast'] * 1e12:.6g} ps, "
                                          f"short of {sample.stop_ps:.6g} ps")
     if abs(numbers["tused"] - sample.temp) > 1e-3:
         return Outcome(sample.index, {}, f"ngspice ran at {numbers['tused']:.6g} C, not {sample.temp:.6g} C")
+
+    # reject failed measurements
+    for name, value in numbers.items():
+        if value is None:
+            return Outcome(sample.index, {}, f"measurement {name} missing or failed ({fields.get(name, '')!r})")
 
     # check the stored states
     for name, expected, vdd in sample.checks:

@@ -1,0 +1,131 @@
+# Accuracy check against the pending list
+
+import json
+
+import pytest
+
+from mocorr.cli import accuracy_check
+from mocorr.flow import Flow, FlowError
+from mocorr.pending import PendingError
+from mocorr.study import load
+
+PASSING = "accuracy:sg13g2_nand2_1/A-Y/tt"
+MISSING = "accuracy:sg13g2_nand2_1/B-Y/tt"
+
+
+def arc(cell, label, passes, worst):
+    return {"passes": passes, "worst": worst, "cell": cell, "arc": label, "process": "tt"}
+
+
+@pytest.fixture
+def flow(tmp_path):
+    # write the verdicts of two arcs, one passing and one missing
+    folder = tmp_path / "build" / "evaluate"
+    folder.mkdir(parents=True)
+    summary = {"identity": "ci-20260102-000000", "arcs": {
+        PASSING: arc("sg13g2_nand2_1", "A-Y", True, "worst 1.20 % (0.80 ps)"),
+        MISSING: arc("sg13g2_nand2_1", "B-Y", False, "worst 7.40 % (4.10 ps)"),
+    }}
+    (folder / "verdicts.json").write_text(json.dumps(summary, indent=2))
+    return Flow(load("ci"), tmp_path / "build")
+
+
+def pending(tmp_path, *rows):
+    path = tmp_path / "pending"
+    path.write_text("# open items\n" + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def written(flow, cells):
+    folder = flow.build / "lib"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "written.json").write_text(json.dumps({"typ_1p20V_25C": cells}))
+
+
+def test_unlisted_miss(flow, tmp_path):
+    print("an unlisted miss is a problem")
+    problems = accuracy_check(flow, pending(tmp_path))
+    print(f"  {problems}")
+    assert len(problems) == 1
+    assert problems[0].startswith(MISSING) and "has no pending row" in problems[0]
+
+
+def test_listed_miss(flow, tmp_path):
+    print("a listed miss is no problem")
+    assert accuracy_check(flow, pending(tmp_path, f"{MISSING}   B input still outside the bound")) == []
+
+
+def test_listed_arc_that_passes(flow, tmp_path):
+    print("a listed arc that passes is a problem")
+    problems = accuracy_check(flow, pending(tmp_path, f"{MISSING}   B input still outside the bound",
+                                            f"{PASSING}   stale row"))
+    print(f"  {problems}")
+    assert problems == [f"line 3: {PASSING} is listed, but the arc passes: remove the row"]
+
+
+def test_written_cell_that_misses(flow, tmp_path):
+    print("a written cell whose arc misses is a problem, even when the miss is listed")
+    written(flow, ["sg13g2_nand2_1"])
+    problems = accuracy_check(flow, pending(tmp_path, f"{MISSING}   B input still outside the bound"))
+    print(f"  {problems}")
+    assert len(problems) == 1
+    assert problems[0].startswith(f"{MISSING} is written into Liberty but misses")
+
+
+def test_written_other_cell(flow, tmp_path):
+    print("a written cell without misses is no problem")
+    written(flow, ["sg13g2_dfrbp_1"])
+    assert accuracy_check(flow, pending(tmp_path, f"{MISSING}   B input still outside the bound")) == []
+
+
+@pytest.mark.parametrize("row", ["accuracy:sg13g2_nand2_1/*/tt", "accuracy",
+                                 "mocorr:arcs:sg13g2_nand2_1/tt/delay/A-Y", "mocorr:reference:tt"])
+def test_gate_row(flow, tmp_path, row):
+    print(f"the gate row {row} is a problem")
+    problems = accuracy_check(flow, pending(tmp_path, f"{MISSING}   B input still outside the bound",
+                                            f"{row}   waiting for the next fit"))
+    print(f"  {problems}")
+    assert len(problems) == 1
+    assert problems[0].startswith(f"line 3: {row} stands for")
+
+
+def test_rows_of_other_arcs_ignored(flow, tmp_path):
+    print("a row of an arc this run did not evaluate is left alone")
+    rows = [f"{MISSING}   B input still outside the bound",
+            "accuracy:sg13g2_nand2_1/A-Y/ss   slow corner not run by this study"]
+    assert accuracy_check(flow, pending(tmp_path, *rows)) == []
+
+
+def test_missing_pending_list(flow, tmp_path):
+    print("checking that a missing pending list fails")
+    with pytest.raises(PendingError, match="no pending list"):
+        accuracy_check(flow, tmp_path / "absent")
+
+
+def test_garbled_inputs(flow, tmp_path):
+    print("checking that garbled verdicts and a garbled written list fail")
+    rows = pending(tmp_path, f"{MISSING}   B input still outside the bound")
+    written_path = flow.build / "lib" / "written.json"
+    written_path.parent.mkdir(parents=True)
+    written_path.write_text('{"typ_1p20V_25C": ["sg13g2_nand2_1"')
+    with pytest.raises(ValueError):
+        accuracy_check(flow, rows)
+    (flow.evaluate_folder / "verdicts.json").write_text('{"arcs": {')
+    with pytest.raises(FlowError, match="verdicts.json"):
+        accuracy_check(flow, rows)
+
+
+def test_verdict_without_passes(flow, tmp_path):
+    print("checking that a verdict without its passes field fails naming the file")
+    path = flow.evaluate_folder / "verdicts.json"
+    summary = json.loads(path.read_text())
+    del summary["arcs"][MISSING]["passes"]
+    path.write_text(json.dumps(summary))
+    with pytest.raises(FlowError, match="verdicts.json"):
+        accuracy_check(flow, pending(tmp_path, f"{MISSING}   B input still outside the bound"))
+
+
+def test_missing_verdicts(tmp_path):
+    print("checking that a build without verdicts fails")
+    with pytest.raises(FlowError, match="run the evaluate stage first"):
+        accuracy_check(Flow(load("ci"), tmp_path / "empty"), pending(tmp_path))

@@ -1,0 +1,196 @@
+# Study configuration checks
+
+import re
+from dataclasses import replace
+
+import pytest
+
+from mocorr import study as studymod
+from mocorr.study import StudyError
+
+BASE = """\
+name = "check"
+seed = 5
+processes = ["tt"]
+cells = ["sg13g2_nand2_1"]
+methods = ["kriging", "rbf"]
+workers = 1
+
+[quiet]
+train = {train}
+faces = 32
+spread = {spread}
+
+[[condition]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[[condition]]
+name = "edge"
+process = "{process}"
+vdd = {vdd}
+temp = {temp}
+"""
+
+
+def write(tmp_path, train="20", spread="10", process="tt", vdd="1.2", temp="25", extra="", drop=None):
+    text = extra + BASE.format(train=train, spread=spread, process=process, vdd=vdd, temp=temp)
+    if drop:
+        text = re.sub(rf"^{drop} = .*\n", "", text, count=1, flags=re.M)
+    path = tmp_path / "check.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("name, train, spread", [("ci", 160, 100), ("daily", 300, 200)])
+def test_shipped_studies(name, train, spread):
+    print(f"loading the shipped study {name}")
+    loaded = studymod.load(name)
+    assert loaded.name == name
+    assert (loaded.train, loaded.spread) == (train, spread)
+    assert loaded.processes == ["tt"]
+    assert loaded.cells == ["sg13g2_dfrbp_1", "sg13g2_nand2_1"]
+    assert [condition.name for condition in loaded.conditions] == ["typ_1p20V_25C", "typ_1p13V_47C"]
+    assert loaded.conditions[1].vdd == 1.13 and loaded.conditions[1].temp == 47.0
+    assert not any(condition.extrapolated for condition in loaded.conditions)
+    assert loaded.worker_count >= 1
+
+
+def test_good_file(tmp_path):
+    print("loading a study file by path")
+    loaded = studymod.load(write(tmp_path))
+    assert loaded.name == "check" and loaded.seed == 5 and loaded.workers == 1
+    assert loaded.path == tmp_path / "check.toml"
+
+
+def test_unknown_name_and_missing_file(tmp_path):
+    print("checking that an unknown study name and a missing file fail")
+    with pytest.raises(StudyError, match="no shipped study named 'nokit'"):
+        studymod.load("nokit")
+    with pytest.raises(StudyError, match="does not exist"):
+        studymod.load(tmp_path / "absent.toml")
+
+
+def test_garbled_file(tmp_path):
+    print("checking that a garbled TOML file fails with its path")
+    path = tmp_path / "check.toml"
+    path.write_text('name = "check"\nseed = \n')
+    with pytest.raises(StudyError, match="check.toml"):
+        studymod.load(path)
+
+
+def test_unknown_key(tmp_path):
+    print("checking that an unknown key fails by name")
+    with pytest.raises(StudyError, match=r"unknown keys \['colour'\]"):
+        studymod.load(write(tmp_path, extra='colour = "blue"\n'))
+
+
+@pytest.mark.parametrize("key", ["name", "seed", "processes", "cells", "methods"])
+def test_missing_key(tmp_path, key):
+    print(f"checking that a study without {key} fails")
+    with pytest.raises(StudyError, match=f"{key} is missing"):
+        studymod.load(write(tmp_path, drop=key))
+
+
+def test_missing_quiet_count(tmp_path):
+    print("checking that [quiet] without spread fails")
+    with pytest.raises(StudyError, match=r"\[quiet\] needs exactly"):
+        studymod.load(write(tmp_path, drop="spread"))
+
+
+def test_missing_condition(tmp_path):
+    print("checking that a study without written conditions fails")
+    path = tmp_path / "check.toml"
+    path.write_text(BASE.split("[[condition]]")[0].format(train=20, spread=10))
+    with pytest.raises(StudyError, match="condition is missing"):
+        studymod.load(path)
+
+
+def test_condition_with_missing_field(tmp_path):
+    print("checking that a condition without a temperature fails")
+    with pytest.raises(StudyError, match=r"needs exactly \['name', 'process', 'temp', 'vdd'\]"):
+        studymod.load(write(tmp_path, drop="temp"))
+
+
+@pytest.mark.parametrize("vdd", [0.80, 1.65])
+def test_supply_at_range_ends(tmp_path, vdd):
+    print(f"a condition at {vdd} V lies inside the written range")
+    loaded = studymod.load(write(tmp_path, vdd=vdd))
+    assert loaded.conditions[1].vdd == vdd
+
+
+@pytest.mark.parametrize("vdd", [0.79, 1.66])
+def test_supply_outside_range(tmp_path, vdd):
+    print(f"checking that a condition at {vdd} V fails")
+    with pytest.raises(StudyError, match=f"condition edge supply {vdd} V lies outside the written range "
+                                         r"0.8 to 1.65 V"):
+        studymod.load(write(tmp_path, vdd=vdd))
+
+
+@pytest.mark.parametrize("temp, extrapolated", [(-40, False), (125, False), (-49.5, True), (134.5, True)])
+def test_temperature_inside_box(tmp_path, temp, extrapolated):
+    print(f"a condition at {temp} C loads, extrapolated {extrapolated}")
+    loaded = studymod.load(write(tmp_path, temp=temp))
+    assert loaded.conditions[1].extrapolated is extrapolated
+
+
+@pytest.mark.parametrize("temp", [-50.5, 135.5])
+def test_temperature_outside_box(tmp_path, temp):
+    print(f"checking that a condition at {temp} C fails")
+    with pytest.raises(StudyError, match=f"temperature {temp} C lies outside the training box"):
+        studymod.load(write(tmp_path, temp=temp))
+
+
+def test_condition_at_other_process(tmp_path):
+    print("checking that a condition at a process the study does not run fails")
+    with pytest.raises(StudyError, match="edge is at ss, which the study does not characterise"):
+        studymod.load(write(tmp_path, process="ss"))
+
+
+def test_unknown_process(tmp_path):
+    print("checking that an unknown process corner fails")
+    path = write(tmp_path)
+    path.write_text(path.read_text().replace('processes = ["tt"]', 'processes = ["tt", "nokit"]'))
+    with pytest.raises(StudyError, match="unknown process corner 'nokit'"):
+        studymod.load(path)
+
+
+@pytest.mark.parametrize("train, spread", [("0", "10"), ("20", "-1"), ("2.5", "10"), ('"20"', "10")])
+def test_bad_sample_count(tmp_path, train, spread):
+    print(f"checking that train = {train}, spread = {spread} fails")
+    with pytest.raises(StudyError, match="sample counts must be positive whole numbers"):
+        studymod.load(write(tmp_path, train=train, spread=spread))
+
+
+def test_boolean_sample_count(tmp_path):
+    print("checking that train = true fails")
+    with pytest.raises(StudyError, match="sample counts"):
+        studymod.load(write(tmp_path, train="true"))
+
+
+def test_run_identity():
+    print("run identity: name, date and a hash of the configuration")
+    loaded = studymod.load("ci")
+    identity = studymod.run_identity(loaded, today="20260102")
+    print(f"  {identity}")
+    assert re.fullmatch(r"ci-20260102-[0-9a-f]{6}", identity)
+    assert studymod.run_identity(loaded, today="20260102") == identity
+    assert re.fullmatch(r"ci-\d{8}-[0-9a-f]{6}", studymod.run_identity(loaded))
+
+    # any change to the configuration text changes the hash
+    changed = replace(loaded, text=loaded.text.replace("spread = 100", "spread = 101"))
+    assert changed.text != loaded.text
+    other = studymod.run_identity(changed, today="20260102")
+    print(f"  after a change: {other}")
+    assert other != identity and other.startswith("ci-20260102-")
+
+
+@pytest.mark.parametrize("faces", ["30", "-4", "true", "4.0"])
+def test_bad_face_count(tmp_path, faces):
+    print(f"checking that faces = {faces} fails")
+    path = write(tmp_path)
+    path.write_text(path.read_text().replace("faces = 32", f"faces = {faces}"))
+    with pytest.raises(StudyError, match="faces must be a whole number of fours"):
+        studymod.load(path)
