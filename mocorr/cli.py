@@ -42,10 +42,12 @@ def main(argv=None):
         command = commands.add_parser(name, help=f"the {name} stage" if name != "run" else "every stage")
         command.add_argument("--study", default="daily", help="shipped study name or a TOML path")
         command.add_argument("--build", default="build", help="build folder")
+        command.add_argument("--cells", nargs="+", help="only these cells of the study")
     check = commands.add_parser("accuracy", help="compare held-out misses with signoff/pending")
     check.add_argument("--study", default="daily")
     check.add_argument("--build", default="build")
     check.add_argument("--pending", default="signoff/pending")
+    check.add_argument("--cells", nargs="+", help="only these cells of the study")
     arguments = parser.parse_args(argv)
 
     from .flow import Flow, FlowError
@@ -53,6 +55,11 @@ def main(argv=None):
     from .study import StudyError
     try:
         study = load(arguments.study)
+        if arguments.cells:
+            unknown = set(arguments.cells) - set(study.cells)
+            if unknown:
+                raise StudyError(f"cells {sorted(unknown)} are not in the study {study.name}")
+            study.cells = [cell for cell in study.cells if cell in arguments.cells]
         flow = Flow(study, arguments.build)
         print(f"mocorr: run {flow.identity}, study {study.name}, {study.worker_count} workers")
         if arguments.command == "accuracy":

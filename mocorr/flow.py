@@ -298,6 +298,11 @@ class Flow:
                 specs.append(spec)
                 written.setdefault(condition.name, []).append(cell.name)
             path = out / f"{condition.name}.lib"
+            if path.exists():
+                path.unlink()
+            if not specs:
+                self.say(f"  {condition.name}: no cell passed, so no library is written")
+                continue
             comments = [f"run {self.identity}", f"study {self.study.name}, process {condition.process}"]
             liberty.write_library(path, header, liberty.Condition(
                 condition.name, 1, condition.vdd, condition.temp, condition.extrapolated), specs, comments)
@@ -394,9 +399,11 @@ def fit_response(folder, response, X, y, methods, seed):
     folder.mkdir(parents=True, exist_ok=True)
     kind = "delay" if ".cell_" in response else "slew"
     space = Space()
-    choice = choose_method(X, y, kind, space, methods=methods, seed=seed)
-    for method in methods:
-        ResponseModel(method, kind, space, seed).fit(X, y).save(folder / f"{response}.{method}.joblib")
+    # fit on every training point, then score each method by folds that keep its kernel
+    models = {method: ResponseModel(method, kind, space, seed).fit(X, y) for method in methods}
+    choice = choose_method(X, y, kind, space, methods=methods, seed=seed, fitted=models)
+    for method, model in models.items():
+        model.save(folder / f"{response}.{method}.joblib")
     record = {"winner": choice.winner, "scores": choice.scores, "worst": choice.worst, "folds": choice.folds}
     (folder / f"{response}.choice.json").write_text(json.dumps(record, indent=2))
     return record

@@ -134,6 +134,17 @@ class ResponseModel:
         unit = self.space.to_unit(_checked_inputs(X_phys))
         return response_inverse(self.kind, self.model.predict(unit))
 
+    def refit_frozen(self, X_phys, y_phys):
+        """A copy fitted on other points with this model's hyperparameters, where the method has them."""
+        if self.model is None:
+            raise RuntimeError(f"the {self.method} model of this {self.kind} response is not fitted")
+        copy = ResponseModel(self.method, self.kind, self.space, self.seed)
+        X_phys, y_phys = _checked_inputs(X_phys, y_phys)
+        model = self.model.frozen() if hasattr(self.model, "frozen") else METHODS[self.method](self.seed)
+        model.fit(self.space.to_unit(X_phys), response_forward(self.kind, y_phys))
+        copy.model = model
+        return copy
+
     def save(self, path):
         if self.model is None:
             raise RuntimeError("an unfitted model can't be saved")
@@ -170,7 +181,8 @@ def score_ratios(ratios):
     return float(np.sqrt(np.mean(ratios**2))), float(np.max(ratios))
 
 
-def choose_method(X, y, kind, space, methods=("kriging", "rbf"), folds=5, seed=0):
+def choose_method(X, y, kind, space, methods=("kriging", "rbf"), folds=5, seed=0, fitted=None):
+    """Cross-validate each method on the training points; with fitted models, folds reuse their kernels."""
     X, y = _checked_inputs(X, y)
     methods = tuple(methods)
     if not methods:
@@ -187,7 +199,10 @@ def choose_method(X, y, kind, space, methods=("kriging", "rbf"), folds=5, seed=0
     for method in methods:
         predicted = np.empty_like(y)
         for train, test in splits:
-            model = ResponseModel(method, kind, space, seed).fit(X[train], y[train])
+            if fitted and method in fitted:
+                model = fitted[method].refit_frozen(X[train], y[train])
+            else:
+                model = ResponseModel(method, kind, space, seed).fit(X[train], y[train])
             predicted[test] = model.predict(X[test])
         try:
             ratios = bound_ratio(predicted, y, WRITE_REL, WRITE_ABS_PS)

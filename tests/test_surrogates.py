@@ -140,7 +140,9 @@ def test_choice_tie_goes_to_first(methods, training, monkeypatch):
 
 def test_choice_takes_no_held_out_points():
     print("checking choose_method takes only training points")
-    assert list(inspect.signature(choose_method).parameters) == ["X", "y", "kind", "space", "methods", "folds", "seed"]
+    # fitted holds models fitted on the same training points, whose kernels the folds reuse
+    assert list(inspect.signature(choose_method).parameters) == ["X", "y", "kind", "space", "methods", "folds", "seed",
+                                                                 "fitted"]
 
 
 def test_choice_bad_input(training):

@@ -1,0 +1,131 @@
+Design review
+=============
+
+This table keeps every finding of the design reviews with its severity, the fix and the test or run
+that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-01
+     - The six-input droop family was not gated.
+     - high
+     - The droop family is gated by the same rule as the quiet family, by arc.
+     - Not built yet: ``scope:droop-family``.
+   * - DR-02
+     - Internal energy included the load's CV².
+     - high
+     - Energy less leakage and less CV² of each charged output, booked once for a two-output edge.
+     - Not built yet: ``scope:power:internal``.
+   * - DR-03
+     - Aborted transients printed zeros that passed every check.
+     - high
+     - Each result line carries the last time point and the temperature ngspice used; a short, failed or
+       non-positive sample is rejected, rerun alone once and never cached. The cache key covers the
+       models, the netlist, ``.spiceinit``, the OSDI files and the ngspice version.
+     - ``tests/test_runner.py`` (a deck in ``tests/cases/flow_abort_arc.sp`` that aborts with
+       "timestep too small"), ``tests/test_decks.py``.
+   * - DR-04
+     - The reversed-supply fault could not be caught as written.
+     - high
+     - A ``command`` fault on ``mocorr accuracy`` that prints the sg13g2_dfrbp_1 clock-to-Q miss; a miss
+       never crashes the build.
+     - ``[[fault]] supply_reversed`` in ``signoff/mocorr.toml``.
+   * - DR-05
+     - ``signoff`` with four faults blew the CI budget.
+     - high
+     - The netlist fault re-characterises only sg13g2_dfrbp_1 and reuses the other cells' results and
+       models.
+     - The CI run time in the budget table of the user guide.
+   * - DR-06
+     - Constraint bisection was under-budgeted.
+     - high
+     - Batched bisection from solved neighbours.
+     - Not built yet: ``scope:constraints``.
+   * - DR-07
+     - Fitting cost was missing from every budget.
+     - high
+     - Three Kriging restarts; cross-validation folds reuse the full fit's kernel with the optimizer
+       off; fitting has its own line in the budget.
+     - The fit stage time in the budget table of the user guide.
+   * - DR-08
+     - The error allowance was spent twice between the gate and ``signoff``.
+     - high
+     - Written only at 3.5 % or 1.5 ps; tables refined until bilinear interpolation is within 0.5 % or
+       0.2 ps of the surrogate, at most 16 points an axis; time step tied to the fastest edge with tight
+       truncation and charge tolerances.
+     - ``tests/test_liberty.py`` (refinement off the grid in both axes and in the last interval),
+       ``tests/test_steps.py`` (halved step moves no response by 0.5 %), the comparison with
+       ``ngspice_ps`` in the accuracy report.
+   * - DR-09
+     - Held-out points missed the faces where kit tables are written.
+     - medium
+     - The box reaches beyond every written condition, the 16 box corners and points on the slew and
+       load faces join every training design, and a second held-out group is drawn at each written
+       condition.
+     - ``tests/test_sampling.py``.
+   * - DR-10
+     - Hybrid weights were scored on the points they were solved on.
+     - medium
+     - Out-of-fold weights, non-negative and summing to one.
+     - Not built yet: ``scope:method:hybrid``.
+   * - DR-11
+     - The temperature-inversion sign was decided by chance near 1.2 V.
+     - medium
+     - Signs compared only where the direct change exceeds 10 %.
+     - Not built yet: ``scope:temperature-inversion``.
+   * - DR-12
+     - Path correlation was claimed as a catcher it cannot be.
+     - medium
+     - Path decks include the kit netlist itself; path correlation is not claimed as a catcher.
+     - Not built yet: ``scope:paths``.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - Setup and hold trials had no clock-to-output push-out limit, so bisection would find the edge
+       of metastability.
+     - high
+     - A trial passes only when the right value is captured and the clock-to-output delay stays within
+       10 % of its settled-data value; the rule stands in the pending row until the constraint deck
+       exists.
+     - Not built yet: ``scope:constraints``.
+   * - R2-2
+     - Valid negative delays of combinational cells were rejected, and a relative refinement threshold
+       ran away where delay crosses zero.
+     - high
+     - Combinational delays may be negative when both crossings are measured; delays are fitted on
+       ``asinh(d / 20 ps)``; table refinement has a 0.2 ps floor.
+     - ``tests/test_decks.py``, ``tests/test_negative_delay.py``, ``tests/test_liberty.py``.
+   * - R2-3
+     - Input-pin energy with no output change (clock with D equal to Q, D between clock edges, a disabled
+       clock gate) had no table.
+     - medium
+     - A deck for input edges that leave the outputs still, written as internal power on the input pins.
+     - Not built yet: ``scope:power:input-pins``.
+   * - R2-4
+     - No rule said which fitted model is written, so held-out points could choose it.
+     - high
+     - One method for each response is chosen by 5-fold cross-validation on training points and recorded;
+       exactly that model is gated and written, and the others are reported without a verdict.
+     - ``tests/test_surrogates.py`` (the choice in both orders, no held-out argument); the
+       ``choice.json`` of every response in the run folder.
