@@ -20,9 +20,10 @@ install: $(STAMP)
 run: $(STAMP)
 	$(BIN)/mocorr run --study daily
 
-# unit tests, the CI build, its accuracy check and the sign-off
+# unit tests, the CI build, its accuracy check, the sign-off and the simulator comparison
 test: $(STAMP)
 	$(BIN)/pytest -q -s tests
 	$(BIN)/mocorr run --study ci
 	$(BIN)/mocorr accuracy --study ci
 	signoff run signoff/mocorr.toml
+	$(BIN)/mocorr signoff-compare --study ci

@@ -35,6 +35,26 @@ def accuracy_check(flow, pending_path):
     return pending.compare_misses(misses, rows, written)
 
 
+def signoff_compare(flow, cells, report):
+    """Print each point's own and signoff's ngspice figure; fail past the simulator's share."""
+    from .flow import SIMULATOR_SHARE
+    written_path = flow.build / "lib" / "written.json"
+    if not written_path.is_file():
+        raise ValueError(f"no {written_path}; run the write stage first")
+    written = {cell for names in json.loads(written_path.read_text()).values() for cell in names}
+    rows = flow.compare_signoff([cell for cell in cells if cell.name in written], report)
+    worst = 0.0
+    for cell, corner, label, group, slew, load, own, theirs, difference in rows:
+        worst = max(worst, abs(difference))
+        mark = "ok" if abs(difference) <= SIMULATOR_SHARE else "over"
+        print(f"  {mark:4} {cell} {corner} {label} {group} at slew {slew:g} ps, load {load:g} fF: "
+              f"own {own:.2f} ps, signoff {theirs:.2f} ps, {difference * 100:+.2f} %")
+    verdict = "PASS" if worst <= SIMULATOR_SHARE else "FAIL"
+    print(f"signoff-compare: {verdict}, {len(rows)} points, worst {worst * 100:.2f} % "
+          f"(the simulator's share is {SIMULATOR_SHARE * 100:g} %)")
+    return 0 if verdict == "PASS" else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="mocorr", description="Surrogate characterisation of standard cells")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -48,6 +68,11 @@ def main(argv=None):
     check.add_argument("--build", default="build")
     check.add_argument("--pending", default="signoff/pending")
     check.add_argument("--cells", nargs="+", help="only these cells of the study")
+    compare = commands.add_parser("signoff-compare", help="compare one point of each written arc with signoff's ngspice")
+    compare.add_argument("--study", default="daily")
+    compare.add_argument("--build", default="build")
+    compare.add_argument("--cells", nargs="+", help="only these cells of the study")
+    compare.add_argument("--report", default="build/signoff/mocorr/report.json")
     arguments = parser.parse_args(argv)
 
     from .flow import Flow, FlowError
@@ -68,8 +93,10 @@ def main(argv=None):
                 print(f"  problem: {problem}")
             print(f"accuracy: {'FAIL' if problems else 'PASS'} ({len(problems)} problems)")
             return 1 if problems else 0
-        stages = STAGES if arguments.command == "run" else (arguments.command,)
         cells = flow.catalogue()
+        if arguments.command == "signoff-compare":
+            return signoff_compare(flow, cells, arguments.report)
+        stages = STAGES if arguments.command == "run" else (arguments.command,)
         for stage in stages:
             start = time.time()
             print(f"mocorr: {stage}")

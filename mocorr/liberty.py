@@ -160,8 +160,8 @@ def _needs(func, index_1, index_2, values, rel, floor_ps, group):
     ratio = _excess(error, exact, rel, floor_ps)
 
     # The error at a cell centre is the axis 1 error along the middle row plus the mean axis 2
-    # error of the two edges. An axis takes the blame only when its term exceeds half the limit,
-    # so a curve in slew alone never splits the load axis.
+    # error of the two edges. Only the larger term takes the blame, and only past half the limit,
+    # so a curve in slew alone never splits the load axis and one bend is never split twice.
     centre_error = error[1::2, 1::2]
     edge_error_2 = error[0::2, 1::2]
     term_2 = 0.5 * (edge_error_2[:-1] + edge_error_2[1:])
@@ -169,8 +169,8 @@ def _needs(func, index_1, index_2, values, rel, floor_ps, group):
     centre_exact = exact[1::2, 1::2]
     centre_limit = 0.5 * np.maximum(rel * np.abs(centre_exact), floor_ps)
     centre_bad = ratio[1::2, 1::2] > 1
-    blame_1 = centre_bad & (np.abs(term_1) > centre_limit)
-    blame_2 = centre_bad & (np.abs(term_2) > centre_limit)
+    blame_1 = centre_bad & (np.abs(term_1) > centre_limit) & (np.abs(term_1) >= np.abs(term_2))
+    blame_2 = centre_bad & (np.abs(term_2) > centre_limit) & (np.abs(term_2) > np.abs(term_1))
 
     # Axis 1 at its midpoints, axis 2 at its midpoints
     along_1 = ratio[1::2, 0::2].max(axis=1)
@@ -492,6 +492,7 @@ def write_library(path, header, condition, cells, comment_lines):
     try:
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
+        os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     except BaseException:
         if os.path.exists(temporary):

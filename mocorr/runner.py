@@ -6,7 +6,7 @@ import os
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from joblib import Parallel, delayed
@@ -80,7 +80,8 @@ class Cache:
         digest = hashlib.sha256()
         digest.update(self.inputs_digest.encode())
         digest.update(job.netlist.read_bytes())
-        digest.update(deck_text(job, [sample]).encode())
+        # key on the sample's deck alone, so that renumbering a table keeps its results
+        digest.update(deck_text(job, [replace(sample, index=0)]).encode())
         return digest.hexdigest()
 
     def path(self, key):
