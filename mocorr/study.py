@@ -52,7 +52,9 @@ class Study:
     def worker_count(self):
         if self.workers:
             return self.workers
-        return int(os.environ.get("MOCORR_WORKERS", 0)) or os.cpu_count() or 1
+        # count the cores this process may run on, which a pinned CI run narrows
+        cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
+        return int(os.environ.get("MOCORR_WORKERS", 0)) or cores or 1
 
 
 def locate(name_or_path):

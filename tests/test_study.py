@@ -44,12 +44,12 @@ def write(tmp_path, train="20", spread="10", process="tt", vdd="1.2", temp="25",
     return path
 
 
-@pytest.mark.parametrize("name, train, spread", [("ci", 160, 100), ("daily", 300, 200)])
-def test_shipped_studies(name, train, spread):
+@pytest.mark.parametrize("name, train, faces, spread", [("ci", 200, 64, 100), ("daily", 300, 48, 200)])
+def test_shipped_studies(name, train, faces, spread):
     print(f"loading the shipped study {name}")
     loaded = studymod.load(name)
     assert loaded.name == name
-    assert (loaded.train, loaded.spread) == (train, spread)
+    assert (loaded.train, loaded.faces, loaded.spread) == (train, faces, spread)
     assert loaded.processes == ["tt"]
     assert loaded.cells == ["sg13g2_dfrbp_1", "sg13g2_nand2_1"]
     assert [condition.name for condition in loaded.conditions] == ["typ_1p20V_25C", "typ_1p13V_47C"]

@@ -1,0 +1,146 @@
+# Refinement blame of cell-centre errors
+
+import numpy as np
+import pytest
+
+from mocorr.liberty import bilinear, refine_table
+
+# Delay grid of the kit template (ps, fF)
+KIT_SLEW = np.array([18.6, 96.6, 174.0, 329.4, 640.8, 1263.0, 2507.4])
+KIT_LOAD = np.array([1.0, 23.4, 39.0, 64.8, 108.0, 180.0, 300.0])
+
+
+def ratio_to_limit(index_1, index_2, values, func, slew, load, rel=0.005, floor_ps=0.2):
+    exact = func(slew, load)
+    error = np.abs(bilinear(index_1, index_2, values, slew, load) - exact)
+    return error / np.maximum(rel * np.abs(exact), floor_ps)
+
+
+def corner_values(func):
+    return func(KIT_SLEW[[0, 0, -1, -1]], KIT_LOAD[[0, -1, 0, -1]])
+
+
+def check_off_grid(func, index_1, index_2, values, seed):
+    generator = np.random.default_rng(seed)
+
+    # draw points over the whole table
+    slew = generator.uniform(index_1[0], index_1[-1], 20000)
+    load = generator.uniform(index_2[0], index_2[-1], 20000)
+    whole = ratio_to_limit(index_1, index_2, values, func, slew, load).max()
+
+    # draw points in the last interval of both axes
+    slew = generator.uniform(index_1[-2], index_1[-1], 2000)
+    load = generator.uniform(index_2[-2], index_2[-1], 2000)
+    last = ratio_to_limit(index_1, index_2, values, func, slew, load).max()
+    print(f"  worst ratio to the limit {whole:.3f} over the table, {last:.3f} in the last interval")
+    assert whole <= 1
+    assert last <= 1
+
+
+# Curvature along one axis only; the slew-load term is bilinear, so it adds no error
+def slew_bend(slew, load):
+    return 25 + 1.8 * load + 0.03 * slew + 3 * np.sqrt(slew) + 0.002 * slew * load
+
+
+def load_bend(slew, load):
+    return 25 + 0.05 * slew + 1.2 * load + 9 * np.sqrt(load + 2) + 0.002 * slew * load
+
+
+def product_bend(slew, load):
+    return (8 + 0.02 * slew + 0.4 * np.sqrt(slew)) * (1 + 0.04 * load + 0.2 * np.sqrt(load + 5))
+
+
+def test_slew_bend_adds_no_load_points():
+    corners = corner_values(slew_bend)
+    print(f"refining a delay bent in slew only, corners {np.round(corners, 2)} ps")
+    assert len(set(np.round(corners, 6))) == 4
+    index_1, index_2, values = refine_table(slew_bend, KIT_SLEW, KIT_LOAD, group="cell_rise")
+    print(f"  {len(index_1)} slew points, {len(index_2)} load points")
+    assert len(index_1) > len(KIT_SLEW)
+    np.testing.assert_array_equal(index_2, KIT_LOAD)
+    check_off_grid(slew_bend, index_1, index_2, values, seed=11)
+
+
+def test_load_bend_adds_no_slew_points():
+    corners = corner_values(load_bend)
+    print(f"refining a delay bent in load only, corners {np.round(corners, 2)} ps")
+    assert len(set(np.round(corners, 6))) == 4
+    index_1, index_2, values = refine_table(load_bend, KIT_SLEW, KIT_LOAD, group="cell_fall")
+    print(f"  {len(index_1)} slew points, {len(index_2)} load points")
+    assert len(index_2) > len(KIT_LOAD)
+    np.testing.assert_array_equal(index_1, KIT_SLEW)
+    check_off_grid(load_bend, index_1, index_2, values, seed=12)
+
+
+def test_product_bend_converges():
+    corners = corner_values(product_bend)
+    print(f"refining a product bent in both axes, corners {np.round(corners, 2)} ps")
+    assert len(set(np.round(corners, 6))) == 4
+    index_1, index_2, values = refine_table(product_bend, KIT_SLEW, KIT_LOAD, group="cell_rise")
+    print(f"  {len(index_1)} slew points, {len(index_2)} load points")
+    assert len(index_1) > len(KIT_SLEW) and len(index_2) > len(KIT_LOAD)
+    assert len(index_1) <= 16 and len(index_2) <= 16
+    assert set(KIT_SLEW) <= set(index_1) and set(KIT_LOAD) <= set(index_2)
+    check_off_grid(product_bend, index_1, index_2, values, seed=13)
+
+
+def product_steep(slew, load):
+    return (8 + 0.02 * slew + 0.3 * np.sqrt(slew)) * (1 + 0.04 * load + 0.3 * np.sqrt(load + 5))
+
+
+@pytest.mark.xfail(strict=True, reason="refine_table checks the limit at edge midpoints and cell centres "
+                                       "only; in the cell of slew 96.6 to 174 ps and load 180 to 300 fF this "
+                                       "product is 1.003 times the limit away from the centre")
+def test_product_off_centre():
+    print("refining a steeper product and checking a dense grid over every cell")
+    index_1, index_2, values = refine_table(product_steep, KIT_SLEW, KIT_LOAD, group="cell_rise")
+    worst = 0.0
+    for slew_low, slew_high in zip(index_1[:-1], index_1[1:]):
+        for load_low, load_high in zip(index_2[:-1], index_2[1:]):
+            slew, load = np.meshgrid(np.linspace(slew_low, slew_high, 41), np.linspace(load_low, load_high, 41),
+                                     indexing="ij")
+            worst = max(worst, ratio_to_limit(index_1, index_2, values, product_steep, slew, load).max())
+    print(f"  worst ratio to the limit {worst:.4f}")
+    assert worst <= 1
+
+
+# Bumps of a ps at the slew midpoint and b ps at the load midpoint of a 0..100 cell; the tilt makes
+# every corner differ and adds no interpolation error
+def bumps(slew_ps, load_ps):
+    def func(slew, load):
+        return (500 + 2 * slew + 3 * load + slew_ps * slew * (100 - slew) / 2500
+                + load_ps * load * (100 - load) / 2500)
+    return func
+
+
+@pytest.mark.parametrize("slew_ps, load_ps, split", [
+    (0.6, 0.5, "slew"),
+    (0.5, 0.6, "load"),
+    (0.5005, 0.5, "slew"),
+    (0.5, 0.5005, "load"),
+    (0.55, 0.55, "slew"),
+    (0.4995, 0.5, "none"),
+    (0.5, 0.4995, "none"),
+    (0.9, 0.05, "none"),
+    (0.05, 0.9, "none"),
+])
+def test_centre_blame(slew_ps, load_ps, split):
+    # Each edge midpoint is within the 1 ps floor, so only the centre (slew_ps + load_ps) can fail
+    print(f"bumps of {slew_ps} ps in slew and {load_ps} ps in load, expecting a split of {split}")
+    func = bumps(slew_ps, load_ps)
+    assert len(set(func(np.array([0.0, 0.0, 100.0, 100.0]), np.array([0.0, 100.0, 0.0, 100.0])))) == 4
+    index_1, index_2, _ = refine_table(func, [0.0, 100.0], [0.0, 100.0], rel=0.0, floor_ps=1.0)
+    print(f"  slew {index_1.tolist()}, load {index_2.tolist()}")
+    assert list(index_1) == ([0.0, 50.0, 100.0] if split == "slew" else [0.0, 100.0])
+    assert list(index_2) == ([0.0, 50.0, 100.0] if split == "load" else [0.0, 100.0])
+
+
+def test_garbled_midpoint_fails():
+    # NaN between grid points only, so the grid itself evaluates cleanly
+    def func(slew, load):
+        inside = np.isin(slew, KIT_SLEW)
+        return np.where(inside, slew_bend(slew, load), np.nan)
+
+    print("checking a model that gives NaN between grid points fails")
+    with pytest.raises(ValueError, match="NaN"):
+        refine_table(func, KIT_SLEW, KIT_LOAD, group="cell_rise")
