@@ -41,7 +41,10 @@ def signoff_compare(flow, cells, report):
     written_path = flow.build / "lib" / "written.json"
     if not written_path.is_file():
         raise ValueError(f"no {written_path}; run the write stage first")
-    written = {cell for names in json.loads(written_path.read_text()).values() for cell in names}
+    try:
+        written = {cell for names in json.loads(written_path.read_text()).values() for cell in names}
+    except (json.JSONDecodeError, AttributeError, TypeError) as error:
+        raise ValueError(f"{written_path} can't be read: {error}") from error
     rows = flow.compare_signoff([cell for cell in cells if cell.name in written], report)
     worst = 0.0
     for cell, corner, label, group, slew, load, own, theirs, difference in rows:

@@ -8,7 +8,7 @@ from mocorr.space import QUIET, Space
 
 SPACE = Space()
 
-# Blocks of face_design in order: axis and the end it sits at
+# Axis and end of each block of face_design, in order
 FACES = [(0, "low"), (0, "high"), (1, "low"), (1, "high")]
 
 

@@ -37,7 +37,7 @@ def check_off_grid(func, index_1, index_2, values, seed):
     assert last <= 1
 
 
-# Curvature along one axis only; the slew-load term is bilinear, so it adds no error
+# Curvature along one axis only (the slew-load term is bilinear and adds no error)
 def slew_bend(slew, load):
     return 25 + 1.8 * load + 0.03 * slew + 3 * np.sqrt(slew) + 0.002 * slew * load
 
@@ -104,8 +104,8 @@ def test_product_off_centre():
     assert worst <= 1
 
 
-# Bumps of a ps at the slew midpoint and b ps at the load midpoint of a 0..100 cell; the tilt makes
-# every corner differ and adds no interpolation error
+# Bumps at the slew and load midpoints of a 0..100 cell. The tilt makes every corner differ and adds
+# no interpolation error.
 def bumps(slew_ps, load_ps):
     def func(slew, load):
         return (500 + 2 * slew + 3 * load + slew_ps * slew * (100 - slew) / 2500
