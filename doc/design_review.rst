@@ -4,8 +4,8 @@ Design review
 This table keeps every finding of the design reviews with its severity, the fix and the test or run
 that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
 
-First review of the plan
-------------------------
+First design review
+-------------------
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +89,8 @@ First review of the plan
      - Path decks include the kit netlist itself; path correlation is not claimed as a catcher.
      - Not built yet: ``scope:paths``.
 
-Second review of the plan
--------------------------
+Second design review
+--------------------
 
 .. list-table::
    :header-rows: 1

@@ -10,7 +10,7 @@ from mocorr import kitlib
 from mocorr.kitlib import KitLibertyError
 
 CASES = Path(__file__).parent / "cases"
-KIT_LIB = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+KIT_LIB = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
            / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
 GOOD = CASES / "liberty_header_good.lib"
 

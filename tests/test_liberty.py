@@ -12,21 +12,11 @@ from mocorr import kitlib
 from mocorr.liberty import (
     CellSpec, Condition, PinSpec, RefinementMiss, Table, TimingArc, bilinear, refine_table, write_library,
 )
+from support import KIT_LOAD, KIT_SLEW, ratio_to_limit
 
 CASES = Path(__file__).parent / "cases"
-KIT_LIB = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+KIT_LIB = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
            / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
-
-# Delay grid of the kit template (ps, fF)
-KIT_SLEW = np.array([18.6, 96.6, 174.0, 329.4, 640.8, 1263.0, 2507.4])
-KIT_LOAD = np.array([1.0, 23.4, 39.0, 64.8, 108.0, 180.0, 300.0])
-
-
-def ratio_to_limit(index_1, index_2, values, func, slew, load, rel=0.005, floor_ps=0.2):
-    exact = func(slew, load)
-    error = np.abs(bilinear(index_1, index_2, values, slew, load) - exact)
-    return error / np.maximum(rel * np.abs(exact), floor_ps)
-
 
 # Bilinear interpolation
 

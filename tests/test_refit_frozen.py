@@ -8,6 +8,7 @@ from scipy.stats import qmc
 
 from mocorr.surrogates import METHODS, ResponseModel, choose_method
 from mocorr.space import Space
+from support import Flat
 
 SPACE = Space()
 POINTS = 60
@@ -20,17 +21,6 @@ def delay_ps(points):
 
 def samples(count, seed):
     return SPACE.from_unit(qmc.LatinHypercube(d=SPACE.dimension, seed=seed).random(count))
-
-
-class Flat:
-    """Predicts the training mean everywhere, a clearly worse method."""
-
-    def fit(self, X_unit, y):
-        self.mean = float(np.mean(y))
-        return self
-
-    def predict(self, X_unit):
-        return np.full(len(X_unit), self.mean)
 
 
 @pytest.fixture(scope="module")

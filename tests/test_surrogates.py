@@ -12,6 +12,7 @@ from scipy.stats import qmc
 from mocorr.evaluate import judge
 from mocorr.space import Axis, Space, response_forward
 from mocorr.surrogates import METHODS, RBF, Kriging, ResponseModel, choose_method, score_ratios
+from support import Flat
 
 SPACE = Space()
 
@@ -35,17 +36,6 @@ def samples(space, count, seed):
 
 def held_out(space, count, seed):
     return space.from_unit(np.random.default_rng(seed).random((count, space.dimension)))
-
-
-class Flat:
-    """Predicts the training mean everywhere, a clearly worse method."""
-
-    def fit(self, X_unit, y):
-        self.mean = float(np.mean(y))
-        return self
-
-    def predict(self, X_unit):
-        return np.full(len(X_unit), self.mean)
 
 
 @pytest.fixture(scope="module")
