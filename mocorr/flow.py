@@ -5,7 +5,6 @@ import json
 import math
 import re
 import shutil
-from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +14,7 @@ from . import catalogue, decks, evaluate, kitlib, liberty, runner, sampling
 from . import kit as kitmod
 from .space import Space
 from .study import run_identity
+from .surrogates import ResponseModel, choose_method
 
 INPUTS = ["slew_ps", "load_ff", "vdd", "temp"]
 GROUPS = ("train", "spread", "condition")
@@ -211,7 +211,6 @@ class Flow:
 
     # evaluate
     def evaluate(self, cells):
-        from .surrogates import ResponseModel  # noqa: F401  (joblib needs the class importable)
         folder = self.evaluate_folder
         if folder.exists():
             shutil.rmtree(folder)
@@ -498,8 +497,6 @@ def check_failure_share(table, group, failed, total, limit=0.02):
 
 
 def fit_response(folder, response, X, y, methods, seed):
-    from .surrogates import ResponseModel, choose_method
-    from .space import Space
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kind = "delay" if ".cell_" in response else "slew"
@@ -515,7 +512,6 @@ def fit_response(folder, response, X, y, methods, seed):
 
 
 def load_model(path):
-    from .surrogates import ResponseModel
     return ResponseModel.load(path)
 
 
