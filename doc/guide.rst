@@ -171,78 +171,31 @@ write it, and A to Y reached 20.76 % (cell_rise).
 Budget
 ------
 
-Run ``ci-20261219-cb6886`` ran ``.ci/run`` on a clean clone pinned to two cores with an empty ``HOME``.
+Run ``ci-20261219-2f3a8a`` ran ``.ci/run`` on a clean clone pinned to two cores with an empty ``HOME``.
+It found no ``../shared`` beside the clone, so ``signoff`` left its ``lock`` check out.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Measured on two cores
-   * - install (venv, pip), the rest of 1116 s
-     - about 97 s
-   * - unit tests (411 passed, 2 expected failures, ngspice cross-checks included)
+   * - install (venv, pip)
+     - 51 s
+   * - unit tests (450 passed, 2 expected failures, ngspice cross-checks included)
      - 50 s
    * - runs (1212 samples, none cached)
-     - 232 s
+     - 257 s
    * - fitting (24 responses, Kriging and RBF, 5-fold choice)
-     - 79 s
+     - 80 s
    * - evaluation
-     - 1 s
+     - 0.4 s
    * - Liberty (pin capacitance runs included)
-     - 16 s
-   * - accuracy check
-     - 5 s
+     - 15 s
    * - ``signoff run`` with four faults
-     - about 570 s, of which the faults took 532 s
-   * - ``mocorr signoff-compare``
-     - 10 s
+     - about 440 s, of which the faults took 405 s
    * - whole ``.ci/run``
-     - 1116 s (18.6 min)
+     - 896 s (15 min)
 
-The ``daily`` study (1764 samples) took 144 s to simulate and 78 s to fit on five cores.
-
-Liberty
--------
-
-The writer copies the kit header's units, thresholds and slew derate, sets the operating conditions to
-the written supply and temperature, and writes ``pg_pin`` groups with a ``voltage_map``. Each table
-starts on the kit's 7 by 7 grid. A point is inserted midway in an interval wherever bilinear
-interpolation differs from the surrogate by more than 0.5 % or 0.2 ps, until no interval needs one; an
-axis that would pass 16 points leaves the arc out. At a cell centre only the larger of the slew and load
-terms of the error takes the blame. ``mocorr signoff-compare`` simulates one grid point of each written
-arc with the project's own decks and compares it with the ``ngspice_ps`` of signoff's report; their
-difference must stay within the 1 % share of the simulator.
-
-Sign-off and planted faults
----------------------------
-
-``signoff/mocorr.toml`` includes the locked ``signoff/mocorr.limits.toml``, names both cells and both
-written conditions, and lists four planted faults. Each fault is a patch in ``tests/faults/`` applied to a
-copy of the project.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Fault
-     - Patched part
-     - Build in the copy
-     - Caught by
-   * - rise and fall swapped on the sg13g2_dfrbp_1 CLK to Q arc
-     - Liberty writer
-     - ``mocorr write``
-     - signoff ``arcs`` on that arc's delay items
-   * - load axis scaled by 1000
-     - Liberty writer
-     - ``mocorr write``
-     - signoff ``arcs``
-   * - supply column mirrored before fitting
-     - fit stage
-     - ``mocorr fit`` and ``evaluate`` of sg13g2_dfrbp_1
-     - ``mocorr accuracy`` printing the CLK to Q miss
-   * - Q output stage length doubled in the flop's netlist
-     - netlist preparation
-     - ``simulate`` and ``fit`` of sg13g2_dfrbp_1, then ``evaluate`` and ``write``
-     - signoff ``arcs`` on sg13g2_dfrbp_1
-
-Only ``SIGNOFF PASS`` is signed off. While ``signoff/pending`` holds a row, the best verdict is
-``SIGNOFF OPEN``.
+An earlier run on the same two cores (``ci-20261219-cb6886``) used eight workers for ngspice and took
+18.6 min, the faults alone 532 s. The ``daily`` study (1764 samples) took 144 s to simulate and 78 s to
+fit on five cores.
