@@ -168,6 +168,52 @@ load are both small, and the table may hold 16. The ``daily`` study (run ``daily
 Latin hypercube points) brought B to Y within the specification's 5 % but not within the 3.5 % needed to
 write it, and A to Y reached 20.76 % (cell_rise).
 
+Liberty
+-------
+
+The writer copies the kit header's units, thresholds and slew derate, sets the operating conditions to
+the written supply and temperature, and writes ``pg_pin`` groups with a ``voltage_map``. Each table
+starts on the kit's 7 by 7 grid. A point is inserted midway in an interval wherever bilinear
+interpolation differs from the surrogate by more than 0.5 % or 0.2 ps, until no interval needs one; an
+axis that would pass 16 points leaves the arc out. At a cell centre only the larger of the slew and load
+terms of the error takes the blame. ``mocorr signoff-compare`` simulates one grid point of each written
+arc with the project's own decks and compares it with the ``ngspice_ps`` of signoff's report; their
+difference must stay within the 1 % share of the simulator.
+
+Sign-off and planted faults
+---------------------------
+
+``signoff/mocorr.toml`` includes the locked ``signoff/mocorr.limits.toml``, names both cells and both
+written conditions, and lists four planted faults. Each fault is a patch in ``tests/faults/`` applied to a
+copy of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patched part
+     - Build in the copy
+     - Caught by
+   * - rise and fall swapped on the sg13g2_dfrbp_1 CLK to Q arc
+     - Liberty writer
+     - ``mocorr write``
+     - signoff ``arcs`` on that arc's delay items
+   * - load axis scaled by 1000
+     - Liberty writer
+     - ``mocorr write``
+     - signoff ``arcs``
+   * - supply column mirrored before fitting
+     - fit stage
+     - ``mocorr fit`` and ``evaluate`` of sg13g2_dfrbp_1
+     - ``mocorr accuracy`` printing the CLK to Q miss
+   * - Q output stage length doubled in the flop's netlist
+     - netlist preparation
+     - ``simulate`` and ``fit`` of sg13g2_dfrbp_1, then ``evaluate`` and ``write``
+     - signoff ``arcs`` on sg13g2_dfrbp_1
+
+Only ``SIGNOFF PASS`` is signed off. While ``signoff/pending`` holds a row, the best verdict is
+``SIGNOFF OPEN``.
+
 Budget
 ------
 
