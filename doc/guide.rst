@@ -70,7 +70,7 @@ fastest corner of the box (1.70 V, -50 C, 18.6 ps, 1 fF) and at the slowest (0.7
 300 fF). No delay or slew of sg13g2_dfrbp_1 moved by more than 0.051 %, and a sample took about 1 s of
 ngspice alone and about the same in a batch. Without the tight tolerances the same halving moved the
 fastest corner's output slews by 1.3 to 1.6 %. For comparison, a global 1 ps step limit over a fixed
-25 ns window took 12.4 s for the fastest-corner sample while other runs shared the machine.
+32 ns window took 12.4 s for the fastest-corner sample while other runs shared the machine.
 
 Sampling and fitting
 --------------------
