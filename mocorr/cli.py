@@ -24,14 +24,19 @@ def accuracy_check(flow, pending_path):
     rows = pending.read_pending(pending_path)
     rows = [row for row in rows if not row.key.startswith("accuracy:") or row.key in summary["arcs"]
             or pending.is_gate(row.key)]
+    from .flow import arc_passes_at
     written_path = flow.build / "lib" / "written.json"
     written = []
     if written_path.is_file():
         try:
-            cells = {cell for names in json.loads(written_path.read_text()).values() for cell in names}
+            libraries = {condition: set(names) for condition, names in json.loads(written_path.read_text()).items()}
         except (json.JSONDecodeError, AttributeError, TypeError) as error:
             raise ValueError(f"{written_path} can't be read: {error}") from error
-        written = [key for key, arc in summary["arcs"].items() if arc["cell"] in cells]
+
+        # an arc written at a condition must pass there
+        for condition, cells in libraries.items():
+            written += [key for key, arc in summary["arcs"].items()
+                        if arc["cell"] in cells and not arc_passes_at(arc, condition)]
     return pending.compare_misses(misses, rows, written)
 
 
@@ -76,11 +81,26 @@ def main(argv=None):
     compare.add_argument("--build", default="build")
     compare.add_argument("--cells", nargs="+", help="only these cells of the study")
     compare.add_argument("--report", default="build/signoff/mocorr/report.json")
+    request = commands.add_parser("liberty", help="write Liberty at a supply and temperature from an existing fit")
+    request.add_argument("--vdd", type=float, required=True, help="supply in V")
+    request.add_argument("--temp", type=float, required=True, help="temperature in C")
+    request.add_argument("--process", default="tt", help="process corner")
+    request.add_argument("--name", help="condition and library name (default like tt_1p55V_m20C)")
+    request.add_argument("--kit", default=None, help="process kit (this release: ihp-sg13g2)")
+    request.add_argument("--study", default="daily")
+    request.add_argument("--build", default="build")
+    request.add_argument("--cells", nargs="+", help="only these cells of the study")
+    curve = commands.add_parser("curve", help="learning curve of training budgets on the study's held-out groups")
+    curve.add_argument("--budgets", type=int, nargs="+", required=True, help="Latin hypercube points a table")
+    curve.add_argument("--kinds", nargs="+", help="only tables of these deck kinds (clock_arc, comb_arc)")
+    curve.add_argument("--study", default="daily")
+    curve.add_argument("--build", default="build")
+    curve.add_argument("--cells", nargs="+", help="only these cells of the study")
     arguments = parser.parse_args(argv)
 
     from .flow import Flow, FlowError
-    from .kit import KitError
-    from .study import StudyError
+    from .kit import KitError, find_kit
+    from .study import StudyError, requested
     try:
         study = load(arguments.study)
         if arguments.cells:
@@ -88,7 +108,12 @@ def main(argv=None):
             if unknown:
                 raise StudyError(f"cells {sorted(unknown)} are not in the study {study.name}")
             study.cells = [cell for cell in study.cells if cell in arguments.cells]
-        flow = Flow(study, arguments.build)
+        kit = find_kit(pdk=getattr(arguments, "kit", None))
+        condition = None
+        if arguments.command == "liberty":
+            condition = requested(arguments.process, arguments.vdd, arguments.temp, arguments.name,
+                                  study.processes)
+        flow = Flow(study, arguments.build, kit)
         print(f"mocorr: run {flow.identity}, study {study.name}, {study.worker_count} workers")
         if arguments.command == "accuracy":
             problems = accuracy_check(flow, Path(arguments.pending))
@@ -99,6 +124,22 @@ def main(argv=None):
         cells = flow.catalogue()
         if arguments.command == "signoff-compare":
             return signoff_compare(flow, cells, arguments.report)
+        if arguments.command == "curve":
+            from .curve import learning_curve, write_curve
+            start = time.time()
+            records = learning_curve(flow, cells, arguments.budgets, arguments.kinds)
+            report = write_curve(records, flow.build / "curve", flow.identity, study.name)
+            print(f"mocorr: curve done in {time.time() - start:.1f} s, {flow.new_runs} new ngspice runs, "
+                  f"report {report}")
+            return 0
+        if arguments.command == "liberty":
+            start = time.time()
+            mark = " (extrapolated temperature)" if condition.extrapolated else ""
+            print(f"mocorr: liberty {condition.name}: {condition.process}, {condition.vdd:g} V, "
+                  f"{condition.temp:g} C{mark}")
+            wrote = flow.liberty(cells, condition)
+            print(f"mocorr: liberty done in {time.time() - start:.1f} s, {flow.new_runs} new ngspice runs")
+            return 0 if wrote else 1
         stages = STAGES if arguments.command == "run" else (arguments.command,)
         for stage in stages:
             start = time.time()

@@ -16,6 +16,7 @@ DELAY_VARIABLES = ["input_net_transition", "total_output_net_capacitance"]
 PIN_DIRECTIONS = ("input", "output", "inout")
 NAME_PATTERN = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 CAP_UNIT_PATTERN = re.compile(r"^\s*(\d+(?:\.\d*)?)\s*,?\s*([A-Za-z]+)\s*$")
+QUARTERS = np.array([0.0, 0.25, 0.5, 0.75])
 
 
 @dataclass
@@ -49,6 +50,8 @@ class PinSpec:
     max_capacitance_ff: float | None = None
     max_transition_ps: float | None = None
     timing: list = field(default_factory=list)
+    rise_capacitance_range_ff: tuple | None = None
+    fall_capacitance_range_ff: tuple | None = None
 
 
 @dataclass
@@ -134,12 +137,11 @@ def _midpoints(index):
     return 0.5 * (index[:-1] + index[1:])
 
 
-def _interleave(index):
-    # grid values and midpoints in order
-    points = np.empty(2 * index.size - 1)
-    points[0::2] = index
-    points[1::2] = _midpoints(index)
-    return points
+def _lattice(index):
+    # Quarter points of every interval, then the last grid value. Fraction 0 gives the grid values exactly.
+    steps = np.diff(index)
+    points = index[:-1, None] + QUARTERS[None, :] * steps[:, None]
+    return np.append(points.ravel(), index[-1])
 
 
 def _excess(error, reference, rel, floor_ps):
@@ -150,33 +152,41 @@ def _excess(error, reference, rel, floor_ps):
     return ratio
 
 
-def _needs(func, index_1, index_2, values, rel, floor_ps, group):
-    """Excess ratio for every interval of both axes, over every sample along it."""
-    samples_1 = _interleave(index_1)
-    samples_2 = _interleave(index_2)
-    slew, load = np.meshgrid(samples_1, samples_2, indexing="ij")
+def _needs(func, index_1, index_2, rel, floor_ps, group):
+    """Grid values and the excess ratio for every interval of both axes, over the quarter lattice."""
+    slew, load = np.meshgrid(_lattice(index_1), _lattice(index_2), indexing="ij")
     exact = _evaluate(func, slew, load, group)
+    values = exact[0::4, 0::4].copy()
     error = bilinear(index_1, index_2, values, slew, load) - exact
     ratio = _excess(error, exact, rel, floor_ps)
 
-    # The error at a cell centre is the axis 1 error along the middle row plus the mean axis 2
-    # error of the two edges. Only the larger term takes the blame, and only past half the limit,
-    # so a curve in slew alone never splits the load axis and one bend is never split twice.
-    centre_error = error[1::2, 1::2]
-    edge_error_2 = error[0::2, 1::2]
-    term_2 = 0.5 * (edge_error_2[:-1] + edge_error_2[1:])
-    term_1 = centre_error - term_2
-    centre_exact = exact[1::2, 1::2]
-    centre_limit = 0.5 * np.maximum(rel * np.abs(centre_exact), floor_ps)
-    centre_bad = ratio[1::2, 1::2] > 1
-    blame_1 = centre_bad & (np.abs(term_1) > centre_limit) & (np.abs(term_1) >= np.abs(term_2))
-    blame_2 = centre_bad & (np.abs(term_2) > centre_limit) & (np.abs(term_2) > np.abs(term_1))
+    # Place each lattice point in its cell
+    count_1, count_2 = exact.shape
+    position_1 = np.arange(count_1)
+    low_1 = 4 * np.minimum(position_1 // 4, index_1.size - 2)
+    fraction_1 = (position_1 - low_1) / 4.0
+    on_line_1 = position_1 % 4 == 0
+    on_line_2 = np.arange(count_2) % 4 == 0
 
-    # Axis 1 at its midpoints, axis 2 at its midpoints
-    along_1 = ratio[1::2, 0::2].max(axis=1)
-    along_2 = ratio[0::2, 1::2].max(axis=0)
-    along_1 = np.maximum(along_1, np.where(blame_1, ratio[1::2, 1::2], 0).max(axis=1))
-    along_2 = np.maximum(along_2, np.where(blame_2, ratio[1::2, 1::2], 0).max(axis=0))
+    # The error inside a cell is the axis 2 error along the two slew grid lines, interpolated in slew,
+    # plus an axis 1 remainder. Only the larger term takes the blame, and only past half the limit,
+    # so a curve in slew alone never splits the load axis and one bend is never split twice.
+    term_2 = (1 - fraction_1)[:, None] * error[low_1] + fraction_1[:, None] * error[low_1 + 4]
+    term_1 = error - term_2
+    half_limit = 0.5 * np.maximum(rel * np.abs(exact), floor_ps)
+    inside = ~on_line_1[:, None] & ~on_line_2[None, :] & (ratio > 1)
+    blame_1 = inside & (np.abs(term_1) > half_limit) & (np.abs(term_1) >= np.abs(term_2))
+    blame_2 = inside & (np.abs(term_2) > half_limit) & (np.abs(term_2) > np.abs(term_1))
+
+    # Points on a load grid line blame the slew axis, points on a slew grid line the load axis
+    blame_1 |= ~on_line_1[:, None] & on_line_2[None, :]
+    blame_2 |= on_line_1[:, None] & ~on_line_2[None, :]
+    mask_1 = np.where(blame_1, ratio, 0.0)
+    mask_2 = np.where(blame_2, ratio, 0.0)
+
+    # Worst ratio of each interval; the last lattice row and column lie on grid lines and blame nothing there
+    along_1 = mask_1.max(axis=1)[:-1].reshape(index_1.size - 1, 4).max(axis=1)
+    along_2 = mask_2.max(axis=0)[:-1].reshape(index_2.size - 1, 4).max(axis=1)
 
     # Worst point for the report
     def worst(mask_ratio):
@@ -186,16 +196,10 @@ def _needs(func, index_1, index_2, values, rel, floor_ps, group):
         percent = 100.0 * magnitude / reference if reference > 0 else math.inf
         return magnitude, percent
 
-    mask_1 = np.zeros_like(ratio)
-    mask_1[1::2, 0::2] = ratio[1::2, 0::2]
-    mask_1[1::2, 1::2] = np.where(blame_1, ratio[1::2, 1::2], 0)
-    mask_2 = np.zeros_like(ratio)
-    mask_2[0::2, 1::2] = ratio[0::2, 1::2]
-    mask_2[1::2, 1::2] = np.where(blame_2, ratio[1::2, 1::2], 0)
-    return (along_1, worst(mask_1)), (along_2, worst(mask_2))
+    return values, ((along_1, worst(mask_1)), (along_2, worst(mask_2)))
 
 
-def refine_table(func, index_1_ps, index_2_ff, rel=0.005, floor_ps=0.2, max_points=16, group=None):
+def refine_table(func, index_1_ps, index_2_ff, rel=0.005, floor_ps=0.2, max_points=32, group=None):
     axes = [_axis(index_1_ps, "index_1"), _axis(index_2_ff, "index_2")]
     names = ("index_1 (slew)", "index_2 (load)")
     for axis, name in zip(axes, names):
@@ -205,9 +209,7 @@ def refine_table(func, index_1_ps, index_2_ff, rel=0.005, floor_ps=0.2, max_poin
         raise ValueError("rel and floor_ps must not be negative")
 
     while True:
-        slew, load = np.meshgrid(axes[0], axes[1], indexing="ij")
-        values = _evaluate(func, slew, load, group)
-        needs = _needs(func, axes[0], axes[1], values, rel, floor_ps, group)
+        values, needs = _needs(func, axes[0], axes[1], rel, floor_ps, group)
         if all(np.all(ratio <= 1) for ratio, _ in needs):
             return axes[0], axes[1], values
 
@@ -246,6 +248,21 @@ def _finite_positive(value, what):
     if not math.isfinite(value) or value <= 0:
         raise ValueError(f"{what} must be a positive number, got {value}")
     return value
+
+
+def _capacitance_range(pair, what):
+    if pair is None:
+        return None
+    if isinstance(pair, (str, bytes)) or not hasattr(pair, "__len__") or len(pair) != 2:
+        raise ValueError(f"{what} must be a (low, high) pair in fF, got {pair!r}")
+    if any(isinstance(value, bool) or not isinstance(value, numbers.Real) for value in pair):
+        raise ValueError(f"{what} must hold two numbers, got {pair!r}")
+    low, high = (float(value) for value in pair)
+    if not (math.isfinite(low) and math.isfinite(high)) or low <= 0 or high <= 0:
+        raise ValueError(f"{what} must hold two finite positive numbers, got ({low}, {high})")
+    if low > high:
+        raise ValueError(f"{what} runs from {low} fF down to {high} fF, low must not exceed high")
+    return low, high
 
 
 def _checked_table(table, where):
@@ -373,6 +390,10 @@ def _pin_lines(pin, cell, pin_names, template_name, header):
         raise ValueError(f"{where}: an input pin cannot carry delay tables")
     if pin.function is not None and not driven:
         raise ValueError(f"{where}: an input pin cannot have a function")
+    range_names = ("rise_capacitance_range", "fall_capacitance_range")
+    if not loading and any(getattr(pin, name + "_ff") is not None for name in range_names):
+        raise ValueError(f"{where}: an output pin cannot carry a capacitance range")
+    ranges = {name: _capacitance_range(getattr(pin, name + "_ff"), f"{where} {name}") for name in range_names}
 
     cap_scale = header.cap_scale_ff
     lines = [
@@ -395,6 +416,9 @@ def _pin_lines(pin, cell, pin_names, template_name, header):
             value = _finite_positive(getattr(pin, attribute + "_ff"), f"{where} {attribute}")
             if value is not None:
                 lines.append(f"      {attribute} : {_number(value / cap_scale)};")
+        for attribute, pair in ranges.items():
+            if pair is not None:
+                lines.append(f"      {attribute} ({_number_list(np.asarray(pair) / cap_scale)});")
     max_capacitance = _finite_positive(pin.max_capacitance_ff, f"{where} max_capacitance")
     if max_capacitance is not None:
         lines.append(f"      max_capacitance : {_number(max_capacitance / cap_scale)};")

@@ -75,6 +75,7 @@ class Cache:
     def __init__(self, folder, inputs_digest):
         self.folder = Path(folder)
         self.inputs_digest = inputs_digest
+        self.misses = 0
 
     def key(self, job, sample):
         digest = hashlib.sha256()
@@ -90,6 +91,7 @@ class Cache:
     def get(self, key):
         path = self.path(key)
         if not path.is_file():
+            self.misses += 1
             return None
         return json.loads(path.read_text())
 

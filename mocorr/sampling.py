@@ -12,9 +12,17 @@ def table_seed(study_seed, table, purpose):
     return int.from_bytes(digest[:4], "little")
 
 
-def latin_hypercube(space, count, seed):
-    # draw unit samples
-    sampler = qmc.LatinHypercube(d=space.dimension, seed=seed)
+# Latin hypercube optimizations that scipy offers and a study may name
+OPTIMIZATIONS = ("none", "random-cd")
+
+
+def latin_hypercube(space, count, seed, optimization="none"):
+    if optimization not in OPTIMIZATIONS:
+        raise ValueError(f"unknown Latin hypercube optimization {optimization!r}; known: {', '.join(OPTIMIZATIONS)}")
+
+    # draw unit samples, lowering their centred discrepancy when asked, which leaves fewer holes
+    sampler = qmc.LatinHypercube(d=space.dimension, seed=seed,
+                                 optimization=None if optimization == "none" else optimization)
     unit = sampler.random(count)
 
     # map to physical units
@@ -42,9 +50,9 @@ def face_design(space, count, seed):
     return points
 
 
-def training_design(space, count, seed, faces=0):
+def training_design(space, count, seed, faces=0, optimization="none"):
     """Latin hypercube with every corner of the box and points on the slew and load faces added."""
-    parts = [space.corners(), latin_hypercube(space, count, seed)]
+    parts = [space.corners(), latin_hypercube(space, count, seed, optimization)]
     if faces:
         parts.append(face_design(space, faces, seed + 1))
     return np.vstack(parts)

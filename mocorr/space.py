@@ -33,8 +33,8 @@ class Axis:
 
 
 # Quiet family: slew (ps), load (fF), supply (V), temperature (C)
-# The supply is scaled as log(vdd - 0.45 V), near the devices' threshold, which straightens the steep
-# rise of delay at low supply; 5-fold cross-validation on training points preferred it to a linear axis.
+# Designs are drawn on these axes. The supply is scaled as log(vdd - 0.45 V), near the devices'
+# threshold, which places more points where delay rises steeply at low supply.
 QUIET = (
     Axis("slew_ps", 18.6, 2507.4, log=True),
     Axis("load_ff", 1.0, 300.0, log=True),
@@ -80,15 +80,16 @@ class Space:
         return np.all((unit >= -1e-9) & (unit <= 1 + 1e-9), axis=1)
 
 
-# Response scales: delays may be negative on slow inputs, so they use asinh(delay / 20 ps), which is
-# logarithmic above about 40 ps and linear through zero; cross-validation preferred 20 ps to 1 ps.
+# Response scales: delays may be negative on slow inputs, so they use asinh(delay / s), which is
+# logarithmic above a few s and linear through zero. The scale s of each response comes from its
+# transform menu; 20 ps is the first-slice value.
 DELAY_SCALE_PS = 20.0
 
 
-def response_forward(kind, values):
+def response_forward(kind, values, scale_ps=DELAY_SCALE_PS):
     values = np.asarray(values, dtype=float)
     if kind == "delay":
-        return np.arcsinh(values / DELAY_SCALE_PS)
+        return np.arcsinh(values / scale_ps)
     if kind == "slew":
         if np.any(values <= 0):
             raise ValueError("a slew must be positive to be fitted on a log scale")
@@ -98,12 +99,62 @@ def response_forward(kind, values):
     raise ValueError(f"unknown response kind {kind!r}")
 
 
-def response_inverse(kind, values):
+def response_inverse(kind, values, scale_ps=DELAY_SCALE_PS):
     values = np.asarray(values, dtype=float)
     if kind == "delay":
-        return np.sinh(values) * DELAY_SCALE_PS
+        return np.sinh(values) * scale_ps
     if kind == "slew":
         return np.exp(values)
     if kind == "linear":
         return values
     raise ValueError(f"unknown response kind {kind!r}")
+
+
+@dataclass(frozen=True)
+class Transform:
+    """Shifts of the fitting axes and the delay scale of one response.
+
+    Slew is fitted as log(slew + a), load as log(load + c), supply as log(vdd - v) and a delay as
+    asinh(delay / s); temperature stays linear.
+    """
+    slew_shift_ps: float = 0.0
+    load_shift_ff: float = 0.0
+    supply_shift_v: float = 0.45
+    delay_scale_ps: float = DELAY_SCALE_PS
+
+    def __post_init__(self):
+        values = [self.slew_shift_ps, self.load_shift_ff, self.supply_shift_v, self.delay_scale_ps]
+        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and np.isfinite(value)
+                   for value in values):
+            raise ValueError(f"transform values must be finite numbers, got {values}")
+        slew, load, vdd = QUIET[0], QUIET[1], QUIET[2]
+        if slew.low + self.slew_shift_ps <= 0:
+            raise ValueError(f"slew shift {self.slew_shift_ps} ps leaves log(slew + a) undefined at {slew.low} ps")
+        if load.low + self.load_shift_ff <= 0:
+            raise ValueError(f"load shift {self.load_shift_ff} fF leaves log(load + c) undefined at {load.low} fF")
+        if vdd.low - self.supply_shift_v <= 0:
+            raise ValueError(f"supply shift {self.supply_shift_v} V leaves log(vdd - v) undefined at {vdd.low} V")
+        if self.delay_scale_ps <= 0:
+            raise ValueError(f"delay scale {self.delay_scale_ps} ps must be positive")
+
+    def space(self):
+        slew, load, vdd, temp = QUIET
+        return Space((
+            Axis(slew.name, slew.low, slew.high, log=True, shift=-float(self.slew_shift_ps)),
+            Axis(load.name, load.low, load.high, log=True, shift=-float(self.load_shift_ff)),
+            Axis(vdd.name, vdd.low, vdd.high, log=True, shift=float(self.supply_shift_v)),
+            temp,
+        ))
+
+    def text(self, kind):
+        parts = [f"log(slew + {self.slew_shift_ps:g} ps)", f"log(load + {self.load_shift_ff:g} fF)",
+                 f"log(vdd - {self.supply_shift_v:g} V)"]
+        if kind == "delay":
+            parts.append(f"asinh(d / {self.delay_scale_ps:g} ps)")
+        elif kind == "slew":
+            parts.append("log(slew)")
+        return ", ".join(parts)
+
+    def as_dict(self):
+        return {"slew_shift_ps": self.slew_shift_ps, "load_shift_ff": self.load_shift_ff,
+                "supply_shift_v": self.supply_shift_v, "delay_scale_ps": self.delay_scale_ps}

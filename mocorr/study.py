@@ -10,11 +10,18 @@ from importlib import resources
 from pathlib import Path
 
 from .kit import CORNERS
-from .space import WRITTEN_TEMP, WRITTEN_VDD
+from .sampling import OPTIMIZATIONS
+from .transforms import DEFAULT_MENU, MenuError, check_menu
+from .space import QUIET, WRITTEN_TEMP, WRITTEN_VDD
 
-KEYS = {"name", "seed", "processes", "cells", "methods", "workers", "quiet", "condition"}
-QUIET_KEYS = {"train", "faces", "spread"}
+KEYS = {"name", "seed", "processes", "cells", "methods", "workers", "quiet", "condition", "transforms"}
+QUIET_KEYS = {"train", "faces", "spread", "spread_groups", "optimization"}
+DECK_KINDS = ("clock_arc", "comb_arc")
 CONDITION_KEYS = {"name", "process", "vdd", "temp"}
+
+
+# Temperatures strictly inside the training box may be written
+BOX_TEMP = (QUIET[3].low, QUIET[3].high)
 
 
 class StudyError(Exception):
@@ -41,12 +48,26 @@ class Study:
     cells: list
     methods: list
     workers: int
-    train: int
+    train: dict
     faces: int
     spread: int
     conditions: list
     text: str
     path: Path
+    spread_groups: int = 1
+    menu: dict = None
+    optimization: str = "none"
+
+    def train_count(self, kind):
+        """Latin hypercube points of a table of one deck kind, before corners and faces."""
+        if kind not in self.train:
+            raise StudyError(f"study {self.name} sets no training count for {kind} tables")
+        return self.train[kind]
+
+    @property
+    def spread_names(self):
+        """Names of the spread held-out groups: spread, then spread-2 and on, each from its own seed."""
+        return ["spread"] + [f"spread-{number}" for number in range(2, self.spread_groups + 1)]
 
     @property
     def worker_count(self):
@@ -55,6 +76,35 @@ class Study:
         # count the cores this process may run on, which a pinned CI run narrows
         cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
         return int(os.environ.get("MOCORR_WORKERS", 0)) or cores or 1
+
+
+def condition_name(process, vdd, temp):
+    """A Liberty-safe name such as tt_1p55V_m20C."""
+    volts = f"{vdd:.3f}".rstrip("0").rstrip(".")
+    if "." not in volts:
+        volts += ".0"
+    degrees = f"{abs(temp):g}".replace(".", "p")
+    return f"{process}_{volts.replace('.', 'p')}V_{'m' if temp < 0 else ''}{degrees}C"
+
+
+def requested(process, vdd, temp, name=None, processes=None):
+    """A written condition, checked against the written supply range and the training box."""
+    for what, value in (("supply", vdd), ("temperature", temp)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+            raise StudyError(f"the {what} must be a number, got {value!r}")
+    vdd, temp = float(vdd), float(temp)
+    name = name or condition_name(process, vdd, temp)
+    if process not in CORNERS:
+        raise StudyError(f"condition {name}: unknown process corner {process!r}; the kit has {', '.join(CORNERS)}")
+    if processes is not None and process not in processes:
+        raise StudyError(f"condition {name} is at {process}, which the study does not characterise")
+    if not WRITTEN_VDD[0] <= vdd <= WRITTEN_VDD[1]:
+        raise StudyError(f"condition {name} supply {vdd:g} V lies outside the written range "
+                         f"{WRITTEN_VDD[0]:g} to {WRITTEN_VDD[1]:g} V")
+    if not BOX_TEMP[0] < temp < BOX_TEMP[1]:
+        raise StudyError(f"condition {name} temperature {temp:g} C lies outside the training box "
+                         f"({BOX_TEMP[0]:g} to {BOX_TEMP[1]:g} C)")
+    return Condition(name, process, vdd, temp)
 
 
 def locate(name_or_path):
@@ -86,8 +136,12 @@ def load(name_or_path):
         if key not in data:
             raise StudyError(f"{where}: {key} is missing")
     quiet = data["quiet"]
-    if set(quiet) - QUIET_KEYS or QUIET_KEYS - set(quiet):
-        raise StudyError(f"{where}: [quiet] needs exactly {sorted(QUIET_KEYS)}")
+    required = QUIET_KEYS - {"spread_groups", "optimization"}
+    if set(quiet) - QUIET_KEYS or required - set(quiet):
+        raise StudyError(f"{where}: [quiet] needs {sorted(required)} and may set spread_groups and optimization")
+    optimization = quiet.get("optimization", "none")
+    if optimization not in OPTIMIZATIONS:
+        raise StudyError(f"{where}: [quiet] optimization {optimization!r} is not one of {', '.join(OPTIMIZATIONS)}")
     for process in data["processes"]:
         if process not in CORNERS:
             raise StudyError(f"{where}: unknown process corner {process!r}")
@@ -97,26 +151,36 @@ def load(name_or_path):
     for entry in data["condition"]:
         if set(entry) != CONDITION_KEYS:
             raise StudyError(f"{where}: a [[condition]] needs exactly {sorted(CONDITION_KEYS)}")
-        condition = Condition(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-        if condition.process not in data["processes"]:
-            raise StudyError(f"{where}: condition {condition.name} is at {condition.process}, "
-                             f"which the study does not characterise")
-        if not WRITTEN_VDD[0] <= condition.vdd <= WRITTEN_VDD[1]:
-            raise StudyError(f"{where}: condition {condition.name} supply {condition.vdd} V lies outside "
-                             f"the written range {WRITTEN_VDD[0]} to {WRITTEN_VDD[1]} V")
-        if not -50.0 < condition.temp < 135.0:
-            raise StudyError(f"{where}: condition {condition.name} temperature {condition.temp} C lies "
-                             f"outside the training box")
+        try:
+            condition = requested(entry["process"], entry["vdd"], entry["temp"], entry["name"], data["processes"])
+        except StudyError as error:
+            raise StudyError(f"{where}: {error}") from None
         conditions.append(condition)
-    for count in (quiet["train"], quiet["spread"]):
+    # training counts, one for every table or one for each deck kind
+    train = quiet["train"]
+    if isinstance(train, dict):
+        unknown = set(train) - set(DECK_KINDS)
+        if unknown or not train:
+            raise StudyError(f"{where}: [quiet] train names unknown deck kinds {sorted(unknown)}; "
+                             f"known: {', '.join(DECK_KINDS)}")
+    else:
+        train = {kind: train for kind in DECK_KINDS}
+    spread_groups = quiet.get("spread_groups", 1)
+    for count in list(train.values()) + [quiet["spread"], spread_groups]:
         if isinstance(count, bool) or not isinstance(count, int) or count < 1:
             raise StudyError(f"{where}: sample counts must be positive whole numbers")
     faces = quiet["faces"]
     if isinstance(faces, bool) or not isinstance(faces, int) or faces < 0 or faces % 4:
         raise StudyError(f"{where}: faces must be a whole number of fours")
+
+    # transform menus, the shipped ones when the study gives none
+    try:
+        menu = check_menu(data.get("transforms", DEFAULT_MENU))
+    except MenuError as error:
+        raise StudyError(f"{where}: [transforms]: {error}") from None
     return Study(data["name"], int(data["seed"]), list(data["processes"]), list(data["cells"]),
-                 list(data["methods"]), int(data.get("workers", 0)), quiet["train"], faces, quiet["spread"],
-                 conditions, text, path)
+                 list(data["methods"]), int(data.get("workers", 0)), train, faces, quiet["spread"],
+                 conditions, text, path, spread_groups, menu, optimization)
 
 
 def commit():

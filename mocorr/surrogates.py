@@ -14,7 +14,7 @@ from sklearn.model_selection import KFold
 from threadpoolctl import threadpool_limits
 
 from .evaluate import WRITE_ABS_PS, WRITE_REL, bound_ratio
-from .space import Space, response_forward, response_inverse
+from .space import Transform, response_forward, response_inverse
 
 
 def _checked_inputs(X, y=None):
@@ -34,9 +34,10 @@ def _checked_inputs(X, y=None):
 class Kriging:
     """Gaussian process with an anisotropic Matern 5/2 kernel and a small noise term."""
 
-    def __init__(self, restarts=3, random_state=0):
+    def __init__(self, restarts=3, random_state=0, start=None):
         self.restarts = restarts
         self.random_state = random_state
+        self.start = start
         self.kernel = None
         self.regressor = None
 
@@ -48,8 +49,9 @@ class Kriging:
     def fit(self, X_unit, y):
         X_unit, y = _checked_inputs(X_unit, y)
         frozen = self.kernel is not None
+        initial = self.start if self.start is not None else self._default_kernel(X_unit.shape[1])
         self.regressor = GaussianProcessRegressor(
-            kernel=self.kernel if frozen else self._default_kernel(X_unit.shape[1]),
+            kernel=self.kernel if frozen else initial,
             optimizer=None if frozen else "fmin_l_bfgs_b",
             normalize_y=True,
             n_restarts_optimizer=0 if frozen else self.restarts,
@@ -96,35 +98,51 @@ class RBF:
         return self.interpolator(_checked_inputs(X_unit))
 
 
-def _kriging(seed):
-    return Kriging(random_state=seed)
+def _kriging(seed, restarts=3, start=None):
+    return Kriging(restarts=restarts, random_state=seed, start=start)
 
 
-def _rbf(seed):
+def _rbf(seed, restarts=3, start=None):
     return RBF()
 
 
-# Factories by method name; each takes the seed and returns an unfitted model
+# Factories by method name; each takes the seed, the optimizer restarts and a fitted model to start
+# from, and returns an unfitted model
 METHODS = {"kriging": _kriging, "rbf": _rbf}
 
 
 class ResponseModel:
     """One response over physical inputs, fitted on the transformed scale of its kind."""
 
-    def __init__(self, method, kind, space=None, seed=0):
+    def __init__(self, method, kind, space=None, seed=0, transform=None, restarts=3):
         if method not in METHODS:
             raise ValueError(f"unknown surrogate method {method!r}; known: {', '.join(METHODS)}")
         response_forward(kind, [1.0])
+        if space is not None and transform is not None:
+            raise ValueError("give a space or a transform, not both")
         self.method = method
         self.kind = kind
-        self.space = space if space is not None else Space()
+        self.transform = transform if transform is not None else Transform()
+        self.space = space if space is not None else self.transform.space()
         self.seed = seed
+        self.restarts = restarts
         self.model = None
 
-    def fit(self, X_phys, y_phys):
+    @property
+    def scale_ps(self):
+        return self.transform.delay_scale_ps
+
+    def fit(self, X_phys, y_phys, start=None):
+        """Fit on physical points; a fitted model of the same method may give the optimizer's first start."""
         X_phys, y_phys = _checked_inputs(X_phys, y_phys)
-        model = METHODS[self.method](self.seed)
-        model.fit(self.space.to_unit(X_phys), response_forward(self.kind, y_phys))
+        initial = None
+        if start is not None:
+            if start.method != self.method or start.model is None:
+                raise ValueError(f"a {self.method} fit can't start from an unfitted or {start.method} model")
+            initial = getattr(start.model, "regressor", None)
+            initial = initial.kernel_ if initial is not None else None
+        model = METHODS[self.method](self.seed, self.restarts, initial)
+        model.fit(self.space.to_unit(X_phys), response_forward(self.kind, y_phys, self.scale_ps))
         self.model = model
         return self
 
@@ -132,16 +150,18 @@ class ResponseModel:
         if self.model is None:
             raise RuntimeError(f"the {self.method} model of this {self.kind} response is not fitted")
         unit = self.space.to_unit(_checked_inputs(X_phys))
-        return response_inverse(self.kind, self.model.predict(unit))
+        return response_inverse(self.kind, self.model.predict(unit), self.scale_ps)
 
     def refit_frozen(self, X_phys, y_phys):
         """A copy fitted on other points with this model's hyperparameters, where the method has them."""
         if self.model is None:
             raise RuntimeError(f"the {self.method} model of this {self.kind} response is not fitted")
-        copy = ResponseModel(self.method, self.kind, self.space, self.seed)
+        copy = ResponseModel(self.method, self.kind, self.space, self.seed, restarts=self.restarts)
+        copy.transform = self.transform
         X_phys, y_phys = _checked_inputs(X_phys, y_phys)
-        model = self.model.frozen() if hasattr(self.model, "frozen") else METHODS[self.method](self.seed)
-        model.fit(self.space.to_unit(X_phys), response_forward(self.kind, y_phys))
+        model = (self.model.frozen() if hasattr(self.model, "frozen") else
+                 METHODS[self.method](self.seed, self.restarts, None))
+        model.fit(self.space.to_unit(X_phys), response_forward(self.kind, y_phys, self.scale_ps))
         copy.model = model
         return copy
 
@@ -162,6 +182,8 @@ class ResponseModel:
             raise ValueError(f"{path} can't be read as a surrogate model: {error}") from error
         if not isinstance(loaded, ResponseModel) or loaded.model is None:
             raise ValueError(f"{path} holds no fitted surrogate model")
+        if not isinstance(getattr(loaded, "transform", None), Transform):
+            raise ValueError(f"{path} was fitted without a recorded transform; run the fit stage again")
         return loaded
 
 

@@ -13,8 +13,14 @@ PASSING = "accuracy:sg13g2_nand2_1/A-Y/tt"
 MISSING = "accuracy:sg13g2_nand2_1/B-Y/tt"
 
 
-def arc(cell, label, passes, worst):
-    return {"passes": passes, "worst": worst, "cell": cell, "arc": label, "process": "tt"}
+def arc(cell, label, passes, worst, cool=None):
+    # judge the arc on one spread group and at two conditions; cool sets the 1.2 V verdict alone
+    cool = passes if cool is None else cool
+    groups = {"spread": {"passes": passes or cool, "worst": worst},
+              "condition:typ_1p20V_25C": {"passes": cool, "worst": worst},
+              "condition:typ_1p13V_47C": {"passes": passes, "worst": worst}}
+    return {"passes": passes, "worst": worst, "cell": cell, "arc": label, "process": "tt", "groups": groups,
+            "conditions": ["typ_1p20V_25C", "typ_1p13V_47C"]}
 
 
 @pytest.fixture
@@ -36,10 +42,10 @@ def pending(tmp_path, *rows):
     return path
 
 
-def written(flow, cells):
+def written(flow, cells, condition="typ_1p20V_25C"):
     folder = flow.build / "lib"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "written.json").write_text(json.dumps({"typ_1p20V_25C": cells}))
+    (folder / "written.json").write_text(json.dumps({condition: cells}))
 
 
 def test_unlisted_miss(flow, tmp_path):
@@ -70,6 +76,23 @@ def test_written_cell_that_misses(flow, tmp_path):
     print(f"  {problems}")
     assert len(problems) == 1
     assert problems[0].startswith(f"{MISSING} is written into Liberty but misses")
+
+
+@pytest.mark.parametrize("condition, problems", [("typ_1p20V_25C", 0), ("typ_1p13V_47C", 1)])
+def test_written_where_it_passes(tmp_path, condition, problems):
+    print(f"an arc that passes at 1.2 V and misses at 1.13 V, written at {condition}")
+    folder = tmp_path / "build" / "evaluate"
+    folder.mkdir(parents=True)
+    summary = {"identity": "ci-20260102-000000", "arcs": {
+        MISSING: arc("sg13g2_nand2_1", "B-Y", False, "worst 4.10 % (4.10 ps)", cool=True)}}
+    (folder / "verdicts.json").write_text(json.dumps(summary, indent=2))
+    flow = Flow(load("ci"), tmp_path / "build")
+    written(flow, ["sg13g2_nand2_1"], condition)
+    found = accuracy_check(flow, pending(tmp_path, f"{MISSING}   misses at 1.13 V"))
+    print(f"  {found}")
+    assert len(found) == problems
+    if problems:
+        assert found[0].startswith(f"{MISSING} is written into Liberty but misses")
 
 
 def test_written_other_cell(flow, tmp_path):

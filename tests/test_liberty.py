@@ -74,7 +74,7 @@ def test_refinement_converges():
     index_1, index_2, values = refine_table(smooth_delay, KIT_SLEW, KIT_LOAD, group="cell_rise")
     print(f"  {len(index_1)} x {len(index_2)} points")
     assert set(KIT_SLEW) <= set(index_1) and set(KIT_LOAD) <= set(index_2)
-    assert len(index_1) <= 16 and len(index_2) <= 16
+    assert len(index_1) <= 32 and len(index_2) <= 32
     np.testing.assert_allclose(values, smooth_delay(*np.meshgrid(index_1, index_2, indexing="ij")))
 
     print("  checking random points off the grid in both axes")
@@ -104,6 +104,87 @@ def test_sharp_bend_gets_points():
     slew = generator.uniform(640.8, 1263.0, 20000)
     load = generator.uniform(index_2[0], index_2[-1], 20000)
     assert ratio_to_limit(index_1, index_2, values, bent_delay, slew, load).max() <= 1
+
+
+# Soft kinks at three quarters of the last interval of each axis. With checks at edge midpoints and
+# cell centres only, neither last interval was split and random points reached 1.22 times the limit.
+def late_bends(slew, load):
+    return (20 + 0.04 * slew + 1.1 * load + 0.0008 * slew * load
+            + 0.045 * np.logaddexp(0, (slew - 2196.3) / 15) + 0.135 * np.logaddexp(0, (load - 270.0) / 1.5))
+
+
+def test_quarter_points_catch_off_centre_bends():
+    corners = late_bends(KIT_SLEW[[0, 0, -1, -1]], KIT_LOAD[[0, -1, 0, -1]])
+    print(f"refining a delay with bends at three quarters of the last intervals, corners {np.round(corners, 2)} ps")
+    assert len(set(np.round(corners, 6))) == 4
+    index_1, index_2, values = refine_table(late_bends, KIT_SLEW, KIT_LOAD, group="cell_rise")
+    print(f"  {len(index_1)} x {len(index_2)} points, slew {np.round(index_1, 1).tolist()}, "
+          f"load {np.round(index_2, 1).tolist()}")
+    assert set(KIT_SLEW) <= set(index_1) and set(KIT_LOAD) <= set(index_2)
+    assert np.any((index_1 > KIT_SLEW[-2]) & (index_1 < KIT_SLEW[-1]))
+    assert np.any((index_2 > KIT_LOAD[-2]) & (index_2 < KIT_LOAD[-1]))
+
+    generator = np.random.default_rng(17)
+    slew = generator.uniform(index_1[0], index_1[-1], 20000)
+    load = generator.uniform(index_2[0], index_2[-1], 20000)
+    whole = ratio_to_limit(index_1, index_2, values, late_bends, slew, load).max()
+    slew = generator.uniform(index_1[-2], index_1[-1], 2000)
+    load = generator.uniform(index_2[-2], index_2[-1], 2000)
+    last = ratio_to_limit(index_1, index_2, values, late_bends, slew, load).max()
+    print(f"  worst ratio to the limit {whole:.3f} over the table, {last:.3f} in the last interval of both axes")
+    assert whole <= 1
+    assert last <= 1
+
+
+def falling_curvature(x):
+    # Second derivative from 0.4 at 0 down to 0.34 at 100, so each interval of 6.25 needs a split
+    # (midpoint error 1.67 to 1.95 ps) and the last one needs it least
+    return 1000 + 0.2 * x ** 2 - 1e-4 * x ** 3
+
+
+@pytest.mark.parametrize("axis", [1, 2])
+def test_default_limit_of_32_points(axis):
+    sixteenths = np.linspace(0.0, 100.0, 17)
+    wide = [0.0, 100.0]
+    grids = (sixteenths, wide) if axis == 1 else (wide, sixteenths)
+
+    def needs_33(slew, load):
+        return falling_curvature(slew if axis == 1 else load)
+
+    def needs_32(slew, load):
+        return falling_curvature(np.minimum(slew if axis == 1 else load, 93.75))
+
+    print(f"axis {axis}: a curve that needs all 16 intervals split, 33 points")
+    with pytest.raises(RefinementMiss) as caught:
+        refine_table(needs_33, *grids, rel=0.0, floor_ps=1.0, group="cell_fall")
+    miss = caught.value
+    print(f"  {miss}")
+
+    # Quarter points of the last interval, the one left unsplit
+    low, high = 93.75, 100.0
+    points = low + np.array([0.25, 0.5, 0.75]) * (high - low)
+    line = falling_curvature(low) + (falling_curvature(high) - falling_curvature(low)) * (points - low) / (high - low)
+    errors = np.abs(line - falling_curvature(points))
+    worst = np.argmax(errors)
+    assert miss.group == "cell_fall" and miss.max_points == 32
+    assert miss.axis.startswith(f"index_{axis}")
+    assert miss.error_ps == pytest.approx(errors[worst], rel=1e-9)
+    assert miss.error_pct == pytest.approx(100 * errors[worst] / falling_curvature(points[worst]), rel=1e-9)
+    assert "32 points" in str(miss) and f"{miss.error_ps:.4g} ps" in str(miss)
+
+    index_1, index_2, _ = refine_table(needs_33, *grids, rel=0.0, floor_ps=1.0, max_points=33)
+    print(f"  with room for 33: {len(index_1)} x {len(index_2)} points")
+    assert (len(index_1), len(index_2)) == ((33, 2) if axis == 1 else (2, 33))
+
+    print(f"axis {axis}: the same curve, straight in the last interval, fits in exactly 32 points")
+    index_1, index_2, values = refine_table(needs_32, *grids, rel=0.0, floor_ps=1.0, group="cell_fall")
+    print(f"  {len(index_1)} x {len(index_2)} points")
+    assert (len(index_1), len(index_2)) == ((32, 2) if axis == 1 else (2, 32))
+    generator = np.random.default_rng(19)
+    slew, load = generator.uniform(0.0, 100.0, (2, 20000))
+    error = np.abs(bilinear(index_1, index_2, values, slew, load) - needs_32(slew, load))
+    print(f"  worst error at random points {error.max():.3f} ps against a 1 ps floor")
+    assert error.max() <= 1.0
 
 
 @pytest.mark.parametrize("axis", [1, 2])
@@ -207,7 +288,7 @@ def test_worst_interval_first(axis, left, right):
 @pytest.mark.parametrize("func, grid, message", [
     (lambda slew, load: slew * np.nan, KIT_SLEW, "NaN"),
     (lambda slew, load: np.zeros(3), KIT_SLEW, "shape"),
-    (smooth_delay, np.linspace(10, 2000, 17), "more than 16"),
+    (smooth_delay, np.linspace(10, 2000, 33), "more than 32"),
     (smooth_delay, KIT_SLEW[::-1], "strictly increasing"),
 ])
 def test_refinement_rejects_bad_input(func, grid, message):
@@ -444,6 +525,88 @@ def test_failed_write_keeps_old_file(tmp_path):
     break_nan(cells)
     print("a failed write over an existing file must leave it as it was")
     with pytest.raises(ValueError):
+        write_library(path, kit_header(), TYPICAL, cells, ["Run: second"])
+    assert path.read_text() == before
+    assert os.listdir(tmp_path) == ["out.lib"]
+
+
+# Capacitance ranges
+
+def cells_with_ranges():
+    cells = demo_cells()
+    clock, data = cells[0].pins[1], cells[0].pins[2]
+    clock.rise_capacitance_range_ff = (2.4125, 2.7875)
+    clock.fall_capacitance_range_ff = (2.2, 2.65)
+    data.rise_capacitance_range_ff = (1.5, 1.5)
+    return cells
+
+
+@pytest.mark.parametrize("header_source", ["kit", "synthetic"])
+def test_capacitance_ranges_round_trip(tmp_path, header_source):
+    header = kit_header() if header_source == "kit" else kitlib.read_header(CASES / "liberty_header_good.lib")
+    path = tmp_path / "out.lib"
+    cells = cells_with_ranges()
+    print(f"writing capacitance ranges with the {header_source} header ({header.units['capacitive_load_unit']})")
+    write_library(path, header, TYPICAL, cells, ["Run: range test"])
+    text = path.read_text()
+    library = parse_liberty(text)
+    written = group_of(library, "cell", "demo_flop")
+
+    for pin in cells[0].pins:
+        written_pin = group_of(written, "pin", pin.name)
+        for attribute in ("rise_capacitance_range", "fall_capacitance_range"):
+            expected = getattr(pin, attribute + "_ff")
+            print(f"  pin {pin.name} {attribute}: expecting {expected}")
+            if expected is None:
+                assert attribute not in written_pin
+            else:
+                pair = [float(value) * header.cap_scale_ff for value in written_pin[attribute]]
+                assert pair == pytest.approx(list(expected), rel=1e-6)
+
+    print("  checking the ranges follow the capacitance attributes")
+    clock_lines = text[text.index("pin (CLK)"):text.index("pin (D)")].splitlines()
+    names = [line.split()[0] for line in clock_lines if line.endswith(";")]
+    assert names[-5:] == ["capacitance", "rise_capacitance", "fall_capacitance",
+                          "rise_capacitance_range", "fall_capacitance_range"]
+
+
+@pytest.mark.parametrize("attribute, pair, message", [
+    ("rise_capacitance_range_ff", (2.6, 2.5), "low must not exceed high"),
+    ("fall_capacitance_range_ff", (2.5, 2.4999), "low must not exceed high"),
+    ("rise_capacitance_range_ff", (float("nan"), 2.5), "finite positive"),
+    ("fall_capacitance_range_ff", (2.4, float("inf")), "finite positive"),
+    ("rise_capacitance_range_ff", (-0.1, 2.5), "finite positive"),
+    ("fall_capacitance_range_ff", (0.0, 2.5), "finite positive"),
+    ("rise_capacitance_range_ff", (2.5,), "pair"),
+    ("fall_capacitance_range_ff", (2.4, 2.5, 2.6), "pair"),
+    ("rise_capacitance_range_ff", "2.4, 2.6", "pair"),
+    ("fall_capacitance_range_ff", (None, 2.5), "two numbers"),
+    ("rise_capacitance_range_ff", (True, 2.5), "two numbers"),
+])
+def test_bad_capacitance_range_keeps_old_file(tmp_path, attribute, pair, message):
+    path = tmp_path / "out.lib"
+    write_library(path, kit_header(), TYPICAL, cells_with_ranges(), ["Run: first"])
+    before = path.read_text()
+    cells = cells_with_ranges()
+    setattr(cells[0].pins[1], attribute, pair)
+    print(f"CLK {attribute} = {pair!r}, expecting '{message}'")
+    with pytest.raises(ValueError, match=message) as caught:
+        write_library(path, kit_header(), TYPICAL, cells, ["Run: second"])
+    print(f"  {caught.value}")
+    assert "demo_flop pin CLK" in str(caught.value)
+    assert path.read_text() == before
+    assert os.listdir(tmp_path) == ["out.lib"]
+
+
+@pytest.mark.parametrize("attribute", ["rise_capacitance_range_ff", "fall_capacitance_range_ff"])
+def test_range_on_output_pin_fails(tmp_path, attribute):
+    path = tmp_path / "out.lib"
+    write_library(path, kit_header(), TYPICAL, demo_cells(), ["Run: first"])
+    before = path.read_text()
+    cells = demo_cells()
+    setattr(cells[1].pins[0], attribute, (2.4, 2.6))
+    print(f"output pin Y with {attribute}, expecting a refusal")
+    with pytest.raises(ValueError, match="demo_nand pin Y: an output pin cannot carry a capacitance range"):
         write_library(path, kit_header(), TYPICAL, cells, ["Run: second"])
     assert path.read_text() == before
     assert os.listdir(tmp_path) == ["out.lib"]

@@ -101,13 +101,19 @@ def test_cap_cell(tmp_path):
     # run the flow's own pin capacitance stage on the same cell
     (tmp_path / "netlists").mkdir()
     shutil.copy(CAP_CELL, tmp_path / "netlists" / "check_cap_cell.sp")
+    # describe Y as a buffer of A, so that A acts in the one state there is
     flow = SimpleNamespace(build=tmp_path, kit=kit, say=print)
     cell = SimpleNamespace(name="check_cap_cell", inputs=["A"], ports=["Y", "A", "VDD", "VSS"],
-                           skeleton=SimpleNamespace(pins=[SimpleNamespace(name="Y", direction="output")]))
+                           skeleton=SimpleNamespace(ff=None, pins=[
+                               SimpleNamespace(name="A", direction="input", function=None),
+                               SimpleNamespace(name="Y", direction="output", function="A")]))
     condition = SimpleNamespace(name="tt_1p20V_25C", process="tt", vdd=VDD, temp=TEMP)
     cache = runner.Cache(tmp_path / "cache", "check_cap_cell")
-    rise, fall = Flow.pin_capacitance(flow, cell, condition, cache)["A"]
+    measured, tables = Flow.pin_capacitance(flow, cell, condition, cache)
+    rise, fall = measured["A"].rise, measured["A"].fall
     print(f"  flow: rise {rise:.5g} fF, fall {fall:.5g} fF")
+    print(tables[0])
+    assert measured["A"].rise_range is None and "| none |" in tables[0]
     assert agrees(rise, EXPECTED_FF), f"flow rise capacitance {rise:.5g} fF is not {EXPECTED_FF} fF within 1 %"
     assert agrees(fall, EXPECTED_FF), f"flow fall capacitance {fall:.5g} fF is not {EXPECTED_FF} fF within 1 %"
 

@@ -91,7 +91,7 @@ def test_refit_bad_input(training, fitted):
 @pytest.mark.parametrize("methods", [("kriging", "flat"), ("flat", "kriging")])
 def test_choice_with_fitted(methods, training, fitted, monkeypatch):
     print(f"checking choose_method picks the same winner with and without fitted models, methods {methods}")
-    monkeypatch.setitem(METHODS, "flat", lambda seed: Flat())
+    monkeypatch.setitem(METHODS, "flat", lambda seed, *options: Flat())
     points, values = training
     models = {method: fitted[method] if method in fitted else
               ResponseModel(method, "delay", SPACE, seed=4).fit(points, values) for method in methods}
@@ -109,7 +109,7 @@ def test_choice_with_fitted(methods, training, fitted, monkeypatch):
 @pytest.mark.parametrize("methods", [("rbf", "flat"), ("flat", "rbf")])
 def test_choice_partly_fitted(methods, training, fitted, monkeypatch):
     print(f"checking fitted models for only some methods, methods {methods}")
-    monkeypatch.setitem(METHODS, "flat", lambda seed: Flat())
+    monkeypatch.setitem(METHODS, "flat", lambda seed, *options: Flat())
     points, values = training
     plain = choose_method(points, values, "delay", SPACE, methods=methods, seed=4)
     reused = choose_method(points, values, "delay", SPACE, methods=methods, seed=4, fitted={"rbf": fitted["rbf"]})

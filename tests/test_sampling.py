@@ -4,6 +4,7 @@ import itertools
 
 import numpy as np
 import pytest
+from scipy.stats import qmc
 
 from mocorr import sampling
 from mocorr.space import QUIET, Space
@@ -116,3 +117,30 @@ def test_condition_design_short_grid(slews, loads):
     print(f"checking that a grid of {len(slews)} by {len(loads)} points fails")
     with pytest.raises(ValueError, match="at least two points"):
         sampling.condition_design(slews, loads, 1.2, 25.0)
+
+
+# Optimized Latin hypercube
+
+def test_optimized_design_fills_holes():
+    print("training design: the random-cd optimization lowers the centred discrepancy of the same draw")
+    space = Space()
+    seed = sampling.table_seed(1, "tt/cell.comb_arc.A", "train")
+    plain = space.to_unit(sampling.latin_hypercube(space, 120, seed))
+    optimized = space.to_unit(sampling.latin_hypercube(space, 120, seed, "random-cd"))
+    before, after = qmc.discrepancy(plain), qmc.discrepancy(optimized)
+    print(f"  centred discrepancy {before:.3g} plain, {after:.3g} optimized")
+    assert after < before
+
+    # keep one point in each of the 120 strata of every axis
+    for axis in range(4):
+        assert sorted(np.floor(optimized[:, axis] * 120).astype(int).tolist()) == list(range(120))
+
+    # draw the same design again from the same seed
+    again = space.to_unit(sampling.latin_hypercube(space, 120, seed, "random-cd"))
+    np.testing.assert_array_equal(optimized, again)
+
+
+def test_unknown_optimization():
+    print("checking that an unknown Latin hypercube optimization fails")
+    with pytest.raises(ValueError, match="unknown Latin hypercube optimization 'lloyd'"):
+        sampling.training_design(Space(), 10, 7, optimization="lloyd")

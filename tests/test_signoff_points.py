@@ -8,7 +8,7 @@ import pytest
 from mocorr import cli
 from mocorr import kit as kitmod
 from mocorr.evaluate import judge
-from mocorr.flow import Flow, FlowError, signoff_points
+from mocorr.flow import condition_record, Flow, FlowError, signoff_points
 from mocorr.study import load
 
 CELL = "sg13g2_dfrbp_1"
@@ -246,16 +246,30 @@ def test_compare_report_problems(flow, tmp_path):
         flow.compare_signoff(cells, other)
 
 
+def judged(flow, arcs):
+    """Verdicts of the evaluate stage at the study's own conditions."""
+    return {"identity": "ci-20260102-000000", "arcs": arcs,
+            "conditions": {condition.name: condition_record(condition) for condition in flow.study.conditions}}
+
+
+def inverter_arc(flow, passes):
+    groups = {"spread": {"passes": passes, "worst": "worst 6.10 % (2.40 ps) on sg13g2_inv_1/A-Y.cell_rise spread"},
+              "spread-2": {"passes": True, "worst": "worst 1.10 % (0.40 ps)"}}
+    for condition in flow.study.conditions:
+        groups[f"condition:{condition.name}"] = {"passes": True, "worst": "worst 0.50 % (0.20 ps)"}
+    return {"passes": passes, "worst": groups["spread"]["worst"], "cell": "sg13g2_inv_1", "arc": "A-Y",
+            "process": "tt", "groups": groups, "conditions": [c.name for c in flow.study.conditions]}
+
+
 def test_write_leaves_out_and_removes_stale(flow, capsys):
     key = "accuracy:sg13g2_inv_1/A-Y/tt"
     evaluate = flow.evaluate_folder
     evaluate.mkdir(parents=True)
-    (evaluate / "verdicts.json").write_text(json.dumps({"arcs": {key: {
-        "passes": False, "worst": "worst 6.10 % (2.40 ps) on sg13g2_inv_1/A-Y.cell_rise spread",
-        "cell": "sg13g2_inv_1", "arc": "A-Y", "process": "tt"}}}))
+    (evaluate / "verdicts.json").write_text(json.dumps(judged(flow, {key: inverter_arc(flow, False)})))
     stale = flow.build / "lib" / f"{CORNER}.lib"
     stale.parent.mkdir(parents=True)
     stale.write_text("library (stale) {}\n")
+    stale.with_suffix(".md").write_text("# stale report\n")
     (flow.build / "lib" / "written.json").write_text(json.dumps({CORNER: ["sg13g2_inv_1"]}))
 
     # one cell misses, the other was never evaluated
@@ -268,13 +282,33 @@ def test_write_leaves_out_and_removes_stale(flow, capsys):
         print("checking the write stage leaves out missing cells and removes the stale library")
         print("\n".join(f"  {line.strip()}" for line in out.splitlines()))
     assert written == {}
-    assert not stale.exists()
+    assert not stale.exists() and not stale.with_suffix(".md").exists()
     assert json.loads((flow.build / "lib" / "written.json").read_text()) == {}
     assert sorted(path.name for path in (flow.build / "lib").iterdir()) == ["written.json"]
     for condition in flow.study.conditions:
-        assert f"{condition.name}: sg13g2_inv_1 left out: A-Y misses: worst 6.10 %" in out
+        assert f"{condition.name}: sg13g2_inv_1 left out: A-Y spread miss worst 6.10 %" in out
         assert f"{condition.name}: sg13g2_nand2_1 left out: A-Y was not evaluated" in out
         assert f"{condition.name}: no cell passed, so no library is written" in out
+
+
+@pytest.mark.parametrize("change", ["missing", "other supply", "other process"])
+def test_write_needs_a_judged_condition(flow, change):
+    print(f"checking the write stage refuses a condition the evaluate stage did not judge ({change})")
+    summary = judged(flow, {"accuracy:sg13g2_inv_1/A-Y/tt": inverter_arc(flow, True)})
+    if change == "missing":
+        del summary["conditions"][CORNER]
+    elif change == "other supply":
+        summary["conditions"][CORNER]["vdd"] = 0.95
+    else:
+        summary["conditions"][CORNER]["process"] = "ss"
+    flow.evaluate_folder.mkdir(parents=True)
+    (flow.evaluate_folder / "verdicts.json").write_text(json.dumps(summary))
+    old = flow.build / "lib" / f"{CORNER}.lib"
+    old.parent.mkdir(parents=True)
+    old.write_text("library (old) {}\n")
+    with pytest.raises(FlowError, match=f"condition {CORNER} .* was not judged by the evaluate stage"):
+        flow.write([SimpleNamespace(name="sg13g2_inv_1", arcs=[SimpleNamespace(built=True, label="A-Y")])])
+    assert old.read_text() == "library (old) {}\n"
 
 
 def test_write_needs_verdicts(flow):
@@ -290,29 +324,35 @@ def test_write_needs_verdicts(flow):
 def test_report_table(flow):
     print("checking the evaluate report marks the chosen method and its verdict, and '-' for a missing group")
     rise, fall, slew = f"{CELL}/CLK-Q.cell_rise", f"{CELL}/CLK-Q.cell_fall", f"{CELL}/CLK-Q.rise_transition"
+    cool = "condition:typ_1p20V_25C"
     verdicts = [
         judge(rise, "kriging", "spread", [101.0, 200.0], [100.0, 200.0]),
-        judge(rise, "kriging", "condition", [300.0, 50.0], [300.0, 49.5]),
+        judge(rise, "kriging", cool, [300.0, 50.0], [300.0, 49.5]),
         judge(rise, "rbf", "spread", [110.0, 200.0], [100.0, 200.0]),
         judge(fall, "rbf", "spread", [100.0, 204.0], [100.0, 200.0]),
-        judge(fall, "rbf", "condition", [100.0, 90.0], [100.0, 100.0]),
-        judge(fall, "kriging", "condition", [100.0, 100.0], [100.0, 100.0], failed=1),
+        judge(fall, "rbf", cool, [100.0, 90.0], [100.0, 100.0]),
+        judge(fall, "kriging", cool, [100.0, 100.0], [100.0, 100.0], failed=1),
         judge(slew, "kriging", "spread", [104.0, 60.0], [100.0, 60.0]),
     ]
     chosen = [verdicts[0], verdicts[1], verdicts[3], verdicts[4], verdicts[6]]
-    summary = {"arcs": {
-        f"accuracy:{CELL}/CLK-Q/tt": {"passes": False, "worst": "worst 10.00 % (10.00 ps)", "cell": CELL,
-                                      "arc": "CLK-Q", "process": "tt"},
-        "accuracy:sg13g2_nand2_1/A-Y/tt": {"passes": True, "worst": "worst 1.00 % (1.00 ps)",
-                                           "cell": "sg13g2_nand2_1", "arc": "A-Y", "process": "tt"}}}
-    lines = flow.report(verdicts, chosen, summary).splitlines()
+    clock = {"passes": False, "worst": "worst 10.00 % (10.00 ps)", "cell": CELL, "arc": "CLK-Q", "process": "tt",
+             "groups": {"spread": {"passes": True, "worst": "-"}, cool: {"passes": False, "worst": "-"}},
+             "conditions": ["typ_1p20V_25C"]}
+    nand = {"passes": True, "worst": "worst 1.00 % (1.00 ps)", "cell": "sg13g2_nand2_1", "arc": "A-Y",
+            "process": "tt", "groups": {"spread": {"passes": True, "worst": "-"}}, "conditions": []}
+    summary = {"arcs": {f"accuracy:{CELL}/CLK-Q/tt": clock, "accuracy:sg13g2_nand2_1/A-Y/tt": nand},
+               "conditions": {"typ_1p20V_25C": {}}}
+    transforms = {(rise, "kriging"): "log(load + 4 fF)"}
+    flow.study.spread_groups = 2
+    lines = flow.report(verdicts, chosen, summary, transforms).splitlines()
     for line in lines:
-        if line.startswith("| sg13g2"):
+        if line.startswith("| sg13g2") or line.startswith("| arc"):
             print(f"  {line}")
-    assert f"| {rise} | kriging (chosen) | 1.00 % (1.00 ps) | 1.01 % (0.50 ps) | 0 | writable |" in lines
-    assert f"| {rise} | rbf (reported) | 10.00 % (10.00 ps) | - | 0 | - |" in lines
-    assert f"| {fall} | rbf (chosen) | 2.00 % (4.00 ps) | 10.00 % (10.00 ps) | 0 | fail |" in lines
-    assert f"| {fall} | kriging (reported) | - | 0.00 % (0.00 ps) | 1 | - |" in lines
-    assert f"| {slew} | kriging (chosen) | 4.00 % (4.00 ps) | - | 0 | pass |" in lines
-    assert f"| {CELL} CLK-Q | tt | miss | worst 10.00 % (10.00 ps) |" in lines
-    assert "| sg13g2_nand2_1 A-Y | tt | pass | worst 1.00 % (1.00 ps) |" in lines
+    assert f"| {rise} | kriging (chosen) | log(load + 4 fF) | 1.00 % (1.00 ps) | - | 1.01 % (0.50 ps) | 0 | writable |" in lines
+    assert f"| {rise} | rbf (reported) | - | 10.00 % (10.00 ps) | - | - | 0 | - |" in lines
+    assert f"| {fall} | rbf (chosen) | - | 2.00 % (4.00 ps) | - | 10.00 % (10.00 ps) | 0 | fail |" in lines
+    assert f"| {fall} | kriging (reported) | - | - | - | 0.00 % (0.00 ps) | 1 | - |" in lines
+    assert f"| {slew} | kriging (chosen) | - | 4.00 % (4.00 ps) | - | - | 0 | pass |" in lines
+    assert "| arc | process | verdict | at typ_1p20V_25C | worst of the chosen method |" in lines
+    assert f"| {CELL} CLK-Q | tt | miss | miss | worst 10.00 % (10.00 ps) |" in lines
+    assert "| sg13g2_nand2_1 A-Y | tt | pass | - | worst 1.00 % (1.00 ps) |" in lines

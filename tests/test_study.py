@@ -7,6 +7,7 @@ import pytest
 
 from mocorr import study as studymod
 from mocorr.study import StudyError
+from mocorr.transforms import DEFAULT_MENU
 
 BASE = """\
 name = "check"
@@ -44,12 +45,18 @@ def write(tmp_path, train="20", spread="10", process="tt", vdd="1.2", temp="25",
     return path
 
 
-@pytest.mark.parametrize("name, train, faces, spread", [("ci", 200, 64, 100), ("daily", 300, 48, 200)])
+@pytest.mark.parametrize("name, train, faces, spread", [
+    ("ci", {"clock_arc": 200, "comb_arc": 800}, 64, 100),
+    ("daily", {"clock_arc": 300, "comb_arc": 800}, 48, 200),
+])
 def test_shipped_studies(name, train, faces, spread):
     print(f"loading the shipped study {name}")
     loaded = studymod.load(name)
     assert loaded.name == name
     assert (loaded.train, loaded.faces, loaded.spread) == (train, faces, spread)
+    assert loaded.spread_names == ["spread", "spread-2", "spread-3"]
+    assert loaded.menu == DEFAULT_MENU
+    assert loaded.optimization == "random-cd"
     assert loaded.processes == ["tt"]
     assert loaded.cells == ["sg13g2_dfrbp_1", "sg13g2_nand2_1"]
     assert [condition.name for condition in loaded.conditions] == ["typ_1p20V_25C", "typ_1p13V_47C"]
@@ -96,8 +103,92 @@ def test_missing_key(tmp_path, key):
 
 def test_missing_quiet_count(tmp_path):
     print("checking that [quiet] without spread fails")
-    with pytest.raises(StudyError, match=r"\[quiet\] needs exactly"):
+    with pytest.raises(StudyError, match=r"\[quiet\] needs \['faces', 'spread', 'train'\]"):
         studymod.load(write(tmp_path, drop="spread"))
+
+
+def test_train_by_kind(tmp_path):
+    print("a training count for each deck kind, and one for every table")
+    loaded = studymod.load(write(tmp_path, train="{ clock_arc = 30, comb_arc = 70 }"))
+    assert (loaded.train_count("clock_arc"), loaded.train_count("comb_arc")) == (30, 70)
+    loaded = studymod.load(write(tmp_path, train="40"))
+    assert (loaded.train_count("clock_arc"), loaded.train_count("comb_arc")) == (40, 40)
+    assert loaded.spread_names == ["spread"]
+
+
+def test_train_of_a_missing_kind(tmp_path):
+    print("checking that a kind without a training count fails when asked for")
+    loaded = studymod.load(write(tmp_path, train="{ comb_arc = 70 }"))
+    with pytest.raises(StudyError, match="sets no training count for clock_arc tables"):
+        loaded.train_count("clock_arc")
+
+
+@pytest.mark.parametrize("train, message", [
+    ("{ nokind = 30 }", r"unknown deck kinds \['nokind'\]"),
+    ("{}", "unknown deck kinds"),
+    ("{ comb_arc = 0 }", "positive whole numbers"),
+])
+def test_bad_train_table(tmp_path, train, message):
+    print(f"checking that train = {train} fails")
+    with pytest.raises(StudyError, match=message):
+        studymod.load(write(tmp_path, train=train))
+
+
+@pytest.mark.parametrize("groups, names", [(1, ["spread"]), (3, ["spread", "spread-2", "spread-3"])])
+def test_spread_groups(tmp_path, groups, names):
+    print(f"{groups} spread groups are named {names}")
+    path = write(tmp_path)
+    path.write_text(path.read_text().replace("faces = 32", f"faces = 32\nspread_groups = {groups}"))
+    assert studymod.load(path).spread_names == names
+
+
+@pytest.mark.parametrize("groups", ["0", "1.5", "true"])
+def test_bad_spread_groups(tmp_path, groups):
+    print(f"checking that spread_groups = {groups} fails")
+    path = write(tmp_path)
+    path.write_text(path.read_text().replace("faces = 32", f"faces = 32\nspread_groups = {groups}"))
+    with pytest.raises(StudyError, match="positive whole numbers"):
+        studymod.load(path)
+
+
+MENU = """
+[transforms]
+delay_scale_ps = [20, 100]
+load_shift_ff = {load}
+slew_shift_ps = [0, 20]
+supply_shift_v = [0.45]
+"""
+
+
+def test_transform_menu(tmp_path):
+    print("a study's own transform menu")
+    path = write(tmp_path)
+    path.write_text(path.read_text() + MENU.format(load="[0, 4]"))
+    menu = studymod.load(path).menu
+    assert menu["load_shift_ff"] == (0.0, 4.0) and menu["supply_shift_v"] == (0.45,)
+    assert studymod.load(write(tmp_path)).menu == DEFAULT_MENU
+
+
+@pytest.mark.parametrize("load, message", [
+    ("[]", "load_shift_ff is empty"),
+    ("[0, 0]", "lists a value twice"),
+    ("[-1]", "log\\(load \\+ c\\) undefined"),
+    ('["a"]', "not a number"),
+])
+def test_bad_transform_menu(tmp_path, load, message):
+    print(f"checking that load_shift_ff = {load} fails")
+    path = write(tmp_path)
+    path.write_text(path.read_text() + MENU.format(load=load))
+    with pytest.raises(StudyError, match=message):
+        studymod.load(path)
+
+
+def test_unknown_transform_key(tmp_path):
+    print("checking that an unknown transform menu key fails")
+    path = write(tmp_path)
+    path.write_text(path.read_text() + MENU.format(load="[0]") + "nokey_ps = [1]\n")
+    with pytest.raises(StudyError, match=r"unknown transform menu keys \['nokey_ps'\]"):
+        studymod.load(path)
 
 
 def test_missing_condition(tmp_path):
@@ -124,7 +215,7 @@ def test_supply_at_range_ends(tmp_path, vdd):
 @pytest.mark.parametrize("vdd", [0.79, 1.66])
 def test_supply_outside_range(tmp_path, vdd):
     print(f"checking that a condition at {vdd} V fails")
-    with pytest.raises(StudyError, match=f"condition edge supply {vdd} V lies outside the written range "
+    with pytest.raises(StudyError, match=f"condition edge supply {vdd:g} V lies outside the written range "
                                          r"0.8 to 1.65 V"):
         studymod.load(write(tmp_path, vdd=vdd))
 
@@ -139,7 +230,7 @@ def test_temperature_inside_box(tmp_path, temp, extrapolated):
 @pytest.mark.parametrize("temp", [-50.5, 135.5])
 def test_temperature_outside_box(tmp_path, temp):
     print(f"checking that a condition at {temp} C fails")
-    with pytest.raises(StudyError, match=f"temperature {temp} C lies outside the training box"):
+    with pytest.raises(StudyError, match=f"temperature {temp:g} C lies outside the training box"):
         studymod.load(write(tmp_path, temp=temp))
 
 
@@ -194,3 +285,16 @@ def test_bad_face_count(tmp_path, faces):
     path.write_text(path.read_text().replace("faces = 32", f"faces = {faces}"))
     with pytest.raises(StudyError, match="faces must be a whole number of fours"):
         studymod.load(path)
+
+
+@pytest.mark.parametrize("value, fails", [('"random-cd"', False), ('"none"', False), ('"lloyd"', True)])
+def test_design_optimization(tmp_path, value, fails):
+    print(f"optimization = {value}")
+    path = write(tmp_path)
+    path.write_text(path.read_text().replace("faces = 32", f"faces = 32\noptimization = {value}"))
+    if fails:
+        with pytest.raises(StudyError, match="optimization 'lloyd' is not one of none, random-cd"):
+            studymod.load(path)
+        return
+    assert studymod.load(path).optimization == value.strip('"')
+    assert studymod.load(write(tmp_path)).optimization == "none"

@@ -107,7 +107,7 @@ def test_negative_delays():
 @pytest.mark.parametrize("methods", [("rbf", "flat"), ("flat", "rbf")])
 def test_choice_picks_better(methods, training, monkeypatch):
     print(f"checking choose_method picks rbf over a flat model, methods {methods}")
-    monkeypatch.setitem(METHODS, "flat", lambda seed: Flat())
+    monkeypatch.setitem(METHODS, "flat", lambda seed, *options: Flat())
     points, values = training
     choice = choose_method(points, values, "delay", SPACE, methods=methods)
     print(f"  scores {choice.scores}")
@@ -121,7 +121,7 @@ def test_choice_picks_better(methods, training, monkeypatch):
 @pytest.mark.parametrize("methods", [("rbf", "twin"), ("twin", "rbf")])
 def test_choice_tie_goes_to_first(methods, training, monkeypatch):
     print(f"checking a tie goes to the first of {methods}")
-    monkeypatch.setitem(METHODS, "twin", lambda seed: RBF())
+    monkeypatch.setitem(METHODS, "twin", lambda seed, *options: RBF())
     points, values = training
     choice = choose_method(points, values, "delay", SPACE, methods=methods)
     assert choice.scores["rbf"] == choice.scores["twin"]

@@ -1,0 +1,149 @@
+# Learning curves of training budgets
+
+import csv
+import json
+import time
+
+import numpy as np
+from joblib import Parallel, delayed
+
+from . import evaluate, runner, sampling
+from .transforms import fit_with_menu
+
+
+class CurveError(ValueError):
+    pass
+
+
+def check_budgets(budgets):
+    budgets = list(budgets)
+    if len(budgets) < 3:
+        raise CurveError(f"a learning curve needs at least three budgets, got {budgets}")
+    if any(isinstance(budget, bool) or not isinstance(budget, int) or budget < 1 for budget in budgets):
+        raise CurveError(f"budgets must be positive whole numbers, got {budgets}")
+    if len(set(budgets)) != len(budgets):
+        raise CurveError(f"a budget is listed twice in {budgets}")
+    return sorted(budgets)
+
+
+def fit_and_judge(response, kind, X, y, held, methods, menu, seed):
+    """Fit one response at one budget and judge every method on every held-out group."""
+    start = time.perf_counter()
+    models, choice, search = fit_with_menu(X, y, kind, methods, menu, seed=seed)
+    seconds = time.perf_counter() - start
+    rows = []
+    for method, model in models.items():
+        for group, (points, truth) in held.items():
+            verdict = evaluate.judge(response, method, group, model.predict(points), truth)
+            ratio = evaluate.bound_ratio(model.predict(points), truth, evaluate.WRITE_REL, evaluate.WRITE_ABS_PS)
+            rows.append({"response": response, "method": method, "chosen": method == choice.winner,
+                         "group": group, "worst_pct": verdict.worst_rel * 100, "mean_pct": verdict.mean_rel * 100,
+                         "worst_ratio": float(ratio.max()), "writable": verdict.writable,
+                         "transform": model.transform.text(kind), "seconds": seconds})
+    return rows
+
+
+def learning_curve(flow, cells, budgets, kinds=None):
+    """Fit every response of the chosen tables at each budget and judge it on the study's held-out groups."""
+    from .flow import INPUTS, response_kind
+    budgets = check_budgets(budgets)
+    study = flow.study
+    cache = flow.cache()
+    tasks = []
+    for process in study.processes:
+        for cell in cells:
+            for table in cell.tables:
+                if kinds and table.kind not in kinds:
+                    continue
+
+                # read the study's held-out groups, which every budget shares
+                rows, _ = flow.read_results(process, table.name)
+                held_rows = {}
+                for row in rows:
+                    if row["group"] != "train":
+                        held_rows.setdefault(row["group"], []).append(row)
+                if not held_rows:
+                    raise CurveError(f"{table.name} has no held-out rows; run the study's simulate stage first")
+                name = f"{process}/{table.name}"
+                for budget in budgets:
+                    design = sampling.training_design(flow.space, budget,
+                                                      sampling.table_seed(study.seed, name, "train"), study.faces,
+                                                      study.optimization)
+                    plan = [(index, "train", point) for index, point in enumerate(design)]
+                    job = flow.job(process, cell, table, flow.samples(table, plan))
+                    folder = flow.build / "runs" / process / f"{table.name}.curve-{budget}"
+                    results, failures = flow.run(job, folder, cache, study.worker_count,
+                                                 runner.print_progress(f"{table.name} at {budget}"))
+                    if len(failures) > 0.02 * len(plan):
+                        raise CurveError(f"{table.name} at {budget}: {len(failures)} of {len(plan)} samples failed")
+                    kept = [index for index, _, _ in plan if index in results]
+                    X = np.array([plan[index][2] for index in kept])
+                    for response in flow.responses(table):
+                        y = np.array([results[index][response] for index in kept])
+                        held = {group: (np.array([[float(row[key]) for key in INPUTS] for row in members]),
+                                        np.array([float(row[response]) for row in members]))
+                                for group, members in held_rows.items()}
+                        tasks.append((process, cell.name, table.name, budget, len(kept), response,
+                                      response_kind(response), X, y, held))
+
+    # fit the largest budgets first
+    tasks.sort(key=lambda task: -task[4])
+    flow.say(f"  fitting {len(tasks)} responses at budgets {', '.join(map(str, budgets))}")
+    done = Parallel(n_jobs=study.worker_count, backend="loky", return_as="generator")(
+        delayed(fit_and_judge)(response, kind, X, y, held, study.methods, study.menu, study.seed)
+        for _, _, _, _, _, response, kind, X, y, held in tasks)
+    records = []
+    for (process, cell_name, table, budget, points, response, *_), rows in zip(tasks, done):
+        for row in rows:
+            row.update({"process": process, "cell": cell_name, "table": table, "budget": budget,
+                        "points": points, "response": f"{cell_name}/{response}"})
+            records.append(row)
+        chosen = [row for row in rows if row["chosen"]]
+        worst = max(chosen, key=lambda row: row["worst_ratio"])
+        flow.say(f"  {cell_name}/{response} at {points} points: worst {worst['worst_pct']:.2f} % "
+                 f"({worst['worst_ratio']:.2f} of the write bound) on {worst['group']}")
+    return records
+
+
+def write_curve(records, folder, identity, study_name):
+    folder.mkdir(parents=True, exist_ok=True)
+    if not records:
+        raise CurveError("no learning-curve records to write")
+    columns = ["process", "cell", "table", "budget", "points", "response", "method", "chosen", "group",
+               "worst_pct", "mean_pct", "worst_ratio", "writable", "transform", "seconds"]
+    with (folder / "curve.csv").open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, columns)
+        writer.writeheader()
+        writer.writerows(records)
+    (folder / "report.md").write_text(curve_report(records, identity, study_name))
+    (folder / "curve.json").write_text(json.dumps(records, indent=1))
+    return folder / "report.md"
+
+
+def curve_report(records, identity, study_name):
+    groups = sorted({row["group"] for row in records}, key=lambda name: (not name.startswith("spread"), name))
+    lines = [f"# Learning curve of run {identity}", "",
+             f"Generated by `mocorr curve` (mocorr/curve.py) from study `{study_name}`. Each row is one "
+             f"response at one training budget (Latin hypercube points plus the 16 box corners and the face "
+             f"points), fitted by the method and transforms that cross-validation on its training points "
+             f"chose. Each cell gives the worst and, in brackets, the mean relative error on one held-out "
+             f"group; a figure marked * is outside the write bound of 3.5 % or 1.5 ps.", "",
+             "| response | points | method | transform | " + " | ".join(groups) + " | fit s |",
+             "|---|---|---|---|" + "---|" * len(groups) + "---|"]
+    chosen = [row for row in records if row["chosen"]]
+    keyed = {}
+    for row in chosen:
+        keyed.setdefault((row["response"], row["points"]), {})[row["group"]] = row
+    for (response, points), by_group in sorted(keyed.items()):
+        first = next(iter(by_group.values()))
+        cells = []
+        for group in groups:
+            row = by_group.get(group)
+            if row is None:
+                cells.append("-")
+                continue
+            mark = "*" if row["worst_ratio"] > 1 + evaluate.TOLERANCE else ""
+            cells.append(f"{row['worst_pct']:.2f} %{mark} ({row['mean_pct']:.2f} %)")
+        lines.append(f"| {response} | {points} | {first['method']} | {first['transform']} | " + " | ".join(cells) +
+                     f" | {first['seconds']:.0f} |")
+    return "\n".join(lines) + "\n"

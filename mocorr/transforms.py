@@ -1,0 +1,126 @@
+# Transform menus and their choice
+
+import time
+from dataclasses import replace
+
+from .space import Transform
+from .surrogates import ResponseModel, _checked_inputs, choose_method
+
+# Menus of each shift; the first entry of each is where the search starts
+DEFAULT_MENU = {
+    "delay_scale_ps": (20.0, 100.0),
+    "load_shift_ff": (0.0, 2.0, 4.0, 8.0),
+    "slew_shift_ps": (0.0, 20.0, 100.0),
+    "supply_shift_v": (0.45, 0.3, 0.6),
+}
+
+# Order in which the axes are searched
+SEARCH_ORDER = ("delay_scale_ps", "load_shift_ff", "slew_shift_ps", "supply_shift_v")
+
+
+class MenuError(ValueError):
+    pass
+
+
+def check_menu(menu):
+    """A menu as a dict of tuples, with every key present once and every entry a valid transform."""
+    if not isinstance(menu, dict):
+        raise MenuError(f"a transform menu is a table of lists, got {type(menu).__name__}")
+    unknown = set(menu) - set(SEARCH_ORDER)
+    if unknown:
+        raise MenuError(f"unknown transform menu keys {sorted(unknown)}; known: {', '.join(SEARCH_ORDER)}")
+    missing = set(SEARCH_ORDER) - set(menu)
+    if missing:
+        raise MenuError(f"the transform menu lacks {', '.join(sorted(missing))}")
+    checked = {}
+    for key in SEARCH_ORDER:
+        values = menu[key]
+        if isinstance(values, (str, bytes)) or not hasattr(values, "__iter__"):
+            raise MenuError(f"transform menu {key} must be a list of numbers, got {values!r}")
+        values = list(values)
+        if not values:
+            raise MenuError(f"transform menu {key} is empty")
+        if any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in values):
+            raise MenuError(f"transform menu {key} holds something that is not a number: {values}")
+        if len(set(values)) != len(values):
+            raise MenuError(f"transform menu {key} lists a value twice: {values}")
+
+        # build each entry once so that an impossible shift fails here, not in the middle of a fit
+        for value in values:
+            try:
+                Transform(**{key: float(value)})
+            except ValueError as error:
+                raise MenuError(f"transform menu {key}: {error}") from None
+        checked[key] = tuple(float(value) for value in values)
+    return checked
+
+
+def menu_size(menu, kind):
+    """Number of candidates a search tries at most."""
+    keys = [key for key in SEARCH_ORDER if kind == "delay" or key != "delay_scale_ps"]
+    return 1 + sum(len(menu[key]) - 1 for key in keys)
+
+
+def choose_transform(X, y, kind, method, menu, folds=5, seed=0):
+    """Search the menu one axis at a time by cross-validation on the training points.
+
+    Each candidate is fitted with one optimizer start, and its folds reuse that fit's kernel. The
+    search starts from the first entry of every menu, tries each entry of one axis with the others
+    held at their best so far, keeps the lowest score (the earlier entry on a tie) and moves on.
+    Returns the chosen transform, its one-start model and the scores of every candidate tried, in order.
+    """
+    X, y = _checked_inputs(X, y)
+    menu = check_menu(menu)
+    keys = [key for key in SEARCH_ORDER if kind == "delay" or key != "delay_scale_ps"]
+    tried, models = {}, {}
+
+    def score(transform):
+        if transform not in tried:
+            candidate = ResponseModel(method, kind, seed=seed, transform=transform, restarts=0).fit(X, y)
+            choice = choose_method(X, y, kind, None, methods=(method,), folds=folds, seed=seed,
+                                   fitted={method: candidate})
+            tried[transform] = (choice.scores[method], choice.worst[method])
+            models[transform] = candidate
+        return tried[transform][0]
+
+    best = Transform(**{key: values[0] for key, values in menu.items()})
+    best_score = score(best)
+    for key in keys:
+        for value in menu[key]:
+            trial = replace(best, **{key: value})
+            trial_score = score(trial)
+            if trial_score < best_score:
+                best, best_score = trial, trial_score
+
+            # keep only the leading candidate's model
+            for transform in list(models):
+                if transform != best:
+                    del models[transform]
+    return best, models[best], [(transform, scores[0], scores[1]) for transform, scores in tried.items()]
+
+
+def fit_with_menu(X, y, kind, methods, menu, seed=0, folds=5, restarts=3):
+    """Choose a transform for each method, refit each winner with every restart, then choose the method.
+
+    Returns the fitted models by method, the method choice and a record of the search for each method.
+    """
+    X, y = _checked_inputs(X, y)
+    models, record = {}, {}
+    for method in methods:
+        start = time.perf_counter()
+        transform, first, tried = choose_transform(X, y, kind, method, menu, folds=folds, seed=seed)
+        searched = time.perf_counter()
+
+        # refit the winner with the full restarts, its one-start optimum as the first
+        models[method] = ResponseModel(method, kind, seed=seed, transform=transform,
+                                       restarts=restarts).fit(X, y, start=first)
+        record[method] = {
+            "transform": transform.as_dict(),
+            "candidates": [{"transform": candidate.as_dict(), "score": score, "worst": worst}
+                           for candidate, score, worst in tried],
+            "search_s": round(searched - start, 3),
+            "refit_s": round(time.perf_counter() - searched, 3),
+        }
+    choice = choose_method(X, y, kind, None, methods=tuple(methods), folds=folds, seed=seed, fitted=models)
+    return models, choice, record
+

@@ -1,0 +1,149 @@
+# Transform menus and their choice by cross-validation
+
+import numpy as np
+import pytest
+from scipy.stats import qmc
+
+from mocorr.space import Space, Transform, response_forward, response_inverse
+from mocorr.surrogates import ResponseModel
+from mocorr.transforms import (DEFAULT_MENU, MenuError, check_menu, choose_transform, fit_with_menu,
+                               menu_size)
+
+POINTS = 80
+
+
+def design(count, seed):
+    return Space().from_unit(qmc.LatinHypercube(d=4, seed=seed).random(count))
+
+
+def shifted_slew(points, shift_ff=4.0):
+    # log of the response is linear in log(load + shift), so only that shift makes it a plane
+    slew, load, vdd, temp = np.asarray(points).T
+    return np.exp(1.0 + 0.3 * np.log(slew) + 0.8 * np.log(load + shift_ff) - 0.9 * np.log(vdd - 0.45)
+                  + 0.002 * temp)
+
+
+def menu(**changes):
+    base = {"delay_scale_ps": [20.0], "load_shift_ff": [0.0], "slew_shift_ps": [0.0], "supply_shift_v": [0.45]}
+    base.update(changes)
+    return base
+
+
+# Choice by cross-validation
+
+@pytest.mark.parametrize("loads", [[0, 2, 4, 8], [8, 4, 2, 0], [4, 0], [0, 4]])
+def test_known_load_shift_is_chosen(loads):
+    print(f"a response that is a plane in log(load + 4 fF), load menu {loads}")
+    points = design(POINTS, seed=3)
+    chosen, _, tried = choose_transform(points, shifted_slew(points), "slew", "rbf", menu(load_shift_ff=loads))
+    for transform, score, worst in tried:
+        print(f"  load shift {transform.load_shift_ff:g} fF: CV score {score:.4f}, worst {worst:.3f}")
+    assert chosen.load_shift_ff == 4.0
+    assert len(tried) == len(loads)
+
+
+def test_search_goes_one_axis_at_a_time():
+    print("the search tries each axis with the others at their best so far")
+    points = design(POINTS, seed=3)
+    _, _, tried = choose_transform(points, shifted_slew(points), "slew", "rbf",
+                                   menu(load_shift_ff=[0, 4], slew_shift_ps=[0, 20], supply_shift_v=[0.45, 0.6],
+                                        delay_scale_ps=[20, 100]))
+    order = [(t.load_shift_ff, t.slew_shift_ps, t.supply_shift_v) for t, _, _ in tried]
+    print(f"  tried {order}")
+
+    # a slew has no delay scale, so three axes of two entries give four candidates
+    assert order == [(0, 0, 0.45), (4, 0, 0.45), (4, 20, 0.45), (4, 0, 0.6)]
+    assert menu_size(check_menu(menu(load_shift_ff=[0, 4], slew_shift_ps=[0, 20], supply_shift_v=[0.45, 0.6],
+                                     delay_scale_ps=[20, 100])), "slew") == 4
+    assert menu_size(check_menu(DEFAULT_MENU), "delay") == 9
+
+
+def test_tie_keeps_the_earlier_entry():
+    print("a delay scale cannot matter to a slew, so the first entry stays")
+    points = design(POINTS, seed=3)
+    chosen, _, tried = choose_transform(points, shifted_slew(points), "slew", "rbf", menu(delay_scale_ps=[100, 20]))
+    assert chosen.delay_scale_ps == 100 and len(tried) == 1
+
+
+def test_kriging_candidates_start_once():
+    print("Kriging candidates take one optimizer start, the winner every restart from the candidate's optimum")
+    points = design(60, seed=5)
+    values = shifted_slew(points)
+    models, choice, record = fit_with_menu(points, values, "slew", ["kriging", "rbf"], menu(load_shift_ff=[0, 4]))
+    entry = record["kriging"]
+    print(f"  kriging chose {entry['transform']}, search {entry['search_s']} s, refit {entry['refit_s']} s")
+    assert entry["transform"]["load_shift_ff"] == 4.0
+    assert [candidate["transform"]["load_shift_ff"] for candidate in entry["candidates"]] == [0.0, 4.0]
+    assert models["kriging"].restarts == 3 and models["kriging"].model.restarts == 3
+    assert models["kriging"].transform.load_shift_ff == 4.0
+    assert choice.winner in ("kriging", "rbf") and set(choice.scores) == {"kriging", "rbf"}
+
+    # the full fit is no worse than its one-start candidate by likelihood
+    candidate = ResponseModel("kriging", "slew", transform=models["kriging"].transform, restarts=0).fit(points, values)
+    full = models["kriging"].model.regressor.log_marginal_likelihood_value_
+    one = candidate.model.regressor.log_marginal_likelihood_value_
+    print(f"  log marginal likelihood: one start {one:.3f}, full restarts {full:.3f}")
+    assert full >= one - 1e-6
+
+
+# Menus
+
+@pytest.mark.parametrize("broken, message", [
+    ({"load_shift_ff": []}, "load_shift_ff is empty"),
+    ({"nokey_ff": [1]}, r"unknown transform menu keys \['nokey_ff'\]"),
+    ({"slew_shift_ps": "0"}, "must be a list of numbers"),
+    ({"supply_shift_v": [0.75]}, r"log\(vdd - v\) undefined"),
+    ({"supply_shift_v": [0.749]}, None),
+    ({"delay_scale_ps": [0]}, "must be positive"),
+    ({"load_shift_ff": [True]}, "not a number"),
+    ({"slew_shift_ps": [-18.6]}, r"log\(slew \+ a\) undefined"),
+    ({"slew_shift_ps": [-18.5]}, None),
+])
+def test_menu_limits(broken, message):
+    print(f"menu change {broken}")
+    if message is None:
+        check_menu(menu(**broken))
+        return
+    with pytest.raises(MenuError, match=message):
+        check_menu(menu(**broken))
+
+
+def test_missing_menu_key():
+    print("checking that a menu without a supply shift fails")
+    incomplete = menu()
+    del incomplete["supply_shift_v"]
+    with pytest.raises(MenuError, match="lacks supply_shift_v"):
+        check_menu(incomplete)
+    with pytest.raises(MenuError, match="table of lists"):
+        check_menu([0, 4])
+
+
+# Transforms
+
+def test_transform_axes():
+    print("a transform maps the box corners onto the unit cube and its delays through asinh(d / s)")
+    transform = Transform(20.0, 4.0, 0.6, 100.0)
+    corners = Space().corners()
+    unit = transform.space().to_unit(corners)
+    assert np.allclose(np.sort(np.unique(np.round(unit, 12))), [0.0, 1.0])
+
+    # log(load + 4) puts 1 fF at 0 and 300 fF at 1, and 10 fF at log(14/5)/log(304/5)
+    load = transform.space().axes[1].to_unit([10.0])[0]
+    assert load == pytest.approx(np.log(14 / 5) / np.log(304 / 5), rel=1e-12)
+    values = np.array([-30.0, 0.0, 45.0, 4000.0])
+    assert np.allclose(response_forward("delay", values, 100.0), np.arcsinh(values / 100.0))
+    assert np.allclose(response_inverse("delay", response_forward("delay", values, 100.0), 100.0), values)
+    print(f"  {transform.text('delay')}")
+    assert transform.text("delay").endswith("asinh(d / 100 ps)")
+
+
+@pytest.mark.parametrize("fields, message", [
+    ({"supply_shift_v": 0.75}, "supply shift"),
+    ({"load_shift_ff": -1.0}, "load shift"),
+    ({"delay_scale_ps": -5.0}, "delay scale"),
+    ({"slew_shift_ps": float("nan")}, "finite"),
+])
+def test_bad_transform(fields, message):
+    print(f"checking that a transform with {fields} fails")
+    with pytest.raises(ValueError, match=message):
+        Transform(**fields)

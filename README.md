@@ -1,6 +1,6 @@
 # Mocorr
 
-Mocorr fits surrogate models to ngspice runs of IHP SG13G2 standard cells and writes Liberty from them at any supply and temperature inside the characterised range. You give it a study: the cells, the process corners, the sample counts and the conditions to write. It samples slew, load, supply and temperature, runs generated ngspice batch decks, fits Kriging and RBF surrogates to every delay and slew response, judges each chosen surrogate on points that no fit saw, and writes NLDM tables only for the arcs that pass.
+Mocorr fits surrogate models to ngspice runs of IHP SG13G2 standard cells and writes Liberty from them at any supply and temperature inside the characterised range. You give it a study: the cells, the process corners, the sample counts and the conditions to write. It samples slew, load, supply and temperature, runs generated ngspice batch decks, fits Kriging and RBF surrogates to every delay and slew response over a short menu of input and response transforms, judges each chosen surrogate on points that no fit saw, and writes NLDM tables only for the arcs that pass.
 
 ## Set-up and runs
 
@@ -24,13 +24,18 @@ Each stage reads the files of the stage before it under `build/`, so you can rer
 | `simulate` | `build/results/PROCESS/TABLE.csv` and the failures beside it; accepted samples are cached in `build/cache` |
 | `fit` | `build/models/PROCESS/TABLE/`, one model for each response and method, and the method chosen by cross-validation |
 | `evaluate` | `build/evaluate/`: error tables, histograms and the verdict of every arc |
-| `write` | `build/lib/CONDITION.lib` |
+| `write` | `build/lib/CONDITION.lib` and its report `build/lib/CONDITION.md`, for the study's conditions |
 
-`mocorr run` runs them all, and `mocorr accuracy` compares the misses of the run with `signoff/pending`.
+`mocorr run` runs them all, and `mocorr accuracy` compares the misses of the run with `signoff/pending`. Two more commands work on an existing fit:
+
+| command | what it does |
+|---|---|
+| `mocorr liberty --vdd V --temp T` | runs the held-out points of that condition (12 a table, cached), writes `build/lib/NAME.lib` with the arcs that pass there and its report, and prints how many new ngspice runs it took; `--process`, `--name`, `--study` and `--build` as for the stages |
+| `mocorr curve --budgets N N N` | fits every response at three or more training budgets and judges each on the study's held-out groups; writes `build/curve/report.md` |
 
 ## Studies
 
-A study is a TOML file. The package ships `ci` (176 training points a table, for continuous integration) and `daily` (316 training points a table). Pass a path ending in `.toml` to run your own.
+A study is a TOML file. The package ships `ci` (for continuous integration) and `daily`. Pass a path ending in `.toml` to run your own.
 
 | key | meaning |
 |---|---|
@@ -38,10 +43,11 @@ A study is a TOML file. The package ships `ci` (176 training points a table, for
 | `processes` | process corners to characterise (`tt` in this release) |
 | `cells` | kit cell names; an unknown name stops the run |
 | `methods` | surrogate methods; the one with the lowest cross-validation score on training points is gated and written |
-| `workers` | parallel ngspice runs (0: one for each core, or `MOCORR_WORKERS`) |
-| `[quiet]` | `train` (the 16 corners of the box are added) and `spread` held-out points |
+| `workers` | parallel ngspice runs and fits (0: one for each core, or `MOCORR_WORKERS`) |
+| `[quiet]` | `train` (one count, or one for each deck kind such as `{ clock_arc = 200, comb_arc = 600 }`; the 16 corners of the box and `faces` points are added), `optimization` of the Latin hypercube (`none` or `random-cd`), `spread` held-out points and `spread_groups`, each group from its own seed |
+| `[transforms]` | menus of `slew_shift_ps`, `load_shift_ff`, `supply_shift_v` and `delay_scale_ps`; the search starts from the first entry of each |
 | `[[condition]]` | a written condition: name, process, supply and temperature |
 
 ## Accuracy
 
-A held-out point is within the specification when its error is at most 5 % of the simulated value or 2 ps, whichever is larger. A response is written only when every held-out point of both groups (spread over the box, and the table corners and last intervals at each written condition) is within 3.5 % or 1.5 ps. A cell is written only when every built arc passes. A cell or arc that misses is left out of the Liberty and must stand in `signoff/pending` as `accuracy:CELL/ARC/PROCESS` with its measured error, or `mocorr accuracy` fails.
+A held-out point is within the specification when its error is at most 5 % of the simulated value or 2 ps, whichever is larger. A response is written at a condition only when every held-out point of every spread group and of that condition's own group (table corners and last intervals) is within 3.5 % or 1.5 ps. A cell is written only when every built arc passes. A cell or arc that misses is left out of the Liberty and must stand in `signoff/pending` as `accuracy:CELL/ARC/PROCESS` with its measured error, or `mocorr accuracy` fails. No stage writes a condition whose own held-out group was not run and judged.
