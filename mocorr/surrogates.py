@@ -1,5 +1,6 @@
 # Surrogate models of cell responses
 
+import functools
 import warnings
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -7,6 +8,7 @@ from pathlib import Path
 import joblib
 import numpy as np
 from scipy.interpolate import RBFInterpolator
+from scipy.optimize import minimize
 from sklearn.exceptions import ConvergenceWarning
 from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
@@ -31,13 +33,21 @@ def _checked_inputs(X, y=None):
     return X, y
 
 
+def bounded_descent(objective, initial, bounds, tolerance=None):
+    """L-BFGS-B on the negative log marginal likelihood, stopping at a relative change of tolerance."""
+    options = {} if tolerance is None else {"ftol": tolerance}
+    result = minimize(objective, initial, method="L-BFGS-B", jac=True, bounds=bounds, options=options)
+    return result.x, result.fun
+
+
 class Kriging:
     """Gaussian process with an anisotropic Matern 5/2 kernel and a small noise term."""
 
-    def __init__(self, restarts=3, random_state=0, start=None):
+    def __init__(self, restarts=3, random_state=0, start=None, tolerance=None):
         self.restarts = restarts
         self.random_state = random_state
         self.start = start
+        self.tolerance = tolerance
         self.kernel = None
         self.regressor = None
 
@@ -52,7 +62,7 @@ class Kriging:
         initial = self.start if self.start is not None else self._default_kernel(X_unit.shape[1])
         self.regressor = GaussianProcessRegressor(
             kernel=self.kernel if frozen else initial,
-            optimizer=None if frozen else "fmin_l_bfgs_b",
+            optimizer=None if frozen else functools.partial(bounded_descent, tolerance=self.tolerance),
             normalize_y=True,
             n_restarts_optimizer=0 if frozen else self.restarts,
             random_state=self.random_state,
@@ -98,23 +108,23 @@ class RBF:
         return self.interpolator(_checked_inputs(X_unit))
 
 
-def _kriging(seed, restarts=3, start=None):
-    return Kriging(restarts=restarts, random_state=seed, start=start)
+def _kriging(seed, restarts=3, start=None, tolerance=None):
+    return Kriging(restarts=restarts, random_state=seed, start=start, tolerance=tolerance)
 
 
-def _rbf(seed, restarts=3, start=None):
+def _rbf(seed, restarts=3, start=None, tolerance=None):
     return RBF()
 
 
-# Factories by method name; each takes the seed, the optimizer restarts and a fitted model to start
-# from, and returns an unfitted model
+# Factories by method name; each takes the seed, the optimizer restarts, a fitted model to start
+# from and the optimizer's stopping tolerance, and returns an unfitted model
 METHODS = {"kriging": _kriging, "rbf": _rbf}
 
 
 class ResponseModel:
     """One response over physical inputs, fitted on the transformed scale of its kind."""
 
-    def __init__(self, method, kind, space=None, seed=0, transform=None, restarts=3):
+    def __init__(self, method, kind, space=None, seed=0, transform=None, restarts=3, tolerance=None):
         if method not in METHODS:
             raise ValueError(f"unknown surrogate method {method!r}; known: {', '.join(METHODS)}")
         response_forward(kind, [1.0])
@@ -126,6 +136,7 @@ class ResponseModel:
         self.space = space if space is not None else self.transform.space()
         self.seed = seed
         self.restarts = restarts
+        self.tolerance = tolerance
         self.model = None
 
     @property
@@ -141,7 +152,7 @@ class ResponseModel:
                 raise ValueError(f"a {self.method} fit can't start from an unfitted or {start.method} model")
             initial = getattr(start.model, "regressor", None)
             initial = initial.kernel_ if initial is not None else None
-        model = METHODS[self.method](self.seed, self.restarts, initial)
+        model = METHODS[self.method](self.seed, self.restarts, initial, self.tolerance)
         model.fit(self.space.to_unit(X_phys), response_forward(self.kind, y_phys, self.scale_ps))
         self.model = model
         return self

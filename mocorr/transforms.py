@@ -17,6 +17,10 @@ DEFAULT_MENU = {
 # Order in which the axes are searched
 SEARCH_ORDER = ("delay_scale_ps", "load_shift_ff", "slew_shift_ps", "supply_shift_v")
 
+# Candidates stop their one optimizer start at this relative change of the likelihood, which halves
+# their iterations at a thousand points; the winner's refit runs to scipy's default
+SEARCH_TOLERANCE = 1e-5
+
 
 class MenuError(ValueError):
     pass
@@ -64,9 +68,10 @@ def menu_size(menu, kind):
 def choose_transform(X, y, kind, method, menu, folds=5, seed=0):
     """Search the menu one axis at a time by cross-validation on the training points.
 
-    Each candidate is fitted with one optimizer start, and its folds reuse that fit's kernel. The
-    search starts from the first entry of every menu, tries each entry of one axis with the others
-    held at their best so far, keeps the lowest score (the earlier entry on a tie) and moves on.
+    Each candidate is fitted with one optimizer start at a loose stopping tolerance, and its folds reuse
+    that fit's kernel. The search starts from the first entry of every menu, tries each entry of one
+    axis with the others held at their best so far, keeps the lowest score (the earlier entry on a
+    tie) and moves on.
     Returns the chosen transform, its one-start model and the scores of every candidate tried, in order.
     """
     X, y = _checked_inputs(X, y)
@@ -76,7 +81,8 @@ def choose_transform(X, y, kind, method, menu, folds=5, seed=0):
 
     def score(transform):
         if transform not in tried:
-            candidate = ResponseModel(method, kind, seed=seed, transform=transform, restarts=0).fit(X, y)
+            candidate = ResponseModel(method, kind, seed=seed, transform=transform, restarts=0,
+                                      tolerance=SEARCH_TOLERANCE).fit(X, y)
             choice = choose_method(X, y, kind, None, methods=(method,), folds=folds, seed=seed,
                                    fitted={method: candidate})
             tried[transform] = (choice.scores[method], choice.worst[method])

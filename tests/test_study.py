@@ -47,7 +47,7 @@ def write(tmp_path, train="20", spread="10", process="tt", vdd="1.2", temp="25",
 
 @pytest.mark.parametrize("name, train, faces, spread", [
     ("ci", {"clock_arc": 200, "comb_arc": 800}, 64, 100),
-    ("daily", {"clock_arc": 300, "comb_arc": 800}, 48, 200),
+    ("daily", {"clock_arc": 300, "comb_arc": 1000}, 48, 200),
 ])
 def test_shipped_studies(name, train, faces, spread):
     print(f"loading the shipped study {name}")

@@ -6,8 +6,10 @@ from scipy.stats import qmc
 
 from mocorr.space import Space, Transform, response_forward, response_inverse
 from mocorr.surrogates import ResponseModel
-from mocorr.transforms import (DEFAULT_MENU, MenuError, check_menu, choose_transform, fit_with_menu,
-                               menu_size)
+from mocorr import surrogates
+from mocorr.surrogates import bounded_descent
+from mocorr.transforms import (DEFAULT_MENU, SEARCH_TOLERANCE, MenuError, check_menu, choose_transform,
+                               fit_with_menu, menu_size)
 
 POINTS = 80
 
@@ -75,6 +77,7 @@ def test_kriging_candidates_start_once():
     assert entry["transform"]["load_shift_ff"] == 4.0
     assert [candidate["transform"]["load_shift_ff"] for candidate in entry["candidates"]] == [0.0, 4.0]
     assert models["kriging"].restarts == 3 and models["kriging"].model.restarts == 3
+    assert models["kriging"].tolerance is None
     assert models["kriging"].transform.load_shift_ff == 4.0
     assert choice.winner in ("kriging", "rbf") and set(choice.scores) == {"kriging", "rbf"}
 
@@ -147,3 +150,26 @@ def test_bad_transform(fields, message):
     print(f"checking that a transform with {fields} fails")
     with pytest.raises(ValueError, match=message):
         Transform(**fields)
+
+
+def test_candidates_stop_early(monkeypatch):
+    print("a one-start candidate at the search tolerance takes fewer likelihood evaluations than a full one")
+    points = design(120, seed=8)
+    values = shifted_slew(points, shift_ff=2.0) * (1 + 0.05 * np.sin(points[:, 0] / 300.0))
+    counts = {}
+    for tolerance in (None, SEARCH_TOLERANCE):
+        calls = []
+
+        # count the optimizer's evaluations of the likelihood it minimizes
+        def counting(objective, initial, bounds, tolerance=None):
+            def counted(theta):
+                calls.append(theta)
+                return objective(theta)
+            return bounded_descent(counted, initial, bounds, tolerance)
+        monkeypatch.setattr(surrogates, "bounded_descent", counting)
+        model = ResponseModel("kriging", "slew", transform=Transform(), restarts=0, tolerance=tolerance)
+        model.fit(points, values)
+        counts[tolerance] = len(calls)
+        print(f"  tolerance {tolerance}: {len(calls)} evaluations, log likelihood "
+              f"{model.model.regressor.log_marginal_likelihood_value_:.3f}")
+    assert counts[SEARCH_TOLERANCE] < counts[None]
