@@ -129,3 +129,45 @@ Second design review
        exactly that model is gated and written, and the others are reported without a verdict.
      - ``tests/test_surrogates.py`` (the choice in both orders, no held-out argument); the
        ``choice.json`` of every response in the run folder.
+
+Review of the revision after the first slice
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - The repair could not write sg13g2_nand2_1 on transforms alone, and the ``daily`` study with more
+       training points did worse than ``ci``.
+     - high
+     - A slew shift joins the menus; the combinational training count comes from three learning curves
+       of three or four budgets (800 Latin hypercube points a nand2 table in ``ci``, 1000 in ``daily``,
+       whose larger held-out groups found a 5.79 % miss at 800); the design is a Latin hypercube of low
+       centred discrepancy. The worse result with more points had two causes, both found: the fixed
+       first-slice transform, under which the added points improved the mean error but left the small
+       delays of slow inputs into light loads to a smoother fit (the first slice's ``daily`` kernel had
+       longer length scales than its ``ci`` kernel), and holes of a plain Latin hypercube near the same
+       bend.
+     - ``tests/test_transforms.py``, ``tests/test_curve.py``, ``tests/test_sampling.py``; the learning
+       curves ``reports/curve-*.md``; sg13g2_nand2_1 written at both locked corners in run ``ci-20261220-2d9026``.
+   * - DR-14
+     - Taking every mux2 select table from the state that is slowest in delay puts a step into
+       rise_transition that no refinement removes.
+     - high
+     - Each side state gets its own surrogates; the kit's two ``when`` arcs are written from their own
+       state and the default ``non_unate`` arc takes each table as its own pointwise maximum.
+     - Not built yet: the rule stands in ``scope:cell:sg13g2_mux2_1``.
+   * - DR-15
+     - The transform search breaks the CI budget.
+     - high
+     - Candidates take one optimizer start at a loose stopping tolerance and only the winner three
+       restarts beside one from the candidate's optimum; the fit stage orders the largest fits first;
+       the CI sample holds three tables.
+     - ``tests/test_transforms.py`` (one start for candidates, three restarts for the winner); the
+       measured fitting line of the budget table in the user guide, run ``ci-20261220-2d9026`` (887 s on two cores).

@@ -4,10 +4,11 @@ Mocorr user guide
 Mocorr answers one question for a chip team: can a surrogate fitted to a few hundred ngspice runs stand
 in for full characterisation when supply and temperature move? You give it a study. It samples slew,
 load, supply and temperature for each cell, runs generated ngspice batch decks on the IHP SG13G2 kit,
-fits a Kriging and an RBF surrogate to every delay and slew response, chooses one of them by
-cross-validation on the training points, judges the chosen one on points that no fit saw, and writes
-Liberty only for arcs that pass. ``signoff`` then reads the Liberty in OpenSTA and Yosys, compares it
-with the kit's tables and simulates it again.
+fits a Kriging and an RBF surrogate to every delay and slew response over a short menu of input and
+response transforms, chooses one method and one transform by cross-validation on the training points,
+judges the chosen model on points that no fit saw, and writes Liberty only for arcs that pass.
+``signoff`` then reads the Liberty in OpenSTA and Yosys, compares it with the kit's tables and simulates
+it again.
 
 Running a study
 ---------------
@@ -24,6 +25,26 @@ of the project's simulator with signoff's. You can run one stage at a time:
 
 Every stage prints the run identity (study, UTC date and a short hash of the configuration and the
 commit). Figures in this guide name the run that made them.
+
+Once a study is fitted, you can write Liberty at a supply and temperature of your own:
+
+.. code-block:: sh
+
+   .venv/bin/mocorr liberty --study ci --vdd 1.55 --temp -20
+
+The command runs that condition's own held-out points (the table corners, last-interval midpoints and
+corner-cell centres of every table, 12 runs a table, cached), writes only the arcs that pass there and in
+every spread group of the study, and prints how many new ngspice runs it took. The library lands in
+``build/lib/tt_1p55V_m20C.lib`` beside a short report ``build/lib/tt_1p55V_m20C.md``. ``--name`` sets
+another name and ``--process`` another corner of the study. A supply outside 0.80 V to 1.65 V or a
+temperature outside the training box (-50 C to 135 C) is refused before anything runs, and a run that
+fails leaves the library and report of the last good run in place. A temperature outside -40 C to
+125 C is written with an extrapolation mark in the header comment and in the report, and no accuracy
+figure is claimed for it.
+
+The ``write`` stage refuses a condition that the ``evaluate`` stage of the same build has not judged on
+its own points, so a study file with a new condition must go through ``plan``, ``simulate`` and
+``evaluate`` first, or through ``mocorr liberty``.
 
 Cells and arcs
 --------------
@@ -46,9 +67,24 @@ to ``build/netlists/CELL.sp``, and every deck includes that copy.
      - ``comb_arc.sp``: the related input rises, then falls
 
 Input capacitance comes from ``pin_cap.sp``: the charge drawn from the pin's source over each edge,
-divided by the swing, averaged over every level of the other inputs, at the written condition. The
-``RESET_B`` arcs, the constraints and the power groups are not built yet and stand in
-``signoff/pending``.
+divided by the swing, at the written condition, in every state of the other inputs. The written
+``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` are means over the states where the pin
+acts, and ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and greatest of those
+states. A pin of a combinational cell acts where toggling it toggles the output (sg13g2_nand2_1 pin A
+with B high). A pin of a flip-flop acts with the clear inactive, except the clear itself, which acts in
+every state. The report of each written condition holds the table by state. The ``RESET_B`` arcs, the
+constraints and the power groups are not built yet and stand in ``signoff/pending``.
+
+The states matter for sg13g2_dfrbp_1 pin D. D drives only a NAND gate with RESET_B. With RESET_B high the
+gate's output follows D, and D draws the gate-drain charge as well, 1.72 fF at 1.2 V and 25 C in both
+clock states. With RESET_B low the gate's output is held high and D draws 0.96 fF rising and 1.04 fF
+falling. The first slice wrote the mean over all four states (1.36 fF). In run ``ci-20261220-2d9026``
+``signoff`` measured D from 0.965 fF to 1.72 fF over its states, and the written 1.721 fF lies at the top
+of that range; for sg13g2_nand2_1 pin A it measured 2.255 fF to 3.748 fF against the written 3.745 fF,
+the low end being B low, where A does not act. An independent
+small-signal deck (``tests/cases/check_pin_cap_ac.sp``: AC runs at 1 MHz at each DC bias of the pin from
+0 V to the supply, integrated over the bias) agrees with charge over swing within 0.02 % for D with
+RESET_B high and within 0.11 % for sg13g2_nand2_1 pin A with B high (``tests/test_capacitance.py``).
 
 Decks and step control
 ----------------------
@@ -80,56 +116,152 @@ Sampling and fitting
 
    * - Input
      - Range
-     - Scale for fitting
+     - Design scale
+     - Fitting scale (menu)
    * - slew (20 to 80 %)
      - 18.6 ps to 2507.4 ps
      - log
+     - log(slew + a), a in 0, 20 and 100 ps
    * - load
      - 1 fF to 300 fF
      - log
+     - log(load + c), c in 0, 2, 4 and 8 fF
    * - supply
      - 0.75 V to 1.70 V (written 0.80 V to 1.65 V)
      - log(vdd - 0.45 V)
+     - log(vdd - v), v in 0.45, 0.30 and 0.60 V
    * - temperature
      - -50 C to 135 C (written -40 C to 125 C)
      - linear
+     - linear
 
 The training design of each table holds the 16 corners of the box, a Latin hypercube, and points on the
-four faces where slew or load sits at an end of its range, because table edges are written there.
-Held-out points are drawn twice: spread uniformly over the box from another seed, and at each written
-condition (the four table corners, the midpoints of the last intervals along the edges, and the centres
-of the four corner cells). Delays are fitted as ``asinh(d / 20 ps)``, which is logarithmic for large
-delays and passes through zero, and slews as logarithms. The supply scale and the 20 ps delay scale were
-chosen by 5-fold cross-validation on the training points of run ``ci-20261219-e4aec0``, against a linear
-supply and a 1 ps scale.
+four faces where slew or load sits at an end of its range, because table edges are written there. The
+Latin hypercube is drawn with scipy's ``random-cd`` optimization, which lowers its centred discrepancy and
+leaves fewer holes in the box. The number of Latin hypercube points is set for each deck kind: the
+``ci`` study draws 200 for the flip-flop's clock arc and 800 for each input of sg13g2_nand2_1, because
+combinational delays and slews bend sharply at slow inputs and light loads (see the learning curve
+below). Held-out points are drawn in several groups: three spread groups of 100 uniform points over the
+box, each from its own seed, and one group at each written condition (the four table corners, the
+midpoints of the last intervals along the edges, and the centres of the four corner cells).
 
-Each response gets a Kriging model (anisotropic Matern 5/2 plus white noise, three optimizer restarts,
-fixed random state) and a thin-plate RBF. The method with the lower 5-fold cross-validation score on the
-training points (the root mean square of the error over the write bound) is recorded in
-``build/models/.../RESPONSE.choice.json``, gated and written. The folds reuse the full fit's Kriging
-kernel, which favours Kriging slightly, because its hyperparameters have seen every fold.
+Delays are fitted as ``asinh(d / s)``, which is logarithmic for large delays and passes through zero,
+and slews as logarithms. The shifts a, c and v and the delay scale s (20 or 100 ps) are chosen for each
+response and each method from the study's menus by 5-fold cross-validation on the training points. The
+search starts from the first entry of every menu, tries each entry of one axis with the others held at
+their best so far, keeps the lowest score (the earlier entry on a tie), and goes on to the next axis in
+the order delay scale, load, slew and supply; a delay response tries at most 9 candidates and a slew 8.
+Each candidate is a Kriging fit with one optimizer start, stopped once the likelihood changes by less
+than 1e-5 of itself between iterations, and its folds reuse that fit's kernel. The winner is fitted
+again to scipy's default tolerance, with one start at the candidate's optimum and three more drawn at
+random. Every nand2 delay took a load shift: a plain logarithm of the load bends the delay sharply below
+a few fF, where the output node's own capacitance dominates.
+
+Each response gets a Kriging model (anisotropic Matern 5/2 plus white noise, fixed random state) and a
+thin-plate RBF. The method with the lower 5-fold cross-validation score on the training points (the root
+mean square of the error over the write bound) is gated and written. The choice, the transform of each
+method and the score of every candidate are recorded in ``build/models/.../RESPONSE.choice.json`` and in
+the evaluation report. The folds reuse the full fit's Kriging kernel, which favours Kriging slightly,
+because its hyperparameters have seen every fold.
+
+Learning curve
+--------------
+
+``mocorr curve --budgets N N N`` fits every response of a study's tables at three or more training budgets
+and judges each fit on the study's own held-out groups. The combinational training count of the ``ci``
+study comes from three such curves on sg13g2_nand2_1 (runs ``first-slice-20261220-17c977``,
+``ci-20261220-4f8bed`` and ``ci-20261220-56a640``; ``reports/curve-*.md`` hold every group and the mean
+errors). The first ran the study ``reports/curve-first-slice.toml``, whose menu holds only the first
+slice's transform. The other two ran the ``ci`` study with the menus above, first on a plain Latin
+hypercube and then with ``random-cd``. The point counts include the 16 box corners and 64 face points.
+Each figure is the worst relative error in % of the chosen model over two spread groups of 100 points
+and both condition groups; a figure marked * is outside the 3.5 % or 1.5 ps needed to write it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nand2 response
+     - first-slice transform, plain design: 280 / 380 / 680 / 980 points
+     - menus, plain design: 280 / 480 / 680 / 980 points
+     - menus, ``random-cd`` design: 480 / 680 / 880 points
+   * - A to Y cell_rise
+     - 11.86* / 20.95* / 18.85* / 3.11
+     - 4.44* / 5.22* / 7.13* / 1.39
+     - 3.85* / 2.98 / 1.62
+   * - A to Y rise_transition
+     - 6.29* / 5.70* / 3.07 / 2.17
+     - 6.47* / 2.64 / 4.55* / 1.99
+     - 3.77* / 4.31* / 2.51
+   * - A to Y cell_fall
+     - 3.28 / 3.13 / 1.78 / 0.95
+     - 3.06 / 1.68 / 1.54 / 0.95
+     - 2.34 / 1.18 / 0.91
+   * - A to Y fall_transition
+     - 12.19* / 7.07* / 6.28* / 1.67
+     - 11.72* / 3.64* / 6.86* / 1.44
+     - 4.99* / 2.83 / 3.34
+   * - B to Y cell_rise
+     - 2.88 / 2.19 / 2.04 / 1.44
+     - 3.80* / 1.78 / 2.57 / 0.81
+     - 2.01 / 2.23 / 0.92
+   * - B to Y rise_transition
+     - 5.20* / 4.27* / 2.46 / 3.23
+     - 5.95* / 3.49 / 2.15 / 2.70
+     - 4.05* / 2.46 / 1.87
+   * - B to Y cell_fall
+     - 3.36 / 3.58* / 1.99 / 1.01
+     - 2.76 / 1.71 / 0.99 / 0.94
+     - 2.42 / 1.05 / 1.63
+   * - B to Y fall_transition
+     - 4.99* / 4.62* / 2.61 / 2.49
+     - 5.72* / 2.32 / 2.81 / 2.72
+     - 4.12* / 1.81 / 1.82
+
+With a plain Latin hypercube and the menus, A to Y still got worse from 480 to 680 points (cell_rise
+5.22 % to 7.13 %, fall_transition 3.64 % to 6.86 %), while the mean errors fell. The worst cell_rise
+point (1349 ps, 1.1 fF, 1.38 V, 129 C) lay 0.21 from the nearest training point in the unit box, the
+farthest of the 100 points of its spread group (median 0.125), so the design had left a hole near the
+bend. The ``random-cd`` design lowers such holes, and 800 Latin hypercube points are its smallest budget at
+which every nand2 response passed every group (the plain design passed at 900). Even so, A to Y
+rise_transition rose from 3.77 % to 4.31 % between 480 and 680 points of that design, because the worst
+of 100 points is a noisy figure; read a single step of the curve with that in mind.
+
+The first slice's worse result with more points (the ``daily`` study, 364 points, against ``ci``, 280
+points) had another cause as well: its fixed transform. With a plain logarithm of the load and a 20 ps
+delay scale, A to Y cell_rise got worse from 280 to 380 points (11.86 % to 20.95 %) while its mean error
+fell (1.16 % to 0.73 % on the first spread group). The added points improved the fit over the box and
+left the small delays of slow inputs into light loads at high supply, where the delay rises and falls
+again with slew, to a smoother model. The load shift and the 100 ps scale make that corner less steep on
+the fitting scale. The menus alone did not suffice at 280 points, as the table shows, and the ``ci``
+study draws 800 Latin hypercube points for each nand2 table.
+
+Note that the second spread group was seen when the count was chosen, so the ``ci`` study draws a third
+spread group from a seed of its own, which no choice of this step saw.
 
 Accuracy
 --------
 
 A held-out point meets the specification when its error is at most 5 % or 2 ps, whichever is larger. A
-response is written only when every held-out point of both groups lies within 3.5 % or 1.5 ps, because
-the table adds interpolation error (0.5 %) and signoff's simulation may differ from the project's (1 %).
-An arc is written only when all four of its tables pass, and a cell only when all of its built arcs do.
-``mocorr accuracy`` fails when a miss has no row in ``signoff/pending``, when a listed arc has passed, or
-when a written cell misses.
+response is written at a condition only when every held-out point of every spread group and of that
+condition's own group lies within 3.5 % or 1.5 ps, because the table adds interpolation error (0.5 %) and
+signoff's simulation may differ from the project's (1 %). An arc is written only when all four of its
+tables pass, and a cell only when all of its built arcs do. ``mocorr accuracy`` fails when a miss has no
+row in ``signoff/pending``, when a listed arc has passed, or when a cell is written at a condition where
+one of its arcs misses.
 
 The short report of each run is ``build/evaluate/report.md``; committed reports are in ``reports/``. In
 them, the bracketed figure is the largest error in ps of the group, which may lie at another point than
-the worst relative error.
+the worst relative error. The evaluate stage builds its folder beside the last good one and replaces it
+only when every table is judged.
 
 Results
 -------
 
-The table below was made by run ``ci-20261219-cb6886`` (study ``ci``: 200 Latin hypercube points, 16 box
-corners and 64 face points for training, 100 spread and 24 condition points held out, for each table) on
-two cores. Kriging won the cross-validation for every response. Each figure is the worst relative error
-of the chosen model over both held-out groups.
+The tables below were made by run ``ci-20261220-2d9026`` (study ``ci``: 200 Latin hypercube points for
+the flip-flop's clock arc and 800 for each nand2 input, each with 16 box corners and 64 face points; three
+spread groups of 100 points and 12 condition points at each written condition held out, for each table)
+on two cores. Kriging won the cross-validation for every response. Each figure is the worst relative
+error of the chosen model over every held-out group; RBF is reported without a verdict.
 
 .. list-table::
    :header-rows: 1
@@ -139,34 +271,73 @@ of the chosen model over both held-out groups.
      - RBF worst (reported)
      - Verdict
    * - sg13g2_dfrbp_1 CLK to Q
-     - 1.68 % (rise_transition)
-     - 4.89 % (cell_rise)
+     - 1.59 % (cell_fall, spread-2)
+     - 3.55 % (cell_fall)
      - written
    * - sg13g2_dfrbp_1 CLK to Q_N
-     - 1.27 % (fall_transition)
-     - 6.32 % (fall_transition)
+     - 2.42 % (fall_transition, spread-3)
+     - 4.33 % (rise_transition)
      - written
    * - sg13g2_nand2_1 A to Y
-     - 11.87 % (cell_rise)
-     - 23.49 % (cell_rise)
-     - miss, left out
+     - 3.34 % (fall_transition, spread)
+     - 12.01 % (cell_rise)
+     - written
    * - sg13g2_nand2_1 B to Y
-     - 5.20 % (rise_transition)
-     - 18.37 % (fall_transition)
-     - miss, left out
+     - 3.47 % (rise_transition, spread-3)
+     - 5.70 % (rise_transition)
+     - written
 
-The written sg13g2_dfrbp_1 tables passed every delay and slew item of signoff's ``arcs`` check at both
-conditions, and the kit median error at ``typ_1p20V_25C`` was 2.3 % (limit 25 %). ``mocorr
-signoff-compare`` found the project's own simulation within 0.30 % of signoff's at one grid point of each
-of the 16 written tables.
+The transforms that cross-validation chose are in ``reports/ci-20261220-2d9026.md``. Every nand2 delay
+took a load shift of 4 or 8 fF, A to Y cell_rise also the 100 ps delay scale, and the flip-flop's delays
+a slew shift of 20 ps, a load shift of 8 fF and log(vdd - 0.6 V). The third spread group, which no choice
+of this step saw, gave the worst figure of two of the four arcs and stayed within the write bound.
 
-sg13g2_nand2_1 misses for two reasons. Its delays at slow inputs and light loads are small differences of
-large times (a 41.5 ps delay at a slew of 1823 ps in run ``ci-20261219-e4aec0``, say), and they move steeply with supply and temperature, so the
-surrogate misses by tens of ps there. Its tables would also need 19 to 27 points an axis to keep bilinear
-interpolation within 0.5 % or 0.2 ps of the surrogate, because delay and slew bend sharply where slew and
-load are both small, and the table may hold 16. The ``daily`` study (run ``daily-20261219-76bb5f``, 300
-Latin hypercube points) brought B to Y within the specification's 5 % but not within the 3.5 % needed to
-write it, and A to Y reached 20.76 % (cell_rise).
+Both cells passed every item of signoff's ``arcs`` check at both conditions (74 items, pin capacitances
+included), the kit median error at ``typ_1p20V_25C`` was 4.2 % (limit 25 %), and ``mocorr
+signoff-compare`` found the project's own simulation within 0.49 % of signoff's at one grid point of each
+of the 32 written tables.
+
+``mocorr liberty`` wrote both cells at three conditions of the same fit, each after 36 condition runs and
+16 pin capacitance runs (52 new ngspice runs). The figure is the worst relative error of the arc on that
+condition's own points; the spread groups are those above. The reports are ``reports/ci-20261220-2d9026-*.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - CLK to Q
+     - CLK to Q_N
+     - A to Y
+     - B to Y
+     - Points an axis (nand2, flip-flop)
+   * - 1.55 V, -20 C
+     - 0.53 %
+     - 1.76 %
+     - 1.20 %
+     - 1.57 %
+     - 18 to 27, 7 to 18
+   * - 0.92 V, 83 C
+     - 0.68 %
+     - 1.69 %
+     - 0.99 %
+     - 1.48 %
+     - 17 to 27, 7 to 14
+   * - 1.40 V, 0 C
+     - 0.92 %
+     - 2.31 %
+     - 0.54 %
+     - 2.06 %
+     - 18 to 26, 7 to 16
+
+At 1.55 V and -20 C the flip-flop's CLK to Q_N cell_rise table needs 18 slew points, which the first
+slice's 16-point limit could not give. OpenSTA and Yosys read the three libraries with no warning.
+
+The ``daily`` study, with three spread groups of 200 points, is the stricter test of the count. With 800
+Latin hypercube points a nand2 table (run ``daily-20261220-888077``) it missed on A to Y rise_transition
+at 5.79 % on its second spread group, at 78.8 ps, 1.0 fF, 0.752 V and 95 C, a corner of the box outside
+the written supply range. With 1000 points (run ``daily-20261220-02e2b2``) it passed every group, worst
+3.38 % (A to Y rise_transition). The ``ci`` study keeps 800 points to stay within its budget, so its
+nand2 model is judged on fewer held-out points than the ``daily`` one.
 
 Liberty
 -------
@@ -174,11 +345,23 @@ Liberty
 The writer copies the kit header's units, thresholds and slew derate, sets the operating conditions to
 the written supply and temperature, and writes ``pg_pin`` groups with a ``voltage_map``. Each table
 starts on the kit's 7 by 7 grid. A point is inserted midway in an interval wherever bilinear
-interpolation differs from the surrogate by more than 0.5 % or 0.2 ps, until no interval needs one; an
-axis that would pass 16 points leaves the arc out. At a cell centre only the larger of the slew and load
-terms of the error takes the blame. ``mocorr signoff-compare`` simulates one grid point of each written
-arc with the project's own decks and compares it with the ``ngspice_ps`` of signoff's report; their
-difference must stay within the 1 % share of the simulator.
+interpolation differs from the surrogate by more than 0.5 % or 0.2 ps, tested on the quarter lattice of
+every cell (its edge midpoints, its centre and the points a quarter and three quarters along each axis),
+until no interval needs one. An axis that would pass 32 points leaves the arc out at that condition,
+with the remaining error in the write log and the report. Inside a cell the error splits into a part
+along the slew axis and a part along the load axis, and only the larger part, past half the limit,
+takes the blame, so a bend in slew alone never adds load points. sg13g2_nand2_1 needs 19 to 27 points
+an axis; the sizes of every written table are in the report of each condition.
+
+Each written library has a report beside it (``build/lib/CONDITION.md``) that names the run, the verdict
+of every arc at that condition with the worst figure of each held-out group, the cells left out and
+why, the size of every table, and the input capacitance of every pin by state. The header comment of
+the library names the run, the study and what judged its arcs, and lists every cell left out with its
+figure.
+
+``mocorr signoff-compare`` simulates one grid point of each written arc with the project's own decks and
+compares it with the ``ngspice_ps`` of signoff's report; their difference must stay within the 1 % share
+of the simulator.
 
 Sign-off and planted faults
 ---------------------------
@@ -217,8 +400,9 @@ Only ``SIGNOFF PASS`` is signed off. While ``signoff/pending`` holds a row, the 
 Budget
 ------
 
-Run ``ci-20261219-2f3a8a`` ran ``.ci/run`` on a clean clone pinned to two cores with an empty ``HOME``.
-It found no ``../shared`` beside the clone, so ``signoff`` left its ``lock`` check out.
+Run ``ci-20261220-2d9026`` ran ``.ci/run`` on a clean clone pinned to two cores with an empty ``HOME``,
+while another study ran on the machine's other cores. It found no ``../shared`` beside the clone, so
+``signoff`` left its ``lock`` check out.
 
 .. list-table::
    :header-rows: 1
@@ -226,22 +410,26 @@ It found no ``../shared`` beside the clone, so ``signoff`` left its ``lock`` che
    * - Step
      - Measured on two cores
    * - install (venv, pip)
-     - 51 s
-   * - unit tests (450 passed, 2 expected failures, ngspice cross-checks included)
-     - 50 s
-   * - runs (1212 samples, none cached)
-     - 257 s
-   * - fitting (24 responses, Kriging and RBF, 5-fold choice)
-     - 80 s
+     - 68 s
+   * - unit tests (587 passed, 3 expected failures, ngspice cross-checks included)
+     - 117 s
+   * - runs (3015 samples, none cached)
+     - 527 s
+   * - fitting (24 responses, Kriging and RBF, each over its transform menu, 5-fold choice)
+     - 887 s
    * - evaluation
-     - 0.4 s
-   * - Liberty (pin capacitance runs included)
-     - 15 s
+     - 1 s
+   * - Liberty at two conditions (pin capacitance runs included)
+     - 41 s
    * - ``signoff run`` with four faults
-     - about 440 s, of which the faults took 405 s
+     - about 890 s, of which the faults took 847 s
    * - whole ``.ci/run``
-     - 896 s (15 min)
+     - 2565 s (43 min)
 
-An earlier run on the same two cores (``ci-20261219-cb6886``) used eight workers for ngspice and took
-18.6 min, the faults alone 532 s. The ``daily`` study (1764 samples) took 144 s to simulate and 78 s to
-fit on five cores.
+Fitting dominates. A nand2 response of 880 points took 160 to 250 s on one core, about half of it in the
+Kriging transform search and half in the winner's refit, and a flip-flop response of 280 points 15 to
+23 s. Before the search candidates
+stopped at the looser tolerance, the same fit stage took 1451 s (run ``ci-20261220-36f791``). Two of the
+faults refit or re-simulate sg13g2_dfrbp_1 with the full menus, which is why they take longer than the
+first slice's 405 s. The ``daily`` study (3967 samples) took 118 s to simulate and 655 s to fit on six
+cores (run ``daily-20261220-02e2b2``).
