@@ -17,6 +17,23 @@ def ratio_to_limit(index_1, index_2, values, func, slew, load, rel=0.005, floor_
     return error / np.maximum(rel * np.abs(exact), floor_ps)
 
 
+def check_off_grid(func, index_1, index_2, values, seed):
+    generator = np.random.default_rng(seed)
+
+    # draw points over the whole table
+    slew = generator.uniform(index_1[0], index_1[-1], 20000)
+    load = generator.uniform(index_2[0], index_2[-1], 20000)
+    whole = ratio_to_limit(index_1, index_2, values, func, slew, load).max()
+
+    # draw points in the last interval of both axes
+    slew = generator.uniform(index_1[-2], index_1[-1], 2000)
+    load = generator.uniform(index_2[-2], index_2[-1], 2000)
+    last = ratio_to_limit(index_1, index_2, values, func, slew, load).max()
+    print(f"  worst ratio to the limit {whole:.3f} over the table, {last:.3f} in the last interval of both axes")
+    assert whole <= 1
+    assert last <= 1
+
+
 class Flat:
     """Predicts the training mean everywhere, a clearly worse method."""
 

@@ -12,7 +12,7 @@ from mocorr import kitlib
 from mocorr.liberty import (
     CellSpec, Condition, PinSpec, RefinementMiss, Table, TimingArc, bilinear, refine_table, write_library,
 )
-from support import KIT_LOAD, KIT_SLEW, ratio_to_limit
+from support import KIT_LOAD, KIT_SLEW, check_off_grid, ratio_to_limit
 
 CASES = Path(__file__).parent / "cases"
 KIT_LIB = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
@@ -124,16 +124,7 @@ def test_quarter_points_catch_off_centre_bends():
     assert np.any((index_1 > KIT_SLEW[-2]) & (index_1 < KIT_SLEW[-1]))
     assert np.any((index_2 > KIT_LOAD[-2]) & (index_2 < KIT_LOAD[-1]))
 
-    generator = np.random.default_rng(17)
-    slew = generator.uniform(index_1[0], index_1[-1], 20000)
-    load = generator.uniform(index_2[0], index_2[-1], 20000)
-    whole = ratio_to_limit(index_1, index_2, values, late_bends, slew, load).max()
-    slew = generator.uniform(index_1[-2], index_1[-1], 2000)
-    load = generator.uniform(index_2[-2], index_2[-1], 2000)
-    last = ratio_to_limit(index_1, index_2, values, late_bends, slew, load).max()
-    print(f"  worst ratio to the limit {whole:.3f} over the table, {last:.3f} in the last interval of both axes")
-    assert whole <= 1
-    assert last <= 1
+    check_off_grid(late_bends, index_1, index_2, values, seed=17)
 
 
 def falling_curvature(x):

@@ -4,29 +4,12 @@ import numpy as np
 import pytest
 
 from mocorr.liberty import bilinear, refine_table
-from support import KIT_LOAD, KIT_SLEW, ratio_to_limit
+from support import KIT_LOAD, KIT_SLEW, check_off_grid, ratio_to_limit
 
 
 
 def corner_values(func):
     return func(KIT_SLEW[[0, 0, -1, -1]], KIT_LOAD[[0, -1, 0, -1]])
-
-
-def check_off_grid(func, index_1, index_2, values, seed):
-    generator = np.random.default_rng(seed)
-
-    # draw points over the whole table
-    slew = generator.uniform(index_1[0], index_1[-1], 20000)
-    load = generator.uniform(index_2[0], index_2[-1], 20000)
-    whole = ratio_to_limit(index_1, index_2, values, func, slew, load).max()
-
-    # draw points in the last interval of both axes
-    slew = generator.uniform(index_1[-2], index_1[-1], 2000)
-    load = generator.uniform(index_2[-2], index_2[-1], 2000)
-    last = ratio_to_limit(index_1, index_2, values, func, slew, load).max()
-    print(f"  worst ratio to the limit {whole:.3f} over the table, {last:.3f} in the last interval")
-    assert whole <= 1
-    assert last <= 1
 
 
 # Curvature along one axis only (the slew-load term is bilinear and adds no error)
