@@ -171,3 +171,58 @@ Review of the revision after the first slice
        the CI sample holds three tables.
      - ``tests/test_transforms.py`` (one start for candidates, three restarts for the winner); the
        measured fitting line of the budget table in the user guide, run ``ci-20261220-2d9026`` (887 s on two cores).
+
+Trial of a fresh clone as a new user
+------------------------------------
+
+A fresh clone was run as a new user would run it: ``make run``, a library at a condition of one's own,
+the written files read in OpenSTA and Yosys, three bad inputs and ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-16
+     - Every study wrote ``build/lib``, so ``make test`` replaced the ``daily`` libraries with ``ci``
+       ones, and the written list named only the last condition.
+     - high
+     - Each study builds under ``build/STUDY/``, with the ngspice cache shared in ``build/cache``. The
+       written list names every library of the study with its run and the stage that wrote it, and the
+       accuracy check judges the libraries of ``mocorr liberty`` too.
+     - ``tests/test_study_folders.py`` (two studies one after the other), ``tests/test_accuracy_check.py``
+       (a requested library that misses).
+   * - DR-17
+     - An unchanged, fully cached study refitted every response.
+     - medium
+     - A fit is keyed by its training rows, methods, seed, transform menu, the fitting code and the
+       versions of the numerical libraries, and reused when the key matches.
+     - ``tests/test_study_folders.py`` (no refit of an unchanged run, one table or one response refit
+       after a changed row, a damaged fit refitted).
+   * - DR-18
+     - Responses were ``writable``, ``pass`` or ``fail`` and arcs ``pass`` or ``miss``, so an arc could
+       miss with no response marked ``fail``, and the write log named only one of two missing arcs.
+     - medium
+     - One set of words (``pass``, ``miss``, ``fail``) for responses, groups and arcs, defined in the
+       user guide's Accuracy section. The write log and the header comment name every arc and response
+       that keeps a cell out, with its figure.
+     - ``tests/test_evaluate.py`` (both bounds, both orders), ``tests/test_study_folders.py`` (the header
+       of a library with a cell left out).
+   * - DR-19
+     - The Liberty header had no ``comment``, ``date``, ``revision`` or default limits, and the template
+       ``TIMING_DELAY_7x7ds1`` named tables of other sizes.
+     - low
+     - The header names the generator, run, study and kit, sets default limits from the written grids
+       and pins, and writes one template for each distinct grid, named by its size.
+     - ``tests/test_liberty.py`` (provenance, templates, default limits), signoff's ``liberty`` check.
+   * - DR-20
+     - Progress bars redrawn with carriage returns made each table one long line in a log, and install
+       printed about 40 warnings about the study files.
+     - low
+     - One plain line for every tenth of a table when the output is not a terminal, a bar with the time
+       left when it is, and a package declaration that ships the studies and decks.
+     - ``tests/test_progress.py``, ``tests/test_packaging.py``.

@@ -13,9 +13,11 @@ it again.
 Running a study
 ---------------
 
-``make run`` builds ``.venv`` and runs the shipped ``daily`` study into ``build/``. ``make test`` runs the
-unit tests, the ``ci`` study, its accuracy check, ``signoff run signoff/mocorr.toml`` and the comparison
-of the project's simulator with signoff's. You can run one stage at a time:
+``make run`` builds ``.venv`` and runs the shipped ``daily`` study into ``build/daily/``. ``make test`` runs
+the unit tests, the ``ci`` study into ``build/ci/``, its accuracy check, ``signoff run
+signoff/mocorr.toml`` and the comparison of the project's simulator with signoff's. Every study builds
+under a folder of its own name, so two studies never replace each other's libraries, and all of them
+share the ngspice cache in ``build/cache``. You can run one stage at a time:
 
 .. code-block:: sh
 
@@ -26,6 +28,14 @@ of the project's simulator with signoff's. You can run one stage at a time:
 Every stage prints the run identity (study, UTC date and a short hash of the configuration and the
 commit). Figures in this guide name the run that made them.
 
+While ngspice runs, a terminal shows one bar for each table with the count of finished runs and an
+estimate of the time left. When the output goes to a log or a pipe, each table writes one plain line
+for every tenth of its runs instead, so the log holds no carriage return. The fit stage reuses a fit
+whose training rows, methods, seed, transform menu, fitting code and numerical libraries are all
+unchanged, and says so for each response; any change refits that response. A run ends with a summary
+that names the held-out report, the histograms and every library of the study with the run that wrote
+it, and the cells left out of each.
+
 Once a study is fitted, you can write Liberty at a supply and temperature of your own:
 
 .. code-block:: sh
@@ -35,7 +45,9 @@ Once a study is fitted, you can write Liberty at a supply and temperature of you
 The command runs that condition's own held-out points (the table corners, last-interval midpoints and
 corner-cell centres of every table, 12 runs a table, cached), writes only the arcs that pass there and in
 every spread group of the study, and prints how many new ngspice runs it took. The library lands in
-``build/lib/tt_1p55V_m20C.lib`` beside a short report ``build/lib/tt_1p55V_m20C.md``. ``--name`` sets
+``build/ci/lib/tt_1p55V_m20C.lib`` beside a short report ``build/ci/lib/tt_1p55V_m20C.md``, and the
+study's written list ``build/ci/lib/written.json`` records it with its verdicts, so ``mocorr accuracy``
+checks it as well. ``--name`` sets
 another name and ``--process`` another corner of the study. A supply outside 0.80 V to 1.65 V or a
 temperature outside the training box (-50 C to 135 C) is refused before anything runs, and a run that
 fails leaves the library and report of the last good run in place. A temperature outside -40 C to
@@ -51,7 +63,7 @@ Cells and arcs
 
 The catalogue reads the functional groups of the kit Liberty (pins, functions, the ``ff`` group and the
 timing arcs without their values) and the port order of the kit netlist. Each cell's subcircuit is written
-to ``build/netlists/CELL.sp``, and every deck includes that copy.
+to ``build/STUDY/netlists/CELL.sp``, and every deck includes that copy.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +172,7 @@ a few fF, where the output node's own capacitance dominates.
 Each response gets a Kriging model (anisotropic Matern 5/2 plus white noise, fixed random state) and a
 thin-plate RBF. The method with the lower 5-fold cross-validation score on the training points (the root
 mean square of the error over the write bound) is gated and written. The choice, the transform of each
-method and the score of every candidate are recorded in ``build/models/.../RESPONSE.choice.json`` and in
+method and the score of every candidate are recorded in ``build/STUDY/models/.../RESPONSE.choice.json`` and in
 the evaluation report. The folds reuse the full fit's Kriging kernel, which favours Kriging slightly,
 because its hyperparameters have seen every fold.
 
@@ -249,7 +261,30 @@ tables pass, and a cell only when all of its built arcs do. ``mocorr accuracy`` 
 row in ``signoff/pending``, when a listed arc has passed, or when a cell is written at a condition where
 one of its arcs misses.
 
-The short report of each run is ``build/evaluate/report.md``; committed reports are in ``reports/``. In
+Reports, logs and the written list use three verdict words, the same for a response, a held-out group
+and an arc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Word
+     - Meaning
+     - Written
+   * - ``pass``
+     - every held-out point within 3.5 % or 1.5 ps, and no failed sample
+     - yes
+   * - ``miss``
+     - every point within the specification (5 % or 2 ps), at least one past 3.5 % or 1.5 ps
+     - no
+   * - ``fail``
+     - at least one point past the specification, or a failed sample
+     - no
+
+An arc or a group takes the worst word of its responses. When a cell is left out, the write log, the
+condition's report and the library's header comment name every arc that kept it out and, within each
+arc, every response with its word and worst figure on each group where it did not pass.
+
+The short report of each run is ``build/STUDY/evaluate/report.md``; committed reports are in ``reports/``. In
 them, the bracketed figure is the largest error in ps of the group, which may lie at another point than
 the worst relative error. The evaluate stage builds its folder beside the last good one and replaces it
 only when every table is judged.
@@ -353,11 +388,34 @@ along the slew axis and a part along the load axis, and only the larger part, pa
 takes the blame, so a bend in slew alone never adds load points. sg13g2_nand2_1 needs 19 to 27 points
 an axis; the sizes of every written table are in the report of each condition.
 
-Each written library has a report beside it (``build/lib/CONDITION.md``) that names the run, the verdict
-of every arc at that condition with the worst figure of each held-out group, the cells left out and
-why, the size of every table, and the input capacitance of every pin by state. The header comment of
-the library names the run, the study and what judged its arcs, and lists every cell left out with its
-figure.
+Each written library has a report beside it (``build/STUDY/lib/CONDITION.md``) that names the run, the
+verdict of every arc at that condition with the worst figure of each held-out group, the cells left out
+and why, the size of every table, and the input capacitance of every pin by state.
+
+The library header carries the attributes below. The comment block above it repeats the provenance,
+names what judged the arcs, and lists every cell left out with the arcs and responses that kept it out
+and their figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attribute
+     - Value
+   * - ``comment``
+     - generator and its version, run, study, and the kit: its name, the revision of its standard-cell
+       Liberty and a digest of the device model files
+   * - ``date``, ``revision``
+     - UTC date of writing, and the run identity
+   * - ``default_max_transition``, ``default_max_capacitance``
+     - the largest slew and the largest load of any written table
+   * - ``default_input_pin_cap``, ``default_inout_pin_cap``
+     - the largest input capacitance written on any pin, so a pin without a figure of its own is never
+       taken as lighter than a measured one
+   * - ``default_output_pin_cap``
+     - 0, because the load axis of every table is the net capacitance outside the cell
+   * - ``lu_table_template``
+     - one for each distinct grid of the written tables, named by its size (``delay_template_11x8``; a
+       second grid of the same size gets ``_2``)
 
 ``mocorr signoff-compare`` simulates one grid point of each written arc with the project's own decks and
 compares it with the ``ngspice_ps`` of signoff's report; their difference must stay within the 1 % share

@@ -1,7 +1,6 @@
 # Mocorr command line
 
 import argparse
-import json
 import sys
 import time
 from pathlib import Path
@@ -14,42 +13,54 @@ STAGES = ("catalogue", "plan", "simulate", "fit", "evaluate", "write")
 
 def accuracy_check(flow, pending_path):
     """Compare the run's misses with the pending list; return the problems."""
+    from .flow import LIBERTY_COMMAND, arc_passes_at, changed_fits
     summary = flow.verdicts()
     misses = {key: arc["worst"] for key, arc in summary["arcs"].items() if not arc["passes"]}
-    for key, text in misses.items():
-        print(f"  miss {key}: {text}")
+    for key, arc in summary["arcs"].items():
+        if not arc["passes"]:
+            print(f"  {arc['verdict']} {key}: {arc['worst']}")
     for key, arc in summary["arcs"].items():
         if arc["passes"]:
             print(f"  pass {key}: {arc['worst']}")
     rows = pending.read_pending(pending_path)
     rows = [row for row in rows if not row.key.startswith("accuracy:") or row.key in summary["arcs"]
             or pending.is_gate(row.key)]
-    from .flow import arc_passes_at
-    written_path = flow.build / "lib" / "written.json"
-    written = []
-    if written_path.is_file():
-        try:
-            libraries = {condition: set(names) for condition, names in json.loads(written_path.read_text()).items()}
-        except (json.JSONDecodeError, AttributeError, TypeError) as error:
-            raise ValueError(f"{written_path} can't be read: {error}") from error
 
-        # an arc written at a condition must pass there
-        for condition, cells in libraries.items():
-            written += [key for key, arc in summary["arcs"].items()
-                        if arc["cell"] in cells and not arc_passes_at(arc, condition)]
-    return pending.compare_misses(misses, rows, written)
+    # an arc written at a condition must pass there
+    written = []
+    for condition, entry in flow.read_written().items():
+        cells = set(entry["cells"])
+        for key, arc in summary["arcs"].items():
+            if arc["cell"] not in cells:
+                continue
+            if entry["written_by"] != LIBERTY_COMMAND:
+                passes = arc_passes_at(arc, condition)
+            else:
+                # a requested condition was judged when written; its spread groups must still pass
+                recorded = entry["arcs"].get(f"{arc['cell']}/{arc['arc']}", {}).get("verdict")
+                spread = [group["passes"] for name, group in arc["groups"].items() if name.startswith("spread")]
+                passes = recorded == "pass" and bool(spread) and all(spread)
+            if not passes:
+                written.append(f"{key} is written into {entry['library']} but does not pass at {condition} "
+                               f"({arc['worst']})")
+        print(f"  {entry['library']} of run {entry['run']} ({entry['written_by']}): {', '.join(entry['cells'])}")
+
+        # a library must come from the fits that stand now
+        changed = changed_fits(flow, entry)
+        if changed:
+            written.append(f"{entry['library']} was written from fits that have changed since, {len(changed)} "
+                           f"responses such as {changed[0]}; write it again")
+    return pending.compare_misses(misses, rows) + written
 
 
 def signoff_compare(flow, cells, report):
     """Print each point's own and signoff's ngspice figure; fail past the simulator's share."""
     from .flow import SIMULATOR_SHARE
-    written_path = flow.build / "lib" / "written.json"
-    if not written_path.is_file():
-        raise ValueError(f"no {written_path}; run the write stage first")
-    try:
-        written = {cell for names in json.loads(written_path.read_text()).values() for cell in names}
-    except (json.JSONDecodeError, AttributeError, TypeError) as error:
-        raise ValueError(f"{written_path} can't be read: {error}") from error
+    from .flow import WRITE_STAGE
+    written = {cell for entry in flow.read_written().values() if entry["written_by"] == WRITE_STAGE
+               for cell in entry["cells"]}
+    if not written:
+        raise ValueError(f"{flow.written_path} holds no cell of the write stage; run the write stage first")
     rows = flow.compare_signoff([cell for cell in cells if cell.name in written], report)
     worst = 0.0
     for cell, corner, label, group, slew, load, own, theirs, difference in rows:
@@ -61,6 +72,25 @@ def signoff_compare(flow, cells, report):
     print(f"signoff-compare: {verdict}, {len(rows)} points, worst {worst * 100:.2f} % "
           f"(the simulator's share is {SIMULATOR_SHARE * 100:g} %)")
     return 0 if verdict == "PASS" else 1
+
+
+def closing_summary(flow, stages, seconds):
+    """Name what the stages made: the report, the histograms and each library written."""
+    print(f"mocorr: {' and '.join(stages) if len(stages) < 3 else 'every stage'} of run {flow.identity} "
+          f"done in {seconds:.1f} s, {flow.new_runs} new ngspice runs")
+    if "evaluate" in stages:
+        print(f"  held-out report: {flow.evaluate_folder / 'report.md'}")
+        print(f"  histograms: {flow.evaluate_folder / 'histogram.png'}, error tables "
+              f"{flow.evaluate_folder / 'errors.csv'}")
+    if "write" in stages:
+        libraries = flow.read_written()
+        for name, entry in libraries.items():
+            left = f", left out {', '.join(entry['left_out'])}" if entry["left_out"] else ""
+            print(f"  library: {flow.lib_folder / entry['library']} ({entry['written_by']}, run {entry['run']}), "
+                  f"{len(entry['cells'])} cells{left}")
+        for condition in flow.study.conditions:
+            if condition.name not in libraries:
+                print(f"  library: none at {condition.name}, because no cell passed there")
 
 
 def main(argv=None):
@@ -113,8 +143,9 @@ def main(argv=None):
         if arguments.command == "liberty":
             condition = requested(arguments.process, arguments.vdd, arguments.temp, arguments.name,
                                   study.processes)
-        flow = Flow(study, arguments.build, kit)
-        print(f"mocorr: run {flow.identity}, study {study.name}, {study.worker_count} workers")
+        root = Path(arguments.build)
+        flow = Flow(study, root / study.name, kit, cache_folder=root / "cache")
+        print(f"mocorr: run {flow.identity}, study {study.name} in {flow.build}, {study.worker_count} workers")
         if arguments.command == "accuracy":
             problems = accuracy_check(flow, Path(arguments.pending))
             for problem in problems:
@@ -139,14 +170,19 @@ def main(argv=None):
                   f"{condition.temp:g} C{mark}")
             wrote = flow.liberty(cells, condition)
             print(f"mocorr: liberty done in {time.time() - start:.1f} s, {flow.new_runs} new ngspice runs")
+            if wrote:
+                print(f"  library: {flow.lib_folder / (condition.name + '.lib')}, report "
+                      f"{flow.lib_folder / (condition.name + '.md')}")
             return 0 if wrote else 1
         stages = STAGES if arguments.command == "run" else (arguments.command,)
+        begin = time.time()
         for stage in stages:
             start = time.time()
             print(f"mocorr: {stage}")
             if stage != "catalogue":
                 getattr(flow, stage)(cells)
             print(f"mocorr: {stage} done in {time.time() - start:.1f} s")
+        closing_summary(flow, stages, time.time() - begin)
         return 0
     except (FlowError, KitError, StudyError, pending.PendingError, FileNotFoundError, ValueError) as error:
         print(f"mocorr: error: {error}", file=sys.stderr)

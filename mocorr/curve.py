@@ -38,7 +38,7 @@ def fit_and_judge(response, kind, X, y, held, methods, menu, seed):
             ratio = evaluate.bound_ratio(model.predict(points), truth, evaluate.WRITE_REL, evaluate.WRITE_ABS_PS)
             rows.append({"response": response, "method": method, "chosen": method == choice.winner,
                          "group": group, "worst_pct": verdict.worst_rel * 100, "mean_pct": verdict.mean_rel * 100,
-                         "worst_ratio": float(ratio.max()), "writable": verdict.writable,
+                         "worst_ratio": float(ratio.max()), "verdict": verdict.label,
                          "transform": model.transform.text(kind), "seconds": seconds})
     return rows
 
@@ -110,7 +110,7 @@ def write_curve(records, folder, identity, study_name):
     if not records:
         raise CurveError("no learning-curve records to write")
     columns = ["process", "cell", "table", "budget", "points", "response", "method", "chosen", "group",
-               "worst_pct", "mean_pct", "worst_ratio", "writable", "transform", "seconds"]
+               "worst_pct", "mean_pct", "worst_ratio", "verdict", "transform", "seconds"]
     with (folder / "curve.csv").open("w", newline="") as handle:
         writer = csv.DictWriter(handle, columns)
         writer.writeheader()

@@ -22,6 +22,9 @@ TOLERANCE = 1e-9
 HISTOGRAM_EDGES_PCT = (0.5, 1.0, 2.0, 3.5, 5.0)
 HISTOGRAM_LABELS = ("0-0.5 %", "0.5-1 %", "1-2 %", "2-3.5 %", "3.5-5 %", "over 5 %")
 
+# Verdict words of responses, arcs and groups, best first
+WORDS = ("pass", "miss", "fail")
+
 TABLE_COLUMNS = ("response", "method", "group", "points", "failed", "worst %", "worst ps", "mean %", "outside", "verdict")
 
 
@@ -52,9 +55,7 @@ class Verdict:
 
     @property
     def label(self):
-        if self.writable:
-            return "writable"
-        return "pass" if self.passes else "fail"
+        return verdict_word(self.passes, self.writable)
 
 
 def _finite_pair(pred, truth):
@@ -120,6 +121,24 @@ def judge(response, method, group, pred, truth, failed=0):
         passes=outside == 0 and failed == 0,
         writable=within_write and failed == 0,
     )
+
+
+def verdict_word(within_spec, writable):
+    """pass: written; miss: within the specification but past the write bound; fail: past the specification."""
+    if writable and within_spec:
+        return "pass"
+    return "miss" if within_spec else "fail"
+
+
+def combined_word(words):
+    """The worst of several verdict words, so an arc is as bad as its worst response."""
+    words = list(words)
+    if not words:
+        raise ValueError("no verdicts to combine")
+    unknown = set(words) - set(WORDS)
+    if unknown:
+        raise ValueError(f"unknown verdict words {sorted(unknown)}; the words are {', '.join(WORDS)}")
+    return max(words, key=WORDS.index)
 
 
 def arc_passes(verdicts):

@@ -1,6 +1,8 @@
 # Flow stages from catalogue to Liberty
 
 import csv
+import datetime
+import hashlib
 import json
 import math
 import re
@@ -23,6 +25,8 @@ GROUPS = ("train", "spread", "condition")
 TABLE_GROUPS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 CAP_SLEW_PS = 100.0
+WRITE_STAGE = "write stage"
+LIBERTY_COMMAND = "mocorr liberty"
 
 
 class FlowError(Exception):
@@ -32,9 +36,10 @@ class FlowError(Exception):
 class Flow:
     """Every stage of one study, reading and writing under the build folder."""
 
-    def __init__(self, study, build="build", kit=None, say=print):
+    def __init__(self, study, build="build", kit=None, say=print, cache_folder=None):
         self.study = study
         self.build = Path(build)
+        self.cache_folder = Path(cache_folder) if cache_folder is not None else self.build / "cache"
         self.kit = kit or kitmod.find_kit()
         self.space = Space()
         self.say = say
@@ -136,9 +141,7 @@ class Flow:
 
     def cache(self):
         if self._cache is None:
-            inputs = [self.kit.models, *sorted(self.kit.models.parent.glob("sg13g2_moslv*.lib")),
-                      self.kit.spiceinit, *self.kit.osdi]
-            self._cache = runner.Cache(self.build / "cache", kitmod.file_digest(inputs) + kitmod.ngspice_version())
+            self._cache = runner.Cache(self.cache_folder, self.kit_digest() + kitmod.ngspice_version())
         return self._cache
 
     def run(self, job, folder, cache, workers=1, progress=None):
@@ -217,25 +220,38 @@ class Flow:
                         y = np.array([float(row[response]) for row in train])
                         tasks.append((process, table.name, response, X, y))
 
+        # reuse every fit whose training rows, method settings and menu are unchanged
+        fresh, reused = [], 0
+        for task in tasks:
+            process, table, response, X, y = task
+            key = fit_key(X, y, self.study.methods, self.study.seed, self.study.menu, response_kind(response))
+            if reusable(self.model_folder(process, table), response, self.study.methods, key):
+                reused += 1
+                self.say(f"  {process} {table} {response}: reused, training rows, methods and menu unchanged")
+            else:
+                fresh.append((*task, key))
+
         # start the largest fits first, so that no worker is left with one at the end
-        tasks.sort(key=lambda task: -len(task[4]))
-        self.say(f"  fitting {len(tasks)} responses with {', '.join(self.study.methods)}, "
-                 f"each over its transform menu")
+        fresh.sort(key=lambda task: -len(task[4]))
+        self.say(f"  fitting {len(fresh)} of {len(tasks)} responses with {', '.join(self.study.methods)}, "
+                 f"each over its transform menu; {reused} reused")
         start = time.perf_counter()
         done = Parallel(n_jobs=self.study.worker_count, backend="loky", return_as="generator")(
             delayed(fit_response)(self.model_folder(process, table), response, X, y, self.study.methods,
-                                  self.study.seed, self.study.menu)
-            for process, table, response, X, y in tasks)
+                                  self.study.seed, self.study.menu, key)
+            for process, table, response, X, y, key in fresh)
         busy = 0.0
-        for (process, table, response, X, _), choice in zip(tasks, done):
+        for number, ((process, table, response, X, _, _), choice) in enumerate(zip(fresh, done), start=1):
             scores = ", ".join(f"{method} {score:.3f}" for method, score in choice["scores"].items())
             winner = choice["methods"][choice["winner"]]
             seconds = sum(entry["search_s"] + entry["refit_s"] for entry in choice["methods"].values())
             busy += seconds
-            self.say(f"  {process} {table} {response}: chose {choice['winner']} (CV score {scores}), "
-                     f"{transform_text(winner['transform'], response)}, {len(X)} points, {seconds:.1f} s")
+            self.say(f"  [{number}/{len(fresh)}] {process} {table} {response}: chose {choice['winner']} "
+                     f"(CV score {scores}), {transform_text(winner['transform'], response)}, {len(X)} points, "
+                     f"{seconds:.1f} s")
         self.say(f"  fitting took {time.perf_counter() - start:.1f} s on {self.study.worker_count} workers, "
-                 f"{busy:.1f} s of work")
+                 f"{busy:.1f} s of work; {len(fresh)} fitted, {reused} reused")
+        return len(fresh), reused
 
     def model(self, process, table, response, method=None):
         folder = self.model_folder(process, table)
@@ -319,15 +335,15 @@ class Flow:
                  f"last-interval midpoints and corner-cell centres of every written condition. The method "
                  f"marked chosen won 5-fold cross-validation on training points, each method over its own "
                  f"transform menu, and is the one gated and written; the other is reported without a "
-                 f"verdict.", "",
+                 f"verdict. The verdict words pass, miss and fail are those of the Mocorr user guide, "
+                 f"section Accuracy.", "",
                  "| response | method | transform | " + " | ".join(spread_names) + " | condition | failed | verdict |",
                  "|---|---|---|" + "---|" * len(spread_names) + "---|---|---|"]
         for (response, method), groups in table.items():
             mark = "chosen" if (response, method) in chosen_keys else "reported"
             verdict = "-"
             if mark == "chosen":
-                verdict = ("writable" if all(g.writable for g in groups.values()) else
-                           "pass" if all(g.passes for g in groups.values()) else "fail")
+                verdict = evaluate.combined_word(group.label for group in groups.values())
             cells = []
             for name in spread_names:
                 group = groups.get(name)
@@ -349,10 +365,8 @@ class Flow:
                                        ["worst of the chosen method"]) + " |",
                   "|" + "---|" * (4 + len(names))]
         for arc in summary["arcs"].values():
-            at = [("pass" if arc_passes_at(arc, name) else "miss") if name in arc["conditions"] else "-"
-                  for name in names]
-            columns = [f"{arc['cell']} {arc['arc']}", arc["process"], "pass" if arc["passes"] else "miss", *at,
-                       arc["worst"]]
+            at = [arc_word_at(arc, name) if name in arc["conditions"] else "-" for name in names]
+            columns = [f"{arc['cell']} {arc['arc']}", arc["process"], arc["verdict"], *at, arc["worst"]]
             lines.append("| " + " | ".join(columns) + " |")
         return "\n".join(lines) + "\n"
 
@@ -369,17 +383,12 @@ class Flow:
         path = self.evaluate_folder / "verdicts.json"
         if not path.is_file():
             raise FlowError(f"no verdicts {path}; run the evaluate stage first")
-        try:
-            summary = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise FlowError(f"{path} can't be read: {error}") from error
-        arcs = summary.get("arcs") if isinstance(summary, dict) else None
-        if not isinstance(arcs, dict):
-            raise FlowError(f"{path} has no arcs")
+        summary, arcs = read_record(path, "arcs", "")
         for key, arc in arcs.items():
-            missing = {"passes", "worst", "cell", "arc", "process"} - set(arc)
+            missing = {"passes", "verdict", "worst", "cell", "arc", "process", "groups", "responses"} - set(arc)
             if missing:
-                raise FlowError(f"{path}: arc {key} lacks {', '.join(sorted(missing))}")
+                raise FlowError(f"{path}: arc {key} lacks {', '.join(sorted(missing))}; run the evaluate stage "
+                                f"again")
         return summary
 
     def check_judged(self, summary, condition):
@@ -406,22 +415,71 @@ class Flow:
             def verdict_at(cell_name, arc, condition=condition):
                 entry = summary["arcs"].get(f"accuracy:{cell_name}/{arc.label}/{condition.process}")
                 if entry is None:
-                    return False, "was not evaluated"
-                groups = {name: value for name, value in entry["groups"].items()
-                          if name.startswith("spread") or name == f"condition:{condition.name}"}
-                return arc_passes_at(entry, condition.name), groups_text(groups)
+                    return "fail", "was not evaluated"
+                groups = judged_at(entry, condition.name)
+                word = arc_word_at(entry, condition.name)
+                return word, groups_text(groups) if word == "pass" else blame_text(entry["responses"], groups)
             results.append((condition, self.condition_library(cells, condition, verdict_at, cache)))
 
         # write the libraries and their reports, then the list
-        out = self.build / "lib"
-        out.mkdir(parents=True, exist_ok=True)
-        written = {}
-        for condition, library in results:
-            if self.write_condition(out, condition, library, judged_by=f"the evaluate stage of run "
-                                                                      f"{summary.get('identity', '?')}"):
-                written[condition.name] = [spec.name for spec in library["specs"]]
-        (out / "written.json").write_text(json.dumps(written, indent=2))
-        return written
+        written = self.read_written(renew=True)
+        judged_by = f"the evaluate stage of run {summary.get('identity', '?')}"
+        try:
+            for condition, library in results:
+                if self.write_condition(self.lib_folder, condition, library, judged_by):
+                    written[condition.name] = self.written_entry(condition, library, WRITE_STAGE)
+                else:
+                    written.pop(condition.name, None)
+
+            # remove the write stage's libraries of conditions that the study no longer holds
+            current = {condition.name for condition in self.study.conditions}
+            for name, entry in list(written.items()):
+                if entry["written_by"] == WRITE_STAGE and name not in current:
+                    for stale in (self.lib_folder / f"{name}.lib", self.lib_folder / f"{name}.md"):
+                        if stale.exists():
+                            stale.unlink()
+                    del written[name]
+                    self.say(f"  removed {name}.lib: the study no longer writes that condition")
+        finally:
+            self.save_written(written)
+        return {name: entry["cells"] for name, entry in written.items() if entry["written_by"] == WRITE_STAGE}
+
+    @property
+    def lib_folder(self):
+        return self.build / "lib"
+
+    @property
+    def written_path(self):
+        return self.lib_folder / "written.json"
+
+    def read_written(self, renew=False):
+        """Libraries of this study on disk, by condition, with the run and stage that wrote each."""
+        try:
+            return read_written(self.written_path)
+        except FlowError as error:
+            if not renew:
+                raise
+
+            # start a new list rather than stop a writer on one it can't read; the libraries stay on disk
+            self.say(f"  starting a new written list, because {error}; libraries that only the old list "
+                     f"named stay in {self.lib_folder} unlisted")
+            return {}
+
+    def save_written(self, written):
+        self.lib_folder.mkdir(parents=True, exist_ok=True)
+        record = {"study": self.study.name, "libraries": dict(sorted(written.items()))}
+        temporary = self.written_path.with_suffix(".tmp")
+        temporary.write_text(json.dumps(record, indent=2))
+        temporary.replace(self.written_path)
+
+    def written_entry(self, condition, library, stage):
+        return {"library": f"{condition.name}.lib", "run": self.identity, "written_by": stage,
+                "process": condition.process, "vdd": condition.vdd, "temp": condition.temp,
+                "cells": [spec.name for spec in library["specs"]],
+                "left_out": {name: reason for name, reason in library["left_out"]},
+                "arcs": {f"{cell}/{arc}": {"verdict": word, "figure": text}
+                         for cell, arc, word, text in library["arcs"]},
+                "fits": library["fits"]}
 
     def liberty(self, cells, condition):
         """Judge an existing fit at one condition on its own points and write the arcs that pass there."""
@@ -430,6 +488,7 @@ class Flow:
                 raise FlowError(f"{condition.name} is a condition of study {self.study.name} at "
                                 f"{other.process}, {other.vdd:g} V, {other.temp:g} C; choose another --name")
         summary = self.verdicts()
+        written = self.read_written(renew=True)
         cache = self.cache()
         before = self.new_runs
         group = f"condition:{condition.name}"
@@ -462,16 +521,25 @@ class Flow:
             entry = summary["arcs"].get(f"accuracy:{cell_name}/{arc.label}/{condition.process}")
             verdicts = judged.get((cell_name, arc.label))
             if entry is None or verdicts is None:
-                return False, "was not evaluated"
+                return "fail", "was not evaluated"
             groups = {name: value for name, value in entry["groups"].items() if name.startswith("spread")}
-            groups[group] = {"passes": evaluate.arc_passes(verdicts), "worst": worst_text(verdicts),
-                             "short": short_text(verdicts)}
-            return all(value["passes"] for value in groups.values()), groups_text(groups)
+            groups[group] = group_summary(verdicts)
+            responses = response_figures(verdicts)
+            for response, by_group in entry["responses"].items():
+                responses.setdefault(response, {}).update(
+                    {name: value for name, value in by_group.items() if name.startswith("spread")})
+            word = evaluate.combined_word(value["verdict"] for value in groups.values())
+            return word, groups_text(groups) if word == "pass" else blame_text(responses, groups)
 
         library = self.condition_library(cells, condition, verdict_at, cache)
         judged_by = (f"mocorr liberty on {len(points)} points a table at this condition and the spread "
                      f"groups of run {summary.get('identity', '?')}, {self.new_runs - before} new ngspice runs")
-        wrote = self.write_condition(self.build / "lib", condition, library, judged_by)
+        wrote = self.write_condition(self.lib_folder, condition, library, judged_by)
+        if wrote:
+            written[condition.name] = self.written_entry(condition, library, LIBERTY_COMMAND)
+        else:
+            written.pop(condition.name, None)
+        self.save_written(written)
         self.say(f"  {condition.name}: {self.new_runs - before} new ngspice runs")
         return wrote
 
@@ -479,7 +547,8 @@ class Flow:
         """Cells of one condition whose arcs all pass there, refined into tables; the rest with reasons."""
         header = kitlib.read_header(self.kit.liberty_for(condition.process, condition.vdd, condition.temp))
         index_1, index_2 = kitlib.grid(header, DELAY_TEMPLATE)
-        library = {"header": header, "specs": [], "left_out": [], "arcs": [], "tables": [], "capacitance": []}
+        library = {"header": header, "specs": [], "left_out": [], "arcs": [], "tables": [], "capacitance": [],
+                   "fits": {}, "unbuilt": []}
         for cell in cells:
             spec, reason = self.cell_spec(cell, condition, verdict_at, index_1, index_2, cache, library)
             if spec is None:
@@ -487,10 +556,13 @@ class Flow:
                 library["left_out"].append((cell.name, reason))
                 continue
             library["specs"].append(spec)
+            library["unbuilt"] += [f"{cell.name} {arc.label} ({arc.timing_type})" for arc in cell.arcs
+                                   if not arc.built]
         return library
 
     def write_condition(self, out, condition, library, judged_by):
         """Write one condition's library and its report; an empty library removes an older file."""
+        out.mkdir(parents=True, exist_ok=True)
         path = out / f"{condition.name}.lib"
         report = out / f"{condition.name}.md"
         if not library["specs"]:
@@ -499,14 +571,30 @@ class Flow:
                     stale.unlink()
             self.say(f"  {condition.name}: no cell passed, so no library is written")
             return False
-        comments = [f"run {self.identity}", f"study {self.study.name}, process {condition.process}",
-                    f"arcs judged by {judged_by}"]
+        comments = [f"process {condition.process}, arcs judged by {judged_by}"]
         comments += [f"left out: {name}: {reason}" for name, reason in library["left_out"]]
+        comments += [f"arc not built yet, so not written: {arc}" for arc in library["unbuilt"]]
         liberty.write_library(path, library["header"], liberty.Condition(
-            condition.name, 1, condition.vdd, condition.temp, condition.extrapolated), library["specs"], comments)
+            condition.name, 1, condition.vdd, condition.temp, condition.extrapolated), library["specs"], comments,
+            self.provenance(library["header"]))
         report.write_text(self.condition_report(condition, library, judged_by))
         self.say(f"  wrote {path} with {len(library['specs'])} cells, report {report}")
         return True
+
+    def provenance(self, header):
+        """Generator, run, study and kit of a written library."""
+        from importlib import metadata
+        revision = getattr(header, "revision", None) or "unknown"
+        kit = (f"{self.kit.name}, stdcell Liberty revision {revision}, device models sha256 "
+               f"{self.kit_digest()[:12]}")
+        today = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+        return liberty.Provenance(generator=f"Mocorr {metadata.version('mocorr')}", run=self.identity,
+                                  study=self.study.name, kit=kit, date=today, revision=self.identity)
+
+    def kit_digest(self):
+        inputs = [self.kit.models, *sorted(self.kit.models.parent.glob("sg13g2_moslv*.lib")),
+                  self.kit.spiceinit, *self.kit.osdi]
+        return kitmod.file_digest(inputs)
 
     def condition_report(self, condition, library, judged_by):
         lines = [f"# Liberty at {condition.name} from run {self.identity}", "",
@@ -523,6 +611,9 @@ class Flow:
         if library["left_out"]:
             lines += ["", "| cell left out | reason |", "|---|---|"]
             lines += [f"| {name} | {reason} |" for name, reason in library["left_out"]]
+        if library["unbuilt"]:
+            lines += ["", f"Arcs of the written cells that are not built yet, and so not written: "
+                          f"{', '.join(library['unbuilt'])}."]
         if library["tables"]:
             lines += ["", "| cell | arc | table | slew points | load points |", "|---|---|---|---|---|"]
             lines += [f"| {cell} | {arc} | {group} | {slews} | {loads} |"
@@ -535,19 +626,21 @@ class Flow:
         arcs = [arc for arc in cell.arcs if arc.built]
         misses = []
         for arc in arcs:
-            passes, text = verdict_at(cell.name, arc)
-            library["arcs"].append((cell.name, arc.label, "pass" if passes else "miss", text))
-            if not passes:
-                misses.append(f"{arc.label} {text}")
+            word, text = verdict_at(cell.name, arc)
+            library["arcs"].append((cell.name, arc.label, word, text))
+            if word != "pass":
+                misses.append(f"{arc.label} {word} ({text})")
         if misses:
             return None, "; ".join(misses)
 
         # refine each table of each arc from its chosen model
-        timings, sizes = {}, []
+        timings, sizes, fits = {}, [], {}
         for arc in arcs:
             tables = []
             for group in TABLE_GROUPS:
                 model = self.model(condition.process, arc.table, f"{arc.label}.{group}")
+                fits[f"{condition.process}/{arc.table}/{arc.label}.{group}"] = self.choice(
+                    condition.process, arc.table, f"{arc.label}.{group}").get("fit_key")
 
                 def predict(slew, load, model=model):
                     slew, load = np.broadcast_arrays(np.asarray(slew, float), np.asarray(load, float))
@@ -563,6 +656,7 @@ class Flow:
             timings.setdefault(arc.output, []).append(liberty.TimingArc(
                 arc.related, arc.timing_type, arc.timing_sense, arc.when, None, tables))
         library["tables"] += sizes
+        library["fits"].update(fits)
 
         # measure input capacitance at this condition, in the states where each pin acts
         measured, tables = self.pin_capacitance(cell, condition, cache)
@@ -668,6 +762,44 @@ def signoff_points(report, cells, corners):
     return points
 
 
+def read_record(path, key, hint):
+    """A JSON file holding a mapping under one key, and that mapping."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise FlowError(f"{path} can't be read: {error}") from error
+    mapping = record.get(key) if isinstance(record, dict) else None
+    if not isinstance(mapping, dict):
+        raise FlowError(f"{path} has no {key}{hint}")
+    return record, mapping
+
+
+def read_written(path):
+    """The written list of a study: each library by condition, with its run, stage, cells and verdicts."""
+    path = Path(path)
+    if not path.is_file():
+        return {}
+    _, libraries = read_record(path, "libraries", "; it may come from an older Mocorr, so run the write stage again")
+    for name, entry in libraries.items():
+        fields = set(entry) if isinstance(entry, dict) else set()
+        missing = {"library", "run", "written_by", "cells", "left_out", "arcs", "fits"} - fields
+        if missing:
+            raise FlowError(f"{path}: library {name} lacks {', '.join(sorted(missing))}")
+        if entry["written_by"] not in (WRITE_STAGE, LIBERTY_COMMAND):
+            raise FlowError(f"{path}: library {name} was written by an unknown stage {entry['written_by']!r}")
+    return libraries
+
+
+def changed_fits(flow, entry):
+    """Responses of a written library whose fit has changed since it was written."""
+    changed = []
+    for key, recorded in entry["fits"].items():
+        process, table, response = key.split("/", 2)
+        if recorded is None or flow.choice(process, table, response).get("fit_key") != recorded:
+            changed.append(f"{table} {response}")
+    return changed
+
+
 def check_failure_share(table, group, failed, total, limit=0.02):
     """Stop the study when more than 2 % of one group's samples fail."""
     if total and failed / total > limit:
@@ -678,7 +810,7 @@ def response_kind(response):
     return "delay" if ".cell_" in response else "slew"
 
 
-def fit_response(folder, response, X, y, methods, seed, menu):
+def fit_response(folder, response, X, y, methods, seed, menu, key=None):
     """Fit every method over the transform menu, choose one, and record the choice with the models."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -686,9 +818,47 @@ def fit_response(folder, response, X, y, methods, seed, menu):
     for method, model in models.items():
         model.save(folder / f"{response}.{method}.joblib")
     record = {"winner": choice.winner, "scores": choice.scores, "worst": choice.worst, "folds": choice.folds,
-              "points": len(y), "methods": search}
+              "points": len(y), "methods": search, "fit_key": key}
     (folder / f"{response}.choice.json").write_text(json.dumps(record, indent=2))
     return record
+
+
+# Sources whose change alters a fit, and the libraries that compute it
+FIT_SOURCES = ("surrogates.py", "transforms.py", "space.py")
+FIT_LIBRARIES = ("numpy", "scipy", "scikit-learn", "joblib")
+
+
+def fit_key(X, y, methods, seed, menu, kind):
+    """Digest of everything a fit depends on: training rows, methods, seed, menu, fitting code and libraries."""
+    from importlib import metadata
+    X = np.ascontiguousarray(X, dtype=float)
+    y = np.ascontiguousarray(y, dtype=float)
+    if X.ndim != 2 or y.shape != (X.shape[0],):
+        raise FlowError(f"training rows of shape {X.shape} do not match {y.shape} responses")
+    digest = hashlib.sha256()
+    digest.update(repr(X.shape).encode())
+    digest.update(X.tobytes())
+    digest.update(y.tobytes())
+    settings = {"methods": list(methods), "seed": int(seed), "menu": menu, "kind": kind,
+                "libraries": {name: metadata.version(name) for name in FIT_LIBRARIES}}
+    digest.update(json.dumps(settings, sort_keys=True, default=str).encode())
+    for name in FIT_SOURCES:
+        digest.update((Path(__file__).parent / name).read_bytes())
+    return digest.hexdigest()
+
+
+def reusable(folder, response, methods, key):
+    """A fit can stand when its recorded key matches and every method's model is on disk."""
+    path = Path(folder) / f"{response}.choice.json"
+    if not path.is_file():
+        return False
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError:
+        return False
+    if not isinstance(record, dict) or record.get("fit_key") != key or record.get("winner") not in methods:
+        return False
+    return all((Path(folder) / f"{response}.{method}.joblib").is_file() for method in methods)
 
 
 def transform_text(transform, response):
@@ -700,11 +870,41 @@ def condition_record(condition):
             "extrapolated": condition.extrapolated}
 
 
+def group_order(names):
+    return sorted(names, key=lambda name: (not name.startswith("spread"), name))
+
+
 def groups_text(groups):
     """Worst figure of each held-out group, the spread groups first."""
-    order = sorted(groups, key=lambda name: (not name.startswith("spread"), name))
-    return "; ".join(f"{name} {'pass' if groups[name]['passes'] else 'miss'} "
-                     f"{groups[name].get('short', groups[name]['worst'])}" for name in order)
+    return "; ".join(f"{name} {groups[name]['verdict']} {groups[name].get('short', groups[name]['worst'])}"
+                     for name in group_order(groups))
+
+
+def blame_text(responses, groups):
+    """Every response that keeps an arc out on the given groups, with its word and worst figure there."""
+    blamed = []
+    for response, by_group in responses.items():
+        judged = {name: entry for name, entry in by_group.items() if name in groups}
+        if not judged:
+            continue
+        word = evaluate.combined_word(entry["verdict"] for entry in judged.values())
+        if word == "pass":
+            continue
+        worst = [name for name in group_order(judged) if judged[name]["verdict"] == word]
+        figures = ", ".join(f"{judged[name]['figure']} on {name}" for name in worst)
+        blamed.append(f"{response} {word} {figures}")
+    return "; ".join(blamed)
+
+
+def response_figures(verdicts):
+    """Word and worst figure of each response on each held-out group."""
+    responses = {}
+    for verdict in verdicts:
+        failed = f", {verdict.failed} failed" if verdict.failed else ""
+        responses.setdefault(verdict.response.split("/")[-1], {})[verdict.group] = {
+            "verdict": verdict.label, "figure": f"{verdict.worst_rel * 100:.2f} % ({verdict.worst_abs_ps:.2f} ps)"
+                                                f"{failed}"}
+    return responses
 
 
 def judge_group(model, cell_name, response, method, group, rows, failures, table_name):
@@ -726,22 +926,36 @@ def arc_summary(cell_name, label, process, verdicts):
     by_group = {}
     for verdict in verdicts:
         by_group.setdefault(verdict.group, []).append(verdict)
-    groups = {group: {"passes": evaluate.arc_passes(members), "worst": worst_text(members),
-                      "short": short_text(members)} for group, members in by_group.items()}
-    return {"passes": evaluate.arc_passes(verdicts), "worst": worst_text(verdicts),
-            "cell": cell_name, "arc": label, "process": process, "groups": groups,
+    groups = {group: group_summary(members) for group, members in by_group.items()}
+    return {"passes": evaluate.arc_passes(verdicts), "verdict": evaluate.combined_word(v.label for v in verdicts),
+            "worst": worst_text(verdicts), "cell": cell_name, "arc": label, "process": process, "groups": groups,
+            "responses": response_figures(verdicts),
             "conditions": [group.split(":", 1)[1] for group in groups if group.startswith("condition:")]}
+
+
+def group_summary(verdicts):
+    return {"passes": evaluate.arc_passes(verdicts), "verdict": evaluate.combined_word(v.label for v in verdicts),
+            "worst": worst_text(verdicts), "short": short_text(verdicts)}
+
+
+def judged_at(arc, condition):
+    """The spread groups and the condition's own group of an arc, which decide it there."""
+    groups = arc.get("groups")
+    if not isinstance(groups, dict) or f"condition:{condition}" not in groups:
+        raise FlowError(f"{arc.get('cell')} {arc.get('arc')} was not judged at {condition}")
+    spread = {name: entry for name, entry in groups.items() if name == "spread" or name.startswith("spread-")}
+    if not spread:
+        raise FlowError(f"{arc.get('cell')} {arc.get('arc')} has no spread verdict")
+    return {**spread, f"condition:{condition}": groups[f"condition:{condition}"]}
 
 
 def arc_passes_at(arc, condition):
     """An arc passes at a condition when every spread group and that condition's group pass."""
-    groups = arc.get("groups")
-    if not isinstance(groups, dict) or f"condition:{condition}" not in groups:
-        raise FlowError(f"{arc.get('cell')} {arc.get('arc')} was not judged at {condition}")
-    spread = [entry for name, entry in groups.items() if name == "spread" or name.startswith("spread-")]
-    if not spread:
-        raise FlowError(f"{arc.get('cell')} {arc.get('arc')} has no spread verdict")
-    return all(entry["passes"] for entry in spread) and groups[f"condition:{condition}"]["passes"]
+    return all(entry["passes"] for entry in judged_at(arc, condition).values())
+
+
+def arc_word_at(arc, condition):
+    return evaluate.combined_word(entry["verdict"] for entry in judged_at(arc, condition).values())
 
 
 def load_model(path):

@@ -39,6 +39,7 @@ KNOWN_PIN_ATTRIBUTES = {
 KNOWN_ARC_ATTRIBUTES = {"related_pin", "timing_type", "timing_sense", "when", "sdf_cond", "sdf_edges"}
 
 _UNIT_PATTERN = re.compile(r"^\s*(\d+(?:\.\d*)?)\s*([A-Za-z]+)\s*$")
+_REVISION_PATTERN = re.compile(r"^\s*(?:\$Revision:\s*([0-9]+(?:\.[0-9]+)*)\s*\$|([0-9]+(?:\.[0-9]+)*))\s*$")
 _CACHE = {}
 _CACHE_SIZE = 8
 
@@ -65,6 +66,7 @@ class Header:
     nom_temperature: float
     templates: dict = field(default_factory=dict)
     path: str = ""
+    revision: str | None = None
 
     @property
     def time_scale_ps(self):
@@ -219,6 +221,18 @@ def _template(group, path):
 
 # Header
 
+def _revision(library, where):
+    # Take the number from a version-control keyword such as "$Revision: 0.1.4 $", or a bare number
+    text = _optional_text(library, "revision", where)
+    if text is None:
+        return None
+    match = _REVISION_PATTERN.match(text)
+    if not match:
+        raise KitLibertyError(f"{where}: revision {text!r} is neither \"$Revision: N.N $\" nor a version "
+                              f"number such as 0.1.4")
+    return match.group(1) or match.group(2)
+
+
 def read_header(path):
     library = _parse(path)
     path = os.fspath(path)
@@ -276,6 +290,7 @@ def read_header(path):
         nom_temperature=_numeric(_single(library, "nom_temperature", where), "nom_temperature", where),
         templates=templates,
         path=path,
+        revision=_revision(library, where),
     )
 
 

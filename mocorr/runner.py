@@ -5,13 +5,13 @@ import json
 import os
 import shutil
 import subprocess
-import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from joblib import Parallel, delayed
 
 from . import decks
+from .progress import reporter
 
 BATCH_SIZE = 20
 
@@ -140,6 +140,8 @@ def run_job(job, folder, kit, cache, workers=1, progress=None):
             results[sample.index] = hit
     batches = [missing[start:start + BATCH_SIZE] for start in range(0, len(missing), BATCH_SIZE)]
     failures = []
+    if not batches and progress:
+        progress(0, 0)
     if batches:
         runs = Parallel(n_jobs=workers, backend="loky", return_as="generator")(
             delayed(run_batch)(job, batch, Path(folder) / f"batch-{number:03d}", kit)
@@ -156,12 +158,5 @@ def run_job(job, folder, kit, cache, workers=1, progress=None):
     return results, failures
 
 
-def print_progress(label):
-    def report(done, total):
-        width = 30
-        filled = int(width * done / total) if total else width
-        sys.stdout.write(f"\r  {label}: [{'#' * filled}{'.' * (width - filled)}] {done}/{total} runs")
-        if done >= total:
-            sys.stdout.write("\n")
-        sys.stdout.flush()
-    return report
+# keep the old name for callers
+print_progress = reporter

@@ -3,6 +3,7 @@
 import datetime
 import hashlib
 import os
+import re
 import subprocess
 import tomllib
 from dataclasses import dataclass
@@ -18,6 +19,10 @@ KEYS = {"name", "seed", "processes", "cells", "methods", "workers", "quiet", "co
 QUIET_KEYS = {"train", "faces", "spread", "spread_groups", "optimization"}
 DECK_KINDS = ("clock_arc", "comb_arc")
 CONDITION_KEYS = {"name", "process", "vdd", "temp"}
+
+# A study builds under a folder of its name beside these shared ones
+STUDY_NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9_-]*$")
+RESERVED_NAMES = {"cache", "signoff"}
 
 
 # Temperatures strictly inside the training box may be written
@@ -135,6 +140,11 @@ def load(name_or_path):
     for key in ("name", "seed", "processes", "cells", "methods", "quiet", "condition"):
         if key not in data:
             raise StudyError(f"{where}: {key} is missing")
+    name = data["name"]
+    if not isinstance(name, str) or not STUDY_NAME.match(name) or name in RESERVED_NAMES:
+        raise StudyError(f"{where}: name {name!r} must be letters, digits, '-' and '_', starting with a letter "
+                         f"or digit, and not {' or '.join(sorted(RESERVED_NAMES))}, because the study builds "
+                         f"under a folder of that name")
     quiet = data["quiet"]
     required = QUIET_KEYS - {"spread_groups", "optimization"}
     if set(quiet) - QUIET_KEYS or required - set(quiet):

@@ -16,11 +16,16 @@ MISSING = "accuracy:sg13g2_nand2_1/B-Y/tt"
 def arc(cell, label, passes, worst, cool=None):
     # judge the arc on one spread group and at two conditions; cool sets the 1.2 V verdict alone
     cool = passes if cool is None else cool
-    groups = {"spread": {"passes": passes or cool, "worst": worst},
-              "condition:typ_1p20V_25C": {"passes": cool, "worst": worst},
-              "condition:typ_1p13V_47C": {"passes": passes, "worst": worst}}
-    return {"passes": passes, "worst": worst, "cell": cell, "arc": label, "process": "tt", "groups": groups,
-            "conditions": ["typ_1p20V_25C", "typ_1p13V_47C"]}
+
+    def word(passes):
+        return "pass" if passes else "miss"
+    groups = {"spread": {"passes": passes or cool, "verdict": word(passes or cool), "worst": worst},
+              "condition:typ_1p20V_25C": {"passes": cool, "verdict": word(cool), "worst": worst},
+              "condition:typ_1p13V_47C": {"passes": passes, "verdict": word(passes), "worst": worst}}
+    responses = {f"{label}.cell_rise": {name: {"verdict": group["verdict"], "figure": worst}
+                                        for name, group in groups.items()}}
+    return {"passes": passes, "verdict": word(passes), "worst": worst, "cell": cell, "arc": label, "process": "tt",
+            "groups": groups, "responses": responses, "conditions": ["typ_1p20V_25C", "typ_1p13V_47C"]}
 
 
 @pytest.fixture
@@ -42,10 +47,13 @@ def pending(tmp_path, *rows):
     return path
 
 
-def written(flow, cells, condition="typ_1p20V_25C"):
+def written(flow, cells, condition="typ_1p20V_25C", stage="write stage", verdict="pass", fits=None):
     folder = flow.build / "lib"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "written.json").write_text(json.dumps({condition: cells}))
+    entry = {"library": f"{condition}.lib", "run": "ci-20260102-000000", "written_by": stage, "cells": cells,
+             "left_out": {}, "arcs": {f"{cell}/{label}": {"verdict": verdict, "figure": "worst 1.00 %"}
+                                      for cell in cells for label in ("A-Y", "B-Y")}, "fits": fits or {}}
+    (folder / "written.json").write_text(json.dumps({"study": "ci", "libraries": {condition: entry}}))
 
 
 def test_unlisted_miss(flow, tmp_path):
@@ -75,7 +83,7 @@ def test_written_cell_that_misses(flow, tmp_path):
     problems = accuracy_check(flow, pending(tmp_path, f"{MISSING}   B input still outside the bound"))
     print(f"  {problems}")
     assert len(problems) == 1
-    assert problems[0].startswith(f"{MISSING} is written into Liberty but misses")
+    assert problems[0].startswith(f"{MISSING} is written into typ_1p20V_25C.lib but does not pass")
 
 
 @pytest.mark.parametrize("condition, problems", [("typ_1p20V_25C", 0), ("typ_1p13V_47C", 1)])
@@ -92,7 +100,48 @@ def test_written_where_it_passes(tmp_path, condition, problems):
     print(f"  {found}")
     assert len(found) == problems
     if problems:
-        assert found[0].startswith(f"{MISSING} is written into Liberty but misses")
+        assert found[0].startswith(f"{MISSING} is written into {condition}.lib but does not pass")
+
+
+@pytest.mark.parametrize("verdict, spread, problems", [("pass", True, 0), ("miss", True, 1), ("pass", False, 1)])
+def test_requested_library(tmp_path, verdict, spread, problems):
+    print(f"a library of mocorr liberty recorded as {verdict}, spread groups {'pass' if spread else 'miss'} now")
+    folder = tmp_path / "build" / "evaluate"
+    folder.mkdir(parents=True)
+    entry = arc("sg13g2_nand2_1", "A-Y", True, "worst 1.20 % (0.80 ps)")
+    entry["groups"]["spread"]["passes"] = spread
+    summary = {"identity": "ci-20260102-000000", "arcs": {PASSING: entry}}
+    (folder / "verdicts.json").write_text(json.dumps(summary, indent=2))
+    flow = Flow(load("ci"), tmp_path / "build")
+    written(flow, ["sg13g2_nand2_1"], "tt_1p55V_m20C", "mocorr liberty", verdict)
+    found = accuracy_check(flow, pending(tmp_path))
+    print(f"  {found}")
+    assert len(found) == problems
+    if problems:
+        assert found[0].startswith(f"{PASSING} is written into tt_1p55V_m20C.lib but does not pass")
+
+
+@pytest.mark.parametrize("now, problems", [("key-1", 0), ("key-2", 1), (None, 1)])
+def test_library_from_changed_fits(flow, tmp_path, now, problems):
+    print(f"a library written from fit key-1, whose fit now has key {now}")
+    table = "sg13g2_nand2_1.comb_arc.A"
+    folder = flow.model_folder("tt", table)
+    folder.mkdir(parents=True)
+    (folder / "A-Y.cell_rise.choice.json").write_text(json.dumps({"winner": "kriging", "methods": {},
+                                                                  "fit_key": now}))
+    written(flow, ["sg13g2_dfrbp_1"], fits={f"tt/{table}/A-Y.cell_rise": "key-1"})
+    found = accuracy_check(flow, pending(tmp_path, f"{MISSING}   B input still outside the bound"))
+    print(f"  {found}")
+    assert len(found) == problems
+    if problems:
+        assert found[0].startswith("typ_1p20V_25C.lib was written from fits that have changed since, 1 responses")
+
+
+def test_library_from_removed_fit(flow, tmp_path):
+    print("a library whose fit was removed can't be checked, so the check fails")
+    written(flow, ["sg13g2_dfrbp_1"], fits={"tt/sg13g2_nand2_1.comb_arc.A/A-Y.cell_rise": "key-1"})
+    with pytest.raises(FlowError, match="run the fit stage first"):
+        accuracy_check(flow, pending(tmp_path, f"{MISSING}   B input still outside the bound"))
 
 
 def test_written_other_cell(flow, tmp_path):
@@ -131,7 +180,12 @@ def test_garbled_inputs(flow, tmp_path):
     written_path = flow.build / "lib" / "written.json"
     written_path.parent.mkdir(parents=True)
     written_path.write_text('{"typ_1p20V_25C": ["sg13g2_nand2_1"')
-    with pytest.raises(ValueError):
+    with pytest.raises(FlowError, match="can't be read"):
+        accuracy_check(flow, rows)
+
+    # a list of an older Mocorr, by condition alone
+    written_path.write_text('{"typ_1p20V_25C": ["sg13g2_nand2_1"]}')
+    with pytest.raises(FlowError, match="older Mocorr"):
         accuracy_check(flow, rows)
     (flow.evaluate_folder / "verdicts.json").write_text('{"arcs": {')
     with pytest.raises(FlowError, match="verdicts.json"):

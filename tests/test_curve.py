@@ -29,7 +29,7 @@ def test_budgets_sorted():
 def record(points, group, worst_pct, ratio):
     return {"response": "cell/A-Y.cell_rise", "points": points, "method": "kriging", "chosen": True,
             "group": group, "worst_pct": worst_pct, "mean_pct": worst_pct / 4, "worst_ratio": ratio,
-            "writable": ratio <= 1, "transform": "log(load + 2 fF)", "seconds": 12.0}
+            "verdict": "pass" if ratio <= 1 else "miss", "transform": "log(load + 2 fF)", "seconds": 12.0}
 
 
 def test_report_marks_misses_and_gaps():
@@ -59,7 +59,7 @@ def test_curve_on_stand_in(tmp_path, monkeypatch, capsys):
 
     # a curve needs the study's held-out groups, which the run above simulated
     assert cli.main(["curve", "--study", str(study), "--build", str(build), "--budgets", "12", "18", "24"]) == 0
-    report = (build / "curve" / "report.md").read_text()
+    report = (build / "curve" / "curve" / "report.md").read_text()
     with capsys.disabled():
         print("checking a learning curve of three budgets on the stand-in simulator")
     rows = [line for line in report.splitlines() if line.startswith("| sg13g2_nand2_1/")]

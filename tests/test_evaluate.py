@@ -7,6 +7,7 @@ import pytest
 
 from mocorr.evaluate import (
     arc_passes,
+    combined_word,
     histogram_counts,
     histogram_png,
     histogram_text,
@@ -149,14 +150,41 @@ def test_tables(tmp_path):
     with open(path, newline="") as handle:
         rows = list(csv.reader(handle))
     assert rows[0] == ["response", "method", "group", "points", "failed", "worst %", "worst ps", "mean %", "outside", "verdict"]
-    assert [row[-1] for row in rows[1:]] == ["writable", "pass", "fail"]
+    assert [row[-1] for row in rows[1:]] == ["pass", "miss", "fail"]
     assert rows[3][5] == "6.00" and rows[3][6] == "6.00" and rows[3][8] == "1"
 
     text = markdown_table(verdicts)
     print(text)
     assert text.count("\n") == 5
-    assert "| delay | kriging | between | 1 | 0 | 4.00 | 4.00 | 4.00 | 0 | pass |" in text
+    assert "| delay | kriging | between | 1 | 0 | 4.00 | 4.00 | 4.00 | 0 | miss |" in text
     with pytest.raises(ValueError):
         markdown_table([])
     with pytest.raises(ValueError):
         write_error_table([], tmp_path / "empty.csv")
+
+
+@pytest.mark.parametrize("truth, pred, word", [(100.0, 103.5, "pass"), (100.0, 103.6, "miss"),
+                                               (100.0, 105.0, "miss"), (100.0, 105.1, "fail")])
+def test_verdict_words_at_both_bounds(truth, pred, word):
+    print(f"checking {pred:g} ps against {truth:g} ps is a {word}")
+    assert verdict_at(truth, pred).label == word
+
+
+def test_failed_sample_is_a_fail():
+    print("checking a failed sample makes an exact response a fail")
+    assert judge("delay", "rbf", "spread", [50.0], [50.0], failed=1).label == "fail"
+
+
+@pytest.mark.parametrize("words, worst", [(["pass", "miss"], "miss"), (["miss", "pass"], "miss"),
+                                          (["miss", "fail"], "fail"), (["fail", "miss"], "fail"),
+                                          (["pass", "pass"], "pass")])
+def test_combined_word_is_the_worst(words, worst):
+    print(f"checking {' and '.join(words)} combine to {worst}")
+    assert combined_word(words) == worst
+
+
+@pytest.mark.parametrize("words", [[], ["pass", "writable"]])
+def test_combined_word_refuses_bad_input(words):
+    print(f"checking {words} can't be combined")
+    with pytest.raises(ValueError):
+        combined_word(words)

@@ -33,8 +33,8 @@ def test_written_at_requested_condition(built, capsys):
     with capsys.disabled():
         print("checking a library at 1.55 V and -20 C from the existing fit")
         print("\n".join(f"  {line}" for line in out.splitlines() if "runs" in line or "wrote" in line))
-    library = build / "lib" / "tt_1p55V_m20C.lib"
-    report = (build / "lib" / "tt_1p55V_m20C.md").read_text()
+    library = build / "request" / "lib" / "tt_1p55V_m20C.lib"
+    report = (build / "request" / "lib" / "tt_1p55V_m20C.md").read_text()
     text = library.read_text()
     assert "voltage : 1.55;" in text and "temperature : -20;" in text and "cell (sg13g2_nand2_1)" in text
 
@@ -54,8 +54,8 @@ def test_extrapolated_temperature_is_marked(built, capsys, temp):
     assert request(study, build, "--vdd", "1.0", "--temp", temp, "--name", "edge") == 0
     with capsys.disabled():
         print(f"checking a library at {temp} C is marked as an extrapolation")
-    text = (build / "lib" / "edge.lib").read_text()
-    report = (build / "lib" / "edge.md").read_text()
+    text = (build / "request" / "lib" / "edge.lib").read_text()
+    report = (build / "request" / "lib" / "edge.md").read_text()
     assert "lies outside the characterised range of -40 C to 125 C" in text
     assert "This library is an extrapolation" in report
 
@@ -70,20 +70,20 @@ def test_extrapolated_temperature_is_marked(built, capsys, temp):
 ])
 def test_bad_request_writes_nothing(built, capsys, options, message):
     study, build = built
-    before = sorted(path.name for path in (build / "lib").iterdir())
+    before = sorted(path.name for path in (build / "request" / "lib").iterdir())
     capsys.readouterr()
     assert request(study, build, *options) == 2
     error = capsys.readouterr().err
     with capsys.disabled():
         print(f"checking {' '.join(options)} fails: {error.strip()}")
     assert message in error
-    assert sorted(path.name for path in (build / "lib").iterdir()) == before
+    assert sorted(path.name for path in (build / "request" / "lib").iterdir()) == before
 
 
 def test_failed_run_keeps_last_good_library(built, capsys, monkeypatch):
     study, build = built
     assert request(study, build, "--vdd", "1.4", "--temp", "60", "--name", "warm") == 0
-    library, report = build / "lib" / "warm.lib", build / "lib" / "warm.md"
+    library, report = build / "request" / "lib" / "warm.lib", build / "request" / "lib" / "warm.md"
     kept = library.read_text(), report.read_text()
 
     # fail every new sample, at a supply whose points the cache lacks
@@ -99,28 +99,28 @@ def test_failed_run_keeps_last_good_library(built, capsys, monkeypatch):
 
 def test_failed_evaluation_keeps_last_good_report(built, capsys):
     study, build = built
-    report = build / "evaluate" / "report.md"
+    report = build / "request" / "evaluate" / "report.md"
     kept = report.read_text()
-    verdicts = json.loads((build / "evaluate" / "verdicts.json").read_text())
+    verdicts = json.loads((build / "request" / "evaluate" / "verdicts.json").read_text())
 
     # remove one model, so that the next evaluation fails part way
-    next((build / "models").rglob("A-Y.cell_rise.rbf.joblib")).unlink()
+    next((build / "request" / "models").rglob("A-Y.cell_rise.rbf.joblib")).unlink()
     assert cli.main(["evaluate", "--study", str(study), "--build", str(build)]) == 2
     with capsys.disabled():
         print("checking a failed evaluation keeps the last good report and verdicts")
     assert report.read_text() == kept
-    assert json.loads((build / "evaluate" / "verdicts.json").read_text()) == verdicts
+    assert json.loads((build / "request" / "evaluate" / "verdicts.json").read_text()) == verdicts
 
 
 def test_write_refuses_an_unjudged_condition(built, capsys, tmp_path):
     study, build = built
     other = tmp_path / "other.toml"
     other.write_text(STUDY.replace("vdd = 1.2\ntemp = 25", "vdd = 0.95\ntemp = 70"))
-    old = (build / "lib" / "typ_1p20V_25C.lib").read_text()
+    old = (build / "request" / "lib" / "typ_1p20V_25C.lib").read_text()
     capsys.readouterr()
     assert cli.main(["write", "--study", str(other), "--build", str(build)]) == 2
     error = capsys.readouterr().err
     with capsys.disabled():
         print(f"checking the write stage refuses a condition it did not judge: {error.strip()[:120]}")
     assert "was not judged by the evaluate stage" in error
-    assert (build / "lib" / "typ_1p20V_25C.lib").read_text() == old
+    assert (build / "request" / "lib" / "typ_1p20V_25C.lib").read_text() == old

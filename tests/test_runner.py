@@ -117,7 +117,7 @@ def test_second_run_uses_cache(first_run):
 
 
 def test_cached_job_runs_nothing(first_run):
-    print("running only the good samples again: no ngspice run at all")
+    print("running only the good samples again: no ngspice run at all, and one report of nothing to run")
     folder = first_run["build"] / "runs" / "third"
     job = make_job(first_run["netlist"], first_run["ports"], [0, 2])
     seen = []
@@ -126,7 +126,7 @@ def test_cached_job_runs_nothing(first_run):
     assert results == {index: first_run["results"][index] for index in (0, 2)}
     assert failures == []
     assert not folder.exists()
-    assert seen == []
+    assert seen == [(0, 0)]
 
 
 def test_missing_netlist(first_run, tmp_path):

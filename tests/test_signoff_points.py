@@ -8,7 +8,7 @@ import pytest
 from mocorr import cli
 from mocorr import kit as kitmod
 from mocorr.evaluate import judge
-from mocorr.flow import condition_record, Flow, FlowError, signoff_points
+from mocorr.flow import condition_record, Flow, FlowError, read_written, signoff_points
 from mocorr.study import load
 
 CELL = "sg13g2_dfrbp_1"
@@ -148,18 +148,26 @@ def test_garbled_values(garbled):
 
 # Verdict of the compare command
 
+def written_list(cells, stage="write stage"):
+    entry = {"library": f"{CORNER}.lib", "run": "ci-20260102-000000", "written_by": stage, "cells": cells,
+             "left_out": {}, "arcs": {}, "fits": {}}
+    return {"study": "ci", "libraries": {CORNER: entry}}
+
+
 def compare_flow(tmp_path, rows, written=None):
     lib = tmp_path / "lib"
     lib.mkdir(exist_ok=True)
+    path = lib / "written.json"
     if written is not None:
-        (lib / "written.json").write_text(json.dumps(written))
+        path.write_text(json.dumps(written))
     seen = {}
 
     def compare_signoff(cells, report_path):
         seen["cells"] = [cell.name for cell in cells]
         return rows
 
-    return SimpleNamespace(build=tmp_path, compare_signoff=compare_signoff), seen
+    return SimpleNamespace(build=tmp_path, compare_signoff=compare_signoff, written_path=path,
+                           read_written=lambda: read_written(path)), seen
 
 
 def row(difference, group="cell_rise"):
@@ -176,7 +184,7 @@ def row(difference, group="cell_rise"):
 ])
 def test_compare_verdict(tmp_path, capsys, differences, verdict):
     flow, seen = compare_flow(tmp_path, [row(differences[0]), row(differences[1], "fall_transition")],
-                              {CORNER: [CELL]})
+                              written_list([CELL]))
     cells = [SimpleNamespace(name=CELL), SimpleNamespace(name="sg13g2_nand2_1")]
     assert cli.signoff_compare(flow, cells, "report.json") == verdict
     out = capsys.readouterr().out
@@ -195,15 +203,24 @@ def test_compare_needs_written(tmp_path):
     with pytest.raises(ValueError, match="run the write stage first"):
         cli.signoff_compare(flow, [SimpleNamespace(name=CELL)], "report.json")
     (tmp_path / "lib" / "written.json").write_text("{garbled")
-    with pytest.raises(ValueError):
+    with pytest.raises(FlowError, match="can't be read"):
         cli.signoff_compare(flow, [SimpleNamespace(name=CELL)], "report.json")
 
 
-@pytest.mark.parametrize("written", [[CELL], {CORNER: 5}])
+def test_compare_skips_requested_libraries(tmp_path):
+    print("checking the compare command needs a library of the write stage, not one of mocorr liberty")
+    flow, _ = compare_flow(tmp_path, [row(0.0)], written_list([CELL], "mocorr liberty"))
+    with pytest.raises(ValueError, match="holds no cell of the write stage"):
+        cli.signoff_compare(flow, [SimpleNamespace(name=CELL)], "report.json")
+
+
+@pytest.mark.parametrize("written", [[CELL], {CORNER: 5}, {"libraries": {CORNER: [CELL]}},
+                                     {"libraries": {CORNER: {**written_list([CELL])["libraries"][CORNER],
+                                                             "written_by": "by hand"}}}])
 def test_compare_written_wrong_shape(tmp_path, written):
-    print(f"checking written.json holding {written} fails with ValueError")
+    print(f"checking written.json holding {written} fails")
     flow, _ = compare_flow(tmp_path, [row(0.0)], written)
-    with pytest.raises(ValueError, match="written.json"):
+    with pytest.raises(FlowError, match="written.json"):
         cli.signoff_compare(flow, [SimpleNamespace(name=CELL)], "report.json")
 
 
@@ -220,7 +237,7 @@ def test_cells_option_narrows(tmp_path, capsys):
         print("checking --cells runs the catalogue stage on the named cell only")
     assert cli.main(["catalogue", "--study", "ci", "--build", str(tmp_path), "--cells", "sg13g2_nand2_1"]) == 0
     assert "mocorr: catalogue done" in capsys.readouterr().out
-    assert sorted(path.name for path in (tmp_path / "netlists").iterdir()) == ["sg13g2_nand2_1.sp"]
+    assert sorted(path.name for path in (tmp_path / "ci" / "netlists").iterdir()) == ["sg13g2_nand2_1.sp"]
 
 
 # Flow stages on the kit
@@ -253,12 +270,18 @@ def judged(flow, arcs):
 
 
 def inverter_arc(flow, passes):
-    groups = {"spread": {"passes": passes, "worst": "worst 6.10 % (2.40 ps) on sg13g2_inv_1/A-Y.cell_rise spread"},
-              "spread-2": {"passes": True, "worst": "worst 1.10 % (0.40 ps)"}}
+    word = "pass" if passes else "fail"
+    groups = {"spread": {"passes": passes, "verdict": word,
+                         "worst": "worst 6.10 % (2.40 ps) on sg13g2_inv_1/A-Y.cell_rise spread"},
+              "spread-2": {"passes": True, "verdict": "pass", "worst": "worst 1.10 % (0.40 ps)"}}
     for condition in flow.study.conditions:
-        groups[f"condition:{condition.name}"] = {"passes": True, "worst": "worst 0.50 % (0.20 ps)"}
-    return {"passes": passes, "worst": groups["spread"]["worst"], "cell": "sg13g2_inv_1", "arc": "A-Y",
-            "process": "tt", "groups": groups, "conditions": [c.name for c in flow.study.conditions]}
+        groups[f"condition:{condition.name}"] = {"passes": True, "verdict": "pass", "worst": "worst 0.50 % (0.20 ps)"}
+    responses = {"A-Y.cell_rise": {name: {"verdict": group["verdict"], "figure": "6.10 % (2.40 ps)"}
+                                   for name, group in groups.items()},
+                 "A-Y.cell_fall": {name: {"verdict": "pass", "figure": "0.50 % (0.20 ps)"} for name in groups}}
+    return {"passes": passes, "verdict": word, "worst": groups["spread"]["worst"], "cell": "sg13g2_inv_1",
+            "arc": "A-Y", "process": "tt", "groups": groups, "responses": responses,
+            "conditions": [c.name for c in flow.study.conditions]}
 
 
 def test_write_leaves_out_and_removes_stale(flow, capsys):
@@ -270,7 +293,7 @@ def test_write_leaves_out_and_removes_stale(flow, capsys):
     stale.parent.mkdir(parents=True)
     stale.write_text("library (stale) {}\n")
     stale.with_suffix(".md").write_text("# stale report\n")
-    (flow.build / "lib" / "written.json").write_text(json.dumps({CORNER: ["sg13g2_inv_1"]}))
+    (flow.build / "lib" / "written.json").write_text(json.dumps(written_list(["sg13g2_inv_1"])))
 
     # one cell misses, the other was never evaluated
     cells = [SimpleNamespace(name="sg13g2_inv_1", arcs=[SimpleNamespace(built=True, label="A-Y")]),
@@ -283,11 +306,12 @@ def test_write_leaves_out_and_removes_stale(flow, capsys):
         print("\n".join(f"  {line.strip()}" for line in out.splitlines()))
     assert written == {}
     assert not stale.exists() and not stale.with_suffix(".md").exists()
-    assert json.loads((flow.build / "lib" / "written.json").read_text()) == {}
+    assert json.loads((flow.build / "lib" / "written.json").read_text()) == {"study": "ci", "libraries": {}}
     assert sorted(path.name for path in (flow.build / "lib").iterdir()) == ["written.json"]
     for condition in flow.study.conditions:
-        assert f"{condition.name}: sg13g2_inv_1 left out: A-Y spread miss worst 6.10 %" in out
-        assert f"{condition.name}: sg13g2_nand2_1 left out: A-Y was not evaluated" in out
+        assert (f"{condition.name}: sg13g2_inv_1 left out: A-Y fail (A-Y.cell_rise fail 6.10 % (2.40 ps) on "
+                f"spread)") in out
+        assert f"{condition.name}: sg13g2_nand2_1 left out: A-Y fail (was not evaluated)" in out
         assert f"{condition.name}: no cell passed, so no library is written" in out
 
 
@@ -335,11 +359,13 @@ def test_report_table(flow):
         judge(slew, "kriging", "spread", [104.0, 60.0], [100.0, 60.0]),
     ]
     chosen = [verdicts[0], verdicts[1], verdicts[3], verdicts[4], verdicts[6]]
-    clock = {"passes": False, "worst": "worst 10.00 % (10.00 ps)", "cell": CELL, "arc": "CLK-Q", "process": "tt",
-             "groups": {"spread": {"passes": True, "worst": "-"}, cool: {"passes": False, "worst": "-"}},
+    clock = {"passes": False, "verdict": "fail", "worst": "worst 10.00 % (10.00 ps)", "cell": CELL, "arc": "CLK-Q",
+             "process": "tt", "groups": {"spread": {"passes": True, "verdict": "pass", "worst": "-"},
+                                         cool: {"passes": False, "verdict": "fail", "worst": "-"}},
              "conditions": ["typ_1p20V_25C"]}
-    nand = {"passes": True, "worst": "worst 1.00 % (1.00 ps)", "cell": "sg13g2_nand2_1", "arc": "A-Y",
-            "process": "tt", "groups": {"spread": {"passes": True, "worst": "-"}}, "conditions": []}
+    nand = {"passes": True, "verdict": "pass", "worst": "worst 1.00 % (1.00 ps)", "cell": "sg13g2_nand2_1",
+            "arc": "A-Y", "process": "tt", "groups": {"spread": {"passes": True, "verdict": "pass", "worst": "-"}},
+            "conditions": []}
     summary = {"arcs": {f"accuracy:{CELL}/CLK-Q/tt": clock, "accuracy:sg13g2_nand2_1/A-Y/tt": nand},
                "conditions": {"typ_1p20V_25C": {}}}
     transforms = {(rise, "kriging"): "log(load + 4 fF)"}
@@ -348,11 +374,11 @@ def test_report_table(flow):
     for line in lines:
         if line.startswith("| sg13g2") or line.startswith("| arc"):
             print(f"  {line}")
-    assert f"| {rise} | kriging (chosen) | log(load + 4 fF) | 1.00 % (1.00 ps) | - | 1.01 % (0.50 ps) | 0 | writable |" in lines
+    assert f"| {rise} | kriging (chosen) | log(load + 4 fF) | 1.00 % (1.00 ps) | - | 1.01 % (0.50 ps) | 0 | pass |" in lines
     assert f"| {rise} | rbf (reported) | - | 10.00 % (10.00 ps) | - | - | 0 | - |" in lines
     assert f"| {fall} | rbf (chosen) | - | 2.00 % (4.00 ps) | - | 10.00 % (10.00 ps) | 0 | fail |" in lines
     assert f"| {fall} | kriging (reported) | - | - | - | 0.00 % (0.00 ps) | 1 | - |" in lines
-    assert f"| {slew} | kriging (chosen) | - | 4.00 % (4.00 ps) | - | - | 0 | pass |" in lines
+    assert f"| {slew} | kriging (chosen) | - | 4.00 % (4.00 ps) | - | - | 0 | miss |" in lines
     assert "| arc | process | verdict | at typ_1p20V_25C | worst of the chosen method |" in lines
-    assert f"| {CELL} CLK-Q | tt | miss | miss | worst 10.00 % (10.00 ps) |" in lines
+    assert f"| {CELL} CLK-Q | tt | fail | fail | worst 10.00 % (10.00 ps) |" in lines
     assert "| sg13g2_nand2_1 A-Y | tt | pass | - | worst 1.00 % (1.00 ps) |" in lines

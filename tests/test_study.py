@@ -72,6 +72,18 @@ def test_good_file(tmp_path):
     assert loaded.path == tmp_path / "check.toml"
 
 
+@pytest.mark.parametrize("name", ["cache", "signoff", "my study", "../ci", "-x", "", "7"])
+def test_study_name_must_name_a_folder(tmp_path, name):
+    print(f"checking the study name {name!r}, which names its build folder")
+    path = write(tmp_path)
+    path.write_text(path.read_text().replace('name = "check"', f'name = "{name}"', 1))
+    if name == "7":
+        assert studymod.load(path).name == "7"
+        return
+    with pytest.raises(StudyError, match="because the study builds under a folder of that name"):
+        studymod.load(path)
+
+
 def test_unknown_name_and_missing_file(tmp_path):
     print("checking that an unknown study name and a missing file fail")
     with pytest.raises(StudyError, match="no shipped study named 'nokit'"):

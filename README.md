@@ -15,23 +15,23 @@ You need the machine's ngspice, OpenSTA (`sta`), Yosys, the kit under `$PDK_ROOT
 
 ## The flow
 
-Each stage reads the files of the stage before it under `build/`, so you can rerun one stage alone with `mocorr STAGE --study NAME`.
+Every study builds under a folder of its own name, `build/STUDY/`, so `ci`, `daily` and your own studies never mix. They share only the ngspice cache in `build/cache`. Each stage reads the files of the stage before it, so you can rerun one stage alone with `mocorr STAGE --study NAME`.
 
-| stage | writes |
+| stage | writes under `build/STUDY/` |
 |---|---|
-| `catalogue` | `build/netlists/CELL.sp`, the cell's subcircuit taken from the kit netlist |
-| `plan` | `build/plan/PROCESS/TABLE.csv`, training and held-out samples |
-| `simulate` | `build/results/PROCESS/TABLE.csv` and the failures beside it; accepted samples are cached in `build/cache` |
-| `fit` | `build/models/PROCESS/TABLE/`, one model for each response and method, and the method chosen by cross-validation |
-| `evaluate` | `build/evaluate/`: error tables, histograms and the verdict of every arc |
-| `write` | `build/lib/CONDITION.lib` and its report `build/lib/CONDITION.md`, for the study's conditions |
+| `catalogue` | `netlists/CELL.sp`, the cell's subcircuit taken from the kit netlist |
+| `plan` | `plan/PROCESS/TABLE.csv`, training and held-out samples |
+| `simulate` | `results/PROCESS/TABLE.csv` and the failures beside it; accepted samples are cached in `build/cache` |
+| `fit` | `models/PROCESS/TABLE/`, one model for each response and method, and the method chosen by cross-validation; a fit whose training rows, methods and transform menu are unchanged is reused |
+| `evaluate` | `evaluate/`: the report, error tables, histograms and the verdict of every arc |
+| `write` | `lib/CONDITION.lib` and its report `lib/CONDITION.md` for the study's conditions, and `lib/written.json`, the list of every library of the study with its run |
 
-`mocorr run` runs them all, and `mocorr accuracy` compares the misses of the run with `signoff/pending`. Two more commands work on an existing fit:
+`mocorr run` runs them all and ends by naming the report, the histograms and each library written. `mocorr accuracy` compares the misses of the run with `signoff/pending`. Two more commands work on an existing fit:
 
 | command | what it does |
 |---|---|
-| `mocorr liberty --vdd V --temp T` | runs the held-out points of that condition (12 a table, cached), writes `build/lib/NAME.lib` with the arcs that pass there and its report, and prints how many new ngspice runs it took; `--process`, `--name`, `--study` and `--build` as for the stages |
-| `mocorr curve --budgets N N N` | fits every response at three or more training budgets and judges each on the study's held-out groups; writes `build/curve/report.md` |
+| `mocorr liberty --vdd V --temp T` | runs the held-out points of that condition (12 a table, cached), writes `lib/NAME.lib` with the arcs that pass there and its report, and prints how many new ngspice runs it took; `--process`, `--name`, `--study` and `--build` as for the stages |
+| `mocorr curve --budgets N N N` | fits every response at three or more training budgets and judges each on the study's held-out groups; writes `curve/report.md` |
 
 ## Studies
 
@@ -39,7 +39,7 @@ A study is a TOML file. The package ships `ci` (for continuous integration) and 
 
 | key | meaning |
 |---|---|
-| `name`, `seed` | run name and the seed from which every table's seed is derived |
+| `name`, `seed` | study name, which names its build folder (letters, digits, `-` and `_`), and the seed from which every table's seed is derived |
 | `processes` | process corners to characterise (`tt` in this release) |
 | `cells` | kit cell names; an unknown name stops the run |
 | `methods` | surrogate methods; the one with the lowest cross-validation score on training points is gated and written |
@@ -50,4 +50,4 @@ A study is a TOML file. The package ships `ci` (for continuous integration) and 
 
 ## Accuracy
 
-A held-out point is within the specification when its error is at most 5 % of the simulated value or 2 ps, whichever is larger. A response is written at a condition only when every held-out point of every spread group and of that condition's own group (table corners and last intervals) is within 3.5 % or 1.5 ps. A cell is written only when every built arc passes. A cell or arc that misses is left out of the Liberty and must stand in `signoff/pending` as `accuracy:CELL/ARC/PROCESS` with its measured error, or `mocorr accuracy` fails. No stage writes a condition whose own held-out group was not run and judged.
+A held-out point is within the specification when its error is at most 5 % of the simulated value or 2 ps, whichever is larger. A response is written at a condition only when every held-out point of every spread group and of that condition's own group (table corners and last intervals) is within 3.5 % or 1.5 ps. A cell is written only when every built arc passes. The verdict words `pass`, `miss` and `fail` are defined in the Mocorr user guide, section Accuracy. A cell or arc that misses is left out of the Liberty and must stand in `signoff/pending` as `accuracy:CELL/ARC/PROCESS` with its measured error, or `mocorr accuracy` fails. No stage writes a condition whose own held-out group was not run and judged.
