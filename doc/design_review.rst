@@ -226,3 +226,9 @@ the written files read in OpenSTA and Yosys, three bad inputs and ``make test``.
      - One plain line for every tenth of a table when the output is not a terminal, a bar with the time
        left when it is, and a package declaration that ships the studies and decks.
      - ``tests/test_progress.py``, ``tests/test_packaging.py``.
+   * - DR-21
+     - The run identity hashed the study and the last commit only, so a build of uncommitted code carried
+       the identity of an earlier run of other code.
+     - medium
+     - The identity also hashes the uncommitted change to the package's tracked files.
+     - ``tests/test_study.py`` (two edits give two marks, undoing them gives the clean commit).

@@ -25,8 +25,8 @@ share the ngspice cache in ``build/cache``. You can run one stage at a time:
    .venv/bin/mocorr fit --study ci --cells sg13g2_dfrbp_1
    .venv/bin/mocorr accuracy --study ci
 
-Every stage prints the run identity (study, UTC date and a short hash of the configuration and the
-commit). Figures in this guide name the run that made them.
+Every stage prints the run identity (study, UTC date and a short hash of the configuration, the commit
+and any uncommitted change to the package). Figures in this guide name the run that made them.
 
 While ngspice runs, a terminal shows one bar for each table with the count of finished runs and an
 estimate of the time left. When the output goes to a log or a pipe, each table writes one plain line
@@ -322,6 +322,10 @@ error of the chosen model over every held-out group; RBF is reported without a v
      - 5.70 % (rise_transition)
      - written
 
+Run ``ci-20261220-42867d`` of this release gave the same figures, the same signoff items and the same
+kit median error (report ``reports/ci-20261220-42867d.md``); its two libraries, with the header that
+names their provenance, left-out arcs and default limits, are in ``libs/ci-20261220-42867d/``.
+
 The transforms that cross-validation chose are in ``reports/ci-20261220-2d9026.md``. Every nand2 delay
 took a load shift of 4 or 8 fF, A to Y cell_rise also the 100 ps delay scale, and the flip-flop's delays
 a slew shift of 20 ps, a load shift of 8 fF and log(vdd - 0.6 V). The third spread group, which no choice
@@ -458,9 +462,9 @@ Only ``SIGNOFF PASS`` is signed off. While ``signoff/pending`` holds a row, the 
 Budget
 ------
 
-Run ``ci-20261220-2d9026`` ran ``.ci/run`` on a clean clone pinned to two cores with an empty ``HOME``,
-while another study ran on the machine's other cores. It found no ``../shared`` beside the clone, so
-``signoff`` left its ``lock`` check out.
+Run ``ci-20261220-42867d`` ran ``.ci/run`` on a clean clone of this release, pinned to two cores with an
+empty ``HOME``. The clone lay beside ``../shared``, so ``signoff`` ran its ``lock`` check as well. For the
+first five minutes, a ``signoff run`` of an earlier build used other cores of the machine.
 
 .. list-table::
    :header-rows: 1
@@ -468,26 +472,27 @@ while another study ran on the machine's other cores. It found no ``../shared`` 
    * - Step
      - Measured on two cores
    * - install (venv, pip)
-     - 68 s
-   * - unit tests (587 passed, 3 expected failures, ngspice cross-checks included)
-     - 117 s
-   * - runs (3015 samples, none cached)
-     - 527 s
-   * - fitting (24 responses, Kriging and RBF, each over its transform menu, 5-fold choice)
-     - 887 s
+     - 59 s
+   * - unit tests (685 passed, 3 expected failures, ngspice cross-checks and a wheel build included)
+     - 87 s
+   * - runs (3044 samples, none cached)
+     - 298 s
+   * - fitting (16 responses, Kriging and RBF, each over its transform menu, 5-fold choice)
+     - 466 s
    * - evaluation
      - 1 s
    * - Liberty at two conditions (pin capacitance runs included)
-     - 41 s
-   * - ``signoff run`` with four faults
-     - about 890 s, of which the faults took 847 s
+     - 31 s
+   * - ``signoff run`` with four faults, and ``mocorr signoff-compare``
+     - about 510 s, of which the faults took 480 s
    * - whole ``.ci/run``
-     - 2565 s (43 min)
+     - 1467 s (24.5 min)
 
-Fitting dominates. A nand2 response of 880 points took 160 to 250 s on one core, about half of it in the
-Kriging transform search and half in the winner's refit, and a flip-flop response of 280 points 15 to
-23 s. Before the search candidates
-stopped at the looser tolerance, the same fit stage took 1451 s (run ``ci-20261220-36f791``). Two of the
-faults refit or re-simulate sg13g2_dfrbp_1 with the full menus, which is why they take longer than the
-first slice's 405 s. The ``daily`` study (3967 samples) took 118 s to simulate and 655 s to fit on six
-cores (run ``daily-20261220-02e2b2``).
+Fitting dominates. The 16 fits took 918 s of work, so both cores stayed busy to the end. On six cores,
+a build of this release's fitting code before it was committed took 84 to 144 s for a nand2 response of
+880 points and 7 to 11 s for a flip-flop response of 280 points, and a second run of the unchanged study
+reused every fit and took 23 s with every sample in the cache. That build carries the identity
+``ci-20261220-602680`` of the commit before it, because the identity did not yet mark uncommitted
+changes (design review DR-21). The same steps measured 527 s of runs, 887 s of fitting and 847 s of
+faults in run ``ci-20261220-2d9026``, whose two cores shared the machine with a whole ``daily`` study, so
+a figure of this table depends on what else the machine runs.

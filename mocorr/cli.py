@@ -9,6 +9,7 @@ from . import pending
 from .study import load
 
 STAGES = ("catalogue", "plan", "simulate", "fit", "evaluate", "write")
+BUILD_HELP = "root of the build folders; a study builds in BUILD/STUDY and shares BUILD/cache"
 
 
 def accuracy_check(flow, pending_path):
@@ -99,16 +100,16 @@ def main(argv=None):
     for name in STAGES + ("run",):
         command = commands.add_parser(name, help=f"the {name} stage" if name != "run" else "every stage")
         command.add_argument("--study", default="daily", help="shipped study name or a TOML path")
-        command.add_argument("--build", default="build", help="build folder")
+        command.add_argument("--build", default="build", help=BUILD_HELP)
         command.add_argument("--cells", nargs="+", help="only these cells of the study")
     check = commands.add_parser("accuracy", help="compare held-out misses with signoff/pending")
     check.add_argument("--study", default="daily")
-    check.add_argument("--build", default="build")
+    check.add_argument("--build", default="build", help=BUILD_HELP)
     check.add_argument("--pending", default="signoff/pending")
     check.add_argument("--cells", nargs="+", help="only these cells of the study")
     compare = commands.add_parser("signoff-compare", help="compare one point of each written arc with signoff's ngspice")
     compare.add_argument("--study", default="daily")
-    compare.add_argument("--build", default="build")
+    compare.add_argument("--build", default="build", help=BUILD_HELP)
     compare.add_argument("--cells", nargs="+", help="only these cells of the study")
     compare.add_argument("--report", default="build/signoff/mocorr/report.json")
     request = commands.add_parser("liberty", help="write Liberty at a supply and temperature from an existing fit")
@@ -118,13 +119,13 @@ def main(argv=None):
     request.add_argument("--name", help="condition and library name (default like tt_1p55V_m20C)")
     request.add_argument("--kit", default=None, help="process kit (this release: ihp-sg13g2)")
     request.add_argument("--study", default="daily")
-    request.add_argument("--build", default="build")
+    request.add_argument("--build", default="build", help=BUILD_HELP)
     request.add_argument("--cells", nargs="+", help="only these cells of the study")
     curve = commands.add_parser("curve", help="learning curve of training budgets on the study's held-out groups")
     curve.add_argument("--budgets", type=int, nargs="+", required=True, help="Latin hypercube points a table")
     curve.add_argument("--kinds", nargs="+", help="only tables of these deck kinds (clock_arc, comb_arc)")
     curve.add_argument("--study", default="daily")
-    curve.add_argument("--build", default="build")
+    curve.add_argument("--build", default="build", help=BUILD_HELP)
     curve.add_argument("--cells", nargs="+", help="only these cells of the study")
     arguments = parser.parse_args(argv)
 

@@ -193,12 +193,21 @@ def load(name_or_path):
                  conditions, text, path, spread_groups, menu, optimization)
 
 
-def commit():
+def commit(folder=None):
+    """The commit of the package's checkout, with a digest of any uncommitted change to its tracked files."""
+    folder = folder or Path(__file__).resolve().parent
     try:
-        out = subprocess.run(["git", "rev-parse", "--short=8", "HEAD"], capture_output=True, text=True)
+        head = subprocess.run(["git", "rev-parse", "--short=8", "HEAD"], cwd=folder, capture_output=True,
+                              text=True)
+        change = subprocess.run(["git", "diff", "HEAD", "--no-ext-diff", "--", "."], cwd=folder,
+                                capture_output=True)
     except FileNotFoundError:
         return "nogit"
-    return out.stdout.strip() or "nogit"
+    if head.returncode or not head.stdout.strip():
+        return "nogit"
+    if change.returncode == 0 and change.stdout:
+        return f"{head.stdout.strip()}+{hashlib.sha256(change.stdout).hexdigest()[:8]}"
+    return head.stdout.strip()
 
 
 def run_identity(study, today=None):

@@ -1,6 +1,7 @@
 # Study configuration checks
 
 import re
+import subprocess
 from dataclasses import replace
 
 import pytest
@@ -310,3 +311,29 @@ def test_design_optimization(tmp_path, value, fails):
         return
     assert studymod.load(path).optimization == value.strip('"')
     assert studymod.load(write(tmp_path)).optimization == "none"
+
+
+def test_commit_marks_uncommitted_changes(tmp_path):
+    print("checking the run's commit carries a digest of uncommitted changes, one for each change")
+    git = ["git", "-c", "user.name=mocorr", "-c", "user.email=mocorr@invalid", "-c", "commit.gpgsign=false"]
+    subprocess.run([*git, "init", "-q"], cwd=tmp_path, check=True)
+    (tmp_path / "deck.sp").write_text("* deck\n")
+    subprocess.run([*git, "add", "deck.sp"], cwd=tmp_path, check=True)
+    subprocess.run([*git, "commit", "-qm", "first"], cwd=tmp_path, check=True)
+    clean = studymod.commit(tmp_path)
+    assert re.fullmatch(r"[0-9a-f]{8}", clean)
+
+    # two different edits give two different marks, and undoing them gives the clean commit
+    (tmp_path / "deck.sp").write_text("* deck\n.end\n")
+    first = studymod.commit(tmp_path)
+    (tmp_path / "deck.sp").write_text("* other deck\n")
+    second = studymod.commit(tmp_path)
+    print(f"  clean {clean}, edited {first} and {second}")
+    assert first.startswith(clean + "+") and second.startswith(clean + "+") and first != second
+    (tmp_path / "deck.sp").write_text("* deck\n")
+    assert studymod.commit(tmp_path) == clean
+
+
+def test_commit_outside_git(tmp_path):
+    print("checking a folder outside git gives nogit")
+    assert studymod.commit(tmp_path) == "nogit"
