@@ -14,7 +14,7 @@ BUILD_HELP = "root of the build folders; a study builds in BUILD/STUDY and share
 
 def accuracy_check(flow, pending_path):
     """Compare the run's misses with the pending list; return the problems."""
-    from .flow import LIBERTY_COMMAND, arc_passes_at, changed_fits
+    from .flow import LIBERTY_COMMAND, arc_passes_at, changed_fits, spread_of
     summary = flow.verdicts()
     misses = {key: arc["worst"] for key, arc in summary["arcs"].items() if not arc["passes"]}
     for key, arc in summary["arcs"].items():
@@ -39,8 +39,7 @@ def accuracy_check(flow, pending_path):
             else:
                 # a requested condition was judged when written; its spread groups must still pass
                 recorded = entry["arcs"].get(f"{arc['cell']}/{arc['arc']}", {}).get("verdict")
-                spread = [group["passes"] for name, group in arc["groups"].items() if name.startswith("spread")]
-                passes = recorded == "pass" and bool(spread) and all(spread)
+                passes = recorded == "pass" and all(group["passes"] for group in spread_of(arc).values())
             if not passes:
                 written.append(f"{key} is written into {entry['library']} but does not pass at {condition} "
                                f"({arc['worst']})")

@@ -251,7 +251,6 @@ class Flow:
                      f"{seconds:.1f} s")
         self.say(f"  fitting took {time.perf_counter() - start:.1f} s on {self.study.worker_count} workers, "
                  f"{busy:.1f} s of work; {len(fresh)} fitted, {reused} reused")
-        return len(fresh), reused
 
     def model(self, process, table, response, method=None):
         folder = self.model_folder(process, table)
@@ -435,9 +434,7 @@ class Flow:
             current = {condition.name for condition in self.study.conditions}
             for name, entry in list(written.items()):
                 if entry["written_by"] == WRITE_STAGE and name not in current:
-                    for stale in (self.lib_folder / f"{name}.lib", self.lib_folder / f"{name}.md"):
-                        if stale.exists():
-                            stale.unlink()
+                    remove_library(self.lib_folder, name)
                     del written[name]
                     self.say(f"  removed {name}.lib: the study no longer writes that condition")
         finally:
@@ -522,8 +519,7 @@ class Flow:
             verdicts = judged.get((cell_name, arc.label))
             if entry is None or verdicts is None:
                 return "fail", "was not evaluated"
-            groups = {name: value for name, value in entry["groups"].items() if name.startswith("spread")}
-            groups[group] = group_summary(verdicts)
+            groups = {**spread_of(entry), group: group_summary(verdicts)}
             responses = response_figures(verdicts)
             for response, by_group in entry["responses"].items():
                 responses.setdefault(response, {}).update(
@@ -566,9 +562,7 @@ class Flow:
         path = out / f"{condition.name}.lib"
         report = out / f"{condition.name}.md"
         if not library["specs"]:
-            for stale in (path, report):
-                if stale.exists():
-                    stale.unlink()
+            remove_library(out, condition.name)
             self.say(f"  {condition.name}: no cell passed, so no library is written")
             return False
         comments = [f"process {condition.process}, arcs judged by {judged_by}"]
@@ -790,6 +784,12 @@ def read_written(path):
     return libraries
 
 
+def remove_library(folder, name):
+    for stale in (Path(folder) / f"{name}.lib", Path(folder) / f"{name}.md"):
+        if stale.exists():
+            stale.unlink()
+
+
 def changed_fits(flow, entry):
     """Responses of a written library whose fit has changed since it was written."""
     changed = []
@@ -938,15 +938,22 @@ def group_summary(verdicts):
             "worst": worst_text(verdicts), "short": short_text(verdicts)}
 
 
+def spread_of(arc):
+    """The spread groups of an arc, which decide it at every condition."""
+    groups = arc.get("groups")
+    spread = {name: entry for name, entry in (groups if isinstance(groups, dict) else {}).items()
+              if name == "spread" or name.startswith("spread-")}
+    if not spread:
+        raise FlowError(f"{arc.get('cell')} {arc.get('arc')} has no spread verdict")
+    return spread
+
+
 def judged_at(arc, condition):
     """The spread groups and the condition's own group of an arc, which decide it there."""
     groups = arc.get("groups")
     if not isinstance(groups, dict) or f"condition:{condition}" not in groups:
         raise FlowError(f"{arc.get('cell')} {arc.get('arc')} was not judged at {condition}")
-    spread = {name: entry for name, entry in groups.items() if name == "spread" or name.startswith("spread-")}
-    if not spread:
-        raise FlowError(f"{arc.get('cell')} {arc.get('arc')} has no spread verdict")
-    return {**spread, f"condition:{condition}": groups[f"condition:{condition}"]}
+    return {**spread_of(arc), f"condition:{condition}": groups[f"condition:{condition}"]}
 
 
 def arc_passes_at(arc, condition):

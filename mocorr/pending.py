@@ -95,7 +95,7 @@ def gate_rows(rows):
     return [row for row in rows if is_gate(row.key)]
 
 
-def compare_misses(misses, rows, written=()):
+def compare_misses(misses, rows):
     problems = []
     listed = {row.key: row for row in rows}
 
@@ -112,11 +112,6 @@ def compare_misses(misses, rows, written=()):
     for row in rows:
         if row.key.startswith("accuracy:") and not is_gate(row.key) and row.key not in misses:
             problems.append(f"line {row.line}: {row.key} is listed, but the arc passes: remove the row")
-
-    # report written arcs that miss
-    for key in written:
-        if key in misses:
-            problems.append(f"{key} is written into Liberty but misses ({misses[key]})")
     return problems
 
 

@@ -102,7 +102,7 @@ def test_compare_misses_clean():
     print("checking a list that matches the misses has no problems")
     rows = [Row("accuracy:sg13g2_nand2_1/A-Y/tt", "worst 6.1 %", 4)]
     misses = {"accuracy:sg13g2_nand2_1/A-Y/tt": "worst 6.1 % at 40 ps, 12 fF"}
-    assert compare_misses(misses, rows, written=["accuracy:sg13g2_inv_1/A-Y/tt"]) == []
+    assert compare_misses(misses, rows) == []
 
 
 def test_compare_misses_unlisted():
@@ -118,15 +118,6 @@ def test_compare_misses_passed_row():
     problems = compare_misses({}, rows)
     assert len(problems) == 1
     assert "line 4" in problems[0] and "passes" in problems[0]
-
-
-def test_compare_misses_written_miss():
-    print("checking a written arc that misses is a problem")
-    key = "accuracy:sg13g2_nand2_1/A-Y/tt"
-    rows = [Row(key, "worst 6.1 %", 4)]
-    problems = compare_misses({key: "worst 6.1 %"}, rows, written=[key])
-    assert len(problems) == 1
-    assert "written" in problems[0]
 
 
 def test_compare_misses_gate_row():
