@@ -77,7 +77,8 @@ First design review
      - Hybrid weights were scored on the points they were solved on.
      - medium
      - Out-of-fold weights, non-negative and summing to one.
-     - Not built yet: ``scope:method:hybrid``.
+     - ``tests/test_hybrid.py`` (spy members: no weight is solved on a row that its member was fitted
+       on, and no score row lies in the 75 % that fitted the split).
    * - DR-11
      - The temperature-inversion sign was decided by chance near 1.2 V.
      - medium

@@ -8,7 +8,7 @@ from pathlib import Path
 from . import pending
 from .study import load
 
-STAGES = ("catalogue", "plan", "simulate", "fit", "evaluate", "write")
+STAGES = ("catalogue", "plan", "simulate", "fit", "evaluate", "write", "study")
 BUILD_HELP = "root of the build folders; a study builds in BUILD/STUDY and shares BUILD/cache"
 
 
@@ -82,6 +82,8 @@ def closing_summary(flow, stages, seconds):
         print(f"  held-out report: {flow.evaluate_folder / 'report.md'}")
         print(f"  histograms: {flow.evaluate_folder / 'histogram.png'}, error tables "
               f"{flow.evaluate_folder / 'errors.csv'}")
+    if flow.study_report:
+        print(f"  study report: {flow.study_report}, learning curves and histograms in {flow.build / 'study'}")
     if "write" in stages:
         libraries = flow.read_written()
         for name, entry in libraries.items():
@@ -101,6 +103,9 @@ def main(argv=None):
         command.add_argument("--study", default="daily", help="shipped study name or a TOML path")
         command.add_argument("--build", default="build", help=BUILD_HELP)
         command.add_argument("--cells", nargs="+", help="only these cells of the study")
+        if name in ("study", "run"):
+            command.add_argument("--reports", default="reports", help="folder of the study report "
+                                                                        "(study-RUN.md)")
     check = commands.add_parser("accuracy", help="compare held-out misses with signoff/pending")
     check.add_argument("--study", default="daily")
     check.add_argument("--build", default="build", help=BUILD_HELP)
@@ -179,12 +184,19 @@ def main(argv=None):
         for stage in stages:
             start = time.time()
             print(f"mocorr: {stage}")
-            if stage != "catalogue":
+            if stage == "study":
+                from .claims import compared_tables, study_stage
+                if arguments.command == "run" and not compared_tables(flow, cells):
+                    print("mocorr: study skipped, no selected table is designed by both samplers")
+                    continue
+                flow.study_report = study_stage(flow, cells, Path(arguments.reports))
+            elif stage != "catalogue":
                 getattr(flow, stage)(cells)
             print(f"mocorr: {stage} done in {time.time() - start:.1f} s")
         closing_summary(flow, stages, time.time() - begin)
         return 0
     except (FlowError, KitError, StudyError, pending.PendingError, FileNotFoundError, ValueError) as error:
+        # ClaimsError, MarsError, HybridError and AdaptiveError are ValueErrors too
         print(f"mocorr: error: {error}", file=sys.stderr)
         return 2
 

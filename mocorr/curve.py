@@ -26,10 +26,10 @@ def check_budgets(budgets):
     return sorted(budgets)
 
 
-def fit_and_judge(response, kind, X, y, held, methods, menu, seed):
+def fit_and_judge(response, kind, X, y, held, methods, menu, seed, settings=None):
     """Fit one response at one budget and judge every method on every held-out group."""
     start = time.perf_counter()
-    models, choice, search = fit_with_menu(X, y, kind, methods, menu, seed=seed)
+    models, choice, search = fit_with_menu(X, y, kind, methods, menu, seed=seed, settings=settings)
     seconds = time.perf_counter() - start
     rows = []
     for method, model in models.items():
@@ -39,7 +39,7 @@ def fit_and_judge(response, kind, X, y, held, methods, menu, seed):
             rows.append({"response": response, "method": method, "chosen": method == choice.winner,
                          "group": group, "worst_pct": verdict.worst_rel * 100, "mean_pct": verdict.mean_rel * 100,
                          "worst_ratio": float(ratio.max()), "verdict": verdict.label,
-                         "transform": model.transform.text(kind), "seconds": seconds})
+                         "transform": model.describe(), "seconds": seconds})
     return rows
 
 
@@ -90,7 +90,8 @@ def learning_curve(flow, cells, budgets, kinds=None):
     tasks.sort(key=lambda task: -task[4])
     flow.say(f"  fitting {len(tasks)} responses at budgets {', '.join(map(str, budgets))}")
     done = Parallel(n_jobs=study.worker_count, backend="loky", return_as="generator")(
-        delayed(fit_and_judge)(response, kind, X, y, held, study.methods, study.menu, study.seed)
+        delayed(fit_and_judge)(response, kind, X, y, held, study.methods, study.menu, study.seed,
+                               study.fit_settings)
         for _, _, _, _, _, response, kind, X, y, held in tasks)
     records = []
     for (process, cell_name, table, budget, points, response, *_), rows in zip(tasks, done):

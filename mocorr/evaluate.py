@@ -25,7 +25,7 @@ HISTOGRAM_LABELS = ("0-0.5 %", "0.5-1 %", "1-2 %", "2-3.5 %", "3.5-5 %", "over 5
 # Verdict words of responses, arcs and groups, best first
 WORDS = ("pass", "miss", "fail")
 
-TABLE_COLUMNS = ("response", "method", "group", "points", "failed", "worst %", "worst ps", "mean %", "outside", "verdict")
+TABLE_COLUMNS = ("response", "method", "sampler", "group", "points", "failed", "worst %", "worst ps", "mean %", "outside", "verdict")
 
 
 @dataclass(frozen=True)
@@ -52,6 +52,7 @@ class Verdict:
     outside: int
     passes: bool
     writable: bool
+    sampler: str = "latin-hypercube"
 
     @property
     def label(self):
@@ -91,7 +92,7 @@ def point_errors(pred, truth):
     )
 
 
-def judge(response, method, group, pred, truth, failed=0):
+def judge(response, method, group, pred, truth, failed=0, sampler="latin-hypercube"):
     if int(failed) != failed or failed < 0:
         raise ValueError(f"{response} {group}: the count of failed samples must be a whole number, got {failed!r}")
     try:
@@ -120,6 +121,7 @@ def judge(response, method, group, pred, truth, failed=0):
         outside=outside,
         passes=outside == 0 and failed == 0,
         writable=within_write and failed == 0,
+        sampler=sampler,
     )
 
 
@@ -171,26 +173,42 @@ def histogram_text(rel_errors, title, width=40):
     return "\n".join(lines)
 
 
-def histogram_png(rel_errors_by_method, path, title):
-    if not rel_errors_by_method:
-        raise ValueError("no methods to plot")
-    counts = {method: histogram_counts(errors) for method, errors in rel_errors_by_method.items()}
+def complete_grid(values, methods, samplers, what):
+    """Refuse a grid of methods and samplers with a missing or empty entry, so no panel is drawn empty."""
+    methods, samplers = list(methods), list(samplers)
+    if not methods or not samplers:
+        raise ValueError(f"{what}: no methods or no samplers to show")
+    for sampler in samplers:
+        for method in methods:
+            entry = values.get((method, sampler))
+            if entry is None or len(entry) == 0:
+                raise ValueError(f"{what}: nothing for {method} under {sampler}")
+    extra = set(values) - {(method, sampler) for method in methods for sampler in samplers}
+    if extra:
+        raise ValueError(f"{what}: entries outside the grid: {sorted(extra)}")
 
-    figure = Figure(figsize=(7, 4))
+
+def histogram_png(rel_errors, methods, samplers, path, title):
+    """One panel of error bins for each sampler (rows) and method (columns)."""
+    complete_grid(rel_errors, methods, samplers, "histogram")
+    counts = {key: histogram_counts(errors) for key, errors in rel_errors.items()}
+    figure = Figure(figsize=(2.6 * len(methods) + 1, 2.4 * len(samplers) + 0.8))
     FigureCanvasAgg(figure)
-    axes = figure.add_subplot()
-
-    # place the bars of each method side by side in every bin
+    grid = figure.subplots(len(samplers), len(methods), squeeze=False, sharey=True)
     positions = np.arange(len(HISTOGRAM_LABELS))
-    step = 0.8 / len(counts)
-    for number, (method, values) in enumerate(counts.items()):
-        axes.bar(positions + (number - (len(counts) - 1) / 2) * step, values, width=step, label=method)
-
-    axes.set_xticks(positions, HISTOGRAM_LABELS)
-    axes.set_xlabel("relative error")
-    axes.set_ylabel("held-out points")
-    axes.set_title(title)
-    axes.legend()
+    for row, sampler in enumerate(samplers):
+        for column, method in enumerate(methods):
+            axes = grid[row][column]
+            values = counts[(method, sampler)]
+            axes.bar(positions, values, width=0.8)
+            axes.set_xticks(positions, [label.replace(" %", "") for label in HISTOGRAM_LABELS], rotation=45,
+                            fontsize=7)
+            axes.set_title(f"{method}, {sampler}\n{int(values.sum())} points", fontsize=8)
+            if column == 0:
+                axes.set_ylabel("held-out points")
+            if row == len(samplers) - 1:
+                axes.set_xlabel("relative error, %")
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     return Path(path)
@@ -204,6 +222,7 @@ def table_rows(verdicts):
         (
             verdict.response,
             verdict.method,
+            verdict.sampler,
             verdict.group,
             str(verdict.count),
             str(verdict.failed),

@@ -13,10 +13,10 @@ from pathlib import Path
 import numpy as np
 from joblib import Parallel, delayed
 
-from . import capacitance, catalogue, decks, evaluate, kitlib, liberty, runner, sampling
+from . import adaptive, capacitance, catalogue, decks, evaluate, kitlib, liberty, runner, sampling
 from . import kit as kitmod
-from .space import WRITTEN_TEMP, Space, Transform
-from .study import run_identity
+from .space import WRITTEN_TEMP, Space, response_forward
+from .study import LATIN_HYPERCUBE, LOLA_VORONOI, run_identity
 from .surrogates import ResponseModel
 from .transforms import fit_with_menu
 
@@ -44,6 +44,7 @@ class Flow:
         self.space = Space()
         self.say = say
         self.identity = run_identity(study)
+        self.study_report = None
         self._cache = None
 
     # paths
@@ -56,8 +57,11 @@ class Flow:
     def failure_path(self, process, table):
         return self.build / "results" / process / f"{table}.failures.csv"
 
-    def model_folder(self, process, table):
-        return self.build / "models" / process / table
+    def adaptive_path(self, process, table):
+        return self.build / "results" / process / f"{table}.{LOLA_VORONOI}.csv"
+
+    def model_folder(self, process, table, sampler=None):
+        return self.build / "models" / (sampler or self.study.written_sampler) / process / table
 
     @property
     def evaluate_folder(self):
@@ -70,6 +74,15 @@ class Flow:
         for name in self.study.cells:
             kitmod.prepare_netlist(self.kit, name, self.build / "netlists")
             cells.append(catalogue.describe(self.kit, name))
+
+        # refuse an adaptive table that no selected cell has
+        tables = {table.name for cell in cells for table in cell.tables}
+        named = self.study.sampling["adaptive_tables"] if self.study.sampling else []
+        for name in named if isinstance(named, list) else []:
+            if name.split(".")[0] in self.study.cells and name not in tables:
+                raise FlowError(f"[sampling] adaptive_tables names {name}, which is not a table of "
+                                f"{name.split('.')[0]}; its tables are "
+                                f"{', '.join(sorted(t for t in tables if t.startswith(name.split('.')[0])))}")
         return cells
 
     def grid(self, condition):
@@ -163,6 +176,76 @@ class Flow:
                     results, failures = self.run(job, folder, cache, self.study.worker_count,
                                                  runner.print_progress(table.name))
                     self.write_results(process, table, plan, results, failures)
+                    if LOLA_VORONOI in self.study.samplers_of(table.name):
+                        self.adapt(process, cell, table, cache)
+
+    def adapt(self, process, cell, table, cache):
+        """Build the LOLA-Voronoi design of one table, running ngspice on each batch it adds."""
+        settings = self.study.sampling
+        workers = self.study.worker_count
+        budget = self.study.full_budget(table.kind)
+        responses = self.responses(table)
+        folder = self.build / "runs" / process / f"{table.name}.{LOLA_VORONOI}"
+        taken, failed = [], []
+        if settings["batch"] % workers:
+            self.say(f"  note: a LOLA-Voronoi batch of {settings['batch']} runs is not a multiple of "
+                     f"{workers} workers, so some workers wait at the end of each batch")
+
+        def simulate(unit):
+            # run one batch and return its responses on the fitting scale, NaN for a failed run
+            points = self.space.from_unit(unit)
+            plan = [(len(taken) + number, "train", point) for number, point in enumerate(points)]
+            job = self.job(process, cell, table, self.samples(table, plan))
+            results, failures = runner.run_job(job, folder, self.kit, cache, workers,
+                                               batch_size=max(1, math.ceil(len(plan) / workers)))
+            values = np.full((len(plan), len(responses)), np.nan)
+            for row, (index, _, point) in enumerate(plan):
+                if index in results:
+                    values[row] = [float(response_forward(response_kind(name), results[index][name]))
+                                   for name in responses]
+                taken.append((index, point, results.get(index)))
+            failed.extend(failures)
+            return values
+
+        seed = sampling.table_seed(self.study.seed, f"{process}/{table.name}", LOLA_VORONOI)
+        self.say(f"  {table.name}: {LOLA_VORONOI} design of {budget} runs, {2 ** self.space.dimension} corners "
+                 f"and {settings['initial']} Latin hypercube points first, then batches of {settings['batch']}")
+        design = adaptive.lola_voronoi(self.space.dimension, budget, settings["initial"], settings["batch"], seed,
+                                       simulate, monte_carlo=settings["monte_carlo"],
+                                       say=lambda text: self.say(f"  {table.name} {LOLA_VORONOI}: {text}"))
+        self.write_adaptive(process, table, taken, design.rounds, failed, responses)
+
+    def write_adaptive(self, process, table, taken, rounds, failures, responses):
+        path = self.adaptive_path(process, table.name)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        with path.open("w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["index", "group", "round"] + INPUTS + responses)
+            for (index, point, values), number in zip(taken, rounds):
+                if values is not None:
+                    writer.writerow([index, "train", int(number)] + [f"{v:.9g}" for v in point] +
+                                    [f"{values[key]:.9g}" for key in responses])
+        failure_path = path.with_suffix(".failures.csv")
+        with failure_path.open("w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["index", "group", "round", "reason", "log"])
+            order = {index: number for (index, _, _), number in zip(taken, rounds)}
+            for failure in failures:
+                writer.writerow([failure.index, "train", int(order[failure.index]), failure.reason,
+                                 failure.log_tail])
+        self.say(f"  {table.name} {LOLA_VORONOI}: {len(taken) - len(failures)} of {len(taken)} samples accepted")
+        check_failure_share(f"{table.name} {LOLA_VORONOI}", "train", len(failures), len(taken))
+
+    def training_rows(self, process, table, sampler):
+        """Accepted training rows of one table under one sampler, in run order."""
+        if sampler == LATIN_HYPERCUBE:
+            rows, _ = self.read_results(process, table)
+            return [row for row in rows if row["group"] == "train"]
+        path = self.adaptive_path(process, table)
+        if not path.is_file():
+            raise FlowError(f"no {sampler} design {path}; run the simulate stage first")
+        with path.open() as handle:
+            return list(csv.DictReader(handle))
 
     def write_results(self, process, table, plan, results, failures):
         responses = sorted({key for values in results.values() for key in values})
@@ -213,49 +296,51 @@ class Flow:
         for process in self.study.processes:
             for cell in cells:
                 for table in cell.tables:
-                    rows, _ = self.read_results(process, table.name)
-                    train = [row for row in rows if row["group"] == "train"]
-                    X = np.array([[float(row[key]) for key in INPUTS] for row in train])
-                    for response in self.responses(table):
-                        y = np.array([float(row[response]) for row in train])
-                        tasks.append((process, table.name, response, X, y))
+                    for sampler in self.study.samplers_of(table.name):
+                        train = self.training_rows(process, table.name, sampler)
+                        X = np.array([[float(row[key]) for key in INPUTS] for row in train])
+                        for response in self.responses(table):
+                            y = np.array([float(row[response]) for row in train])
+                            tasks.append((self.model_folder(process, table.name, sampler),
+                                          f"{process} {table.name} {sampler}", response, X, y))
+        self.fit_tasks(tasks)
 
-        # reuse every fit whose training rows, method settings and menu are unchanged
+    def fit_tasks(self, tasks):
+        """Fit each (folder, label, response, X, y), reusing a fit whose inputs are unchanged."""
+        study = self.study
         fresh, reused = [], 0
-        for task in tasks:
-            process, table, response, X, y = task
-            key = fit_key(X, y, self.study.methods, self.study.seed, self.study.menu, response_kind(response))
-            if reusable(self.model_folder(process, table), response, self.study.methods, key):
+        for folder, label, response, X, y in tasks:
+            key = fit_key(X, y, study.methods, study.seed, study.menu, response_kind(response), study.fit_settings)
+            if reusable(folder, response, study.methods, key):
                 reused += 1
-                self.say(f"  {process} {table} {response}: reused, training rows, methods and menu unchanged")
+                self.say(f"  {label} {response}: reused, training rows, methods and menu unchanged")
             else:
-                fresh.append((*task, key))
+                fresh.append((folder, label, response, X, y, key))
 
         # start the largest fits first, so that no worker is left with one at the end
         fresh.sort(key=lambda task: -len(task[4]))
-        self.say(f"  fitting {len(fresh)} of {len(tasks)} responses with {', '.join(self.study.methods)}, "
+        self.say(f"  fitting {len(fresh)} of {len(tasks)} responses with {', '.join(study.methods)}, "
                  f"each over its transform menu; {reused} reused")
         start = time.perf_counter()
-        done = Parallel(n_jobs=self.study.worker_count, backend="loky", return_as="generator")(
-            delayed(fit_response)(self.model_folder(process, table), response, X, y, self.study.methods,
-                                  self.study.seed, self.study.menu, key)
-            for process, table, response, X, y, key in fresh)
+        done = Parallel(n_jobs=study.worker_count, backend="loky", return_as="generator")(
+            delayed(fit_response)(folder, response, X, y, study.methods, study.seed, study.menu, key,
+                                  study.fit_settings)
+            for folder, label, response, X, y, key in fresh)
         busy = 0.0
-        for number, ((process, table, response, X, _, _), choice) in enumerate(zip(fresh, done), start=1):
+        for number, ((folder, label, response, X, *_), choice) in enumerate(zip(fresh, done), start=1):
             scores = ", ".join(f"{method} {score:.3f}" for method, score in choice["scores"].items())
             winner = choice["methods"][choice["winner"]]
             seconds = sum(entry["search_s"] + entry["refit_s"] for entry in choice["methods"].values())
             busy += seconds
-            self.say(f"  [{number}/{len(fresh)}] {process} {table} {response}: chose {choice['winner']} "
-                     f"(CV score {scores}), {transform_text(winner['transform'], response)}, {len(X)} points, "
-                     f"{seconds:.1f} s")
-        self.say(f"  fitting took {time.perf_counter() - start:.1f} s on {self.study.worker_count} workers, "
+            self.say(f"  [{number}/{len(fresh)}] {label} {response}: chose {choice['winner']} "
+                     f"(CV score {scores}), {winner['describe']}, {len(X)} points, {seconds:.1f} s")
+        self.say(f"  fitting took {time.perf_counter() - start:.1f} s on {study.worker_count} workers, "
                  f"{busy:.1f} s of work; {len(fresh)} fitted, {reused} reused")
 
-    def model(self, process, table, response, method=None):
-        folder = self.model_folder(process, table)
+    def model(self, process, table, response, method=None, sampler=None):
+        folder = self.model_folder(process, table, sampler)
         if method is None:
-            method = self.choice(process, table, response)["winner"]
+            method = self.choice(process, table, response, sampler)["winner"]
         return load_model(folder / f"{response}.{method}.joblib")
 
     # evaluate
@@ -279,18 +364,21 @@ class Flow:
                     for arc in table.arcs:
                         arc_verdicts = []
                         for response in [f"{arc.label}.{group}" for group in TABLE_GROUPS]:
-                            choice = self.choice(process, table.name, response)
-                            for method in self.study.methods:
-                                model = self.model(process, table.name, response, method)
-                                transforms[(f"{cell.name}/{response}", method)] = model.transform.text(model.kind)
-                                for group in groups:
-                                    verdict, relative = judge_group(model, cell.name, response, method, group,
-                                                                    rows, failures, table.name)
-                                    verdicts.append(verdict)
-                                    errors.setdefault(method, []).extend(relative)
-                                    if method == choice["winner"]:
-                                        chosen.append(verdict)
-                                        arc_verdicts.append(verdict)
+                            for sampler in self.study.samplers_of(table.name):
+                                choice = self.choice(process, table.name, response, sampler)
+                                written = sampler == self.study.written_sampler
+                                for method in self.study.methods:
+                                    model = self.model(process, table.name, response, method, sampler)
+                                    transforms[(f"{cell.name}/{response}", method, sampler)] = model.describe()
+                                    for group in groups:
+                                        verdict, relative = judge_group(model, cell.name, response, method,
+                                                                        group, rows, failures, table.name,
+                                                                        sampler)
+                                        verdicts.append(verdict)
+                                        errors.setdefault((method, sampler), []).extend(relative)
+                                        if written and method == choice["winner"]:
+                                            chosen.append(verdict)
+                                            arc_verdicts.append(verdict)
                         key = f"accuracy:{cell.name}/{arc.label}/{process}"
                         summary["arcs"][key] = arc_summary(cell.name, arc.label, process, arc_verdicts)
         evaluate.write_error_table(verdicts, scratch / "errors.csv")
@@ -305,8 +393,8 @@ class Flow:
         scratch.rename(folder)
         return summary
 
-    def choice(self, process, table, response):
-        path = self.model_folder(process, table) / f"{response}.choice.json"
+    def choice(self, process, table, response, sampler=None):
+        path = self.model_folder(process, table, sampler) / f"{response}.choice.json"
         if not path.is_file():
             raise FlowError(f"no model choice {path}; run the fit stage first")
         try:
@@ -318,11 +406,11 @@ class Flow:
 
     def report(self, verdicts, chosen, summary, transforms):
         """Short report of the worst held-out error of every response and method."""
-        chosen_keys = {(verdict.response, verdict.method) for verdict in chosen}
+        chosen_keys = {(verdict.response, verdict.method, verdict.sampler) for verdict in chosen}
         spread_names = self.study.spread_names
         table = {}
         for verdict in verdicts:
-            entry = table.setdefault((verdict.response, verdict.method), {})
+            entry = table.setdefault((verdict.response, verdict.method, verdict.sampler), {})
             entry[verdict.group] = verdict
         spread_text = " and ".join(f"`{name}`" for name in spread_names)
         lines = [f"# Held-out accuracy of run {self.identity}", "",
@@ -332,14 +420,16 @@ class Flow:
                  f"{spread_text} hold {self.study.spread} uniform points over the box each, drawn from "
                  f"seeds of their own. The condition column is the worst over the table corners, "
                  f"last-interval midpoints and corner-cell centres of every written condition. The method "
-                 f"marked chosen won 5-fold cross-validation on training points, each method over its own "
-                 f"transform menu, and is the one gated and written; the other is reported without a "
+                 f"marked chosen won 5-fold cross-validation on the training points of the written sampler "
+                 f"({self.study.written_sampler}), each method over its own transform menu, and is the one "
+                 f"gated and written; the others, and every method of another sampler, are reported without a "
                  f"verdict. The verdict words pass, miss and fail are those of the Mocorr user guide, "
                  f"section Accuracy.", "",
-                 "| response | method | transform | " + " | ".join(spread_names) + " | condition | failed | verdict |",
-                 "|---|---|---|" + "---|" * len(spread_names) + "---|---|---|"]
-        for (response, method), groups in table.items():
-            mark = "chosen" if (response, method) in chosen_keys else "reported"
+                 "| response | method | sampler | transform | " + " | ".join(spread_names) +
+                 " | condition | failed | verdict |",
+                 "|---|---|---|---|" + "---|" * len(spread_names) + "---|---|---|"]
+        for (response, method, sampler), groups in table.items():
+            mark = "chosen" if (response, method, sampler) in chosen_keys else "reported"
             verdict = "-"
             if mark == "chosen":
                 verdict = evaluate.combined_word(group.label for group in groups.values())
@@ -355,8 +445,8 @@ class Flow:
             else:
                 cells.append("-")
             failed = sum(group.failed for group in groups.values())
-            transform = transforms.get((response, method), "-")
-            lines.append(f"| {response} | {method} ({mark}) | {transform} | " + " | ".join(cells) +
+            transform = transforms.get((response, method, sampler), "-")
+            lines.append(f"| {response} | {method} ({mark}) | {sampler} | {transform} | " + " | ".join(cells) +
                          f" | {failed} | {verdict} |")
         # give each arc's verdict overall and at each written condition
         names = list(summary["conditions"])
@@ -369,12 +459,17 @@ class Flow:
             lines.append("| " + " | ".join(columns) + " |")
         return "\n".join(lines) + "\n"
 
-    def print_histograms(self, by_method, chosen, folder):
-        for method, errors in by_method.items():
-            self.say(evaluate.histogram_text(np.array(errors), f"held-out relative error, {method}, "
-                                                               f"Latin hypercube"))
-        evaluate.histogram_png({method: np.array(errors) for method, errors in by_method.items()},
-                               folder / "histogram.png", f"held-out error, {self.identity}")
+    def print_histograms(self, errors, chosen, folder):
+        """Error bins of every method under every sampler, in the terminal and as a PNG file."""
+        samplers = [name for name in (self.study.written_sampler, LATIN_HYPERCUBE, LOLA_VORONOI)
+                    if any(sampler == name for _, sampler in errors)]
+        samplers = list(dict.fromkeys(samplers))
+        for sampler in samplers:
+            for method in self.study.methods:
+                self.say(evaluate.histogram_text(np.array(errors[(method, sampler)]),
+                                                 f"held-out relative error, {method}, {sampler}"))
+        evaluate.histogram_png({key: np.array(values) for key, values in errors.items()}, self.study.methods,
+                               samplers, folder / "histogram.png", f"held-out error, {self.identity}")
         self.say(evaluate.markdown_table(chosen))
 
     # write
@@ -810,11 +905,12 @@ def response_kind(response):
     return "delay" if ".cell_" in response else "slew"
 
 
-def fit_response(folder, response, X, y, methods, seed, menu, key=None):
+def fit_response(folder, response, X, y, methods, seed, menu, key=None, settings=None):
     """Fit every method over the transform menu, choose one, and record the choice with the models."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    models, choice, search = fit_with_menu(X, y, response_kind(response), methods, menu, seed=seed)
+    models, choice, search = fit_with_menu(X, y, response_kind(response), methods, menu, seed=seed,
+                                           settings=settings)
     for method, model in models.items():
         model.save(folder / f"{response}.{method}.joblib")
     record = {"winner": choice.winner, "scores": choice.scores, "worst": choice.worst, "folds": choice.folds,
@@ -824,12 +920,13 @@ def fit_response(folder, response, X, y, methods, seed, menu, key=None):
 
 
 # Sources whose change alters a fit, and the libraries that compute it
-FIT_SOURCES = ("surrogates.py", "transforms.py", "space.py")
+FIT_SOURCES = ("surrogates.py", "transforms.py", "space.py", "mars.py", "hybrid.py")
 FIT_LIBRARIES = ("numpy", "scipy", "scikit-learn", "joblib")
 
 
-def fit_key(X, y, methods, seed, menu, kind):
-    """Digest of everything a fit depends on: training rows, methods, seed, menu, fitting code and libraries."""
+def fit_key(X, y, methods, seed, menu, kind, settings=None):
+    """Digest of everything a fit depends on: training rows, methods, seed, menu, settings, fitting code and
+    libraries."""
     from importlib import metadata
     X = np.ascontiguousarray(X, dtype=float)
     y = np.ascontiguousarray(y, dtype=float)
@@ -839,9 +936,9 @@ def fit_key(X, y, methods, seed, menu, kind):
     digest.update(repr(X.shape).encode())
     digest.update(X.tobytes())
     digest.update(y.tobytes())
-    settings = {"methods": list(methods), "seed": int(seed), "menu": menu, "kind": kind,
-                "libraries": {name: metadata.version(name) for name in FIT_LIBRARIES}}
-    digest.update(json.dumps(settings, sort_keys=True, default=str).encode())
+    record = {"methods": list(methods), "seed": int(seed), "menu": menu, "kind": kind, "settings": settings,
+              "libraries": {name: metadata.version(name) for name in FIT_LIBRARIES}}
+    digest.update(json.dumps(record, sort_keys=True, default=str).encode())
     for name in FIT_SOURCES:
         digest.update((Path(__file__).parent / name).read_bytes())
     return digest.hexdigest()
@@ -859,10 +956,6 @@ def reusable(folder, response, methods, key):
     if not isinstance(record, dict) or record.get("fit_key") != key or record.get("winner") not in methods:
         return False
     return all((Path(folder) / f"{response}.{method}.joblib").is_file() for method in methods)
-
-
-def transform_text(transform, response):
-    return Transform(**transform).text(response_kind(response))
 
 
 def condition_record(condition):
@@ -907,7 +1000,8 @@ def response_figures(verdicts):
     return responses
 
 
-def judge_group(model, cell_name, response, method, group, rows, failures, table_name):
+def judge_group(model, cell_name, response, method, group, rows, failures, table_name,
+                sampler="latin-hypercube"):
     """Verdict of one response on one held-out group, and the relative error of each point."""
     subset = [row for row in rows if row["group"] == group]
     failed = sum(1 for failure in failures if failure["group"] == group)
@@ -917,7 +1011,7 @@ def judge_group(model, cell_name, response, method, group, rows, failures, table
     X = np.array([[float(row[key]) for key in INPUTS] for row in subset])
     truth = np.array([float(row[response]) for row in subset])
     predicted = model.predict(X)
-    verdict = evaluate.judge(f"{cell_name}/{response}", method, group, predicted, truth, failed)
+    verdict = evaluate.judge(f"{cell_name}/{response}", method, group, predicted, truth, failed, sampler)
     return verdict, evaluate.point_errors(predicted, truth).rel
 
 

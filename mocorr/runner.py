@@ -127,7 +127,7 @@ def run_batch(job, samples, folder, kit):
     return accepted, failures
 
 
-def run_job(job, folder, kit, cache, workers=1, progress=None):
+def run_job(job, folder, kit, cache, workers=1, progress=None, batch_size=BATCH_SIZE):
     """Run every sample of a job that the cache does not hold; return values and failures."""
     results, missing = {}, []
     keys = {}
@@ -138,7 +138,7 @@ def run_job(job, folder, kit, cache, workers=1, progress=None):
             missing.append(sample)
         else:
             results[sample.index] = hit
-    batches = [missing[start:start + BATCH_SIZE] for start in range(0, len(missing), BATCH_SIZE)]
+    batches = [missing[start:start + batch_size] for start in range(0, len(missing), batch_size)]
     failures = []
     if not batches and progress:
         progress(0, 0)

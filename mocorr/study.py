@@ -14,11 +14,24 @@ from .kit import CORNERS
 from .sampling import OPTIMIZATIONS
 from .transforms import DEFAULT_MENU, MenuError, check_menu
 from .space import QUIET, WRITTEN_TEMP, WRITTEN_VDD
+from .surrogates import MARS_DEFAULTS
 
-KEYS = {"name", "seed", "processes", "cells", "methods", "workers", "quiet", "condition", "transforms"}
+KEYS = {"name", "seed", "processes", "cells", "methods", "workers", "quiet", "condition", "transforms", "mars",
+        "sampling", "curve"}
 QUIET_KEYS = {"train", "faces", "spread", "spread_groups", "optimization"}
 DECK_KINDS = ("clock_arc", "comb_arc")
 CONDITION_KEYS = {"name", "process", "vdd", "temp"}
+
+# Surrogate methods; the hybrid weighs the first three
+METHODS = ("kriging", "rbf", "mars", "mars-friedman", "hybrid")
+HYBRID_MEMBERS = ("kriging", "rbf", "mars")
+
+# Samplers of the training design; the Latin hypercube's design is the plan stage's
+LATIN_HYPERCUBE = "latin-hypercube"
+LOLA_VORONOI = "lola-voronoi"
+SAMPLERS = (LATIN_HYPERCUBE, LOLA_VORONOI)
+SAMPLING_DEFAULTS = {"written": LATIN_HYPERCUBE, "adaptive_tables": [], "initial": 64, "batch": 40,
+                     "monte_carlo": 100}
 
 # A study builds under a folder of its name beside these shared ones
 STUDY_NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9_-]*$")
@@ -62,12 +75,41 @@ class Study:
     spread_groups: int = 1
     menu: dict = None
     optimization: str = "none"
+    mars: dict = None
+    sampling: dict = None
+    budgets: dict = None
 
     def train_count(self, kind):
         """Latin hypercube points of a table of one deck kind, before corners and faces."""
         if kind not in self.train:
             raise StudyError(f"study {self.name} sets no training count for {kind} tables")
         return self.train[kind]
+
+    @property
+    def fit_settings(self):
+        """Settings of the methods that a fit depends on, beside the seed and the menu."""
+        return {"mars": dict(self.mars or MARS_DEFAULTS)}
+
+    @property
+    def written_sampler(self):
+        return (self.sampling or SAMPLING_DEFAULTS)["written"]
+
+    def samplers_of(self, table):
+        """Samplers that design a table's training points, the written one first."""
+        sampling = self.sampling or SAMPLING_DEFAULTS
+        adaptive = sampling["adaptive_tables"]
+        if sampling["written"] == LOLA_VORONOI or adaptive == "all" or table in adaptive:
+            return [sampling["written"]] + [name for name in SAMPLERS if name != sampling["written"]]
+        return [LATIN_HYPERCUBE]
+
+    def full_budget(self, kind):
+        """Runs of a table's full training design: the Latin hypercube, the box corners and the faces."""
+        return self.train_count(kind) + 2 ** len(QUIET) + self.faces
+
+    def budgets_of(self, kind):
+        """Runs a table at each budget of the learning curves, the full design last."""
+        lower = (self.budgets or {}).get(kind, [])
+        return list(lower) + [self.full_budget(kind)]
 
     @property
     def spread_names(self):
@@ -188,9 +230,112 @@ def load(name_or_path):
         menu = check_menu(data.get("transforms", DEFAULT_MENU))
     except MenuError as error:
         raise StudyError(f"{where}: [transforms]: {error}") from None
-    return Study(data["name"], int(data["seed"]), list(data["processes"]), list(data["cells"]),
-                 list(data["methods"]), int(data.get("workers", 0)), train, faces, quiet["spread"],
-                 conditions, text, path, spread_groups, menu, optimization)
+    methods = check_methods(data["methods"], where)
+    mars = check_mars(data.get("mars", {}), where)
+    sampling = check_sampling(data.get("sampling", {}), where)
+    study = Study(data["name"], int(data["seed"]), list(data["processes"]), list(data["cells"]),
+                  methods, int(data.get("workers", 0)), train, faces, quiet["spread"],
+                  conditions, text, path, spread_groups, menu, optimization, mars, sampling)
+    study.budgets = check_budgets(data.get("curve", {}), study, where)
+
+    # give every table that both samplers design a cell of the study and a learning curve
+    tables = sampling["adaptive_tables"]
+    kinds = sorted(train) if tables == "all" else []
+    for name in tables if isinstance(tables, list) else []:
+        parts = name.split(".")
+        if len(parts) != 3 or parts[0] not in study.cells or parts[1] not in DECK_KINDS:
+            raise StudyError(f"{where}: [sampling] adaptive table {name!r} is not CELL.KIND.PIN of a cell of the study")
+        kinds.append(parts[1])
+    corners = 2 ** len(QUIET)
+    for kind in kinds:
+        if study.full_budget(kind) < corners + sampling["initial"]:
+            raise StudyError(f"{where}: the full design of {kind} tables, {study.full_budget(kind)} runs, is smaller "
+                             f"than the first LOLA-Voronoi design of {corners + sampling['initial']} runs")
+        if kind not in study.budgets:
+            raise StudyError(f"{where}: [curve] budgets must give the {kind} tables that LOLA-Voronoi designs "
+                             f"their lower budgets")
+    return study
+
+
+def whole(value):
+    return not isinstance(value, bool) and isinstance(value, int)
+
+
+def check_methods(methods, where):
+    if not isinstance(methods, list) or not methods:
+        raise StudyError(f"{where}: methods must be a non-empty list of {', '.join(METHODS)}")
+    unknown = [method for method in methods if method not in METHODS]
+    if unknown:
+        raise StudyError(f"{where}: unknown methods {unknown}; known: {', '.join(METHODS)}")
+    if len(set(methods)) != len(methods):
+        raise StudyError(f"{where}: a method is listed twice in {methods}")
+    if "hybrid" in methods and not set(HYBRID_MEMBERS) <= set(methods):
+        raise StudyError(f"{where}: the hybrid weighs {', '.join(HYBRID_MEMBERS)}, so methods must list them too")
+    return list(methods)
+
+
+def check_mars(table, where):
+    """Term budget, least relative improvement and knot count of the MARS forward pass."""
+    if not isinstance(table, dict) or set(table) - set(MARS_DEFAULTS):
+        raise StudyError(f"{where}: [mars] may set only {', '.join(MARS_DEFAULTS)}")
+    mars = {**MARS_DEFAULTS, **table}
+
+    # hold the forward pass to 2D + 1 pairs, D being the four quiet inputs
+    if not whole(mars["pairs"]) or not 1 <= mars["pairs"] <= 2 * len(QUIET) + 1:
+        raise StudyError(f"{where}: [mars] pairs must be a whole number from 1 to {2 * len(QUIET) + 1}, "
+                         f"got {mars['pairs']!r}")
+    if not whole(mars["knots"]) or mars["knots"] < 1:
+        raise StudyError(f"{where}: [mars] knots must be a positive whole number, got {mars['knots']!r}")
+    least = mars["least_improvement"]
+    if isinstance(least, bool) or not isinstance(least, (int, float)) or not 0 <= least < 1:
+        raise StudyError(f"{where}: [mars] least_improvement must be a number from 0 to below 1, got {least!r}")
+    mars["least_improvement"] = float(least)
+    return mars
+
+
+def check_sampling(table, where):
+    """The written sampler, the tables that LOLA-Voronoi designs too, and its counts."""
+    if not isinstance(table, dict) or set(table) - set(SAMPLING_DEFAULTS):
+        raise StudyError(f"{where}: [sampling] may set only {', '.join(SAMPLING_DEFAULTS)}")
+    sampling = {**SAMPLING_DEFAULTS, **table}
+    if sampling["written"] not in SAMPLERS:
+        raise StudyError(f"{where}: [sampling] written must be one of {', '.join(SAMPLERS)}, "
+                         f"got {sampling['written']!r}")
+    tables = sampling["adaptive_tables"]
+    if tables != "all" and (not isinstance(tables, list) or not all(isinstance(name, str) for name in tables)):
+        raise StudyError(f"{where}: [sampling] adaptive_tables must be \"all\" or a list of table names")
+    if sampling["written"] == LOLA_VORONOI and tables != "all":
+        raise StudyError(f"{where}: [sampling] a written {LOLA_VORONOI} design needs adaptive_tables = \"all\"")
+    for key in ("initial", "batch", "monte_carlo"):
+        least = 0 if key == "initial" else 1
+        if not whole(sampling[key]) or sampling[key] < least:
+            raise StudyError(f"{where}: [sampling] {key} must be a whole number of at least {least}, "
+                             f"got {sampling[key]!r}")
+    return sampling
+
+
+def check_budgets(table, study, where):
+    """Lower budgets of the learning curves by deck kind, each a whole number of runs below the full design."""
+    if not isinstance(table, dict) or set(table) - {"budgets"}:
+        raise StudyError(f"{where}: [curve] may set only budgets")
+    budgets = table.get("budgets", {})
+    if not isinstance(budgets, dict) or set(budgets) - set(DECK_KINDS):
+        raise StudyError(f"{where}: [curve] budgets is a table by deck kind ({', '.join(DECK_KINDS)})")
+    checked = {}
+    for kind, counts in budgets.items():
+        if not isinstance(counts, list) or len(counts) < 2 or not all(whole(count) for count in counts):
+            raise StudyError(f"{where}: [curve] budgets of {kind} must list at least two whole numbers of runs, "
+                             f"so that a curve has three points with the full design")
+        full = study.full_budget(kind)
+
+        # start every budget past the adaptive sampler's first design and the hypercube's fixed points
+        corners = 2 ** len(QUIET)
+        least = max(corners + study.sampling["initial"], corners + study.faces + 1)
+        if counts != sorted(set(counts)) or counts[0] < least or counts[-1] >= full:
+            raise StudyError(f"{where}: [curve] budgets of {kind} must rise from at least {least} runs to below "
+                             f"the full design of {full} runs, got {counts}")
+        checked[kind] = counts
+    return checked
 
 
 def commit(folder=None):

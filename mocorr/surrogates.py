@@ -16,7 +16,11 @@ from sklearn.model_selection import KFold
 from threadpoolctl import threadpool_limits
 
 from .evaluate import WRITE_ABS_PS, WRITE_REL, bound_ratio
+from .hybrid import Hybrid
+from .mars import MARS
 from .space import Transform, response_forward, response_inverse
+
+MARS_DEFAULTS = {"pairs": 9, "least_improvement": 1e-4, "knots": 40}
 
 
 def _checked_inputs(X, y=None):
@@ -108,23 +112,35 @@ class RBF:
         return self.interpolator(_checked_inputs(X_unit))
 
 
-def _kriging(seed, restarts=3, start=None, tolerance=None):
+def _kriging(seed, restarts=3, start=None, tolerance=None, settings=None):
     return Kriging(restarts=restarts, random_state=seed, start=start, tolerance=tolerance)
 
 
-def _rbf(seed, restarts=3, start=None, tolerance=None):
+def _rbf(seed, restarts=3, start=None, tolerance=None, settings=None):
     return RBF()
 
 
+def _mars(penalty):
+    def build(seed, restarts=3, start=None, tolerance=None, settings=None):
+        options = {**MARS_DEFAULTS, **((settings or {}).get("mars") or {})}
+        return MARS(max_pairs=options["pairs"], least_improvement=options["least_improvement"], penalty=penalty,
+                    knots=options["knots"])
+    return build
+
+
 # Factories by method name; each takes the seed, the optimizer restarts, a fitted model to start
-# from and the optimizer's stopping tolerance, and returns an unfitted model
-METHODS = {"kriging": _kriging, "rbf": _rbf}
+# from, the optimizer's stopping tolerance and the study's method settings, and returns an unfitted model
+METHODS = {"kriging": _kriging, "rbf": _rbf, "mars": _mars("dimension"), "mars-friedman": _mars("friedman")}
+
+# Methods whose cross-validation folds reuse the full fit's hyperparameters, because a fresh search
+# costs seconds; the others refit from scratch in every fold
+FROZEN_IN_FOLDS = ("kriging", "hybrid")
 
 
 class ResponseModel:
     """One response over physical inputs, fitted on the transformed scale of its kind."""
 
-    def __init__(self, method, kind, space=None, seed=0, transform=None, restarts=3, tolerance=None):
+    def __init__(self, method, kind, space=None, seed=0, transform=None, restarts=3, tolerance=None, settings=None):
         if method not in METHODS:
             raise ValueError(f"unknown surrogate method {method!r}; known: {', '.join(METHODS)}")
         response_forward(kind, [1.0])
@@ -137,11 +153,15 @@ class ResponseModel:
         self.seed = seed
         self.restarts = restarts
         self.tolerance = tolerance
+        self.settings = settings
         self.model = None
 
     @property
     def scale_ps(self):
         return self.transform.delay_scale_ps
+
+    def describe(self):
+        return self.transform.text(self.kind)
 
     def fit(self, X_phys, y_phys, start=None):
         """Fit on physical points; a fitted model of the same method may give the optimizer's first start."""
@@ -152,7 +172,7 @@ class ResponseModel:
                 raise ValueError(f"a {self.method} fit can't start from an unfitted or {start.method} model")
             initial = getattr(start.model, "regressor", None)
             initial = initial.kernel_ if initial is not None else None
-        model = METHODS[self.method](self.seed, self.restarts, initial, self.tolerance)
+        model = METHODS[self.method](self.seed, self.restarts, initial, self.tolerance, self.settings)
         model.fit(self.space.to_unit(X_phys), response_forward(self.kind, y_phys, self.scale_ps))
         self.model = model
         return self
@@ -164,14 +184,22 @@ class ResponseModel:
         return response_inverse(self.kind, self.model.predict(unit), self.scale_ps)
 
     def refit_frozen(self, X_phys, y_phys):
-        """A copy fitted on other points with this model's hyperparameters, where the method has them."""
+        """A copy fitted on other points with this model's hyperparameters (a Kriging kernel, a MARS basis)."""
         if self.model is None:
             raise RuntimeError(f"the {self.method} model of this {self.kind} response is not fitted")
-        copy = ResponseModel(self.method, self.kind, self.space, self.seed, restarts=self.restarts)
+        return self._refit(X_phys, y_phys, self.model.frozen() if hasattr(self.model, "frozen") else None)
+
+    def refit(self, X_phys, y_phys):
+        """A copy fitted afresh on other points, with this model's transform and settings."""
+        return self._refit(X_phys, y_phys, None)
+
+    def _refit(self, X_phys, y_phys, model):
+        copy = ResponseModel(self.method, self.kind, self.space, self.seed, restarts=self.restarts,
+                             settings=self.settings)
         copy.transform = self.transform
         X_phys, y_phys = _checked_inputs(X_phys, y_phys)
-        model = (self.model.frozen() if hasattr(self.model, "frozen") else
-                 METHODS[self.method](self.seed, self.restarts, None))
+        if model is None:
+            model = METHODS[self.method](self.seed, self.restarts, None, None, self.settings)
         model.fit(self.space.to_unit(X_phys), response_forward(self.kind, y_phys, self.scale_ps))
         copy.model = model
         return copy
@@ -191,11 +219,60 @@ class ResponseModel:
             loaded = joblib.load(path)
         except Exception as error:
             raise ValueError(f"{path} can't be read as a surrogate model: {error}") from error
+        if isinstance(loaded, HybridModel) and loaded.hybrid is not None:
+            return loaded
         if not isinstance(loaded, ResponseModel) or loaded.model is None:
             raise ValueError(f"{path} holds no fitted surrogate model")
         if not isinstance(getattr(loaded, "transform", None), Transform):
             raise ValueError(f"{path} was fitted without a recorded transform; run the fit stage again")
         return loaded
+
+
+class HybridModel:
+    """Weighted sum of fitted member models, with weights from out-of-fold predictions."""
+
+    method = "hybrid"
+
+    def __init__(self, members, kind, seed=0, dimension=4):
+        self.members = dict(members)
+        self.kind = kind
+        self.seed = seed
+        self.dimension = dimension
+        self.hybrid = None
+
+    def fit(self, X_phys, y_phys):
+        X_phys, y_phys = _checked_inputs(X_phys, y_phys)
+        self.hybrid = Hybrid(self.members, seed=self.seed, dimension=self.dimension).fit(X_phys, y_phys)
+        return self
+
+    @property
+    def weights(self):
+        if self.hybrid is None:
+            raise RuntimeError("the hybrid is not fitted")
+        return self.hybrid.weights
+
+    def describe(self):
+        return "weights " + ", ".join(f"{name} {weight:.2f}" for name, weight in self.weights.items())
+
+    def predict(self, X_phys):
+        if self.hybrid is None:
+            raise RuntimeError(f"the hybrid model of this {self.kind} response is not fitted")
+        return self.hybrid.predict(_checked_inputs(X_phys))
+
+    def refit_frozen(self, X_phys, y_phys):
+        """A copy whose members are refitted frozen on other points, with the weights kept."""
+        if self.hybrid is None:
+            raise RuntimeError(f"the hybrid model of this {self.kind} response is not fitted")
+        copy = HybridModel({}, self.kind, self.seed, self.dimension)
+        copy.hybrid = self.hybrid.refit_frozen(*_checked_inputs(X_phys, y_phys))
+        copy.members = dict(copy.hybrid.members)
+        return copy
+
+    def save(self, path):
+        if self.hybrid is None:
+            raise RuntimeError("an unfitted model can't be saved")
+        joblib.dump(self, path)
+        return Path(path)
 
 
 @dataclass(frozen=True)
@@ -214,8 +291,8 @@ def score_ratios(ratios):
     return float(np.sqrt(np.mean(ratios**2))), float(np.max(ratios))
 
 
-def choose_method(X, y, kind, space, methods=("kriging", "rbf"), folds=5, seed=0, fitted=None):
-    """Cross-validate each method on the training points; with fitted models, folds reuse their kernels."""
+def choose_method(X, y, kind, space, methods=("kriging", "rbf"), folds=5, seed=0, fitted=None, settings=None):
+    """Cross-validate each method on the training points; with fitted models, Kriging's folds reuse its kernel."""
     X, y = _checked_inputs(X, y)
     methods = tuple(methods)
     if not methods:
@@ -233,9 +310,10 @@ def choose_method(X, y, kind, space, methods=("kriging", "rbf"), folds=5, seed=0
         predicted = np.empty_like(y)
         for train, test in splits:
             if fitted and method in fitted:
-                model = fitted[method].refit_frozen(X[train], y[train])
+                model = (fitted[method].refit_frozen(X[train], y[train]) if method in FROZEN_IN_FOLDS else
+                         fitted[method].refit(X[train], y[train]))
             else:
-                model = ResponseModel(method, kind, space, seed).fit(X[train], y[train])
+                model = ResponseModel(method, kind, space, seed, settings=settings).fit(X[train], y[train])
             predicted[test] = model.predict(X[test])
         try:
             ratios = bound_ratio(predicted, y, WRITE_REL, WRITE_ABS_PS)

@@ -4,7 +4,10 @@ import time
 from dataclasses import replace
 
 from .space import Transform
-from .surrogates import ResponseModel, _checked_inputs, choose_method
+from .surrogates import HybridModel, ResponseModel, _checked_inputs, choose_method
+
+# Members of the hybrid, each with its own chosen transform
+HYBRID_MEMBERS = ("kriging", "rbf", "mars")
 
 # Menus of each shift; the first entry of each is where the search starts
 DEFAULT_MENU = {
@@ -65,7 +68,7 @@ def menu_size(menu, kind):
     return 1 + sum(len(menu[key]) - 1 for key in keys)
 
 
-def choose_transform(X, y, kind, method, menu, folds=5, seed=0):
+def choose_transform(X, y, kind, method, menu, folds=5, seed=0, settings=None):
     """Search the menu one axis at a time by cross-validation on the training points.
 
     Each candidate is fitted with one optimizer start at a loose stopping tolerance, and its folds reuse
@@ -82,7 +85,7 @@ def choose_transform(X, y, kind, method, menu, folds=5, seed=0):
     def score(transform):
         if transform not in tried:
             candidate = ResponseModel(method, kind, seed=seed, transform=transform, restarts=0,
-                                      tolerance=SEARCH_TOLERANCE).fit(X, y)
+                                      tolerance=SEARCH_TOLERANCE, settings=settings).fit(X, y)
             choice = choose_method(X, y, kind, None, methods=(method,), folds=folds, seed=seed,
                                    fitted={method: candidate})
             tried[transform] = (choice.scores[method], choice.worst[method])
@@ -105,28 +108,48 @@ def choose_transform(X, y, kind, method, menu, folds=5, seed=0):
     return best, models[best], [(transform, scores[0], scores[1]) for transform, scores in tried.items()]
 
 
-def fit_with_menu(X, y, kind, methods, menu, seed=0, folds=5, restarts=3):
-    """Choose a transform for each method, refit each winner with every restart, then choose the method.
+def fit_with_menu(X, y, kind, methods, menu, seed=0, folds=5, restarts=3, settings=None):
+    """Choose a transform for each method, refit each winner with every restart, weigh the hybrid's members,
+    then choose the method.
 
     Returns the fitted models by method, the method choice and a record of the search for each method.
     """
     X, y = _checked_inputs(X, y)
     models, record = {}, {}
-    for method in methods:
+    for method in [method for method in methods if method != "hybrid"]:
         start = time.perf_counter()
-        transform, first, tried = choose_transform(X, y, kind, method, menu, folds=folds, seed=seed)
+        transform, first, tried = choose_transform(X, y, kind, method, menu, folds=folds, seed=seed,
+                                                   settings=settings)
         searched = time.perf_counter()
 
-        # refit the winner with the full restarts, its one-start optimum as the first
-        models[method] = ResponseModel(method, kind, seed=seed, transform=transform,
-                                       restarts=restarts).fit(X, y, start=first)
+        # refit Kriging with the full restarts, its one-start optimum as the first; the others have no optimizer
+        if method == "kriging":
+            models[method] = ResponseModel(method, kind, seed=seed, transform=transform, restarts=restarts,
+                                           settings=settings).fit(X, y, start=first)
+        else:
+            models[method] = first
         record[method] = {
             "transform": transform.as_dict(),
+            "describe": models[method].describe(),
             "candidates": [{"transform": candidate.as_dict(), "score": score, "worst": worst}
                            for candidate, score, worst in tried],
             "search_s": round(searched - start, 3),
             "refit_s": round(time.perf_counter() - searched, 3),
         }
-    choice = choose_method(X, y, kind, None, methods=tuple(methods), folds=folds, seed=seed, fitted=models)
+
+    # weigh the members on out-of-fold predictions
+    if "hybrid" in methods:
+        missing = [member for member in HYBRID_MEMBERS if member not in models]
+        if missing:
+            raise MenuError(f"the hybrid needs {', '.join(missing)} among the methods")
+        start = time.perf_counter()
+        hybrid = HybridModel({member: models[member] for member in HYBRID_MEMBERS}, kind, seed=seed,
+                             dimension=X.shape[1]).fit(X, y)
+        models["hybrid"] = hybrid
+        record["hybrid"] = {"transform": None, "describe": hybrid.describe(), "weights": hybrid.weights,
+                            "candidates": [], "search_s": round(time.perf_counter() - start, 3), "refit_s": 0.0}
+    order = tuple(method for method in methods)
+    choice = choose_method(X, y, kind, None, methods=order, folds=folds, seed=seed, fitted=models,
+                           settings=settings)
     return models, choice, record
 

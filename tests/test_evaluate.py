@@ -135,12 +135,29 @@ def test_histogram_bins():
         histogram_text([], "empty")
 
 
+GRID = {("kriging", "latin-hypercube"): [0.001, 0.02], ("rbf", "latin-hypercube"): [0.01, 0.06],
+        ("kriging", "lola-voronoi"): [0.002], ("rbf", "lola-voronoi"): [0.04, 0.03]}
+
+
 def test_histogram_png(tmp_path):
-    print("checking the PNG histogram is written")
-    path = histogram_png({"kriging": [0.001, 0.02], "rbf": [0.01, 0.06]}, tmp_path / "errors.png", "delay A-Y")
+    print("checking the PNG histogram of two methods under two samplers is written")
+    path = histogram_png(GRID, ["kriging", "rbf"], ["latin-hypercube", "lola-voronoi"], tmp_path / "errors.png",
+                         "delay A-Y")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
-    with pytest.raises(ValueError):
-        histogram_png({}, tmp_path / "none.png", "empty")
+
+
+@pytest.mark.parametrize("drop", [("rbf", "lola-voronoi"), ("kriging", "latin-hypercube")])
+def test_histogram_png_refuses_a_missing_panel(tmp_path, drop):
+    print(f"checking a histogram without {drop} fails rather than drawing an empty panel")
+    errors = {key: value for key, value in GRID.items() if key != drop}
+    with pytest.raises(ValueError, match=f"nothing for {drop[0]} under {drop[1]}"):
+        histogram_png(errors, ["kriging", "rbf"], ["latin-hypercube", "lola-voronoi"], tmp_path / "e.png", "t")
+    errors[drop] = []
+    with pytest.raises(ValueError, match="nothing for"):
+        histogram_png(errors, ["kriging", "rbf"], ["latin-hypercube", "lola-voronoi"], tmp_path / "e.png", "t")
+    with pytest.raises(ValueError, match="no methods"):
+        histogram_png({}, [], ["latin-hypercube"], tmp_path / "none.png", "empty")
+    assert not (tmp_path / "e.png").exists()
 
 
 def test_tables(tmp_path):
@@ -149,14 +166,16 @@ def test_tables(tmp_path):
     path = write_error_table(verdicts, tmp_path / "errors.csv")
     with open(path, newline="") as handle:
         rows = list(csv.reader(handle))
-    assert rows[0] == ["response", "method", "group", "points", "failed", "worst %", "worst ps", "mean %", "outside", "verdict"]
+    assert rows[0] == ["response", "method", "sampler", "group", "points", "failed", "worst %", "worst ps", "mean %",
+                       "outside", "verdict"]
     assert [row[-1] for row in rows[1:]] == ["pass", "miss", "fail"]
-    assert rows[3][5] == "6.00" and rows[3][6] == "6.00" and rows[3][8] == "1"
+    assert rows[1][2] == "latin-hypercube"
+    assert rows[3][6] == "6.00" and rows[3][7] == "6.00" and rows[3][9] == "1"
 
     text = markdown_table(verdicts)
     print(text)
     assert text.count("\n") == 5
-    assert "| delay | kriging | between | 1 | 0 | 4.00 | 4.00 | 4.00 | 0 | miss |" in text
+    assert "| delay | kriging | latin-hypercube | between | 1 | 0 | 4.00 | 4.00 | 4.00 | 0 | miss |" in text
     with pytest.raises(ValueError):
         markdown_table([])
     with pytest.raises(ValueError):

@@ -368,17 +368,19 @@ def test_report_table(flow):
             "conditions": []}
     summary = {"arcs": {f"accuracy:{CELL}/CLK-Q/tt": clock, "accuracy:sg13g2_nand2_1/A-Y/tt": nand},
                "conditions": {"typ_1p20V_25C": {}}}
-    transforms = {(rise, "kriging"): "log(load + 4 fF)"}
+    transforms = {(rise, "kriging", "latin-hypercube"): "log(load + 4 fF)"}
     flow.study.spread_groups = 2
     lines = flow.report(verdicts, chosen, summary, transforms).splitlines()
     for line in lines:
         if line.startswith("| sg13g2") or line.startswith("| arc"):
             print(f"  {line}")
-    assert f"| {rise} | kriging (chosen) | log(load + 4 fF) | 1.00 % (1.00 ps) | - | 1.01 % (0.50 ps) | 0 | pass |" in lines
-    assert f"| {rise} | rbf (reported) | - | 10.00 % (10.00 ps) | - | - | 0 | - |" in lines
-    assert f"| {fall} | rbf (chosen) | - | 2.00 % (4.00 ps) | - | 10.00 % (10.00 ps) | 0 | fail |" in lines
-    assert f"| {fall} | kriging (reported) | - | - | - | 0.00 % (0.00 ps) | 1 | - |" in lines
-    assert f"| {slew} | kriging (chosen) | - | 4.00 % (4.00 ps) | - | - | 0 | miss |" in lines
+    lhs = "latin-hypercube"
+    assert (f"| {rise} | kriging (chosen) | {lhs} | log(load + 4 fF) | 1.00 % (1.00 ps) | - | 1.01 % (0.50 ps) | 0 | "
+            f"pass |") in lines
+    assert f"| {rise} | rbf (reported) | {lhs} | - | 10.00 % (10.00 ps) | - | - | 0 | - |" in lines
+    assert f"| {fall} | rbf (chosen) | {lhs} | - | 2.00 % (4.00 ps) | - | 10.00 % (10.00 ps) | 0 | fail |" in lines
+    assert f"| {fall} | kriging (reported) | {lhs} | - | - | - | 0.00 % (0.00 ps) | 1 | - |" in lines
+    assert f"| {slew} | kriging (chosen) | {lhs} | - | 4.00 % (4.00 ps) | - | - | 0 | miss |" in lines
     assert "| arc | process | verdict | at typ_1p20V_25C | worst of the chosen method |" in lines
     assert f"| {CELL} CLK-Q | tt | fail | fail | worst 10.00 % (10.00 ps) |" in lines
     assert "| sg13g2_nand2_1 A-Y | tt | pass | - | worst 1.00 % (1.00 ps) |" in lines

@@ -337,3 +337,116 @@ def test_commit_marks_uncommitted_changes(tmp_path):
 def test_commit_outside_git(tmp_path):
     print("checking a folder outside git gives nogit")
     assert studymod.commit(tmp_path) == "nogit"
+
+
+def write_tables(tmp_path, tables, methods=None):
+    """A study file with tables appended after its conditions, where TOML lets them stand."""
+    path = write(tmp_path)
+    text = path.read_text()
+    if methods is not None:
+        text = text.replace('methods = ["kriging", "rbf"]', f"methods = {methods}")
+    path.write_text(text + "\n" + tables)
+    return path
+
+
+def test_shipped_method_and_sampler_settings():
+    print("checking the shipped studies fit every method and compare both samplers")
+    ci, daily = studymod.load("ci"), studymod.load("daily")
+    for loaded in (ci, daily):
+        assert loaded.methods == ["kriging", "rbf", "mars", "mars-friedman", "hybrid"]
+        assert loaded.mars == {"pairs": 9, "least_improvement": 1e-4, "knots": 40}
+        assert loaded.written_sampler == "latin-hypercube"
+    assert ci.samplers_of("sg13g2_dfrbp_1.clock_arc.CLK") == ["latin-hypercube", "lola-voronoi"]
+    assert ci.samplers_of("sg13g2_nand2_1.comb_arc.A") == ["latin-hypercube"]
+    assert daily.samplers_of("sg13g2_nand2_1.comb_arc.A") == ["latin-hypercube", "lola-voronoi"]
+    assert ci.budgets_of("clock_arc") == [120, 200, 280]
+    assert daily.budgets_of("comb_arc") == [264, 532, 1064]
+
+
+@pytest.mark.parametrize("methods, message", [
+    ('["kriging", "nokit"]', "unknown methods"),
+    ('["kriging", "kriging"]', "listed twice"),
+    ('["kriging", "rbf", "hybrid"]', "the hybrid weighs kriging, rbf, mars"),
+    ("[]", "non-empty list"),
+])
+def test_bad_methods(tmp_path, methods, message):
+    print(f"checking methods {methods} fail")
+    with pytest.raises(StudyError, match=message):
+        studymod.load(write_tables(tmp_path, "", methods))
+
+
+@pytest.mark.parametrize("table, fails", [
+    ("pairs = 9", False), ("pairs = 10", True), ("pairs = 1", False), ("pairs = 0", True), ("pairs = 2.5", True),
+    ("knots = 1", False), ("knots = 0", True), ("least_improvement = 0", False),
+    ("least_improvement = 0.999", False), ("least_improvement = 1", True), ("least_improvement = -1e-9", True),
+    ("terms = 9", True),
+])
+def test_mars_settings_at_their_limits(tmp_path, table, fails):
+    print(f"checking [mars] {table} {'fails' if fails else 'loads'}")
+    path = write_tables(tmp_path, f"[mars]\n{table}\n")
+    if fails:
+        with pytest.raises(StudyError, match=r"\[mars\]"):
+            studymod.load(path)
+    else:
+        key, value = table.split(" = ")
+        assert studymod.load(path).mars[key] == pytest.approx(float(value))
+
+
+CURVE = "[curve]\nbudgets = {{ comb_arc = {budgets} }}\n"
+ADAPTIVE = '[sampling]\nadaptive_tables = ["sg13g2_nand2_1.comb_arc.A"]\ninitial = 8\n'
+
+
+@pytest.mark.parametrize("budgets, fails", [
+    # the full design is 20 + 16 corners + 32 faces = 68 runs, and the least is 16 + 32 + 1 = 49
+    ("[49, 60]", False), ("[48, 60]", True), ("[49, 67]", False), ("[49, 68]", True), ("[60, 50]", True),
+    ("[55]", True), ("[50, 50, 60]", True),
+])
+def test_curve_budgets_at_their_limits(tmp_path, budgets, fails):
+    print(f"checking curve budgets {budgets} {'fail' if fails else 'load'}")
+    path = write_tables(tmp_path, ADAPTIVE + CURVE.format(budgets=budgets))
+    if fails:
+        with pytest.raises(StudyError, match=r"\[curve\] budgets"):
+            studymod.load(path)
+    else:
+        loaded = studymod.load(path)
+        assert loaded.budgets_of("comb_arc")[-1] == 68
+        assert loaded.samplers_of("sg13g2_nand2_1.comb_arc.A") == ["latin-hypercube", "lola-voronoi"]
+
+
+@pytest.mark.parametrize("sampling, message", [
+    ('written = "nokit"', "written must be one of"),
+    ('written = "lola-voronoi"\nadaptive_tables = ["sg13g2_nand2_1.comb_arc.A"]', 'needs adaptive_tables = "all"'),
+    ('adaptive_tables = ["sg13g2_inv_1.comb_arc.A"]', "is not CELL.KIND.PIN of a cell of the study"),
+    ('adaptive_tables = ["sg13g2_nand2_1.droop.A"]', "is not CELL.KIND.PIN"),
+    ('adaptive_tables = "some"', 'must be "all" or a list'),
+    ("batch = 0", "batch must be a whole number of at least 1"),
+    ("initial = -1", "initial must be a whole number of at least 0"),
+    ("monte_carlo = 0", "monte_carlo must be"),
+    ("colour = 1", r"\[sampling\] may set only"),
+])
+def test_bad_sampling(tmp_path, sampling, message):
+    print(f"checking [sampling] {sampling!r} fails")
+    first = "" if "initial" in sampling else "initial = 8\n"
+    with pytest.raises(StudyError, match=message):
+        studymod.load(write_tables(tmp_path, f"[sampling]\n{first}{sampling}\n" + CURVE.format(budgets="[49, 60]")))
+
+
+def test_adaptive_table_needs_a_curve(tmp_path):
+    print("checking a table that both samplers design needs lower budgets of its kind")
+    with pytest.raises(StudyError, match="must give the comb_arc tables"):
+        studymod.load(write_tables(tmp_path, ADAPTIVE))
+    with pytest.raises(StudyError, match="must give the clock_arc tables"):
+        studymod.load(write_tables(tmp_path, '[sampling]\nadaptive_tables = "all"\ninitial = 8\n' +
+                                   CURVE.format(budgets="[49, 60]")))
+
+
+@pytest.mark.parametrize("initial, fails", [(52, False), (53, True)])
+def test_full_design_holds_the_first_adaptive_design(tmp_path, initial, fails):
+    print(f"checking a first LOLA-Voronoi design of 16 + {initial} runs against a full design of 68")
+    path = write_tables(tmp_path, ADAPTIVE.replace("initial = 8", f"initial = {initial}"))
+    if fails:
+        with pytest.raises(StudyError, match="smaller than the first LOLA-Voronoi design of 69 runs"):
+            studymod.load(path)
+    else:
+        with pytest.raises(StudyError, match="must give the comb_arc tables"):
+            studymod.load(path)

@@ -132,7 +132,7 @@ def test_choice_takes_no_held_out_points():
     print("checking choose_method takes only training points")
     # fitted holds models fitted on the same training points, whose kernels the folds reuse
     assert list(inspect.signature(choose_method).parameters) == ["X", "y", "kind", "space", "methods", "folds", "seed",
-                                                                 "fitted"]
+                                                                 "fitted", "settings"]
 
 
 def test_choice_bad_input(training):

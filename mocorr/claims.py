@@ -1,0 +1,395 @@
+# Study of samplers and methods
+
+import csv
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+from . import evaluate, runner, sampling
+from .study import LATIN_HYPERCUBE, LOLA_VORONOI, SAMPLERS
+
+# The study's own figures, quoted as the claims that this stage measures again; they are findings here,
+# never pass marks
+PAPER = "Enhanced Metamodeling Techniques for High-Dimensional IC Design Estimation Problems"
+
+
+class ClaimsError(ValueError):
+    pass
+
+
+def compared_tables(flow, cells):
+    """Tables that both samplers design, by process."""
+    return [(process, cell, table) for process in flow.study.processes for cell in cells for table in cell.tables
+            if set(SAMPLERS) <= set(flow.study.samplers_of(table.name))]
+
+
+def runs_to_reach(budgets, errors, target):
+    """Runs at which a learning curve first reaches an error, log-linear between measured budgets.
+
+    Returns (runs, kind): kind is "interpolated", "at most" when the first budget already reaches it, or
+    "beyond" (runs None) when no measured budget does.
+    """
+    budgets = np.asarray(budgets, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if budgets.size < 2 or budgets.shape != errors.shape:
+        raise ClaimsError(f"a learning curve needs two or more budgets with one error each, got {budgets.size} "
+                          f"budgets and {errors.size} errors")
+    if not (np.all(np.isfinite(errors)) and np.all(errors > 0) and np.isfinite(target) and target > 0):
+        raise ClaimsError("learning-curve errors and the target must be positive and finite")
+    if np.any(np.diff(budgets) <= 0) or budgets[0] <= 0:
+        raise ClaimsError(f"budgets must rise from a positive count, got {budgets.tolist()}")
+
+    # find the first budget at or below the target
+    reached = np.nonzero(errors <= target)[0]
+    if reached.size == 0:
+        return None, "beyond"
+    first = int(reached[0])
+    if first == 0:
+        return float(budgets[0]), "at most"
+
+    # interpolate log error against log runs in the interval before it
+    low, high = first - 1, first
+    share = (math.log(errors[low]) - math.log(target)) / (math.log(errors[low]) - math.log(errors[high]))
+    runs = math.exp(math.log(budgets[low]) + share * (math.log(budgets[high]) - math.log(budgets[low])))
+    return runs, "interpolated"
+
+
+def runs_saved(budgets, latin, adaptive):
+    """Share of the full budget that the better sampler saves at the worse one's full-budget worst error.
+
+    Positive when LOLA-Voronoi is better, negative when the Latin hypercube is. Returns (share, kind, text).
+    """
+    full = float(budgets[-1])
+    if adaptive[-1] == latin[-1]:
+        return 0.0, "equal", "both samplers end at the same worst error"
+    if adaptive[-1] < latin[-1]:
+        better, name, other, sign = adaptive, LOLA_VORONOI, LATIN_HYPERCUBE, 1.0
+    else:
+        better, name, other, sign = latin, LATIN_HYPERCUBE, LOLA_VORONOI, -1.0
+    target = max(adaptive[-1], latin[-1])
+    runs, kind = runs_to_reach(budgets, better, target)
+    share = 1.0 - runs / full
+    bound = "at least " if kind == "at most" else ""
+    text = (f"{name} reaches {other}'s {target:.2f} % at {'at most ' if kind == 'at most' else 'about '}"
+            f"{runs:.0f} of {full:.0f} runs, {bound}{share * 100:.0f} % fewer")
+    return sign * share, kind, text
+
+
+def least_method(errors_by_method, methods):
+    """The method of least error, the earlier listed on a tie."""
+    missing = [method for method in methods if method not in errors_by_method]
+    if missing or not methods:
+        raise ClaimsError(f"no error for {', '.join(missing) or 'any method'}")
+    best = methods[0]
+    for method in methods[1:]:
+        if errors_by_method[method] < errors_by_method[best]:
+            best = method
+    return best
+
+
+def check_records(records, responses, methods, budgets_of):
+    """Every response must have every method under every sampler at every budget, or nothing is drawn."""
+    present = {(row["response"], row["method"], row["sampler"], row["budget"]) for row in records}
+    for response, kind in responses:
+        for sampler in SAMPLERS:
+            for method in methods:
+                for budget in budgets_of(kind):
+                    if (response, method, sampler, budget) not in present:
+                        raise ClaimsError(f"{response}: no figure for {method} under {sampler} at {budget} runs")
+
+
+def study_stage(flow, cells, reports=Path("reports")):
+    """Fit every method under both samplers at each budget of the compared tables and write the claims."""
+    from .flow import INPUTS, load_model, response_kind
+    study = flow.study
+    tables = compared_tables(flow, cells)
+    if not tables:
+        raise ClaimsError("no table of the selected cells is designed by both samplers; set [sampling] "
+                          "adaptive_tables")
+    folder = flow.build / "study"
+    folder.mkdir(parents=True, exist_ok=True)
+    cache = flow.cache()
+    tasks, judged = [], []
+    for process, cell, table in tables:
+        rows, _ = flow.read_results(process, table.name)
+        held = [row for row in rows if row["group"] in study.spread_names]
+        if not held:
+            raise ClaimsError(f"{table.name} has no spread held-out rows; run the simulate stage first")
+        held_X = np.array([[float(row[key]) for key in INPUTS] for row in held])
+        budgets = study.budgets_of(table.kind)
+        adaptive = flow.training_rows(process, table.name, LOLA_VORONOI)
+        for budget in budgets:
+            for sampler in SAMPLERS:
+                train = training_at(flow, process, cell, table, sampler, budget, cache, adaptive)
+                full = budget == budgets[-1]
+                model_folder = (flow.model_folder(process, table.name, sampler) if full else
+                                folder / "models" / f"{sampler}-{budget}" / process / table.name)
+                X = np.array([[float(row[key]) for key in INPUTS] for row in train])
+                for response in flow.responses(table):
+                    y = np.array([float(row[response]) for row in train])
+                    tasks.append((model_folder, f"{process} {table.name} {sampler} at {budget} runs", response,
+                                  X, y))
+                    truth = np.array([float(row[response]) for row in held])
+                    judged.append((process, cell.name, table.name, sampler, budget, full, len(train), response,
+                                   response_kind(response), model_folder, held_X, truth))
+    flow.fit_tasks(tasks)
+
+    # judge every method of every fit on the pooled spread groups
+    records, point_errors = [], {}
+    for process, cell_name, table, sampler, budget, full, points, response, kind, model_folder, held_X, truth \
+            in judged:
+        choice = json.loads((model_folder / f"{response}.choice.json").read_text())
+        for method in study.methods:
+            model = load_model(model_folder / f"{response}.{method}.joblib")
+            errors = evaluate.point_errors(model.predict(held_X), truth)
+            records.append({"process": process, "cell": cell_name, "table": table,
+                            "response": f"{cell_name}/{response}", "sampler": sampler, "budget": budget,
+                            "points": points, "method": method, "chosen": method == choice["winner"],
+                            "worst_pct": float(errors.rel.max() * 100), "mean_pct": float(errors.rel.mean() * 100),
+                            "outside": int(np.sum(errors.spec_ratio > 1 + evaluate.TOLERANCE)),
+                            "held": len(truth)})
+            if full:
+                point_errors.setdefault((method, sampler), []).extend(errors.rel.tolist())
+    kinds = {table.name: table.kind for _, _, table in tables}
+    responses = sorted({(row["response"], kinds[row["table"]]) for row in records})
+    check_records(records, responses, study.methods, study.budgets_of)
+    return write_study(flow, records, point_errors, folder, reports, [name for name, _ in responses])
+
+
+def training_at(flow, process, cell, table, sampler, budget, cache, adaptive):
+    """Accepted training rows of one sampler at one budget of runs."""
+    from .flow import INPUTS
+    study = flow.study
+    if sampler == LOLA_VORONOI:
+        # take the runs that the adaptive design made first, which is its design at that budget
+        return [row for row in adaptive if int(row["index"]) < budget]
+    if budget == study.full_budget(table.kind):
+        return flow.training_rows(process, table.name, LATIN_HYPERCUBE)
+
+    # draw a smaller hypercube from the table's own seed, with the corners and faces
+    count = budget - 2 ** flow.space.dimension - study.faces
+    design = sampling.training_design(flow.space, count, sampling.table_seed(study.seed, f"{process}/{table.name}",
+                                                                             "train"),
+                                      study.faces, study.optimization)
+    plan = [(index, "train", point) for index, point in enumerate(design)]
+    job = flow.job(process, cell, table, flow.samples(table, plan))
+    results, failures = flow.run(job, flow.build / "runs" / process / f"{table.name}.study-{budget}", cache,
+                                 study.worker_count, runner.print_progress(f"{table.name} at {budget} runs"))
+    if len(failures) > 0.02 * len(plan):
+        raise ClaimsError(f"{table.name} at {budget} runs: {len(failures)} of {len(plan)} samples failed")
+    return [{**dict(zip(INPUTS, map(str, point))), **{key: str(value) for key, value in results[index].items()}}
+            for index, _, point in plan if index in results]
+
+
+def chosen_curve(records, response, sampler, budgets):
+    """Worst error of the chosen method at each budget."""
+    by_budget = {row["budget"]: row["worst_pct"] for row in records
+                 if row["response"] == response and row["sampler"] == sampler and row["chosen"]}
+    return [by_budget[budget] for budget in budgets]
+
+
+def method_curve(records, response, sampler, method, budgets, figure="worst_pct"):
+    by_budget = {row["budget"]: row[figure] for row in records
+                 if row["response"] == response and row["sampler"] == sampler and row["method"] == method}
+    return [by_budget[budget] for budget in budgets]
+
+
+def budgets_of_response(records, response):
+    return sorted({row["budget"] for row in records if row["response"] == response})
+
+
+def savings(records, responses, method=None):
+    """Runs saved by LOLA-Voronoi for each response, for the chosen method or one method."""
+    found = {}
+    for response in responses:
+        budgets = budgets_of_response(records, response)
+        if method is None:
+            latin = chosen_curve(records, response, LATIN_HYPERCUBE, budgets)
+            adaptive = chosen_curve(records, response, LOLA_VORONOI, budgets)
+        else:
+            latin = method_curve(records, response, LATIN_HYPERCUBE, method, budgets)
+            adaptive = method_curve(records, response, LOLA_VORONOI, method, budgets)
+        found[response] = (budgets, latin, adaptive, *runs_saved(budgets, latin, adaptive))
+    return found
+
+
+def full_errors(records, response, sampler):
+    """Worst error of every method at a response's full budget."""
+    full = budgets_of_response(records, response)[-1]
+    return {row["method"]: row["worst_pct"] for row in records
+            if row["response"] == response and row["sampler"] == sampler and row["budget"] == full}
+
+
+def ratio_text(values):
+    values = sorted(values)
+    if not values:
+        return "-"
+    return f"median {np.median(values):.2f} (from {values[0]:.2f} to {values[-1]:.2f})"
+
+
+def method_claims(records, responses, methods, sampler):
+    """Wins of each method at the full budget, and the ratios that the study's claims are about."""
+    wins = {method: 0 for method in methods}
+    mars_ratio = {name: [] for name in ("mars", "mars-friedman") if name in methods}
+    hybrid_ratio = []
+    for response in responses:
+        errors = full_errors(records, response, sampler)
+        wins[least_method(errors, methods)] += 1
+        gaussian = [errors[name] for name in ("kriging", "rbf") if name in errors]
+        for name in mars_ratio:
+            if gaussian:
+                mars_ratio[name].append(errors[name] / min(gaussian))
+        members = [errors[name] for name in ("kriging", "rbf", "mars") if name in errors]
+        if "hybrid" in errors and len(members) == 3:
+            hybrid_ratio.append(errors["hybrid"] / min(members))
+    return wins, mars_ratio, hybrid_ratio
+
+
+def curve_png(records, responses, methods, figure, path, title):
+    """One panel a response: the figure of each method under each sampler against the runs."""
+    columns = min(4, len(responses))
+    rows = math.ceil(len(responses) / columns)
+    canvas = Figure(figsize=(3.6 * columns, 2.9 * rows + 0.6))
+    FigureCanvasAgg(canvas)
+    grid = canvas.subplots(rows, columns, squeeze=False)
+    colours = {method: f"C{number}" for number, method in enumerate(methods)}
+    styles = {LATIN_HYPERCUBE: "-", LOLA_VORONOI: "--"}
+    for number, response in enumerate(responses):
+        axes = grid[number // columns][number % columns]
+        budgets = budgets_of_response(records, response)
+        for sampler in SAMPLERS:
+            for method in methods:
+                values = method_curve(records, response, sampler, method, budgets, figure)
+                axes.plot(budgets, values, styles[sampler], color=colours[method], marker="o", markersize=3,
+                          label=f"{method}, {sampler}")
+        axes.set_yscale("log")
+        axes.set_title(response, fontsize=8)
+        axes.set_xlabel("runs", fontsize=7)
+        axes.set_ylabel(f"{'worst' if figure == 'worst_pct' else 'mean'} error, %", fontsize=7)
+        axes.tick_params(labelsize=7)
+    for number in range(len(responses), rows * columns):
+        grid[number // columns][number % columns].set_visible(False)
+    handles, labels = grid[0][0].get_legend_handles_labels()
+    canvas.legend(handles, labels, loc="lower center", ncol=min(5, len(labels)), fontsize=7)
+    canvas.suptitle(title, fontsize=9)
+    canvas.tight_layout(rect=(0, 0.08, 1, 0.96))
+    canvas.savefig(path, dpi=90)
+    return Path(path)
+
+
+def write_study(flow, records, point_errors, folder, reports, responses):
+    """Tables, figures and the report of the study stage."""
+    study = flow.study
+    methods = list(study.methods)
+    columns = ["process", "cell", "table", "response", "sampler", "budget", "points", "method", "chosen",
+               "worst_pct", "mean_pct", "outside", "held"]
+    with (folder / "curve.csv").open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, columns)
+        writer.writeheader()
+        writer.writerows(records)
+
+    # draw the histograms and curves, refusing a grid with a hole
+    for sampler in SAMPLERS:
+        for method in methods:
+            flow.say(evaluate.histogram_text(np.array(point_errors.get((method, sampler), [])),
+                                             f"held-out relative error at the full budget, {method}, {sampler}"))
+    evaluate.histogram_png({key: np.array(values) for key, values in point_errors.items()}, methods, list(SAMPLERS),
+                           folder / "histogram.png", f"held-out error at the full budget, {flow.identity}")
+    curve_png(records, responses, methods, "worst_pct", folder / "learning-worst.png",
+              f"worst held-out error against runs, {flow.identity}")
+    curve_png(records, responses, methods, "mean_pct", folder / "learning-mean.png",
+              f"mean held-out error against runs, {flow.identity}")
+    text = study_report(flow, records, responses, methods, folder)
+    (folder / "report.md").write_text(text)
+    reports = Path(reports)
+    reports.mkdir(parents=True, exist_ok=True)
+    target = reports / f"study-{flow.identity}.md"
+    target.write_text(text)
+    flow.say(f"  study report {target}, figures {folder / 'learning-worst.png'}, {folder / 'learning-mean.png'} "
+             f"and {folder / 'histogram.png'}")
+    return target
+
+
+def study_report(flow, records, responses, methods, folder):
+    study = flow.study
+    tables = sorted({row["table"] for row in records})
+    held = sorted({row["held"] for row in records})
+    budgets = {table: sorted({row["budget"] for row in records if row["table"] == table}) for table in tables}
+    budget_text = "; ".join(f"{table}: {', '.join(map(str, counts))}" for table, counts in budgets.items())
+    chosen = savings(records, responses)
+    shares = [entry[3] for entry in chosen.values()]
+    better = sum(1 for share in shares if share > 0)
+    lines = [f"# Samplers and methods of run {flow.identity}", "",
+             f"Generated by `mocorr study` (mocorr/claims.py) from study `{study.name}`. It compares the Latin "
+             f"hypercube with LOLA-Voronoi at equal run counts on {len(tables)} table(s), at the budgets "
+             f"{budget_text} runs (the last is the table's full design). Every method ({', '.join(methods)}) is "
+             f"fitted over its transform menu at every budget and judged on the pooled spread groups "
+             f"({', '.join(map(str, held))} points a table), which no fit and no adaptive step saw. A figure is the "
+             f"worst relative error and, in brackets, the mean. The figures are findings of this run and are "
+             f"never pass marks. The claims quoted are those of the study \"{PAPER}\", Section V.", "",
+             "## Claims", "",
+             "| claim of the study | measured in this run |", "|---|---|"]
+    lines.append(f"| adaptive sampling needs up to 64 % fewer runs than a Latin hypercube for a given accuracy | "
+                 f"for the chosen method of each of {len(shares)} responses, LOLA-Voronoi saves "
+                 f"{ratio_text([share * 100 for share in shares])} % of the runs at the worse sampler's "
+                 f"full-budget worst error (negative: the Latin hypercube saves); LOLA-Voronoi is better on "
+                 f"{better} of {len(shares)} |")
+    for sampler in SAMPLERS:
+        wins, mars_ratio, hybrid_ratio = method_claims(records, responses, methods, sampler)
+        win_text = ", ".join(f"{method} {count}" for method, count in wins.items())
+        ratio = "; ".join(f"{name} {ratio_text(values)}" for name, values in mars_ratio.items()) or "MARS not fitted"
+        lines.append(f"| at low dimension Kriging and RBF are up to 1.5 times more accurate than MARS | "
+                     f"{sampler}, full budget, D = 4: least worst error by {win_text} of {len(responses)} "
+                     f"responses; worst error of MARS over the better of Kriging and RBF: {ratio} |")
+        lines.append(f"| the hybrid lowers the worst error up to 3 times | {sampler}: worst error of the hybrid "
+                     f"over its best member: {ratio_text(hybrid_ratio) if hybrid_ratio else 'hybrid not fitted'} |")
+
+    # runs saved for each response and each method
+    lines += ["", "## Runs saved for equal worst error", "",
+              "For the chosen method of each sampler, the runs at which the better sampler reaches the worse "
+              "one's worst error at the full budget, log-linear between measured budgets.", "",
+              "| response | Latin hypercube | LOLA-Voronoi | saved by LOLA-Voronoi | finding |", "|---|---|---|---|---|"]
+    for response, (budgets, latin, adaptive, share, kind, text) in chosen.items():
+        lines.append(f"| {response} | {' / '.join(f'{value:.2f}' for value in latin)} % | "
+                     f"{' / '.join(f'{value:.2f}' for value in adaptive)} % | {share * 100:+.0f} % | {text} |")
+    lines += ["", "| method | LOLA-Voronoi saves, over the responses | better on |", "|---|---|---|"]
+    for method in methods:
+        found = savings(records, responses, method)
+        values = [entry[3] * 100 for entry in found.values()]
+        lines.append(f"| {method} | {ratio_text(values)} % | {sum(1 for value in values if value > 0)} of "
+                     f"{len(values)} |")
+
+    # worst error of every method at the full budget
+    lines += ["", "## Methods at the full budget", "",
+              "| response | sampler | " + " | ".join(methods) + " | least |", "|---|---|" + "---|" * (len(methods) + 1)]
+    for response in responses:
+        for sampler in SAMPLERS:
+            errors = full_errors(records, response, sampler)
+            lines.append(f"| {response} | {sampler} | " + " | ".join(f"{errors[method]:.2f} %" for method in methods) +
+                         f" | {least_method(errors, methods)} |")
+
+    # learning curves
+    lines += ["", "## Learning curves", "",
+              f"Worst and (mean) relative error at each budget. The figures are drawn in "
+              f"`{folder / 'learning-worst.png'}` and `{folder / 'learning-mean.png'}`, and the error bins at the "
+              f"full budget in `{folder / 'histogram.png'}`. A mark * is the method that cross-validation on "
+              f"training points chose.", ""]
+    for response in responses:
+        budgets = budgets_of_response(records, response)
+        lines += [f"| {response} | sampler | " + " | ".join(f"{budget} runs" for budget in budgets) + " |",
+                  "|---|---|" + "---|" * len(budgets)]
+        for method in methods:
+            for sampler in SAMPLERS:
+                cells = []
+                for budget in budgets:
+                    row = next(row for row in records if row["response"] == response and row["method"] == method
+                               and row["sampler"] == sampler and row["budget"] == budget)
+                    mark = "*" if row["chosen"] else ""
+                    cells.append(f"{row['worst_pct']:.2f}{mark} ({row['mean_pct']:.2f})")
+                lines.append(f"| {method} | {sampler} | " + " | ".join(cells) + " |")
+        lines.append("")
+    return "\n".join(lines)

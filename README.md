@@ -1,6 +1,6 @@
 # Mocorr
 
-Mocorr fits surrogate models to ngspice runs of IHP SG13G2 standard cells and writes Liberty from them at any supply and temperature inside the characterised range. You give it a study: the cells, the process corners, the sample counts and the conditions to write. It samples slew, load, supply and temperature, runs generated ngspice batch decks, fits Kriging and RBF surrogates to every delay and slew response over a short menu of input and response transforms, judges each chosen surrogate on points that no fit saw, and writes NLDM tables only for the arcs that pass.
+Mocorr fits surrogate models to ngspice runs of IHP SG13G2 standard cells and writes Liberty from them at any supply and temperature inside the characterised range. You give it a study: the cells, the process corners, the sample counts and the conditions to write. It samples slew, load, supply and temperature with a Latin hypercube and, on the tables you name, with the adaptive LOLA-Voronoi design as well, runs generated ngspice batch decks, fits Kriging, RBF, MARS and a hybrid of the three to every delay and slew response over a short menu of input and response transforms, judges every surrogate on points that no fit saw, and writes NLDM tables only for the arcs that pass. A study stage then measures how many runs the adaptive design saves and which method wins.
 
 ## Set-up and runs
 
@@ -21,10 +21,11 @@ Every study builds under a folder of its own name, `build/STUDY/`, so `ci`, `dai
 |---|---|
 | `catalogue` | `netlists/CELL.sp`, the cell's subcircuit taken from the kit netlist |
 | `plan` | `plan/PROCESS/TABLE.csv`, training and held-out samples |
-| `simulate` | `results/PROCESS/TABLE.csv` and the failures beside it; accepted samples are cached in `build/cache` |
-| `fit` | `models/PROCESS/TABLE/`, one model for each response and method, and the method chosen by cross-validation; a fit whose training rows, methods and transform menu are unchanged is reused |
+| `simulate` | `results/PROCESS/TABLE.csv` and the failures beside it, and `results/PROCESS/TABLE.lola-voronoi.csv` for a table that LOLA-Voronoi designs too; accepted samples are cached in `build/cache` |
+| `fit` | `models/SAMPLER/PROCESS/TABLE/`, one model for each response and method under each sampler, and the method chosen by cross-validation; a fit whose training rows, methods, settings and transform menu are unchanged is reused |
 | `evaluate` | `evaluate/`: the report, error tables, histograms and the verdict of every arc |
 | `write` | `lib/CONDITION.lib` and its report `lib/CONDITION.md` for the study's conditions, and `lib/written.json`, the list of every library of the study with its run |
+| `study` | `study/`: learning curves of every method under both samplers (`curve.csv`, `learning-worst.png`, `learning-mean.png`), error histograms at the full budget, and the report, also written to `reports/study-RUN.md` (`--reports` moves it) |
 
 `mocorr run` runs them all and ends by naming the report, the histograms and each library written. `mocorr accuracy` compares the misses of the run with `signoff/pending`. Two more commands work on an existing fit:
 
@@ -42,9 +43,12 @@ A study is a TOML file. The package ships `ci` (for continuous integration) and 
 | `name`, `seed` | study name, which names its build folder (letters, digits, `-` and `_`), and the seed from which every table's seed is derived |
 | `processes` | process corners to characterise (`tt` in this release) |
 | `cells` | kit cell names; an unknown name stops the run |
-| `methods` | surrogate methods; the one with the lowest cross-validation score on training points is gated and written |
+| `methods` | surrogate methods among `kriging`, `rbf`, `mars` (GCV with C = D), `mars-friedman` (Friedman's penalty) and `hybrid` (weights over kriging, rbf and mars, which must be listed too); the one with the lowest cross-validation score on training points is gated and written |
 | `workers` | parallel ngspice runs and fits (0: one for each core, or `MOCORR_WORKERS`) |
 | `[quiet]` | `train` (one count, or one for each deck kind such as `{ clock_arc = 200, comb_arc = 600 }`; the 16 corners of the box and `faces` points are added), `optimization` of the Latin hypercube (`none` or `random-cd`), `spread` held-out points and `spread_groups`, each group from its own seed |
+| `[mars]` | `pairs` of hinges the forward pass may add (1 to 9), its `least_improvement` of the residual, and `knots` tried on each input |
+| `[sampling]` | `written`, the sampler whose fits are gated and written (`latin-hypercube`, or `lola-voronoi` with every table adaptive); `adaptive_tables`, the tables that LOLA-Voronoi designs again with the same number of runs (a list of names such as `sg13g2_dfrbp_1.clock_arc.CLK`, or `"all"`); `initial` Latin hypercube points after the 16 box corners, `batch` runs between two scorings and `monte_carlo` Voronoi candidates a design point |
+| `[curve]` | `budgets` by deck kind, two or more run counts below the full design, at which the study stage fits again |
 | `[transforms]` | menus of `slew_shift_ps`, `load_shift_ff`, `supply_shift_v` and `delay_scale_ps`; the search starts from the first entry of each |
 | `[[condition]]` | a written condition: name, process, supply and temperature |
 
