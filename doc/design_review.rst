@@ -233,3 +233,52 @@ the written files read in OpenSTA and Yosys, three bad inputs and ``make test``.
      - medium
      - The identity also hashes the uncommitted change to the package's tracked files.
      - ``tests/test_study.py`` (two edits give two marks, undoing them gives the clean commit).
+
+Findings of the metamodel step
+------------------------------
+
+These were found while MARS, the hybrid, LOLA-Voronoi and the study stage were built and tested.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-22
+     - The folds of the method choice reused each fitted model's hyperparameters, so a MARS basis kept
+       there would judge MARS on points that had placed its knots.
+     - medium
+     - Only Kriging and the hybrid reuse hyperparameters in the folds; MARS and RBF are fitted afresh in
+       every fold.
+     - ``tests/test_methods.py`` (a spy sees five frozen Kriging refits and no frozen MARS refit).
+   * - DR-23
+     - The hybrid's refits inside its splits reuse the Kriging kernel and the MARS basis fitted on every
+       point, and the lowest of ten split scores favours a lucky split: with real members on 48 points
+       the hybrid's held-out scaled RMS error was 0.204 against 0.169 for Kriging alone.
+     - low
+     - Kept as the architecture sets it, because a fresh search in every split costs seconds. The hybrid
+       is gated on the held-out groups like every method, and the study stage reports its worst error
+       over its best member's.
+     - ``tests/test_hybrid.py`` (rows seen by each refit), the study reports.
+   * - DR-24
+     - A first LOLA-Voronoi design larger than a table's full design, or learning-curve budgets below it,
+       stopped the run only after the Latin hypercube runs.
+     - medium
+     - The study loader refuses both, naming the counts.
+     - ``tests/test_study.py`` (budgets and first design at and just past their limits).
+   * - DR-25
+     - An adaptive round of 40 runs went to the pool in batches of 20, so two workers ran while the others
+       waited.
+     - medium
+     - A round is split into one batch for each worker.
+     - ``tests/test_runner.py`` (batch size of a job).
+   * - DR-26
+     - LOLA's nonlinearity divides each response's scores by their sum, so a nearly flat response whose
+       variation is simulator noise gets the same weight as one that bends.
+     - low
+     - Scores below 1e-9 of a response's scale count as zero; a noisy flat response is not guarded.
+     - ``tests/test_adaptive.py`` (a plane adds nothing; two responses in both orders).

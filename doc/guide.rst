@@ -4,9 +4,11 @@ Mocorr user guide
 Mocorr answers one question for a chip team: can a surrogate fitted to a few hundred ngspice runs stand
 in for full characterisation when supply and temperature move? You give it a study. It samples slew,
 load, supply and temperature for each cell, runs generated ngspice batch decks on the IHP SG13G2 kit,
-fits a Kriging and an RBF surrogate to every delay and slew response over a short menu of input and
-response transforms, chooses one method and one transform by cross-validation on the training points,
-judges the chosen model on points that no fit saw, and writes Liberty only for arcs that pass.
+fits Kriging, RBF, MARS and a hybrid of the three to every delay and slew response over a short menu of
+input and response transforms, chooses one method and one transform by cross-validation on the training
+points, judges the chosen model on points that no fit saw, and writes Liberty only for arcs that pass.
+On the tables you name, an adaptive design (LOLA-Voronoi) is run beside the Latin hypercube with the same
+number of runs, and a study stage measures the claims of the method's paper on this project's own runs.
 ``signoff`` then reads the Liberty in OpenSTA and Yosys, compares it with the kit's tables and simulates
 it again.
 
@@ -169,12 +171,62 @@ again to scipy's default tolerance, with one start at the candidate's optimum an
 random. Every nand2 delay took a load shift: a plain logarithm of the load bends the delay sharply below
 a few fF, where the output node's own capacitance dominates.
 
-Each response gets a Kriging model (anisotropic Matern 5/2 plus white noise, fixed random state) and a
-thin-plate RBF. The method with the lower 5-fold cross-validation score on the training points (the root
-mean square of the error over the write bound) is gated and written. The choice, the transform of each
-method and the score of every candidate are recorded in ``build/STUDY/models/.../RESPONSE.choice.json`` and in
-the evaluation report. The folds reuse the full fit's Kriging kernel, which favours Kriging slightly,
-because its hyperparameters have seen every fold.
+Methods
+-------
+
+Each response gets a model from every method of the study, each over its own transform menu.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Model
+     - Folds of the choice
+   * - ``kriging``
+     - Gaussian process, anisotropic Matern 5/2 plus white noise, three optimizer restarts, fixed random
+       state
+     - reuse the full fit's kernel
+   * - ``rbf``
+     - thin-plate spline with a linear tail (scipy's ``RBFInterpolator``)
+     - fitted afresh
+   * - ``mars``
+     - own MARS, pruned by GCV with C = D
+     - fitted afresh
+   * - ``mars-friedman``
+     - own MARS, pruned by GCV with Friedman's penalty C(M) = M + 3(M - 1)/2
+     - fitted afresh
+   * - ``hybrid``
+     - weighted sum of the ``kriging``, ``rbf`` and ``mars`` models
+     - members refitted as in their own folds, weights kept
+
+The method with the lowest 5-fold cross-validation score on the training points (the root mean square of
+the error over the write bound) is gated and written. The choice, the transform of each method, the
+hybrid's weights and the score of every candidate are recorded in
+``build/STUDY/models/SAMPLER/PROCESS/TABLE/RESPONSE.choice.json`` and in the evaluation report. Kriging's
+folds reuse the full fit's kernel, which favours Kriging slightly, because its hyperparameters have seen
+every fold. The MARS folds each search their own knots, because a basis chosen on all points would judge
+MARS on points that placed its knots.
+
+MARS works on the unit box of the transformed inputs. Its forward pass starts from the constant and adds
+one mirrored pair of hinges, max(0, x - t) and max(0, t - x), at a time. A pair multiplies the constant
+or a term of one input, so a term holds at most two inputs, and its knot t is a training value of its
+input (the study's ``knots`` values at evenly spaced ranks, without the two ends). Each step takes the
+pair that lowers the residual most, and the pass stops at the study's ``pairs`` (at most 2D + 1 = 9), or
+when the best pair lowers the residual by less than ``least_improvement`` of itself. The backward pass
+then removes one term at a time, the one whose loss raises the residual least, and keeps the model of
+the lowest GCV = (1/N) Σ(y - ŷ)² / (1 - C/N)². With C = D the penalty does not change with the number
+of terms, so only a term that adds nothing is dropped; Friedman's C(M) prunes terms that add too little.
+A fit of 1000 points takes about 45 ms.
+
+The hybrid weighs its three members by least squares on the error over the write bound, with the
+weights kept non-negative and summing to one, because the members' predictions are nearly collinear.
+Ten random splits (fixed seeds) each take 75 % of the training points for the weights and 25 % for the
+score. Inside a split, the weights are solved on out-of-fold predictions of five folds of its 75 %, and
+the members refitted on the whole 75 % are scored on its 25 % by GCV with C = D. The split of the lowest
+score keeps its weights, and the members stay fitted on every training point. The refits inside the
+splits reuse the Kriging kernel and the MARS basis of the full fits, so each costs one factorisation or
+one least-squares solve; those hyperparameters have seen every point, so the weights are not fully held
+out (design review DR-23).
 
 Learning curve
 --------------
@@ -249,6 +301,65 @@ study draws 800 Latin hypercube points for each nand2 table.
 
 Note that the second spread group was seen when the count was chosen, so the ``ci`` study draws a third
 spread group from a seed of its own, which no choice of this step saw.
+
+Samplers
+--------
+
+Every table gets the Latin hypercube design of the plan stage. A table named in ``[sampling]
+adaptive_tables`` (or every table, with ``"all"``) is designed a second time by LOLA-Voronoi with the same
+number of runs, and both designs are fitted with every method and judged on the same spread groups. The
+sampler named by ``written`` is the one whose chosen models are gated and written; the shipped studies
+write from the Latin hypercube.
+
+LOLA-Voronoi starts from the 16 box corners and ``initial`` Latin hypercube points, and then adds
+``batch`` points a round until the table's full budget is run. Before each round, every accepted point
+is scored twice in the unit box of the default transforms:
+
+* its nonlinearity (LOLA): a gradient is fitted by least squares through 2D = 8 neighbours chosen to lie
+  close and spread around the point, and the score is the sum of the neighbours' distances from that
+  plane; each response of the table is scored on its fitting scale, each score is divided by its sum over
+  the points, and a point takes the largest over the responses;
+* the volume of its Voronoi cell, estimated from ``monte_carlo`` uniform candidates a point (fixed seed)
+  given to their nearest design point.
+
+A point's rank is its cell volume plus its share of the nonlinearity, and each of the best-ranked points
+receives one new point: the candidate of its cell farthest from it. A failed run keeps its cell, so no
+new point is placed on top of it, and is left out of the scores. The neighbours are chosen greedily from
+the nearest points, which the sampler's tests compare with an exhaustive search (at least 0.94 of the
+best score in two inputs). The design is written in run order to
+``results/PROCESS/TABLE.lola-voronoi.csv`` with the round of each point, so its first N runs are the
+design it would have made with a budget of N. Each round's runs are split over every worker, so
+ngspice stays busy between two scorings; a round of 1000 points scores in about 0.25 s.
+
+Study of samplers and methods
+-----------------------------
+
+The ``study`` stage, the last of ``mocorr run``, answers the two questions of the method's paper on this
+project's runs: how many runs does LOLA-Voronoi save against a Latin hypercube for the same worst error,
+and which method wins with four inputs. For every table that both samplers design, it fits every method
+under both samplers at each budget of ``[curve] budgets`` and at the full design, and judges every fit on
+the pooled spread groups. A lower Latin hypercube budget is a design of its own from the table's seed,
+with the same corners and faces, and costs new runs; a lower LOLA-Voronoi budget is the first runs of the
+adaptive design, which is the design the sampler makes with that budget, and costs none. The full budget
+reuses the fits of the fit stage.
+
+.. code-block:: sh
+
+   .venv/bin/mocorr study --study daily
+
+The stage writes ``build/STUDY/study/``: ``curve.csv`` with the worst and mean error of every fit,
+``learning-worst.png`` and ``learning-mean.png`` with one panel a response and one line for each method
+and sampler, ``histogram.png`` with the error bins of each method under each sampler at the full budget,
+and ``report.md``, which is also written to ``reports/study-RUN.md``. A response without a figure for one
+method, sampler or budget stops the stage rather than drawing an empty panel.
+
+The runs saved are read from the learning curves of the chosen method of each sampler. The better sampler
+at the full budget is followed down its curve, log-linear between measured budgets, to where it first
+reaches the worse sampler's full-budget worst error; the saving is the share of the full budget it did
+not need, positive when LOLA-Voronoi is the better one. When the better sampler is already there at the
+lowest budget, the saving is a lower bound. The method claims compare every method's worst error at the
+full budget, response by response. These figures are findings of the run that made them and never pass
+marks. The high-dimension claim waits for the droop family (``scope:study-claims``).
 
 Accuracy
 --------

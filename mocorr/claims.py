@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
+from matplotlib.ticker import NullFormatter, ScalarFormatter
 
 from . import evaluate, runner, sampling
 from .study import LATIN_HYPERCUBE, LOLA_VORONOI, SAMPLERS
@@ -73,9 +74,11 @@ def runs_saved(budgets, latin, adaptive):
     target = max(adaptive[-1], latin[-1])
     runs, kind = runs_to_reach(budgets, better, target)
     share = 1.0 - runs / full
-    bound = "at least " if kind == "at most" else ""
-    text = (f"{name} reaches {other}'s {target:.2f} % at {'at most ' if kind == 'at most' else 'about '}"
-            f"{runs:.0f} of {full:.0f} runs, {bound}{share * 100:.0f} % fewer")
+    if kind == "at most":
+        text = (f"{name} reaches {other}'s {target:.2f} % within its lowest budget of {runs:.0f} of {full:.0f} "
+                f"runs, at least {share * 100:.0f} % fewer")
+    else:
+        text = f"{name} reaches {other}'s {target:.2f} % at about {runs:.0f} of {full:.0f} runs, {share * 100:.0f} % fewer"
     return sign * share, kind, text
 
 
@@ -267,6 +270,8 @@ def curve_png(records, responses, methods, figure, path, title):
                 axes.plot(budgets, values, styles[sampler], color=colours[method], marker="o", markersize=3,
                           label=f"{method}, {sampler}")
         axes.set_yscale("log")
+        axes.yaxis.set_major_formatter(ScalarFormatter())
+        axes.yaxis.set_minor_formatter(NullFormatter())
         axes.set_title(response, fontsize=8)
         axes.set_xlabel("runs", fontsize=7)
         axes.set_ylabel(f"{'worst' if figure == 'worst_pct' else 'mean'} error, %", fontsize=7)

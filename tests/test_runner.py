@@ -149,3 +149,17 @@ def test_failure_share_fails(failed, total):
     print(f"checking that {failed} of {total} failed samples stop the study")
     with pytest.raises(FlowError, match=f"cell.comb_arc.A: {failed} of {total} spread samples failed"):
         check_failure_share("cell.comb_arc.A", "spread", failed, total)
+
+
+@pytest.mark.parametrize("size, batches", [(1, [1, 1, 1]), (2, [2, 1]), (3, [3]), (20, [3])])
+def test_batch_size_of_a_job(first_run, tmp_path, monkeypatch, size, batches):
+    print(f"checking three uncached samples in batches of at most {size}")
+    seen = []
+
+    def record(job, samples, folder, kit):
+        seen.append(len(samples))
+        return {sample.index: {"A-Y.cell_rise": 1.0} for sample in samples}, []
+    monkeypatch.setattr(runner, "run_batch", record)
+    cache = runner.Cache(tmp_path / "cache", "batch-digest")
+    runner.run_job(first_run["job"], tmp_path / "runs", first_run["kit"], cache, workers=1, batch_size=size)
+    assert seen == batches
