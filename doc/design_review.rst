@@ -257,8 +257,9 @@ These were found while MARS, the hybrid, LOLA-Voronoi and the study stage were b
      - ``tests/test_methods.py`` (a spy sees five frozen Kriging refits and no frozen MARS refit).
    * - DR-23
      - The hybrid's refits inside its splits reuse the Kriging kernel and the MARS basis fitted on every
-       point, and the lowest of ten split scores favours a lucky split: with real members on 48 points
-       the hybrid's held-out scaled RMS error was 0.204 against 0.169 for Kriging alone.
+       point, and the lowest of ten split scores favours a lucky split: with RBF and Kriging members on 48
+       points, ``tests/test_hybrid.py`` prints a held-out scaled RMS error of 0.204 for the hybrid against
+       0.169 for Kriging alone.
      - low
      - Kept as the architecture sets it, because a fresh search in every split costs seconds. The hybrid
        is gated on the held-out groups like every method, and the study stage reports its worst error

@@ -325,11 +325,14 @@ is scored twice in the unit box of the default transforms:
 A point's rank is its cell volume plus its share of the nonlinearity, and each of the best-ranked points
 receives one new point: the candidate of its cell farthest from it. A failed run keeps its cell, so no
 new point is placed on top of it, and is left out of the scores. The neighbours are chosen greedily from
-the nearest points, which the sampler's tests compare with an exhaustive search (at least 0.94 of the
-best score in two inputs). The design is written in run order to
+the nearest points rather than by the paper's search over every set; a probe of this step found the
+greedy set within 0.94 of the best score on 200 points in two inputs and within 0.985 on 50 points in
+four, and no test holds that figure. The design is written in run order to
 ``results/PROCESS/TABLE.lola-voronoi.csv`` with the round of each point, so its first N runs are the
 design it would have made with a budget of N. Each round's runs are split over every worker, so
-ngspice stays busy between two scorings; a round of 1000 points scores in about 0.25 s.
+ngspice stays busy between two scorings, and scoring 1000 points of eight responses took about 0.25 s in
+the same probe. The design does not depend on the number of workers: run ``ci-20261220-90c0d9`` on two
+workers and a build of the same code on six drew the same points.
 
 Study of samplers and methods
 -----------------------------
@@ -360,6 +363,39 @@ not need, positive when LOLA-Voronoi is the better one. When the better sampler 
 lowest budget, the saving is a lower bound. The method claims compare every method's worst error at the
 full budget, response by response. These figures are findings of the run that made them and never pass
 marks. The high-dimension claim waits for the droop family (``scope:study-claims``).
+
+The table below was made by run ``daily-20261220-61c192`` (``reports/study-daily-20261220-61c192.md``),
+the study stage of the ``daily`` study on all three built tables, which reused the fits and runs of run
+``daily-20261220-6fdafa``. Every table had 600 spread points. The ``ci`` study compares the samplers on
+the sg13g2_dfrbp_1 clock arc alone; its run ``ci-20261220-90c0d9`` gave the figures in brackets, the same
+on two workers as on six.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Claim of the paper (Section V)
+     - Measured with four inputs
+   * - LOLA-Voronoi needs up to 64 % fewer runs than a Latin hypercube for the same error
+     - 28 % fewer runs for the median of 16 responses (from 66 % more to 54 % fewer), and fewer for 12 of
+       16 (ci: 19 %, 7 of 8). By method: Kriging 28 %, RBF 36 %, the hybrid 28 %, MARS 13 % more and
+       MARS with Friedman's penalty 1 % more.
+   * - Kriging and RBF are up to 1.5 times more accurate than MARS at low dimension
+     - Kriging or the hybrid had the least worst error for every response under both samplers. MARS's
+       worst error was 12.4 times the better of Kriging and RBF for the median response (from 3.8 to 34
+       times) on the Latin hypercube, and 13.4 times on LOLA-Voronoi (ci: 8.4 and 10.0 times). Friedman's
+       penalty changed this by less than 2 %.
+   * - The hybrid lowers the worst error up to 3 times
+     - The hybrid's worst error was 1.00 times its best member's for the median response (from 0.87 to
+       1.19 times), because Kriging took nearly all the weight: 0.97 for the median of the 96 hybrids of
+       the run (all budgets, both samplers), and 0.69 at the least.
+
+MARS here is bounded by 9 hinge pairs (2D + 1), so 19 piecewise-linear terms must follow delays that
+span two decades and bend at slow inputs into light loads. Its mean error on sg13g2_nand2_1 A to Y
+cell_rise stayed at 8 % while Kriging's fell to 0.15 %. The learning curves are noisy one step at a
+time: a worst error of 600 points can rise from one budget to the next, as the flip-flop's CLK to Q
+fall_transition did under LOLA-Voronoi. Read the savings as a median over responses, not as a figure of
+one response.
+
 
 Accuracy
 --------
@@ -573,9 +609,10 @@ Only ``SIGNOFF PASS`` is signed off. While ``signoff/pending`` holds a row, the 
 Budget
 ------
 
-Run ``ci-20261220-42867d`` ran ``.ci/run`` on a clean clone of this release, pinned to two cores with an
-empty ``HOME``. The clone lay beside ``../shared``, so ``signoff`` ran its ``lock`` check as well. For the
-first five minutes, a ``signoff run`` of an earlier build used other cores of the machine.
+Run ``ci-20261220-90c0d9`` ran ``.ci/run`` on a clean clone of this release, pinned to two cores with an
+empty ``HOME``. The clone lay beside ``../shared``, so ``signoff`` ran its ``lock`` check as well. For its
+first 20 minutes a whole ``daily`` study ran on five other cores of the machine, so its runs and fits
+were slower than on an idle machine.
 
 .. list-table::
    :header-rows: 1
@@ -583,27 +620,29 @@ first five minutes, a ``signoff run`` of an earlier build used other cores of th
    * - Step
      - Measured on two cores
    * - install (venv, pip)
-     - 59 s
-   * - unit tests (685 passed, 3 expected failures, ngspice cross-checks and a wheel build included)
-     - 87 s
-   * - runs (3044 samples, none cached)
-     - 298 s
-   * - fitting (16 responses, Kriging and RBF, each over its transform menu, 5-fold choice)
-     - 466 s
+     - 42 s
+   * - unit tests (806 passed, 5 expected failures, ngspice cross-checks, a wheel build and a whole stand-in
+       study of both samplers and five methods included)
+     - 144 s
+   * - runs (3044 samples of the Latin hypercube and held-out groups, and the 280-run LOLA-Voronoi design
+       of the sg13g2_dfrbp_1 clock arc)
+     - 467 s
+   * - fitting (24 responses, five methods, each over its transform menu, 5-fold choice)
+     - 595 s
    * - evaluation
-     - 1 s
+     - 3 s
    * - Liberty at two conditions (pin capacitance runs included)
-     - 31 s
+     - 32 s
+   * - study stage (160 more runs, 32 more fits at the two lower budgets)
+     - 202 s
    * - ``signoff run`` with four faults, and ``mocorr signoff-compare``
-     - about 510 s, of which the faults took 480 s
+     - about 930 s, of which the faults took 884 s
    * - whole ``.ci/run``
-     - 1467 s (24.5 min)
+     - 2419 s (40.3 min)
 
-Fitting dominates. The 16 fits took 918 s of work, so both cores stayed busy to the end. On six cores,
-a build of this release's fitting code before it was committed took 84 to 144 s for a nand2 response of
-880 points and 7 to 11 s for a flip-flop response of 280 points, and a second run of the unchanged study
-reused every fit and took 23 s with every sample in the cache. That build carries the identity
-``ci-20261220-602680`` of the commit before it, because the identity did not yet mark uncommitted
-changes (design review DR-21). The same steps measured 527 s of runs, 887 s of fitting and 847 s of
-faults in run ``ci-20261220-2d9026``, whose two cores shared the machine with a whole ``daily`` study, so
-a figure of this table depends on what else the machine runs.
+Fitting dominates. The fits took 1168 s of work: 98 to 154 s for a nand2 response of 880 points and 10
+to 17 s for a flip-flop response of 280 points, each with all five methods. A second run of an unchanged
+study reuses every fit and runs no ngspice.
+The faults grew by about 270 s from the last release, because the two fault builds that refit or
+re-simulate sg13g2_dfrbp_1 now redo its LOLA-Voronoi design and fits as well.
+

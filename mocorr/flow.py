@@ -322,10 +322,12 @@ class Flow:
         self.say(f"  fitting {len(fresh)} of {len(tasks)} responses with {', '.join(study.methods)}, "
                  f"each over its transform menu; {reused} reused")
         start = time.perf_counter()
-        done = Parallel(n_jobs=study.worker_count, backend="loky", return_as="generator")(
-            delayed(fit_response)(folder, response, X, y, study.methods, study.seed, study.menu, key,
-                                  study.fit_settings)
-            for folder, label, response, X, y, key in fresh)
+        done = []
+        if fresh:
+            done = Parallel(n_jobs=study.worker_count, backend="loky", return_as="generator")(
+                delayed(fit_response)(folder, response, X, y, study.methods, study.seed, study.menu, key,
+                                      study.fit_settings)
+                for folder, label, response, X, y, key in fresh)
         busy = 0.0
         for number, ((folder, label, response, X, *_), choice) in enumerate(zip(fresh, done), start=1):
             scores = ", ".join(f"{method} {score:.3f}" for method, score in choice["scores"].items())
