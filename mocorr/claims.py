@@ -10,8 +10,8 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import NullFormatter, ScalarFormatter
 
-from . import evaluate, runner, sampling
-from .study import LATIN_HYPERCUBE, LOLA_VORONOI, SAMPLERS
+from . import evaluate
+from .study import HYBRID_MEMBERS, LATIN_HYPERCUBE, LOLA_VORONOI, SAMPLERS
 
 # The study's own figures, quoted as the claims that this stage measures again; they are findings here,
 # never pass marks
@@ -115,7 +115,6 @@ def study_stage(flow, cells, reports=Path("reports")):
                           "adaptive_tables")
     folder = flow.build / "study"
     folder.mkdir(parents=True, exist_ok=True)
-    cache = flow.cache()
     tasks, judged = [], []
     for process, cell, table in tables:
         rows, _ = flow.read_results(process, table.name)
@@ -127,7 +126,7 @@ def study_stage(flow, cells, reports=Path("reports")):
         adaptive = flow.training_rows(process, table.name, LOLA_VORONOI)
         for budget in budgets:
             for sampler in SAMPLERS:
-                train = training_at(flow, process, cell, table, sampler, budget, cache, adaptive)
+                train = training_at(flow, process, cell, table, sampler, budget, adaptive)
                 full = budget == budgets[-1]
                 model_folder = (flow.model_folder(process, table.name, sampler) if full else
                                 folder / "models" / f"{sampler}-{budget}" / process / table.name)
@@ -163,7 +162,7 @@ def study_stage(flow, cells, reports=Path("reports")):
     return write_study(flow, records, point_errors, folder, reports, [name for name, _ in responses])
 
 
-def training_at(flow, process, cell, table, sampler, budget, cache, adaptive):
+def training_at(flow, process, cell, table, sampler, budget, adaptive):
     """Accepted training rows of one sampler at one budget of runs."""
     from .flow import INPUTS
     study = flow.study
@@ -175,17 +174,9 @@ def training_at(flow, process, cell, table, sampler, budget, cache, adaptive):
 
     # draw a smaller hypercube from the table's own seed, with the corners and faces
     count = budget - 2 ** flow.space.dimension - study.faces
-    design = sampling.training_design(flow.space, count, sampling.table_seed(study.seed, f"{process}/{table.name}",
-                                                                             "train"),
-                                      study.faces, study.optimization)
-    plan = [(index, "train", point) for index, point in enumerate(design)]
-    job = flow.job(process, cell, table, flow.samples(table, plan))
-    results, failures = flow.run(job, flow.build / "runs" / process / f"{table.name}.study-{budget}", cache,
-                                 study.worker_count, runner.print_progress(f"{table.name} at {budget} runs"))
-    if len(failures) > 0.02 * len(plan):
-        raise ClaimsError(f"{table.name} at {budget} runs: {len(failures)} of {len(plan)} samples failed")
-    return [{**dict(zip(INPUTS, map(str, point))), **{key: str(value) for key, value in results[index].items()}}
-            for index, _, point in plan if index in results]
+    runs = flow.hypercube_runs(process, cell, table, count, f"study-{budget}")
+    return [{**dict(zip(INPUTS, map(str, point))), **{key: str(value) for key, value in values.items()}}
+            for point, values in runs]
 
 
 def chosen_curve(records, response, sampler, budgets):
@@ -246,7 +237,7 @@ def method_claims(records, responses, methods, sampler):
         for name in mars_ratio:
             if gaussian:
                 mars_ratio[name].append(errors[name] / min(gaussian))
-        members = [errors[name] for name in ("kriging", "rbf", "mars") if name in errors]
+        members = [errors[name] for name in HYBRID_MEMBERS if name in errors]
         if "hybrid" in errors and len(members) == 3:
             hybrid_ratio.append(errors["hybrid"] / min(members))
     return wins, mars_ratio, hybrid_ratio

@@ -7,7 +7,7 @@ import time
 import numpy as np
 from joblib import Parallel, delayed
 
-from . import evaluate, runner, sampling
+from . import evaluate
 from .transforms import fit_with_menu
 
 
@@ -48,7 +48,6 @@ def learning_curve(flow, cells, budgets, kinds=None):
     from .flow import INPUTS, response_kind
     budgets = check_budgets(budgets)
     study = flow.study
-    cache = flow.cache()
     tasks = []
     for process in study.processes:
         for cell in cells:
@@ -64,26 +63,15 @@ def learning_curve(flow, cells, budgets, kinds=None):
                         held_rows.setdefault(row["group"], []).append(row)
                 if not held_rows:
                     raise CurveError(f"{table.name} has no held-out rows; run the study's simulate stage first")
-                name = f"{process}/{table.name}"
                 for budget in budgets:
-                    design = sampling.training_design(flow.space, budget,
-                                                      sampling.table_seed(study.seed, name, "train"), study.faces,
-                                                      study.optimization)
-                    plan = [(index, "train", point) for index, point in enumerate(design)]
-                    job = flow.job(process, cell, table, flow.samples(table, plan))
-                    folder = flow.build / "runs" / process / f"{table.name}.curve-{budget}"
-                    results, failures = flow.run(job, folder, cache, study.worker_count,
-                                                 runner.print_progress(f"{table.name} at {budget}"))
-                    if len(failures) > 0.02 * len(plan):
-                        raise CurveError(f"{table.name} at {budget}: {len(failures)} of {len(plan)} samples failed")
-                    kept = [index for index, _, _ in plan if index in results]
-                    X = np.array([plan[index][2] for index in kept])
+                    runs = flow.hypercube_runs(process, cell, table, budget, f"curve-{budget}")
+                    X = np.array([point for point, _ in runs])
                     for response in flow.responses(table):
-                        y = np.array([results[index][response] for index in kept])
+                        y = np.array([values[response] for _, values in runs])
                         held = {group: (np.array([[float(row[key]) for key in INPUTS] for row in members]),
                                         np.array([float(row[response]) for row in members]))
                                 for group, members in held_rows.items()}
-                        tasks.append((process, cell.name, table.name, budget, len(kept), response,
+                        tasks.append((process, cell.name, table.name, budget, len(runs), response,
                                       response_kind(response), X, y, held))
 
     # fit the largest budgets first

@@ -236,6 +236,20 @@ class Flow:
         self.say(f"  {table.name} {LOLA_VORONOI}: {len(taken) - len(failures)} of {len(taken)} samples accepted")
         check_failure_share(f"{table.name} {LOLA_VORONOI}", "train", len(failures), len(taken))
 
+    def hypercube_runs(self, process, cell, table, count, label):
+        """Accepted runs of a Latin hypercube of `count` points from the table's own seed, with corners and faces."""
+        study = self.study
+        design = sampling.training_design(self.space, count,
+                                          sampling.table_seed(study.seed, f"{process}/{table.name}", "train"),
+                                          study.faces, study.optimization)
+        plan = [(index, "train", point) for index, point in enumerate(design)]
+        job = self.job(process, cell, table, self.samples(table, plan))
+        results, failures = self.run(job, self.build / "runs" / process / f"{table.name}.{label}", self.cache(),
+                                     study.worker_count, runner.print_progress(f"{table.name} {label}"))
+        if len(failures) > 0.02 * len(plan):
+            raise FlowError(f"{table.name} {label}: {len(failures)} of {len(plan)} samples failed")
+        return [(point, results[index]) for index, _, point in plan if index in results]
+
     def training_rows(self, process, table, sampler):
         """Accepted training rows of one table under one sampler, in run order."""
         if sampler == LATIN_HYPERCUBE:
@@ -463,9 +477,8 @@ class Flow:
 
     def print_histograms(self, errors, chosen, folder):
         """Error bins of every method under every sampler, in the terminal and as a PNG file."""
-        samplers = [name for name in (self.study.written_sampler, LATIN_HYPERCUBE, LOLA_VORONOI)
-                    if any(sampler == name for _, sampler in errors)]
-        samplers = list(dict.fromkeys(samplers))
+        judged = {sampler for _, sampler in errors}
+        samplers = [name for name in (LATIN_HYPERCUBE, LOLA_VORONOI) if name in judged]
         for sampler in samplers:
             for method in self.study.methods:
                 self.say(evaluate.histogram_text(np.array(errors[(method, sampler)]),

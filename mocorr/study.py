@@ -12,7 +12,7 @@ from pathlib import Path
 
 from .kit import CORNERS
 from .sampling import OPTIMIZATIONS
-from .transforms import DEFAULT_MENU, MenuError, check_menu
+from .transforms import DEFAULT_MENU, HYBRID_MEMBERS, MenuError, check_menu
 from .space import QUIET, WRITTEN_TEMP, WRITTEN_VDD
 from .surrogates import MARS_DEFAULTS
 
@@ -22,9 +22,8 @@ QUIET_KEYS = {"train", "faces", "spread", "spread_groups", "optimization"}
 DECK_KINDS = ("clock_arc", "comb_arc")
 CONDITION_KEYS = {"name", "process", "vdd", "temp"}
 
-# Surrogate methods; the hybrid weighs the first three
+# Surrogate methods; the hybrid weighs its members
 METHODS = ("kriging", "rbf", "mars", "mars-friedman", "hybrid")
-HYBRID_MEMBERS = ("kriging", "rbf", "mars")
 
 # Samplers of the training design; the Latin hypercube's design is the plan stage's
 LATIN_HYPERCUBE = "latin-hypercube"

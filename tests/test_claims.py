@@ -10,7 +10,7 @@ from mocorr import cli, runner
 from mocorr.claims import (ClaimsError, check_records, curve_png, least_method, method_claims, runs_saved,
                            runs_to_reach)
 from mocorr.space import Transform
-from support import stand_in
+from support import stand_in, stand_in_study
 
 BUDGETS = [100, 200, 400]
 
@@ -141,19 +141,10 @@ def bent(job, samples, folder, kit):
     return accepted, failures
 
 
-STUDY = """\
-name = "claims"
-seed = 11
-processes = ["tt"]
-cells = ["sg13g2_nand2_1"]
-methods = ["kriging", "rbf", "mars", "mars-friedman", "hybrid"]
-workers = 1
-
-[quiet]
-train = 40
-faces = 8
-spread = 12
-
+# The stand-in study with every method, both samplers on the A table and lower budgets; TOML lets the
+# tables follow its conditions
+STUDY = stand_in_study("claims", 40, 12).replace('methods = ["rbf"]', 'methods = ["kriging", "rbf", "mars", '
+                                                                        '"mars-friedman", "hybrid"]') + """
 [mars]
 pairs = 3
 
@@ -164,18 +155,6 @@ batch = 8
 
 [curve]
 budgets = { comb_arc = [40, 52] }
-
-[transforms]
-delay_scale_ps = [20]
-load_shift_ff = [0]
-slew_shift_ps = [0]
-supply_shift_v = [0.45]
-
-[[condition]]
-name = "typ_1p20V_25C"
-process = "tt"
-vdd = 1.2
-temp = 25
 """
 
 
