@@ -357,7 +357,7 @@ def lola_voronoi(dimension, budget, initial, batch, seed, simulate, monte_carlo=
         values = answer if values is None else np.vstack([values, answer])
         if say is not None:
             failed = int(np.isnan(answer).any(axis=1).sum())
-            say(f"round {number}: {len(points)} of {budget} points, {len(new)} new"
+            say(f"round {number}: {len(points)} of {budget} points, {len(new)} added to the design"
                 + (f", {failed} failed" if failed else ""))
         if len(points) >= budget:
             return Design(points, values, rounds)

@@ -11,11 +11,18 @@ from matplotlib.figure import Figure
 from matplotlib.ticker import NullFormatter, ScalarFormatter
 
 from . import evaluate
+from .records import INPUTS, load_model, read_results, response_kind, responses, training_rows
+from .stages.fit import fit_tasks
+from .stages.simulate import hypercube_runs
 from .study import HYBRID_MEMBERS, LATIN_HYPERCUBE, LOLA_VORONOI, SAMPLERS
 
 # The study's own figures, quoted as the claims that this stage measures again; they are findings here,
 # never pass marks
 PAPER = "Enhanced Metamodeling Techniques for High-Dimensional IC Design Estimation Problems"
+
+
+# Hybrid weights sum to one up to rounding
+WEIGHT_SUM_TOLERANCE = 1e-6
 
 
 class ClaimsError(ValueError):
@@ -107,7 +114,6 @@ def check_records(records, responses, methods, budgets_of):
 
 def study_stage(flow, cells, reports=Path("reports")):
     """Fit every method under both samplers at each budget of the compared tables and write the claims."""
-    from .flow import INPUTS, load_model, response_kind
     study = flow.study
     tables = compared_tables(flow, cells)
     if not tables:
@@ -117,13 +123,13 @@ def study_stage(flow, cells, reports=Path("reports")):
     folder.mkdir(parents=True, exist_ok=True)
     tasks, judged = [], []
     for process, cell, table in tables:
-        rows, _ = flow.read_results(process, table.name)
+        rows, _ = read_results(flow, process, table.name)
         held = [row for row in rows if row["group"] in study.spread_names]
         if not held:
             raise ClaimsError(f"{table.name} has no spread held-out rows; run the simulate stage first")
         held_X = np.array([[float(row[key]) for key in INPUTS] for row in held])
         budgets = study.budgets_of(table.kind)
-        adaptive = flow.training_rows(process, table.name, LOLA_VORONOI)
+        adaptive = training_rows(flow, process, table.name, LOLA_VORONOI)
         for budget in budgets:
             for sampler in SAMPLERS:
                 train = training_at(flow, process, cell, table, sampler, budget, adaptive)
@@ -131,20 +137,22 @@ def study_stage(flow, cells, reports=Path("reports")):
                 model_folder = (flow.model_folder(process, table.name, sampler) if full else
                                 folder / "models" / f"{sampler}-{budget}" / process / table.name)
                 X = np.array([[float(row[key]) for key in INPUTS] for row in train])
-                for response in flow.responses(table):
+                for response in responses(table):
                     y = np.array([float(row[response]) for row in train])
                     tasks.append((model_folder, f"{process} {table.name} {sampler} at {budget} runs", response,
                                   X, y))
                     truth = np.array([float(row[response]) for row in held])
                     judged.append((process, cell.name, table.name, sampler, budget, full, len(train), response,
                                    response_kind(response), model_folder, held_X, truth))
-    flow.fit_tasks(tasks)
+    fit_tasks(flow, tasks)
 
     # judge every method of every fit on the pooled spread groups
-    records, point_errors = [], {}
+    records, point_errors, fits = [], {}, []
     for process, cell_name, table, sampler, budget, full, points, response, kind, model_folder, held_X, truth \
             in judged:
-        choice = json.loads((model_folder / f"{response}.choice.json").read_text())
+        path = model_folder / f"{response}.choice.json"
+        choice = read_choice(path)
+        fits.append((path, table, full, choice))
         for method in study.methods:
             model = load_model(model_folder / f"{response}.{method}.joblib")
             errors = evaluate.point_errors(model.predict(held_X), truth)
@@ -157,24 +165,103 @@ def study_stage(flow, cells, reports=Path("reports")):
             if full:
                 point_errors.setdefault((method, sampler), []).extend(errors.rel.tolist())
     kinds = {table.name: table.kind for _, _, table in tables}
-    responses = sorted({(row["response"], kinds[row["table"]]) for row in records})
-    check_records(records, responses, study.methods, study.budgets_of)
-    return write_study(flow, records, point_errors, folder, reports, [name for name, _ in responses])
+    compared = sorted({(row["response"], kinds[row["table"]]) for row in records})
+    check_records(records, compared, study.methods, study.budgets_of)
+
+    # read the hybrid weights and fit times that the fits recorded
+    weights = hybrid_weights(fits) if "hybrid" in study.methods else None
+    seconds = fit_seconds(fits, study.methods)
+    return write_study(flow, records, point_errors, folder, reports, [name for name, _ in compared], weights,
+                       seconds)
+
+
+def read_choice(path):
+    """The method choice and fit record that the fit stage wrote beside the models."""
+    try:
+        choice = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise ClaimsError(f"no fit record {path}; run the fit stage first") from None
+    except (OSError, ValueError) as error:
+        raise ClaimsError(f"{path} can't be read ({error}); run the fit stage again") from None
+    if not isinstance(choice, dict) or "winner" not in choice or not isinstance(choice.get("methods"), dict):
+        raise ClaimsError(f"{path} holds no method choice and no record of each method; run the fit stage again")
+    return choice
+
+
+def recorded_number(path, value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ClaimsError(f"{path}: {name} is missing or not a finite number ({value!r})")
+    return float(value)
+
+
+def method_entry(path, choice, method):
+    entry = choice["methods"].get(method)
+    if not isinstance(entry, dict):
+        raise ClaimsError(f"{path}: no fit record of {method}")
+    return entry
+
+
+def recorded_weights(path, choice):
+    """Weight of each hybrid member, as the fit recorded it."""
+    weights = method_entry(path, choice, "hybrid").get("weights")
+    if not isinstance(weights, dict) or set(weights) != set(HYBRID_MEMBERS):
+        raise ClaimsError(f"{path}: the hybrid weights of {', '.join(HYBRID_MEMBERS)} are not recorded "
+                          f"(found {weights!r})")
+    found = {}
+    for member in HYBRID_MEMBERS:
+        value = recorded_number(path, weights[member], f"the hybrid weight of {member}")
+        if not 0.0 <= value <= 1.0:
+            raise ClaimsError(f"{path}: the hybrid weight of {member} is {value}, outside 0 to 1")
+        found[member] = value
+    total = sum(found.values())
+    if abs(total - 1.0) > WEIGHT_SUM_TOLERANCE:
+        raise ClaimsError(f"{path}: the hybrid weights sum to {total!r}, not 1")
+    return found
+
+
+def recorded_seconds(path, choice, method):
+    """Search and refit seconds of one method, as the fit recorded them."""
+    entry = method_entry(path, choice, method)
+    total = 0.0
+    for key in ("search_s", "refit_s"):
+        value = recorded_number(path, entry.get(key), f"{key} of {method}")
+        if value < 0:
+            raise ClaimsError(f"{path}: {key} of {method} is negative ({value})")
+        total += value
+    return total
+
+
+def hybrid_weights(fits):
+    """Weights of each member over every hybrid fit, at every budget under both samplers."""
+    found = {member: [] for member in HYBRID_MEMBERS}
+    for path, _, _, choice in fits:
+        for member, weight in recorded_weights(path, choice).items():
+            found[member].append(weight)
+    return found
+
+
+def fit_seconds(fits, methods):
+    """Seconds of each method for one response at the full budget, by table."""
+    found = {}
+    for path, table, full, choice in fits:
+        if full:
+            for method in methods:
+                found.setdefault(table, {}).setdefault(method, []).append(recorded_seconds(path, choice, method))
+    return found
 
 
 def training_at(flow, process, cell, table, sampler, budget, adaptive):
     """Accepted training rows of one sampler at one budget of runs."""
-    from .flow import INPUTS
     study = flow.study
     if sampler == LOLA_VORONOI:
         # take the runs that the adaptive design made first, which is its design at that budget
         return [row for row in adaptive if int(row["index"]) < budget]
     if budget == study.full_budget(table.kind):
-        return flow.training_rows(process, table.name, LATIN_HYPERCUBE)
+        return training_rows(flow, process, table.name, LATIN_HYPERCUBE)
 
     # draw a smaller hypercube from the table's own seed, with the corners and faces
     count = budget - 2 ** flow.space.dimension - study.faces
-    runs = flow.hypercube_runs(process, cell, table, count, f"study-{budget}")
+    runs = hypercube_runs(flow, process, cell, table, count, f"study-{budget}")
     return [{**dict(zip(INPUTS, map(str, point))), **{key: str(value) for key, value in values.items()}}
             for point, values in runs]
 
@@ -277,7 +364,7 @@ def curve_png(records, responses, methods, figure, path, title):
     return Path(path)
 
 
-def write_study(flow, records, point_errors, folder, reports, responses):
+def write_study(flow, records, point_errors, folder, reports, responses, weights, seconds):
     """Tables, figures and the report of the study stage."""
     study = flow.study
     methods = list(study.methods)
@@ -299,7 +386,7 @@ def write_study(flow, records, point_errors, folder, reports, responses):
               f"worst held-out error against runs, {flow.identity}")
     curve_png(records, responses, methods, "mean_pct", folder / "learning-mean.png",
               f"mean held-out error against runs, {flow.identity}")
-    text = study_report(flow, records, responses, methods, folder)
+    text = study_report(flow, records, responses, methods, folder, weights, seconds)
     (folder / "report.md").write_text(text)
     reports = Path(reports)
     reports.mkdir(parents=True, exist_ok=True)
@@ -310,15 +397,136 @@ def write_study(flow, records, point_errors, folder, reports, responses):
     return target
 
 
-def study_report(flow, records, responses, methods, folder):
+def percent(value):
+    """A whole percentage, never -0."""
+    return f"{int(round(float(value)))} %"
+
+
+def share_text(found):
+    """Median and range of the runs saved over the responses, and how many of them are bounds."""
+    if not found:
+        return "-"
+    values = sorted(share * 100 for share, _ in found)
+    bounds = sum(1 for _, kind in found if kind == "at most")
+    return (f"median {percent(np.median(values))} (from {percent(values[0])} to {percent(values[-1])}), {bounds} "
+            f"of {len(values)} {'is a bound' if bounds == 1 else 'are bounds'} reached within the lowest budget")
+
+
+def needs_text(share, kind):
+    """Runs LOLA-Voronoi needs against the Latin hypercube, as a share of the full budget."""
+    if kind == "equal":
+        return "as many"
+    amount = f"{percent(abs(share) * 100)} {'fewer' if share > 0 else 'more'}"
+    return f"at least {amount}" if kind == "at most" else amount
+
+
+def lower_error_text(records, responses):
+    """How much lower LOLA-Voronoi's worst error is at the full budget, for the chosen method."""
+    values = []
+    for response in responses:
+        budgets = budgets_of_response(records, response)
+        latin = chosen_curve(records, response, LATIN_HYPERCUBE, budgets)[-1]
+        adaptive = chosen_curve(records, response, LOLA_VORONOI, budgets)[-1]
+        if not (latin > 0 and adaptive > 0):
+            raise ClaimsError(f"{response}: a worst error at the full budget is not positive")
+        values.append((1.0 - adaptive / latin) * 100)
+    values.sort()
+    lower = sum(1 for value in values if value > 0)
+    return (f"for the chosen method of each of {len(values)} responses at the full budget, LOLA-Voronoi's worst "
+            f"error is lower than the Latin hypercube's by median {percent(np.median(values))} (from "
+            f"{percent(values[0])} to {percent(values[-1])}, negative: higher). It is lower on {lower} of "
+            f"{len(values)}.")
+
+
+def claims_lines(records, responses, methods):
+    """The claims of the study, each with what this run measured."""
+    chosen = savings(records, responses)
+    found = [(entry[3], entry[4]) for entry in chosen.values()]
+    better = sum(1 for share, _ in found if share > 0)
+    lines = ["## Claims", "",
+             "| claim of the study | measured in this run |", "|---|---|",
+             f"| adaptive sampling needs up to 64 % fewer runs than a Latin hypercube for the same error "
+             f"(Observation 2) | for the chosen method of each of {len(found)} responses, the share of the full "
+             f"budget that LOLA-Voronoi saves at the worse sampler's full-budget worst error (negative: the Latin "
+             f"hypercube saves) is {share_text(found)}. LOLA-Voronoi is better on {better} of {len(found)}. |",
+             f"| with equal runs, adaptive sampling lowers the worst error by up to 77 % (Observation 1) | "
+             f"{lower_error_text(records, responses)} |"]
+    for sampler in SAMPLERS:
+        wins, mars_ratio, hybrid_ratio = method_claims(records, responses, methods, sampler)
+        win_text = ", ".join(f"{method} {count}" for method, count in wins.items())
+        ratio = "; ".join(f"{name} {ratio_text(values)}" for name, values in mars_ratio.items()) or "MARS not fitted"
+        lines.append(f"| at low dimension Kriging and RBF are up to 1.5 times more accurate than MARS (Observation "
+                     f"4) | {sampler}, full budget, D = 4: least worst error by {win_text} of {len(responses)} "
+                     f"responses; worst error of MARS over the better of Kriging and RBF: {ratio} |")
+        lines.append(f"| the hybrid lowers the worst error up to 3 times (Observation 9, and 1.5 times at low "
+                     f"dimension in Observation 5) | {sampler}: worst error of the hybrid over its best member: "
+                     f"{ratio_text(hybrid_ratio) if hybrid_ratio else 'hybrid not fitted'} |")
+    lines.append("| \"MARS, in general, outperforms RBF and KG in high-d problems\" (Observation 6) | not measured "
+                 "at D = 4. The quiet family has four inputs (slew, load, supply and temperature), and the six-input "
+                 "droop family that would test this claim is not built yet (open item scope:study-claims). |")
+    return lines
+
+
+def savings_lines(records, responses, methods):
+    """Runs saved for each response and, over the responses, for each method."""
+    lines = ["## Runs saved for equal worst error", "",
+             "For the chosen method of each sampler, the runs at which the better sampler reaches the worse "
+             "one's worst error at the full budget, log-linear between measured budgets, as a share of the full "
+             "budget. A saving marked \"at least\" is a bound, because the better sampler was already there at "
+             "the lowest budget.", "",
+             "| response | Latin hypercube | LOLA-Voronoi | LOLA-Voronoi needs | finding |", "|---|---|---|---|---|"]
+    for response, (budgets, latin, adaptive, share, kind, text) in savings(records, responses).items():
+        lines.append(f"| {response} | {' / '.join(f'{value:.2f}' for value in latin)} % | "
+                     f"{' / '.join(f'{value:.2f}' for value in adaptive)} % | {needs_text(share, kind)} | {text} |")
+    lines += ["", "| method | LOLA-Voronoi saves, over the responses | better on |", "|---|---|---|"]
+    for method in methods:
+        found = [(entry[3], entry[4]) for entry in savings(records, responses, method).values()]
+        lines.append(f"| {method} | {share_text(found)} | {sum(1 for share, _ in found if share > 0)} of "
+                     f"{len(found)} |")
+    return lines
+
+
+def weights_lines(weights):
+    """Median and least weight of each hybrid member."""
+    lines = ["## Hybrid weights", ""]
+    if weights is None:
+        return lines + ["The study fits no hybrid."]
+    count = len(next(iter(weights.values())))
+    lines += [f"Weights of the hybrid's members over the {count} hybrid fits of the run (every budget, both "
+              f"samplers), as each fit recorded them in `RESPONSE.choice.json`.", "",
+              "| member | median | least |", "|---|---|---|"]
+    for member, values in weights.items():
+        lines.append(f"| {member} | {np.median(values):.2f} | {min(values):.2f} |")
+    return lines
+
+
+def seconds_lines(seconds, methods):
+    """Median and largest fit time of each method at the full budget, by table."""
+    tables = sorted(seconds)
+    lines = ["## Fit time at the full budget", "",
+             "Seconds that one response took to fit at the full budget, as the median and largest over the "
+             "responses of a table under both samplers. A figure is `search_s` plus `refit_s` of the method in "
+             "`RESPONSE.choice.json`, and the row of all methods adds every method of one fit. The hybrid's figure "
+             "covers its weights alone, because its members are the kriging, rbf and mars fits. The seconds are "
+             "wall-clock time in one worker, so they rise when other fits share the cores, and a reused fit keeps "
+             "the seconds of the run that made it.", "",
+             "| method | " + " | ".join(f"{table} ({len(seconds[table][methods[0]])} fits)" for table in tables) + " |",
+             "|---|" + "---|" * len(tables)]
+    rows = [(method, {table: seconds[table][method] for table in tables}) for method in methods]
+    rows.append(("all methods", {table: [sum(figures) for figures in zip(*seconds[table].values())]
+                                 for table in tables}))
+    for name, by_table in rows:
+        lines.append(f"| {name} | " + " | ".join(f"{np.median(by_table[table]):.1f} / {max(by_table[table]):.1f} s"
+                                                for table in tables) + " |")
+    return lines
+
+
+def study_report(flow, records, responses, methods, folder, weights, seconds):
     study = flow.study
     tables = sorted({row["table"] for row in records})
     held = sorted({row["held"] for row in records})
     budgets = {table: sorted({row["budget"] for row in records if row["table"] == table}) for table in tables}
     budget_text = "; ".join(f"{table}: {', '.join(map(str, counts))}" for table, counts in budgets.items())
-    chosen = savings(records, responses)
-    shares = [entry[3] for entry in chosen.values()]
-    better = sum(1 for share in shares if share > 0)
     lines = [f"# Samplers and methods of run {flow.identity}", "",
              f"Generated by `mocorr study` (mocorr/claims.py) from study `{study.name}`. It compares the Latin "
              f"hypercube with LOLA-Voronoi at equal run counts on {len(tables)} table(s), at the budgets "
@@ -326,38 +534,9 @@ def study_report(flow, records, responses, methods, folder):
              f"fitted over its transform menu at every budget and judged on the pooled spread groups "
              f"({', '.join(map(str, held))} points a table), which no fit and no adaptive step saw. A figure is the "
              f"worst relative error and, in brackets, the mean. The figures are findings of this run and are "
-             f"never pass marks. The claims quoted are those of the study \"{PAPER}\", Section V.", "",
-             "## Claims", "",
-             "| claim of the study | measured in this run |", "|---|---|"]
-    lines.append(f"| adaptive sampling needs up to 64 % fewer runs than a Latin hypercube for a given accuracy | "
-                 f"for the chosen method of each of {len(shares)} responses, LOLA-Voronoi saves "
-                 f"{ratio_text([share * 100 for share in shares])} % of the runs at the worse sampler's "
-                 f"full-budget worst error (negative: the Latin hypercube saves); LOLA-Voronoi is better on "
-                 f"{better} of {len(shares)} |")
-    for sampler in SAMPLERS:
-        wins, mars_ratio, hybrid_ratio = method_claims(records, responses, methods, sampler)
-        win_text = ", ".join(f"{method} {count}" for method, count in wins.items())
-        ratio = "; ".join(f"{name} {ratio_text(values)}" for name, values in mars_ratio.items()) or "MARS not fitted"
-        lines.append(f"| at low dimension Kriging and RBF are up to 1.5 times more accurate than MARS | "
-                     f"{sampler}, full budget, D = 4: least worst error by {win_text} of {len(responses)} "
-                     f"responses; worst error of MARS over the better of Kriging and RBF: {ratio} |")
-        lines.append(f"| the hybrid lowers the worst error up to 3 times | {sampler}: worst error of the hybrid "
-                     f"over its best member: {ratio_text(hybrid_ratio) if hybrid_ratio else 'hybrid not fitted'} |")
-
-    # runs saved for each response and each method
-    lines += ["", "## Runs saved for equal worst error", "",
-              "For the chosen method of each sampler, the runs at which the better sampler reaches the worse "
-              "one's worst error at the full budget, log-linear between measured budgets.", "",
-              "| response | Latin hypercube | LOLA-Voronoi | saved by LOLA-Voronoi | finding |", "|---|---|---|---|---|"]
-    for response, (budgets, latin, adaptive, share, kind, text) in chosen.items():
-        lines.append(f"| {response} | {' / '.join(f'{value:.2f}' for value in latin)} % | "
-                     f"{' / '.join(f'{value:.2f}' for value in adaptive)} % | {share * 100:+.0f} % | {text} |")
-    lines += ["", "| method | LOLA-Voronoi saves, over the responses | better on |", "|---|---|---|"]
-    for method in methods:
-        found = savings(records, responses, method)
-        values = [entry[3] * 100 for entry in found.values()]
-        lines.append(f"| {method} | {ratio_text(values)} % | {sum(1 for value in values if value > 0)} of "
-                     f"{len(values)} |")
+             f"never pass marks. The claims quoted are those of the study \"{PAPER}\", Section V.", ""]
+    lines += claims_lines(records, responses, methods)
+    lines += [""] + savings_lines(records, responses, methods)
 
     # worst error of every method at the full budget
     lines += ["", "## Methods at the full budget", "",
@@ -367,6 +546,8 @@ def study_report(flow, records, responses, methods, folder):
             errors = full_errors(records, response, sampler)
             lines.append(f"| {response} | {sampler} | " + " | ".join(f"{errors[method]:.2f} %" for method in methods) +
                          f" | {least_method(errors, methods)} |")
+    lines += [""] + weights_lines(weights)
+    lines += [""] + seconds_lines(seconds, methods)
 
     # learning curves
     lines += ["", "## Learning curves", "",

@@ -14,8 +14,9 @@ BUILD_HELP = "root of the build folders; a study builds in BUILD/STUDY and share
 
 def accuracy_check(flow, pending_path):
     """Compare the run's misses with the pending list; return the problems."""
-    from .flow import LIBERTY_COMMAND, arc_passes_at, changed_fits, spread_of
-    summary = flow.verdicts()
+    from .stages.write import LIBERTY_COMMAND, changed_fits, read_written
+    from .verdicts import arc_passes_at, read_verdicts, spread_of
+    summary = read_verdicts(flow.evaluate_folder / "verdicts.json")
     misses = {key: arc["worst"] for key, arc in summary["arcs"].items() if not arc["passes"]}
     for key, arc in summary["arcs"].items():
         if not arc["passes"]:
@@ -29,7 +30,7 @@ def accuracy_check(flow, pending_path):
 
     # an arc written at a condition must pass there
     written = []
-    for condition, entry in flow.read_written().items():
+    for condition, entry in read_written(flow.written_path).items():
         cells = set(entry["cells"])
         for key, arc in summary["arcs"].items():
             if arc["cell"] not in cells:
@@ -55,13 +56,13 @@ def accuracy_check(flow, pending_path):
 
 def signoff_compare(flow, cells, report):
     """Print each point's own and signoff's ngspice figure; fail past the simulator's share."""
-    from .flow import SIMULATOR_SHARE
-    from .flow import WRITE_STAGE
-    written = {cell for entry in flow.read_written().values() if entry["written_by"] == WRITE_STAGE
+    from .compare import SIMULATOR_SHARE, compare_signoff
+    from .stages.write import WRITE_STAGE, read_written
+    written = {cell for entry in read_written(flow.written_path).values() if entry["written_by"] == WRITE_STAGE
                for cell in entry["cells"]}
     if not written:
         raise ValueError(f"{flow.written_path} holds no cell of the write stage; run the write stage first")
-    rows = flow.compare_signoff([cell for cell in cells if cell.name in written], report)
+    rows = compare_signoff(flow, [cell for cell in cells if cell.name in written], report)
     worst = 0.0
     for cell, corner, label, group, slew, load, own, theirs, difference in rows:
         worst = max(worst, abs(difference))
@@ -85,7 +86,8 @@ def closing_summary(flow, stages, seconds):
     if flow.study_report:
         print(f"  study report: {flow.study_report}, learning curves and histograms in {flow.build / 'study'}")
     if "write" in stages:
-        libraries = flow.read_written()
+        from .stages.write import read_written
+        libraries = read_written(flow.written_path)
         for name, entry in libraries.items():
             left = f", left out {', '.join(entry['left_out'])}" if entry["left_out"] else ""
             print(f"  library: {flow.lib_folder / entry['library']} ({entry['written_by']}, run {entry['run']}), "

@@ -79,8 +79,10 @@ def test_rounds_and_last_batch_cut():
     assert np.bincount(design.rounds).tolist() == [20, 8, 8, 3]
     assert design.values.shape == (39, 1)
     assert np.array_equal(design.values, bend(design.points))
-    assert lines == ["round 0: 20 of 39 points, 20 new", "round 1: 28 of 39 points, 8 new",
-                     "round 2: 36 of 39 points, 8 new", "round 3: 39 of 39 points, 3 new"]
+    assert lines == ["round 0: 20 of 39 points, 20 added to the design",
+                     "round 1: 28 of 39 points, 8 added to the design",
+                     "round 2: 36 of 39 points, 8 added to the design",
+                     "round 3: 39 of 39 points, 3 added to the design"]
 
 
 def test_argument_errors():

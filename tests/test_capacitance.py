@@ -15,6 +15,7 @@ from mocorr import kit as kitmod
 from mocorr.capacitance import (CapacitanceError, Row, acting_states, every_state, measure_states, spread,
                                 state_table, summarise)
 from mocorr.flow import Flow
+from mocorr.stages import write as write_stage
 
 AC_DECK = Path(__file__).parent / "cases" / "check_pin_cap_ac.sp"
 PAIR = Path(__file__).parent / "cases" / "check_cap_pair.sp"
@@ -273,7 +274,7 @@ def test_measure_shares_flow_cache(kit, tmp_path):
                                SimpleNamespace(name="Y", direction="output", function="A*B")]))
     condition = SimpleNamespace(name="tt_1p20V_25C", process="tt", vdd=1.2, temp=25.0)
     cache = runner.Cache(tmp_path / "cache", "check")
-    measured, _ = Flow(study.load("ci"), tmp_path, kit).pin_capacitance(cell, condition, cache)
+    measured, _ = write_stage.pin_capacitance(Flow(study.load("ci"), tmp_path, kit), cell, condition, cache)
 
     # clear the run folders, so that any run measure_states makes shows
     shutil.rmtree(tmp_path / "runs")

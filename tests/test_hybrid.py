@@ -375,31 +375,95 @@ def test_predict_and_refit_frozen():
     np.testing.assert_array_equal(hybrid.predict(X), before)
 
 
-def test_real_members():
-    print("checking a hybrid of RBF and Kriging response models on a delay")
+def real_delay_ps(points):
+    slew, load, vdd, temp = np.asarray(points).T
+    return 9.0 * slew**0.25 * load**0.6 * vdd**-1.5 * (1 + 0.0015 * (temp - 25.0))
+
+
+@pytest.fixture(scope="module")
+def real_fit():
     space = Space()
-
-    def delay_ps(points):
-        slew, load, vdd, temp = np.asarray(points).T
-        return 9.0 * slew**0.25 * load**0.6 * vdd**-1.5 * (1 + 0.0015 * (temp - 25.0))
-
     points = space.from_unit(qmc.LatinHypercube(d=space.dimension, seed=2).random(48))
     held = space.from_unit(qmc.LatinHypercube(d=space.dimension, seed=9).random(40))
-    values = delay_ps(points)
+    values = real_delay_ps(points)
     start = time.perf_counter()
     members = {method: ResponseModel(method, "delay", space, seed=4, restarts=1).fit(points, values)
                for method in ("rbf", "kriging")}
     hybrid = Hybrid(members).fit(points, values)
-    print(f"  weights {hybrid.weights} in {time.perf_counter() - start:.2f} s")
-    assert sum(hybrid.weights.values()) == pytest.approx(1.0, abs=1e-12)
+    print(f"\n  weights {hybrid.weights} in {time.perf_counter() - start:.2f} s")
+    return members, hybrid, held, values.size
 
-    # a convex sum is never worse than its worst member
-    truth_held = delay_ps(held)
-    spread = {name: np.sqrt(np.mean(((member.predict(held) - truth_held) / write_scale(truth_held)) ** 2))
-              for name, member in members.items()}
-    mixed = np.sqrt(np.mean(((hybrid.predict(held) - truth_held) / write_scale(truth_held)) ** 2))
-    print(f"  held-out scaled RMS {spread}, hybrid {mixed:.4f}")
-    assert mixed <= max(spread.values()) + 1e-12
+
+def scaled_rms(predicted, truth):
+    return float(np.sqrt(np.mean(((predicted - truth) / write_scale(truth)) ** 2)))
+
+
+def near_best_bound(spread, hybrid, count):
+    """Largest held-out scaled RMS a hybrid fitted on count points may have, given the RMS of each member."""
+    values = np.array(list(spread.values()), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError(f"member RMS values must be present and finite, got {spread}")
+
+    # Allow the best member's RMS times 1 + 1 / sqrt(2 n), n being the rows the weights are solved on
+    # (36 of 48). The weights minimise the out-of-fold error of those n rows, and an RMS over n rows is
+    # known only to a relative standard error of about 1 / sqrt(2 n), so within it the weights' own data
+    # can't tell a mix from the best member.
+    weighted = int(round(hybrid.share * count))
+    return float(values.min()) * (1.0 + 1.0 / np.sqrt(2.0 * weighted))
+
+
+def near_best(hybrid, members, held, count):
+    """(hybrid RMS, RMS of each member, bound) on the held-out points."""
+    truth = real_delay_ps(held)
+    spread = {name: scaled_rms(member.predict(held), truth) for name, member in members.items()}
+    return scaled_rms(hybrid.predict(held), truth), spread, near_best_bound(spread, hybrid, count)
+
+
+@pytest.mark.xfail(strict=True, reason="miss: the hybrid puts 0.13 of its weight on RBF and its held-out scaled "
+                                       "RMS is 0.204, Kriging's 0.169 and RBF's 0.590, above the bound of 0.189 "
+                                       "(Kriging's times 1 + 1 / sqrt(72))")
+def test_real_members(real_fit):
+    print("checking a hybrid of RBF and Kriging response models on a delay is near its best member")
+    members, hybrid, held, count = real_fit
+    assert sum(hybrid.weights.values()) == pytest.approx(1.0, abs=1e-12)
+    mixed, spread, bound = near_best(hybrid, members, held, count)
+    print(f"  held-out scaled RMS {spread}, hybrid {mixed:.4f}, bound {bound:.4f}")
+    assert mixed <= bound
+
+
+@pytest.mark.parametrize("order", [("rbf", "kriging"), ("kriging", "rbf")])
+def test_near_best_rejects_fixed_weights(real_fit, order):
+    print(f"checking fixed weights on the worse member through the near-best comparison, members {order}")
+    members, fitted, held, count = real_fit
+    members = {name: members[name] for name in order}
+    truth = real_delay_ps(held)
+    spread = {name: scaled_rms(member.predict(held), truth) for name, member in members.items()}
+    worse = max(spread, key=spread.get)
+    better = min(spread, key=spread.get)
+    assert worse != better
+    accepted = []
+    for weight in (0.0, 0.3, 0.5, 0.7, 1.0):
+        fixed = Hybrid(members, share=fitted.share)
+        fixed.weights = {worse: weight, better: 1.0 - weight}
+        mixed, _, bound = near_best(fixed, members, held, count)
+        print(f"  {weight:.1f} on {worse}: RMS {mixed:.4f} against {bound:.4f}")
+        if mixed <= bound:
+            accepted.append(weight)
+    assert accepted == [0.0]
+
+
+def test_near_best_bound_by_hand():
+    print("checking the near-best bound with the best member first and last, and garbled RMS values")
+    hybrid = Hybrid({"a": Fixed(np.zeros(2)), "b": Fixed(np.zeros(2))})
+
+    # 48 points leave 36 for the weights and 80 leave 60
+    for spread in ({"a": 0.2, "b": 0.5}, {"a": 0.5, "b": 0.2}):
+        assert near_best_bound(spread, hybrid, 48) == pytest.approx(0.2 * (1.0 + 1.0 / np.sqrt(72.0)), rel=1e-15)
+        assert near_best_bound(spread, hybrid, 80) == pytest.approx(0.2 * (1.0 + 1.0 / np.sqrt(120.0)), rel=1e-15)
+    for spread in ({}, {"a": np.nan, "b": 0.2}, {"a": 0.2, "b": np.nan}, {"a": 0.2, "b": np.inf}):
+        print(f"  {spread}")
+        with pytest.raises(ValueError, match="present and finite"):
+            near_best_bound(spread, hybrid, 48)
 
 
 # Seeds

@@ -59,6 +59,14 @@ def test_extrapolated_temperature_is_marked(built, capsys, temp):
     assert "lies outside the characterised range of -40 C to 125 C" in text
     assert "This library is an extrapolation" in report
 
+    # every arc row says that its measured word claims nothing
+    rows = [line for line in report.splitlines() if line.count(" | ") == 3 and "judged" not in line]
+    arcs = [line for line in rows if line.startswith(("| sg13g2_nand2_1 | A-Y |", "| sg13g2_nand2_1 | B-Y |"))]
+    print("\n".join(f"  {line}" for line in arcs))
+    assert len(arcs) == 2
+    assert all(" | pass (extrapolated, not claimed) | " in line for line in arcs)
+    assert "| cell | arc | measured word, no accuracy claimed | worst at this condition |" in report
+
 
 @pytest.mark.parametrize("options, message", [
     (["--vdd", "1.66", "--temp", "25"], "supply 1.66 V lies outside the written range 0.8 to 1.65 V"),

@@ -407,16 +407,29 @@ def test_forward_pass_stops_at_max_pairs(pairs):
     assert np.all(np.diff(model.forward_rss) <= 0)
 
 
-def test_fit_time():
-    print("measuring default fits in 4-D")
-    for count in (300, 1000):
-        X = unit_points(count, 4, seed=41)
-        y = np.log(1.0 + X[:, 0]) * (0.3 + X[:, 1]) + np.sin(2.0 * X[:, 2]) + 0.2 * X[:, 3]
-        MARS().fit(X, y)
-        times = []
-        for _ in range(5):
-            start = time.perf_counter()
-            model = MARS().fit(X, y)
-            times.append(time.perf_counter() - start)
-        print(f"  {count} points: median {1e3 * np.median(times):.1f} ms, {len(model.terms)} terms")
-        assert len(model.forward_rss) - 1 <= 9
+def smooth(points):
+    return np.log(1.0 + points[:, 0]) * (0.3 + points[:, 1]) + np.sin(2.0 * points[:, 2]) + 0.2 * points[:, 3]
+
+
+@pytest.mark.parametrize("count", [300, 1000])
+def test_default_fit_accuracy_and_time(count):
+    print(f"checking the held-out error of default fits on a smooth 4-D function, {count} points, and timing them")
+    X = unit_points(count, 4, seed=41)
+    y = smooth(X)
+    MARS().fit(X, y)
+    times = []
+    for _ in range(5):
+        start = time.perf_counter()
+        model = MARS().fit(X, y)
+        times.append(time.perf_counter() - start)
+    spread = float(np.std(smooth(np.random.default_rng(99).random((500, 4)))))
+    error = held_out_rms(model, smooth, 4)
+    print(f"  {count} points: median {1e3 * np.median(times):.1f} ms, {len(model.terms)} terms, "
+          f"held-out rms {error:.2e} ({100 * error / spread:.2f} % of the spread)")
+
+    # Hold the error to 5 % of the spread, as for the product; a fit stopped at six pairs misses it
+    assert error < 0.05 * spread
+    short = MARS(max_pairs=6).fit(X, y)
+    short_error = held_out_rms(short, smooth, 4)
+    print(f"  six pairs: {len(short.terms)} terms, held-out rms {100 * short_error / spread:.2f} % of the spread")
+    assert short_error >= 0.05 * spread

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.stats import qmc
 
-from mocorr.flow import fit_key
+from mocorr.stages.fit import fit_key
 from mocorr.space import Space
 from mocorr.surrogates import HybridModel, ResponseModel, choose_method
 from mocorr.transforms import check_menu, fit_with_menu

@@ -25,7 +25,7 @@ def test_every_folder_is_declared():
     print("checking pyproject.toml declares every folder of mocorr and its data files")
     setuptools = tomllib.loads((ROOT / "pyproject.toml").read_text())["tool"]["setuptools"]
     shipped = shipped_files()
-    assert {"mocorr", "mocorr.decks", "mocorr.studies"} <= set(shipped)
+    assert {"mocorr", "mocorr.decks", "mocorr.stages", "mocorr.studies"} <= set(shipped)
     for package, paths in shipped.items():
         assert package in setuptools["packages"], f"{package} is not in the packages of pyproject.toml"
         patterns = setuptools.get("package-data", {}).get(package, [])

@@ -8,7 +8,7 @@ import pytest
 
 from mocorr import catalogue, decks, runner
 from mocorr import kit as kitmod
-from mocorr.flow import CAP_SLEW_PS, Flow
+from mocorr.stages.write import CAP_SLEW_PS, pin_capacitance
 
 CAP_CELL = Path(__file__).parent / "cases" / "check_cap_cell.sp"
 EXPECTED_FF = 7.0
@@ -109,7 +109,7 @@ def test_cap_cell(tmp_path):
                                SimpleNamespace(name="Y", direction="output", function="A")]))
     condition = SimpleNamespace(name="tt_1p20V_25C", process="tt", vdd=VDD, temp=TEMP)
     cache = runner.Cache(tmp_path / "cache", "check_cap_cell")
-    measured, tables = Flow.pin_capacitance(flow, cell, condition, cache)
+    measured, tables = pin_capacitance(flow, cell, condition, cache)
     rise, fall = measured["A"].rise, measured["A"].fall
     print(f"  flow: rise {rise:.5g} fF, fall {fall:.5g} fF")
     print(tables[0])

@@ -6,7 +6,8 @@ import pytest
 
 from mocorr import decks, runner
 from mocorr import kit as kitmod
-from mocorr.flow import FlowError, check_failure_share
+from mocorr.records import FlowError
+from mocorr.stages.simulate import check_failure_share
 
 ABORT_DECK = Path(__file__).parent / "cases" / "flow_abort_arc.sp"
 

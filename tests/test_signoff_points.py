@@ -8,7 +8,11 @@ import pytest
 from mocorr import cli
 from mocorr import kit as kitmod
 from mocorr.evaluate import judge
-from mocorr.flow import condition_record, Flow, FlowError, read_written, signoff_points
+from mocorr import compare
+from mocorr.compare import signoff_points
+from mocorr.flow import Flow, FlowError
+from mocorr.records import condition_record
+from mocorr.stages import evaluate as evaluate_stage
 from mocorr.study import load
 
 CELL = "sg13g2_dfrbp_1"
@@ -154,7 +158,7 @@ def written_list(cells, stage="write stage"):
     return {"study": "ci", "libraries": {CORNER: entry}}
 
 
-def compare_flow(tmp_path, rows, written=None):
+def compare_flow(tmp_path, monkeypatch, rows, written=None):
     lib = tmp_path / "lib"
     lib.mkdir(exist_ok=True)
     path = lib / "written.json"
@@ -162,12 +166,12 @@ def compare_flow(tmp_path, rows, written=None):
         path.write_text(json.dumps(written))
     seen = {}
 
-    def compare_signoff(cells, report_path):
+    def compare_signoff(flow, cells, report_path):
         seen["cells"] = [cell.name for cell in cells]
         return rows
 
-    return SimpleNamespace(build=tmp_path, compare_signoff=compare_signoff, written_path=path,
-                           read_written=lambda: read_written(path)), seen
+    monkeypatch.setattr(compare, "compare_signoff", compare_signoff)
+    return SimpleNamespace(build=tmp_path, written_path=path), seen
 
 
 def row(difference, group="cell_rise"):
@@ -182,8 +186,8 @@ def row(difference, group="cell_rise"):
     ((-0.005, -0.0099), 0),
     ((0.01, -0.01), 0),
 ])
-def test_compare_verdict(tmp_path, capsys, differences, verdict):
-    flow, seen = compare_flow(tmp_path, [row(differences[0]), row(differences[1], "fall_transition")],
+def test_compare_verdict(tmp_path, monkeypatch, capsys, differences, verdict):
+    flow, seen = compare_flow(tmp_path, monkeypatch, [row(differences[0]), row(differences[1], "fall_transition")],
                               written_list([CELL]))
     cells = [SimpleNamespace(name=CELL), SimpleNamespace(name="sg13g2_nand2_1")]
     assert cli.signoff_compare(flow, cells, "report.json") == verdict
@@ -197,9 +201,9 @@ def test_compare_verdict(tmp_path, capsys, differences, verdict):
     assert seen["cells"] == [CELL]
 
 
-def test_compare_needs_written(tmp_path):
+def test_compare_needs_written(tmp_path, monkeypatch):
     print("checking the compare command fails without written.json or with a garbled one")
-    flow, _ = compare_flow(tmp_path, [row(0.0)])
+    flow, _ = compare_flow(tmp_path, monkeypatch, [row(0.0)])
     with pytest.raises(ValueError, match="run the write stage first"):
         cli.signoff_compare(flow, [SimpleNamespace(name=CELL)], "report.json")
     (tmp_path / "lib" / "written.json").write_text("{garbled")
@@ -207,9 +211,9 @@ def test_compare_needs_written(tmp_path):
         cli.signoff_compare(flow, [SimpleNamespace(name=CELL)], "report.json")
 
 
-def test_compare_skips_requested_libraries(tmp_path):
+def test_compare_skips_requested_libraries(tmp_path, monkeypatch):
     print("checking the compare command needs a library of the write stage, not one of mocorr liberty")
-    flow, _ = compare_flow(tmp_path, [row(0.0)], written_list([CELL], "mocorr liberty"))
+    flow, _ = compare_flow(tmp_path, monkeypatch, [row(0.0)], written_list([CELL], "mocorr liberty"))
     with pytest.raises(ValueError, match="holds no cell of the write stage"):
         cli.signoff_compare(flow, [SimpleNamespace(name=CELL)], "report.json")
 
@@ -217,9 +221,9 @@ def test_compare_skips_requested_libraries(tmp_path):
 @pytest.mark.parametrize("written", [[CELL], {CORNER: 5}, {"libraries": {CORNER: [CELL]}},
                                      {"libraries": {CORNER: {**written_list([CELL])["libraries"][CORNER],
                                                              "written_by": "by hand"}}}])
-def test_compare_written_wrong_shape(tmp_path, written):
+def test_compare_written_wrong_shape(tmp_path, monkeypatch, written):
     print(f"checking written.json holding {written} fails")
-    flow, _ = compare_flow(tmp_path, [row(0.0)], written)
+    flow, _ = compare_flow(tmp_path, monkeypatch, [row(0.0)], written)
     with pytest.raises(FlowError, match="written.json"):
         cli.signoff_compare(flow, [SimpleNamespace(name=CELL)], "report.json")
 
@@ -254,13 +258,13 @@ def test_compare_report_problems(flow, tmp_path):
     garbled = tmp_path / "garbled.json"
     garbled.write_text('{"checks": ')
     with pytest.raises(FlowError, match="can't be read"):
-        flow.compare_signoff(cells, garbled)
+        compare.compare_signoff(flow, cells, garbled)
     with pytest.raises(FlowError, match="can't be read"):
-        flow.compare_signoff(cells, tmp_path / "noreport.json")
+        compare.compare_signoff(flow, cells, tmp_path / "noreport.json")
     other = tmp_path / "other.json"
     other.write_text(json.dumps(report(item("delay/CLK-Q/rise", cell="sg13g2_dfrbp_2"))))
     with pytest.raises(FlowError, match="no delay or slew item"):
-        flow.compare_signoff(cells, other)
+        compare.compare_signoff(flow, cells, other)
 
 
 def judged(flow, arcs):
@@ -370,7 +374,7 @@ def test_report_table(flow):
                "conditions": {"typ_1p20V_25C": {}}}
     transforms = {(rise, "kriging", "latin-hypercube"): "log(load + 4 fF)"}
     flow.study.spread_groups = 2
-    lines = flow.report(verdicts, chosen, summary, transforms).splitlines()
+    lines = evaluate_stage.report(flow, verdicts, chosen, summary, transforms).splitlines()
     for line in lines:
         if line.startswith("| sg13g2") or line.startswith("| arc"):
             print(f"  {line}")

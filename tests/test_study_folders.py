@@ -10,7 +10,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from mocorr import cli, runner
-from mocorr.flow import fit_key, reusable
+from mocorr.stages.fit import fit_key, reusable
 from mocorr.transforms import DEFAULT_MENU
 from support import stand_in, stand_in_study
 
@@ -83,7 +83,7 @@ def test_unchanged_run_refits_nothing(tmp_path, simulated, capsys):
     with capsys.disabled():
         print("checking a second fit of unchanged rows reuses every response")
     assert "fitting 0 of 8 responses" in out and "8 reused" in out
-    assert out.count("reused, training rows, methods and menu unchanged") == 8
+    assert out.count("reused, training rows, methods, menu and fitting code unchanged") == 8
 
 
 @pytest.mark.parametrize("column, refitted", [
@@ -108,7 +108,7 @@ def test_changed_row_refits_its_table(tmp_path, simulated, capsys, column, refit
     with capsys.disabled():
         print(f"checking a changed {column} refits {', '.join(fitted)} alone")
     assert fitted == refitted
-    assert out.count("reused, training rows, methods and menu unchanged") == 8 - len(refitted)
+    assert out.count("reused, training rows, methods, menu and fitting code unchanged") == 8 - len(refitted)
 
     # the library of the old fit no longer stands until it is written again
     listed = tmp_path / "pending"

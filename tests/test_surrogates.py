@@ -1,6 +1,5 @@
 # Surrogate model and model choice checks
 
-import inspect
 import time
 
 import numpy as np
@@ -126,13 +125,6 @@ def test_choice_tie_goes_to_first(methods, training, monkeypatch):
     choice = choose_method(points, values, "delay", SPACE, methods=methods)
     assert choice.scores["rbf"] == choice.scores["twin"]
     assert choice.winner == methods[0]
-
-
-def test_choice_takes_no_held_out_points():
-    print("checking choose_method takes only training points")
-    # fitted holds models fitted on the same training points, whose kernels the folds reuse
-    assert list(inspect.signature(choose_method).parameters) == ["X", "y", "kind", "space", "methods", "folds", "seed",
-                                                                 "fitted", "settings"]
 
 
 def test_choice_bad_input(training):

@@ -1,7 +1,7 @@
 # Worst verdict of an arc
 
 from mocorr.evaluate import judge
-from mocorr.flow import worst_text
+from mocorr.verdicts import worst_text
 
 
 def verdict(response, error_ps, truth_ps=100.0, failed=0):

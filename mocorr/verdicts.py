@@ -1,0 +1,124 @@
+# Arc verdicts of the evaluate stage
+
+from pathlib import Path
+
+from . import evaluate
+from .records import FlowError, read_record
+
+VERDICT_FIELDS = {"passes", "verdict", "worst", "cell", "arc", "process", "groups", "responses"}
+
+
+def read_verdicts(path):
+    """The evaluate stage's summary, refusing an arc record that lacks a field."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"no verdicts {path}; run the evaluate stage first")
+    summary, arcs = read_record(path, "arcs", "")
+    for key, arc in arcs.items():
+        missing = VERDICT_FIELDS - set(arc)
+        if missing:
+            raise FlowError(f"{path}: arc {key} lacks {', '.join(sorted(missing))}; run the evaluate stage "
+                            f"again")
+    return summary
+
+
+def worst_verdict(verdicts):
+    """The verdict with the most failed samples, then the largest error against the bound."""
+    def ratio(verdict):
+        bound = max(evaluate.SPEC_REL * abs(verdict.worst_truth), evaluate.SPEC_ABS_PS)
+        return verdict.failed, abs(verdict.worst_pred - verdict.worst_truth) / bound
+    return max(verdicts, key=ratio)
+
+
+def worst_text(verdicts):
+    worst = worst_verdict(verdicts)
+    return (f"worst {worst.worst_rel * 100:.2f} %, largest error {worst.worst_abs_ps:.2f} ps, on "
+            f"{worst.response} {worst.group}, {worst.failed} failed samples")
+
+
+def short_text(verdicts):
+    worst = worst_verdict(verdicts)
+    failed = f", {worst.failed} failed" if worst.failed else ""
+    return (f"{worst.worst_rel * 100:.2f} % ({worst.worst_abs_ps:.2f} ps) on "
+            f"{worst.response.split('/')[-1]}{failed}")
+
+
+def response_figures(verdicts):
+    """Word and worst figure of each response on each held-out group."""
+    responses = {}
+    for verdict in verdicts:
+        failed = f", {verdict.failed} failed" if verdict.failed else ""
+        responses.setdefault(verdict.response.split("/")[-1], {})[verdict.group] = {
+            "verdict": verdict.label, "figure": f"{verdict.worst_rel * 100:.2f} % ({verdict.worst_abs_ps:.2f} ps)"
+                                                f"{failed}"}
+    return responses
+
+
+def group_summary(verdicts):
+    return {"passes": evaluate.arc_passes(verdicts), "verdict": evaluate.combined_word(v.label for v in verdicts),
+            "worst": worst_text(verdicts), "short": short_text(verdicts)}
+
+
+def arc_summary(cell_name, label, process, verdicts):
+    """Verdict of an arc over all its held-out groups, and over each group alone."""
+    by_group = {}
+    for verdict in verdicts:
+        by_group.setdefault(verdict.group, []).append(verdict)
+    groups = {group: group_summary(members) for group, members in by_group.items()}
+    return {"passes": evaluate.arc_passes(verdicts), "verdict": evaluate.combined_word(v.label for v in verdicts),
+            "worst": worst_text(verdicts), "cell": cell_name, "arc": label, "process": process, "groups": groups,
+            "responses": response_figures(verdicts),
+            "conditions": [group.split(":", 1)[1] for group in groups if group.startswith("condition:")]}
+
+
+def group_order(names):
+    return sorted(names, key=lambda name: (not name.startswith("spread"), name))
+
+
+def groups_text(groups):
+    """Worst figure of each held-out group, the spread groups first."""
+    return "; ".join(f"{name} {groups[name]['verdict']} {groups[name].get('short', groups[name]['worst'])}"
+                     for name in group_order(groups))
+
+
+def blame_text(responses, groups):
+    """Every response that keeps an arc out on the given groups, with its word and worst figure there."""
+    blamed = []
+    for response, by_group in responses.items():
+        judged = {name: entry for name, entry in by_group.items() if name in groups}
+        if not judged:
+            continue
+        word = evaluate.combined_word(entry["verdict"] for entry in judged.values())
+        if word == "pass":
+            continue
+        worst = [name for name in group_order(judged) if judged[name]["verdict"] == word]
+        figures = ", ".join(f"{judged[name]['figure']} on {name}" for name in worst)
+        blamed.append(f"{response} {word} {figures}")
+    return "; ".join(blamed)
+
+
+def spread_of(arc):
+    """The spread groups of an arc, which decide it at every condition."""
+    groups = arc.get("groups")
+    spread = {name: entry for name, entry in (groups if isinstance(groups, dict) else {}).items()
+              if name == "spread" or name.startswith("spread-")}
+    if not spread:
+        raise FlowError(f"{arc.get('cell')} {arc.get('arc')} has no spread verdict")
+    return spread
+
+
+def judged_at(arc, condition):
+    """The spread groups and the condition's own group of an arc, which decide it there."""
+    groups = arc.get("groups")
+    if not isinstance(groups, dict) or f"condition:{condition}" not in groups:
+        raise FlowError(f"{arc.get('cell')} {arc.get('arc')} was not judged at {condition}")
+    return {**spread_of(arc), f"condition:{condition}": groups[f"condition:{condition}"]}
+
+
+def arc_passes_at(arc, condition):
+    """An arc passes at a condition when every spread group and that condition's group pass."""
+    return all(entry["passes"] for entry in judged_at(arc, condition).values())
+
+
+def arc_word_at(arc, condition):
+    return evaluate.combined_word(entry["verdict"] for entry in judged_at(arc, condition).values())
