@@ -1,15 +1,72 @@
 # Mocorr command line
 
 import argparse
+import signal
 import sys
+import threading
 import time
 from pathlib import Path
 
-from . import pending
+from . import pending, runner
 from .study import load
 
 STAGES = ("catalogue", "plan", "simulate", "fit", "evaluate", "write", "study")
 BUILD_HELP = "root of the build folders; a study builds in BUILD/STUDY and shares BUILD/cache"
+STUDY_HELP = "shipped study name or a TOML path (default: daily)"
+REPORTS_HELP = "folder of the study report study-RUN.md (default: BUILD/STUDY/reports)"
+
+
+class Stopped(BaseException):
+    """SIGINT or SIGTERM arrived; a BaseException, so that no handler of Exception in the flow takes it."""
+
+    def __init__(self, number):
+        super().__init__(number)
+        self.number = number
+
+
+class SignalStop:
+    """Raise Stopped in the main thread on the first SIGINT or SIGTERM, once armed."""
+
+    def __init__(self):
+        self.number = None
+        self.armed = False
+        self.halted = []
+        self.previous = {}
+        if threading.current_thread() is threading.main_thread():
+            for number in (signal.SIGINT, signal.SIGTERM):
+                self.previous[number] = signal.signal(number, self.handle)
+
+    def handle(self, number, frame):
+        # ignore a second signal, so that a second Ctrl-C does not break off the clean-up
+        if self.number is not None:
+            return
+        self.number = number
+        self.halted = runner.halt_runs()
+        if self.armed:
+            raise Stopped(number)
+
+    def arm(self):
+        # raise now for a signal that came while the flow was being imported
+        self.armed = True
+        if self.number is not None:
+            raise Stopped(self.number)
+
+    def restore(self):
+        self.armed = False
+        for number, handler in self.previous.items():
+            signal.signal(number, signal.SIG_DFL if handler is None else handler)
+
+
+def stopped(stop, number, where, cache):
+    """End the workers and their ngspice runs, say what was kept and return the exit code of the signal."""
+    stop.number = number
+    runner.end_workers(stop.halted or runner.halt_runs())
+    if sys.stdout.isatty():
+        print(flush=True)
+    print(f"mocorr: stopped by {signal.Signals(number).name} {where}. {cache} keeps every finished ngspice run, "
+          f"so a rerun starts where this one stopped, and every file finished before the stop is kept.",
+          file=sys.stderr, flush=True)
+    return 128 + number
 
 
 def accuracy_check(flow, pending_path):
@@ -102,19 +159,18 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     for name in STAGES + ("run",):
         command = commands.add_parser(name, help=f"the {name} stage" if name != "run" else "every stage")
-        command.add_argument("--study", default="daily", help="shipped study name or a TOML path")
+        command.add_argument("--study", default="daily", help=STUDY_HELP)
         command.add_argument("--build", default="build", help=BUILD_HELP)
         command.add_argument("--cells", nargs="+", help="only these cells of the study")
         if name in ("study", "run"):
-            command.add_argument("--reports", default="reports", help="folder of the study report "
-                                                                        "(study-RUN.md)")
+            command.add_argument("--reports", default=None, help=REPORTS_HELP)
     check = commands.add_parser("accuracy", help="compare held-out misses with signoff/pending")
-    check.add_argument("--study", default="daily")
+    check.add_argument("--study", default="daily", help=STUDY_HELP)
     check.add_argument("--build", default="build", help=BUILD_HELP)
     check.add_argument("--pending", default="signoff/pending")
     check.add_argument("--cells", nargs="+", help="only these cells of the study")
     compare = commands.add_parser("signoff-compare", help="compare one point of each written arc with signoff's ngspice")
-    compare.add_argument("--study", default="daily")
+    compare.add_argument("--study", default="daily", help=STUDY_HELP)
     compare.add_argument("--build", default="build", help=BUILD_HELP)
     compare.add_argument("--cells", nargs="+", help="only these cells of the study")
     compare.add_argument("--report", default="build/signoff/mocorr/report.json")
@@ -124,21 +180,24 @@ def main(argv=None):
     request.add_argument("--process", default="tt", help="process corner")
     request.add_argument("--name", help="condition and library name (default like tt_1p55V_m20C)")
     request.add_argument("--kit", default=None, help="process kit (this release: ihp-sg13g2)")
-    request.add_argument("--study", default="daily")
+    request.add_argument("--study", default="daily", help=STUDY_HELP)
     request.add_argument("--build", default="build", help=BUILD_HELP)
     request.add_argument("--cells", nargs="+", help="only these cells of the study")
     curve = commands.add_parser("curve", help="learning curve of training budgets on the study's held-out groups")
     curve.add_argument("--budgets", type=int, nargs="+", required=True, help="Latin hypercube points a table")
     curve.add_argument("--kinds", nargs="+", help="only tables of these deck kinds (clock_arc, comb_arc)")
-    curve.add_argument("--study", default="daily")
+    curve.add_argument("--study", default="daily", help=STUDY_HELP)
     curve.add_argument("--build", default="build", help=BUILD_HELP)
     curve.add_argument("--cells", nargs="+", help="only these cells of the study")
     arguments = parser.parse_args(argv)
+    stop = SignalStop()
+    where = f"in mocorr {arguments.command}"
 
     from .flow import Flow, FlowError
     from .kit import KitError, find_kit
     from .study import StudyError, requested
     try:
+        stop.arm()
         study = load(arguments.study)
         if arguments.cells:
             unknown = set(arguments.cells) - set(study.cells)
@@ -185,13 +244,15 @@ def main(argv=None):
         begin = time.time()
         for stage in stages:
             start = time.time()
+            where = f"in the {stage} stage"
             print(f"mocorr: {stage}")
             if stage == "study":
                 from .claims import compared_tables, study_stage
                 if arguments.command == "run" and not compared_tables(flow, cells):
                     print("mocorr: study skipped, no selected table is designed by both samplers")
                     continue
-                flow.study_report = study_stage(flow, cells, Path(arguments.reports))
+                reports = flow.build / "reports" if arguments.reports is None else Path(arguments.reports)
+                flow.study_report = study_stage(flow, cells, reports)
             elif stage != "catalogue":
                 getattr(flow, stage)(cells)
             print(f"mocorr: {stage} done in {time.time() - start:.1f} s")
@@ -201,6 +262,10 @@ def main(argv=None):
         # ClaimsError, MarsError, HybridError and AdaptiveError are ValueErrors too
         print(f"mocorr: error: {error}", file=sys.stderr)
         return 2
+    except (Stopped, KeyboardInterrupt) as error:
+        return stopped(stop, getattr(error, "number", signal.SIGINT), where, Path(arguments.build) / "cache")
+    finally:
+        stop.restore()
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import csv
 import json
+from contextlib import contextmanager
 from pathlib import Path
 
 from .study import LATIN_HYPERCUBE
@@ -13,6 +14,16 @@ TABLE_GROUPS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 class FlowError(Exception):
     pass
+
+
+@contextmanager
+def replacing(path):
+    """A CSV file written beside PATH that replaces it only once the block ends, so a stop leaves the old one."""
+    path = Path(path)
+    temporary = path.with_name(path.name + ".tmp")
+    with temporary.open("w", newline="") as handle:
+        yield handle
+    temporary.replace(path)
 
 
 def response_kind(response):

@@ -4,16 +4,20 @@ import hashlib
 import json
 import os
 import shutil
+import signal
 import subprocess
+import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from joblib import Parallel, delayed
+from joblib.externals.loky import reusable_executor
 
 from . import decks
 from .progress import reporter
 
 BATCH_SIZE = 20
+STOP_POLLS = 200
 
 
 class RunError(Exception):
@@ -156,6 +160,79 @@ def run_job(job, folder, kit, cache, workers=1, progress=None, batch_size=BATCH_
             if progress:
                 progress(done, len(missing))
     return results, failures
+
+
+def read_processes():
+    """Parent and state of every process, from /proc; empty where there is no /proc."""
+    processes = {}
+    try:
+        names = os.listdir("/proc")
+    except OSError:
+        return processes
+    for name in names:
+        if not name.isdigit():
+            continue
+        try:
+            with open(f"/proc/{name}/stat") as handle:
+                text = handle.read()
+        except OSError:
+            continue
+
+        # split after the command name, which may hold spaces and parentheses
+        fields = text.rpartition(")")[2].split()
+        if len(fields) > 1:
+            processes[int(name)] = (int(fields[1]), fields[0])
+    return processes
+
+
+def send(pid, number):
+    try:
+        os.kill(pid, number)
+    except (ProcessLookupError, PermissionError):
+        pass
+
+
+def halt_runs():
+    """Stop the children of this process, such as the loky workers, and kill the ngspice runs below them.
+
+    Return the stopped children for end_workers(), which continues the ones it does not end, such as
+    loky's resource tracker."""
+    own = os.getpid()
+    level = [pid for pid, (parent, _) in read_processes().items() if parent == own]
+    halted, below = list(level), []
+    while level:
+        # stop a whole level before reading the next, so that no worker starts another run meanwhile
+        for pid in level:
+            send(pid, signal.SIGSTOP)
+        for poll in range(STOP_POLLS):
+            processes = read_processes()
+            if all(processes.get(pid, (0, "X"))[1] in "TtZX" for pid in level):
+                break
+            time.sleep(0.005)
+        parents = set(level)
+        level = [pid for pid, (parent, _) in processes.items() if parent in parents]
+        below.extend(level)
+
+    # kill the deepest first
+    for pid in reversed(below):
+        send(pid, signal.SIGKILL)
+    return halted
+
+
+def end_workers(halted=()):
+    """Shut down loky's reusable executor with its workers killed, then continue the halted children left."""
+    try:
+        # read loky's executor directly, because get_reusable_executor() starts a new executor and a
+        # resource tracker when none is running
+        executor = reusable_executor._executor
+        if executor is not None:
+            executor.shutdown(wait=True, kill_workers=True)
+    finally:
+        own = os.getpid()
+        processes = read_processes()
+        for pid in halted:
+            if pid in processes and processes[pid][0] == own:
+                send(pid, signal.SIGCONT)
 
 
 # keep the old name for callers

@@ -113,9 +113,12 @@ def test_failed_evaluation_keeps_last_good_report(built, capsys):
 
     # remove one model, so that the next evaluation fails part way
     next((build / "request" / "models").rglob("A-Y.cell_rise.rbf.joblib")).unlink()
+    capsys.readouterr()
     assert cli.main(["evaluate", "--study", str(study), "--build", str(build)]) == 2
+    error = capsys.readouterr().err
     with capsys.disabled():
         print("checking a failed evaluation keeps the last good report and verdicts")
+    assert "no surrogate model file at " in error and error.rstrip().endswith("A-Y.cell_rise.rbf.joblib")
     assert report.read_text() == kept
     assert json.loads((build / "request" / "evaluate" / "verdicts.json").read_text()) == verdicts
 

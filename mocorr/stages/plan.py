@@ -3,7 +3,7 @@
 import csv
 
 from .. import kitlib, sampling
-from ..records import INPUTS
+from ..records import INPUTS, replacing
 
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 
@@ -46,7 +46,7 @@ def write_plan(flow, process, table):
         rows += [(f"condition:{condition.name}", point) for point in condition_points(flow, condition)]
     path = flow.plan_path(process, table.name)
     path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
+    with replacing(path) as handle:
         writer = csv.writer(handle)
         writer.writerow(["index", "group"] + INPUTS)
         for index, (group, point) in enumerate(rows):

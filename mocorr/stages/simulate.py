@@ -6,7 +6,7 @@ import math
 import numpy as np
 
 from .. import adaptive, decks, runner, sampling
-from ..records import INPUTS, FlowError, read_plan, response_kind, responses
+from ..records import INPUTS, FlowError, read_plan, replacing, response_kind, responses
 from ..space import response_forward
 from ..study import LOLA_VORONOI
 
@@ -96,7 +96,7 @@ def adapt(flow, process, cell, table):
 def write_adaptive(flow, process, table, taken, rounds, failures, names):
     path = flow.adaptive_path(process, table.name)
     path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
+    with replacing(path) as handle:
         writer = csv.writer(handle)
         writer.writerow(["index", "group", "round"] + INPUTS + names)
         for (index, point, values), number in zip(taken, rounds):
@@ -104,7 +104,7 @@ def write_adaptive(flow, process, table, taken, rounds, failures, names):
                 writer.writerow([index, "train", int(number)] + [f"{v:.9g}" for v in point] +
                                 [f"{values[key]:.9g}" for key in names])
     failure_path = path.with_suffix(".failures.csv")
-    with failure_path.open("w", newline="") as handle:
+    with replacing(failure_path) as handle:
         writer = csv.writer(handle)
         writer.writerow(["index", "group", "round", "reason", "log"])
         order = {index: number for (index, _, _), number in zip(taken, rounds)}
@@ -133,14 +133,14 @@ def write_results(flow, process, table, plan, results, failures):
     names = sorted({key for values in results.values() for key in values})
     path = flow.result_path(process, table.name)
     path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
+    with replacing(path) as handle:
         writer = csv.writer(handle)
         writer.writerow(["index", "group"] + INPUTS + names)
         for index, group, point in plan:
             if index in results:
                 writer.writerow([index, group] + [f"{v:.9g}" for v in point] +
                                 [f"{results[index][key]:.9g}" for key in names])
-    with flow.failure_path(process, table.name).open("w", newline="") as handle:
+    with replacing(flow.failure_path(process, table.name)) as handle:
         writer = csv.writer(handle)
         writer.writerow(["index", "group", "reason", "log"])
         groups = {index: group for index, group, _ in plan}

@@ -25,13 +25,13 @@ Every study builds under a folder of its own name, `build/STUDY/`, so `ci`, `dai
 | `fit` | `models/SAMPLER/PROCESS/TABLE/`, one model for each response and method under each sampler, and the method chosen by cross-validation; a fit whose training rows, methods, settings and transform menu are unchanged is reused |
 | `evaluate` | `evaluate/`: the report, error tables, histograms and the verdict of every arc |
 | `write` | `lib/CONDITION.lib` and its report `lib/CONDITION.md` for the study's conditions, and `lib/written.json`, the list of every library of the study with its run |
-| `study` | `study/`: learning curves of every method under both samplers (`curve.csv`, `learning-worst.png`, `learning-mean.png`), error histograms at the full budget, and the report, also written to `reports/study-RUN.md` (`--reports` moves it) |
+| `study` | `study/`: learning curves of every method under both samplers (`curve.csv`, `learning-worst.png`, `learning-mean.png`), error histograms at the full budget, and the report, also written to `reports/study-RUN.md` (`--reports` names another folder for it) |
 
 `mocorr run` runs them all and ends by naming the report, the histograms and each library written. `mocorr accuracy` compares the misses of the run with `signoff/pending`. Two more commands work on an existing fit:
 
 | command | what it does |
 |---|---|
-| `mocorr liberty --vdd V --temp T` | runs the held-out points of that condition (12 a table, cached), writes `lib/NAME.lib` with the arcs that pass there and its report, and prints how many new ngspice runs it took; `--process`, `--name`, `--study` and `--build` as for the stages |
+| `mocorr liberty --vdd V --temp T` | runs the held-out points of that condition (12 a table, cached), writes `lib/NAME.lib` with the arcs that pass there and its report, and prints how many new ngspice runs it took; `--process`, `--name`, `--study` and `--build` as for the stages, and without `--study` it uses the `daily` study |
 | `mocorr curve --budgets N N N` | fits every response at three or more training budgets and judges each on the study's held-out groups; writes `curve/report.md` |
 
 ## Studies
