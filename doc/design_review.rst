@@ -283,3 +283,165 @@ These were found while MARS, the hybrid, LOLA-Voronoi and the study stage were b
      - low
      - Scores below 1e-9 of a response's scale count as zero; a noisy flat response is not guarded.
      - ``tests/test_adaptive.py`` (a plane adds nothing; two responses in both orders).
+
+Review of the revision after the third step
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-27
+     - Three tables took 44 min of ``.ci/run`` on two cores, so the five new deck kinds, a droop sample,
+       constraints and paths would need about 74 min.
+     - high
+     - The CI sample is sized from measured rates; a deck kind outside the CI flow is run in CI by its
+       unit test against a second deck and built and signed off by the ``daily`` study; CI bisects
+       constraints for sg13g2_dfrbp_1 only. Today's content is first brought under 30 min.
+     - Not built yet: the budget repair is the next step; the measured budget stands in the user guide's
+       Budget section.
+   * - DR-28
+     - A droop sample's offset needs the quiet delay at its own point, which no quiet run covers, and one
+       share cannot serve Q and Q_N.
+     - high
+     - The deck runs each droop sample's quiet transient first and places the dip with ``alterparam``;
+       the budgets count two transients a sample.
+     - Not built yet: ``scope:droop-family``.
+   * - DR-29
+     - sg13g2_dllrq_1 has a RESET_B release arc that an assertion-only deck never measures.
+     - medium
+     - ``async_arc.sp`` also measures the release of RESET_B through the open latch.
+     - Not built yet: ``scope:cell:sg13g2_dllrq_1``.
+   * - DR-30
+     - OpenSTA keeps the default mux2 select arc beside the ``when`` arcs and takes the slower.
+     - medium
+     - The path check holds side inputs with ``set_case_analysis`` and sets
+       ``sta_cond_default_arcs_enabled`` to 0.
+     - Not built yet: ``scope:paths``.
+   * - DR-31
+     - The ``daily`` study needs about twice its estimate.
+     - medium
+     - The estimate is computed from per-table rates; LOLA-Voronoi and the five-method comparison run only
+       on the tables that the study reports.
+     - Not built yet: the ``daily`` study holds three tables today; its measured time stands in the user
+       guide's Running a study section.
+
+Audit of the method code and a second trial as a new user
+---------------------------------------------------------
+
+An audit read the method code and its tests, hunting checks that could not fail and figures without a
+report. A fresh clone was then run again as a new user would run it, with three cores and an empty
+``HOME``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-32
+     - The ``Flow`` class held 792 of the 1099 lines of ``flow.py``, so every deck kind, family and
+       corner still to come would land in it.
+     - medium
+     - Each stage is a module of its own under ``mocorr/stages``; ``flow.py`` holds the build context
+       and the wiring; the files of a build folder, the arc verdicts, the Liberty content of a cell and
+       the comparison with signoff have modules of their own. No import runs back up.
+     - Builds of the ``ci`` study before and after the split on one cache (runs ``ci-20261220-6cdc1f``
+       and ``ci-20261220-37bd88``) gave the same held-out report, error table, learning curves and
+       library tables, the run names aside; the stage tests.
+   * - DR-33
+     - The fit key did not cover the module of ``fit_response`` nor the Python version, so a change there
+       reused old fits.
+     - medium
+     - The key reads every module that ``fit_with_menu`` imports, the fit stage itself and the Python
+       version.
+     - ``tests/test_fit_key.py`` (the key's modules against the imports; one changed line of each
+       module in a copy refits all responses).
+   * - DR-34
+     - ``test_real_members`` held the hybrid to its worst member, which any convex weights meet.
+     - medium
+     - The hybrid is held to its best member times 1 + 1/sqrt(2n); fixed weights of 0.3 to 1.0 on the
+       worse member are shown to fail that bound.
+     - ``tests/test_hybrid.py``; the real hybrid misses it (0.204 against 0.189) and stands as
+       ``test:hybrid:near-best-member``.
+   * - DR-35
+     - ``test_choice_takes_no_held_out_points`` checked a signature.
+     - medium
+     - A spy records the rows of every fit of a whole stand-in study with five methods and both samplers,
+       and fails when a row of a spread or condition group reaches one.
+     - ``tests/test_fit_rows.py`` (also a planted held-out row that must be reported).
+   * - DR-36
+     - ``test_fit_time`` of MARS asserted what its loop guarantees.
+     - low
+     - The default fit's held-out error on a smooth 4-D function is bounded, and a fit cut to 6 pairs is
+       shown to miss that bound; the fit time is printed only.
+     - ``tests/test_mars.py``.
+   * - DR-37
+     - The study-stage test checked only that rows exist.
+     - low
+     - It recomputes one saving and one least method from ``curve.csv`` by its own arithmetic.
+     - ``tests/test_claims.py``.
+   * - DR-38
+     - The user guide quoted runs whose reports were not committed (its budget table, its LOLA-Voronoi
+       figures, the hybrid weights and the MARS fit time).
+     - medium
+     - The study report gives the hybrid weights and the fit time of each method; the guide quotes only
+       runs whose reports stand in ``reports/``.
+     - The committed reports named in the user guide.
+   * - DR-39
+     - The study report counted savings that are lower bounds in its medians without saying so, and the
+       guide's "66 % more" was such a bound.
+     - medium
+     - Every median says how many of its values are bounds, and a bound reads "at least".
+     - ``tests/test_claims.py`` (a bound and an interpolated saving, both samplers better in turn).
+   * - DR-40
+     - The claims table left out the high-dimension claim.
+     - low
+     - A row says that it is not measured at D = 4 and why.
+     - ``tests/test_claims.py``; ``scope:study-claims``.
+   * - DR-41
+     - ``make run`` ran past 40 minutes on three cores and no document said how long it takes.
+     - low
+     - The README and the user guide give its measured time with the run that made it.
+     - The run named in the user guide's Running a study section.
+   * - DR-42
+     - Ctrl-C printed a traceback, and after SIGTERM three loky workers stayed behind under PID 1.
+     - medium
+     - ``mocorr`` stops on either signal with one line that says what was kept, exits with 130 or 143,
+       and ends its workers and their ngspice runs. Plan and result files are written beside the old ones
+       and replace them only when whole, so a stop leaves the last good file.
+     - ``tests/test_signals.py`` (SIGTERM, SIGINT and a group SIGINT to a stand-in run; no process left
+       in its session), ``tests/test_records.py``.
+   * - DR-43
+     - ``mocorr run`` wrote ``reports/study-RUN.md`` into the source tree.
+     - low
+     - Reports go under ``build/STUDY/reports`` unless ``--reports`` names a folder.
+     - ``tests/test_cli_defaults.py``.
+   * - DR-44
+     - ``mocorr liberty`` without ``--study`` used ``daily``, and neither its help nor the README said so.
+     - low
+     - Every ``--study`` help and the README say it.
+     - ``tests/test_cli_defaults.py``.
+   * - DR-45
+     - A fully cached rerun printed "80 new" points of a LOLA-Voronoi round, passing tests printed a bare
+       ``mocorr: error:`` line, and a library at 130 C showed ``pass`` in every row of its report while
+       claiming no accuracy.
+     - low
+     - A round says how many points it added and how many ngspice runs it took; the test captures the
+       error it expects; each arc row of an extrapolated library says its word is measured and not
+       claimed.
+     - ``tests/test_adaptive.py``, ``tests/test_liberty_command.py``.
+   * - DR-46
+     - The guide's test count disagreed with a run's, and the README's "12 a table" left out the
+       pin-capacitance runs of ``mocorr liberty``.
+     - low
+     - The counts come from the run that the guide names, and the README counts both kinds of run.
+     - The budget table of the user guide.

@@ -15,8 +15,12 @@ it again.
 Running a study
 ---------------
 
-``make run`` builds ``.venv`` and runs the shipped ``daily`` study into ``build/daily/``. ``make test`` runs
-the unit tests, the ``ci`` study into ``build/ci/``, its accuracy check, ``signoff run
+``make run`` builds ``.venv`` and runs the shipped ``daily`` study into ``build/daily/``. From a clean
+clone with an empty cache, pinned to three cores while other runs shared the machine, it took 61 min
+(run ``daily-20261220-98ea49``): install 1 min, the simulate stage 11 min, fitting 34 min (32 responses,
+five methods each) and the study stage 14 min, with 8417 ngspice runs in all. A rerun of an unchanged study reuses every run and fit.
+
+``make test`` runs the unit tests, the ``ci`` study into ``build/ci/``, its accuracy check, ``signoff run
 signoff/mocorr.toml`` and the comparison of the project's simulator with signoff's. Every study builds
 under a folder of its own name, so two studies never replace each other's libraries, and all of them
 share the ngspice cache in ``build/cache``. You can run one stage at a time:
@@ -33,8 +37,11 @@ and any uncommitted change to the package). Figures in this guide name the run t
 While ngspice runs, a terminal shows one bar for each table with the count of finished runs and an
 estimate of the time left. When the output goes to a log or a pipe, each table writes one plain line
 for every tenth of its runs instead, so the log holds no carriage return. The fit stage reuses a fit
-whose training rows, methods, seed, transform menu, fitting code and numerical libraries are all
-unchanged, and says so for each response; any change refits that response. A run ends with a summary
+whose training rows, methods, seed, transform menu, fitting code (every module that a fit runs),
+numerical libraries and Python version are all unchanged, and says so for each response; any change
+refits that response. Ctrl-C or SIGTERM stops a run with one line that says what was kept: the cache
+holds every finished ngspice run, so a rerun starts where the stopped one ended, and the plan and result
+files of a stage are replaced only when they are whole. No worker or ngspice run is left behind. A run ends with a summary
 that names the held-out report, the histograms and every library of the study with the run that wrote
 it, and the cells left out of each.
 
@@ -45,7 +52,8 @@ Once a study is fitted, you can write Liberty at a supply and temperature of you
    .venv/bin/mocorr liberty --study ci --vdd 1.55 --temp -20
 
 The command runs that condition's own held-out points (the table corners, last-interval midpoints and
-corner-cell centres of every table, 12 runs a table, cached), writes only the arcs that pass there and in
+corner-cell centres of every table, 12 runs a table) and the pin-capacitance runs of every input in every
+state of the other inputs (4 for sg13g2_nand2_1, 12 for sg13g2_dfrbp_1), all cached, writes only the arcs that pass there and in
 every spread group of the study, and prints how many new ngspice runs it took. The library lands in
 ``build/ci/lib/tt_1p55V_m20C.lib`` beside a short report ``build/ci/lib/tt_1p55V_m20C.md``, and the
 study's written list ``build/ci/lib/written.json`` records it with its verdicts, so ``mocorr accuracy``
@@ -54,7 +62,8 @@ another name and ``--process`` another corner of the study. A supply outside 0.8
 temperature outside the training box (-50 C to 135 C) is refused before anything runs, and a run that
 fails leaves the library and report of the last good run in place. A temperature outside -40 C to
 125 C is written with an extrapolation mark in the header comment and in the report, and no accuracy
-figure is claimed for it.
+figure is claimed for it: every arc row of that report gives its measured word followed by
+"(extrapolated, not claimed)". Every command without ``--study`` works on the ``daily`` study.
 
 The ``write`` stage refuses a condition that the ``evaluate`` stage of the same build has not judged on
 its own points, so a study file with a new condition must go through ``plan``, ``simulate`` and
@@ -216,7 +225,9 @@ when the best pair lowers the residual by less than ``least_improvement`` of its
 then removes one term at a time, the one whose loss raises the residual least, and keeps the model of
 the lowest GCV = (1/N) Σ(y - ŷ)² / (1 - C/N)². With C = D the penalty does not change with the number
 of terms, so only a term that adds nothing is dropped; Friedman's C(M) prunes terms that add too little.
-A fit of 1000 points takes about 45 ms.
+MARS is cheap beside Kriging: in run ``daily-20261220-98ea49`` (``reports/study-daily-20261220-98ea49.md``,
+section Fit time at the full budget) a sg13g2_nand2_1 response of 1064 points took a median 3.1 s for
+MARS over its transform menu and folds, and 339 s for Kriging.
 
 The hybrid weighs its three members by least squares on the error over the write bound, with the
 weights kept non-negative and summing to one, because the members' predictions are nearly collinear.
@@ -331,8 +342,9 @@ four, and no test holds that figure. The design is written in run order to
 ``results/PROCESS/TABLE.lola-voronoi.csv`` with the round of each point, so its first N runs are the
 design it would have made with a budget of N. Each round's runs are split over every worker, so
 ngspice stays busy between two scorings, and scoring 1000 points of eight responses took about 0.25 s in
-the same probe. The design does not depend on the number of workers: run ``ci-20261220-90c0d9`` on two
-workers and a build of the same code on six drew the same points.
+the same probe. The design does not depend on the number of workers: run ``ci-20261220-f4e842`` on two
+workers and run ``ci-20261220-6cdc1f`` on five (``reports/ci-20261220-f4e842.md`` and
+``reports/ci-20261220-6cdc1f.md``) wrote the same design file, byte for byte.
 
 Study of samplers and methods
 -----------------------------
@@ -353,22 +365,27 @@ reuses the fits of the fit stage.
 The stage writes ``build/STUDY/study/``: ``curve.csv`` with the worst and mean error of every fit,
 ``learning-worst.png`` and ``learning-mean.png`` with one panel a response and one line for each method
 and sampler, ``histogram.png`` with the error bins of each method under each sampler at the full budget,
-and ``report.md``, which is also written to ``reports/study-RUN.md``. A response without a figure for one
-method, sampler or budget stops the stage rather than drawing an empty panel.
+and ``report.md``, which is also written to ``build/STUDY/reports/study-RUN.md`` (``--reports`` names
+another folder, such as the repository's ``reports``). A response without a figure for one method,
+sampler or budget stops the stage rather than drawing an empty panel. The report also gives the weights
+of every hybrid fit and the seconds that each method took for one response at the full budget, read from
+the ``RESPONSE.choice.json`` of each fit; a record that lacks one stops the stage.
 
 The runs saved are read from the learning curves of the chosen method of each sampler. The better sampler
 at the full budget is followed down its curve, log-linear between measured budgets, to where it first
 reaches the worse sampler's full-budget worst error; the saving is the share of the full budget it did
 not need, positive when LOLA-Voronoi is the better one. When the better sampler is already there at the
-lowest budget, the saving is a lower bound. The method claims compare every method's worst error at the
-full budget, response by response. These figures are findings of the run that made them and never pass
-marks. The high-dimension claim waits for the droop family (``scope:study-claims``).
+lowest budget, the saving is a lower bound: the report marks it "at least", and every median says how
+many of its values are such bounds. The method claims compare every method's worst error at the full
+budget, response by response. These figures are findings of the run that made them and never pass
+marks. The paper's high-dimension claim, that MARS outperforms RBF and Kriging with many inputs, is not
+measured at D = 4; the report says so in its own row, and the claim waits for the six-input droop family
+(``scope:study-claims``).
 
-The table below was made by run ``daily-20261220-61c192`` (``reports/study-daily-20261220-61c192.md``),
-the study stage of the ``daily`` study on all three built tables, which reused the fits and runs of run
-``daily-20261220-6fdafa``. Every table had 600 spread points. The ``ci`` study compares the samplers on
-the sg13g2_dfrbp_1 clock arc alone; its run ``ci-20261220-90c0d9`` gave the figures in brackets, the same
-on two workers as on six.
+The table below was made by run ``daily-20261220-98ea49`` (``reports/study-daily-20261220-98ea49.md``),
+the ``make run`` of the ``daily`` study on all three built tables, each with 600 spread points. The
+``ci`` study compares the samplers on the sg13g2_dfrbp_1 clock arc alone; its run ``ci-20261220-f4e842``
+(``reports/study-ci-20261220-f4e842.md``) gave the figures in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -377,17 +394,25 @@ on two workers as on six.
      - Measured with four inputs
    * - LOLA-Voronoi needs up to 64 % fewer runs than a Latin hypercube for the same error
      - 28 % fewer runs for the median of 16 responses (from 66 % more to 54 % fewer), and fewer for 12 of
-       16 (ci: 19 %, 7 of 8). By method: Kriging 28 %, RBF 36 %, the hybrid 28 %, MARS 13 % more and
-       MARS with Friedman's penalty 1 % more.
+       16 (ci: 20 %, 7 of 8). The 66 % more of sg13g2_dfrbp_1 CLK to Q fall_transition is a bound: the
+       Latin hypercube already reached LOLA-Voronoi's full-budget error at its lowest budget, so
+       LOLA-Voronoi needs at least that many more. By method: Kriging 28 % (1 of 16 a bound), RBF 36 %,
+       the hybrid 28 %, MARS 13 % more (2 bounds) and MARS with Friedman's penalty 1 % more (4 bounds).
+   * - With equal runs, adaptive sampling lowers the worst error by up to 77 %
+     - At the full budget LOLA-Voronoi's worst error was 11 % lower for the median response (from 53 %
+       higher to 54 % lower), and lower for 12 of 16 (ci: 19 %, 7 of 8).
    * - Kriging and RBF are up to 1.5 times more accurate than MARS at low dimension
      - Kriging or the hybrid had the least worst error for every response under both samplers. MARS's
        worst error was 12.4 times the better of Kriging and RBF for the median response (from 3.8 to 34
        times) on the Latin hypercube, and 13.4 times on LOLA-Voronoi (ci: 8.4 and 10.0 times). Friedman's
        penalty changed this by less than 2 %.
    * - The hybrid lowers the worst error up to 3 times
-     - The hybrid's worst error was 1.00 times its best member's for the median response (from 0.87 to
-       1.19 times), because Kriging took nearly all the weight: 0.97 for the median of the 96 hybrids of
-       the run (all budgets, both samplers), and 0.69 at the least.
+     - The hybrid's worst error was 1.00 times its best member's for the median response (from 0.95 to
+       1.19 times on the Latin hypercube, 0.87 to 1.07 on LOLA-Voronoi), because Kriging took nearly all
+       the weight: 0.97 for the median of the 96 hybrids of the run (all budgets, both samplers), and
+       0.69 at the least (ci: 0.97 and 0.75 over 48).
+   * - MARS outperforms RBF and Kriging in high-dimensional problems
+     - Not measured: the quiet family has four inputs, and the six-input droop family is not built yet.
 
 MARS here is bounded by 9 hinge pairs (2D + 1), so 19 piecewise-linear terms must follow delays that
 span two decades and bend at slow inputs into light loads. Its mean error on sg13g2_nand2_1 A to Y
@@ -609,9 +634,10 @@ Only ``SIGNOFF PASS`` is signed off. While ``signoff/pending`` holds a row, the 
 Budget
 ------
 
-Run ``ci-20261220-90c0d9`` ran ``.ci/run`` on a clean clone of this release, pinned to two cores with an
-empty ``HOME``. The clone lay beside ``../shared``, so ``signoff`` ran its ``lock`` check as well. For its
-first 20 minutes a whole ``daily`` study ran on five other cores of the machine, so its runs and fits
+Run ``ci-20261220-f4e842`` (``reports/ci-20261220-f4e842.md``) ran ``.ci/run`` on a clean clone of commit
+95cfc0d, pinned to two cores with an empty ``HOME``. The clone lay beside ``../shared``, so ``signoff`` ran
+its ``lock`` check as well. Other runs shared the machine for most of it: a whole ``daily`` study on
+three other cores for its first 30 minutes and a second test session on two more, so its runs and fits
 were slower than on an idle machine.
 
 .. list-table::
@@ -620,29 +646,27 @@ were slower than on an idle machine.
    * - Step
      - Measured on two cores
    * - install (venv, pip)
-     - 42 s
-   * - unit tests (806 passed, 5 expected failures, ngspice cross-checks, a wheel build and a whole stand-in
-       study of both samplers and five methods included)
-     - 144 s
+     - 62 s
+   * - unit tests (874 passed, 6 listed misses; ngspice cross-checks, a wheel build, stand-in studies of
+       every stage, and signals sent to a stand-in run included)
+     - 365 s
    * - runs (3044 samples of the Latin hypercube and held-out groups, and the 280-run LOLA-Voronoi design
        of the sg13g2_dfrbp_1 clock arc)
-     - 467 s
+     - 550 s
    * - fitting (24 responses, five methods, each over its transform menu, 5-fold choice)
-     - 595 s
+     - 998 s
    * - evaluation
-     - 3 s
+     - 4 s
    * - Liberty at two conditions (pin capacitance runs included)
-     - 32 s
+     - 51 s
    * - study stage (160 more runs, 32 more fits at the two lower budgets)
-     - 202 s
+     - 320 s
    * - ``signoff run`` with four faults, and ``mocorr signoff-compare``
-     - about 930 s, of which the faults took 884 s
+     - about 1190 s, of which the faults took 1117 s
    * - whole ``.ci/run``
-     - 2419 s (40.3 min)
+     - 3529 s (58.8 min)
 
-Fitting dominates. The fits took 1168 s of work: 98 to 154 s for a nand2 response of 880 points and 10
-to 17 s for a flip-flop response of 280 points, each with all five methods. A second run of an unchanged
-study reuses every fit and runs no ngspice.
-The faults grew by about 270 s from the last release, because the two fault builds that refit or
-re-simulate sg13g2_dfrbp_1 now redo its LOLA-Voronoi design and fits as well.
-
+Fitting and the faults dominate. The fits took 1964 s of work. A second run of an unchanged study reuses
+every fit and runs no ngspice. The unit tests grew by about 230 s in this release: the spy on the rows
+of every fit, the study-stage test that recomputes its figures and the fit-key test each run a stand-in
+study of their own. The next step brings the whole under 30 minutes on two cores.

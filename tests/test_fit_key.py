@@ -17,13 +17,31 @@ from support import stand_in_study
 PACKAGE = Path(mocorr.__file__).resolve().parent
 TESTS = Path(__file__).resolve().parent
 
-# Run the fit stage of a stand-in study with the package found first on sys.path
+# Run the fit stage of a stand-in study once as it is and once after one changed line of each module
+# named, with the package found first on sys.path; the key reads the sources at each fit
 DRIVER = """\
 import sys
+from pathlib import Path
+import mocorr
 from mocorr import cli, runner
 from support import stand_in
 runner.run_batch = stand_in
-sys.exit(cli.main(sys.argv[1:]))
+study, build, *modules = sys.argv[1:]
+fit = ["fit", "--study", study, "--build", build]
+print("== unchanged", flush=True)
+if cli.main(fit):
+    sys.exit(1)
+for name in modules:
+    path = Path(mocorr.__file__).parent / name
+    text = path.read_text()
+    lines = text.splitlines(keepends=True)
+    lines[0] = lines[0].rstrip("\\n") + " (changed)\\n"
+    path.write_text("".join(lines))
+    print(f"== {name}", flush=True)
+    status = cli.main(fit)
+    path.write_text(text)
+    if status:
+        sys.exit(1)
 """
 
 
@@ -74,14 +92,15 @@ def test_fit_key_refuses_a_missing_module(tmp_path):
         fit_stage.fit_key(np.ones((3, 2)), np.ones(3), ["rbf"], 1, {}, "delay", package=copy)
 
 
-def fit_in_copy(root, study, build):
-    """Run the fit stage of the copy on the stand-in study; return its output."""
-    done = subprocess.run([sys.executable, "-c", DRIVER, "fit", "--study", str(study), "--build", str(build)],
+def fit_in_copy(root, study, build, modules):
+    """Run the copy's fit stage unchanged and after a changed line of each module; the output of each run."""
+    done = subprocess.run([sys.executable, "-c", DRIVER, str(study), str(build), *modules],
                           cwd=root, env={"PATH": "/usr/bin:/bin", "PYTHONPATH": f"{root}:{TESTS}",
                                          "HOME": str(root), **pdk_environment()},
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return done.stdout
+    parts = done.stdout.split("== ")[1:]
+    return {part.split("\n", 1)[0]: part for part in parts}
 
 
 def pdk_environment():
@@ -102,22 +121,11 @@ def test_changed_line_of_each_fitting_module_refits(tmp_path, monkeypatch):
     root = tmp_path / "copy"
     shutil.copytree(PACKAGE, root / "mocorr", ignore=shutil.ignore_patterns("__pycache__"))
 
-    # an unchanged copy reuses every fit
-    out = fit_in_copy(root, study, build)
-    print("  unchanged copy: " + next(line for line in out.splitlines() if "fitting took" in line).strip())
-    assert "fitting 0 of 8 responses" in out
-
-    # change one line of each fitting module in turn and see all eight responses fitted again
+    # an unchanged copy reuses every fit, and one changed line of each fitting module refits all eight
+    runs = fit_in_copy(root, study, build, list(fit_stage.FIT_SOURCES))
+    assert list(runs) == ["unchanged", *fit_stage.FIT_SOURCES]
+    for name, out in runs.items():
+        print(f"  {name}: " + next(line for line in out.splitlines() if "fitting took" in line).strip())
+    assert "fitting 0 of 8 responses" in runs["unchanged"]
     for name in fit_stage.FIT_SOURCES:
-        path = root / "mocorr" / name
-        text = path.read_text()
-        lines = text.splitlines(keepends=True)
-        lines[0] = lines[0].rstrip("\n") + " (changed)\n"
-        path.write_text("".join(lines))
-        out = fit_in_copy(root, study, build)
-        print(f"  {name} changed: " + next(line for line in out.splitlines() if "fitting took" in line).strip())
-        assert "fitting 8 of 8 responses" in out and "reused, training rows" not in out
-        path.write_text(text)
-
-    # the restored copy fits again, because the last fits came from a changed module
-    assert "fitting 8 of 8 responses" in fit_in_copy(root, study, build)
+        assert "fitting 8 of 8 responses" in runs[name] and "reused, training rows" not in runs[name], name

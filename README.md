@@ -8,8 +8,10 @@ You need the machine's ngspice, OpenSTA (`sta`), Yosys, the kit under `$PDK_ROOT
 
 | command | what it does |
 |---|---|
-| `make run` | creates `.venv`, installs the package and runs the shipped `daily` study |
+| `make run` | creates `.venv`, installs the package and runs the shipped `daily` study; from a clean clone on three cores this took 61 min (run daily-20261220-98ea49: simulate stage 11 min, fitting 34 min, study stage 14 min, 8417 ngspice runs in all, while other runs shared the machine) |
 | `make test` | installs the same, runs the unit tests, builds the `ci` study, checks its held-out accuracy against `signoff/pending` and runs `signoff run signoff/mocorr.toml` |
+
+Ctrl-C or SIGTERM stops any `mocorr` command with one line and no worker left behind. The cache keeps every finished ngspice run, so a rerun starts where the stopped one ended.
 
 `.ci/run` calls `make test` and prints `signoff/pending`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
@@ -22,7 +24,7 @@ Every study builds under a folder of its own name, `build/STUDY/`, so `ci`, `dai
 | `catalogue` | `netlists/CELL.sp`, the cell's subcircuit taken from the kit netlist |
 | `plan` | `plan/PROCESS/TABLE.csv`, training and held-out samples |
 | `simulate` | `results/PROCESS/TABLE.csv` and the failures beside it, and `results/PROCESS/TABLE.lola-voronoi.csv` for a table that LOLA-Voronoi designs too; accepted samples are cached in `build/cache` |
-| `fit` | `models/SAMPLER/PROCESS/TABLE/`, one model for each response and method under each sampler, and the method chosen by cross-validation; a fit whose training rows, methods, settings and transform menu are unchanged is reused |
+| `fit` | `models/SAMPLER/PROCESS/TABLE/`, one model for each response and method under each sampler, and the method chosen by cross-validation; a fit whose training rows, methods, settings, transform menu, fitting code, numerical libraries and Python version are unchanged is reused |
 | `evaluate` | `evaluate/`: the report, error tables, histograms and the verdict of every arc |
 | `write` | `lib/CONDITION.lib` and its report `lib/CONDITION.md` for the study's conditions, and `lib/written.json`, the list of every library of the study with its run |
 | `study` | `study/`: learning curves of every method under both samplers (`curve.csv`, `learning-worst.png`, `learning-mean.png`), error histograms at the full budget, and the report, also written to `reports/study-RUN.md` (`--reports` names another folder for it) |
@@ -31,7 +33,7 @@ Every study builds under a folder of its own name, `build/STUDY/`, so `ci`, `dai
 
 | command | what it does |
 |---|---|
-| `mocorr liberty --vdd V --temp T` | runs the held-out points of that condition (12 a table, cached), writes `lib/NAME.lib` with the arcs that pass there and its report, and prints how many new ngspice runs it took; `--process`, `--name`, `--study` and `--build` as for the stages, and without `--study` it uses the `daily` study |
+| `mocorr liberty --vdd V --temp T` | runs the held-out points of that condition (12 a table) and the pin-capacitance runs of every input in every state of the other inputs (4 for sg13g2_nand2_1), all cached, writes `lib/NAME.lib` with the arcs that pass there and its report, and prints how many new ngspice runs it took; `--process`, `--name`, `--study` and `--build` as for the stages, and without `--study` it uses the `daily` study |
 | `mocorr curve --budgets N N N` | fits every response at three or more training budgets and judges each on the study's held-out groups; writes `curve/report.md` |
 
 ## Studies
