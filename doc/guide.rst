@@ -634,11 +634,11 @@ Only ``SIGNOFF PASS`` is signed off. While ``signoff/pending`` holds a row, the 
 Budget
 ------
 
-Run ``ci-20261220-f4e842`` (``reports/ci-20261220-f4e842.md``) ran ``.ci/run`` on a clean clone of commit
-95cfc0d, pinned to two cores with an empty ``HOME``. The clone lay beside ``../shared``, so ``signoff`` ran
-its ``lock`` check as well. Other runs shared the machine for most of it: a whole ``daily`` study on
-three other cores for its first 30 minutes and a second test session on two more, so its runs and fits
-were slower than on an idle machine.
+Run ``ci-20261220-f8d7c0`` (``reports/ci-20261220-f8d7c0.md``) ran ``.ci/run`` on a clean clone of commit
+1bf86b0, pinned to two cores of an otherwise idle machine, with an empty ``HOME``. The clone lay beside
+``../shared``, so ``signoff`` ran its ``lock`` check as well. Run ``ci-20261220-f4e842`` of commit 95cfc0d
+(``reports/ci-20261220-f4e842.md``), pinned the same way while other runs shared the machine, took
+3529 s.
 
 .. list-table::
    :header-rows: 1
@@ -646,27 +646,28 @@ were slower than on an idle machine.
    * - Step
      - Measured on two cores
    * - install (venv, pip)
-     - 62 s
+     - 54 s
    * - unit tests (874 passed, 6 listed misses; ngspice cross-checks, a wheel build, stand-in studies of
        every stage, and signals sent to a stand-in run included)
-     - 365 s
+     - 291 s
    * - runs (3044 samples of the Latin hypercube and held-out groups, and the 280-run LOLA-Voronoi design
        of the sg13g2_dfrbp_1 clock arc)
-     - 550 s
+     - 469 s
    * - fitting (24 responses, five methods, each over its transform menu, 5-fold choice)
-     - 998 s
+     - 945 s
    * - evaluation
      - 4 s
    * - Liberty at two conditions (pin capacitance runs included)
-     - 51 s
+     - 37 s
    * - study stage (160 more runs, 32 more fits at the two lower budgets)
-     - 320 s
-   * - ``signoff run`` with four faults, and ``mocorr signoff-compare``
-     - about 1190 s, of which the faults took 1117 s
+     - 281 s
+   * - ``signoff run`` with four faults, ``mocorr accuracy`` and ``mocorr signoff-compare``
+     - about 1410 s, of which the faults took 1356 s
    * - whole ``.ci/run``
-     - 3529 s (58.8 min)
+     - 3501 s (58.4 min)
 
-Fitting and the faults dominate. The fits took 1964 s of work. A second run of an unchanged study reuses
-every fit and runs no ngspice. The unit tests grew by about 230 s in this release: the spy on the rows
-of every fit, the study-stage test that recomputes its figures and the fit-key test each run a stand-in
-study of their own. The next step brings the whole under 30 minutes on two cores.
+Fitting and the faults dominate. The fits took 1858 s of work, and the fault that mirrors the supply
+column refits the 16 responses of sg13g2_dfrbp_1 in about 480 s. A second run of an unchanged study
+reuses every fit and runs no ngspice. The unit tests grew in this release, because the spy on the
+rows of every fit, the study-stage test that recomputes its figures and the fit-key test each run a
+stand-in study of their own. The whole run is within 60 minutes on two cores, with little room to spare.

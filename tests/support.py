@@ -98,3 +98,21 @@ process = "tt"
 vdd = 1.2
 temp = 25
 """
+
+
+def every_method_study(name, spread_groups=1):
+    """The stand-in study with every method, both samplers on the A table and two lower budgets; TOML lets
+    the tables follow its conditions."""
+    return stand_in_study(name, 40, 12, spread_groups).replace(
+        'methods = ["rbf"]', 'methods = ["kriging", "rbf", "mars", "mars-friedman", "hybrid"]') + """
+[mars]
+pairs = 3
+
+[sampling]
+adaptive_tables = ["sg13g2_nand2_1.comb_arc.A"]
+initial = 16
+batch = 8
+
+[curve]
+budgets = { comb_arc = [40, 52] }
+"""

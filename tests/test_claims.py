@@ -13,7 +13,7 @@ from mocorr.claims import (ClaimsError, check_records, claims_lines, curve_png, 
                            least_method, method_claims, needs_text, read_choice, recorded_seconds, recorded_weights,
                            runs_saved, runs_to_reach, savings_lines, seconds_lines, share_text, weights_lines)
 from mocorr.space import Transform
-from support import stand_in, stand_in_study
+from support import every_method_study, stand_in
 
 BUDGETS = [100, 200, 400]
 
@@ -320,21 +320,7 @@ def bent(job, samples, folder, kit):
     return accepted, failures
 
 
-# The stand-in study with every method, both samplers on the A table and lower budgets; TOML lets the
-# tables follow its conditions
-STUDY = stand_in_study("claims", 40, 12).replace('methods = ["rbf"]', 'methods = ["kriging", "rbf", "mars", '
-                                                                        '"mars-friedman", "hybrid"]') + """
-[mars]
-pairs = 3
-
-[sampling]
-adaptive_tables = ["sg13g2_nand2_1.comb_arc.A"]
-initial = 16
-batch = 8
-
-[curve]
-budgets = { comb_arc = [40, 52] }
-"""
+STUDY = every_method_study("claims")
 
 
 def test_study_stage_on_stand_in(tmp_path, monkeypatch, capsys):

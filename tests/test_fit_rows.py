@@ -27,19 +27,7 @@ STUDY_SPACE = Transform().space()
 SAME_ROW = 1e-9
 
 # Every method and both samplers on the A table, with two spread groups
-STUDY = support.stand_in_study("fitrows", 40, 12, spread_groups=2).replace(
-    'methods = ["rbf"]', 'methods = ["kriging", "rbf", "mars", "mars-friedman", "hybrid"]') + """
-[mars]
-pairs = 3
-
-[sampling]
-adaptive_tables = ["sg13g2_nand2_1.comb_arc.A"]
-initial = 16
-batch = 8
-
-[curve]
-budgets = { comb_arc = [40, 52] }
-"""
+STUDY = support.every_method_study("fitrows", spread_groups=2)
 
 
 class PlanError(ValueError):

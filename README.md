@@ -36,6 +36,16 @@ Every study builds under a folder of its own name, `build/STUDY/`, so `ci`, `dai
 | `mocorr liberty --vdd V --temp T` | runs the held-out points of that condition (12 a table) and the pin-capacitance runs of every input in every state of the other inputs (4 for sg13g2_nand2_1), all cached, writes `lib/NAME.lib` with the arcs that pass there and its report, and prints how many new ngspice runs it took; `--process`, `--name`, `--study` and `--build` as for the stages, and without `--study` it uses the `daily` study |
 | `mocorr curve --budgets N N N` | fits every response at three or more training budgets and judges each on the study's held-out groups; writes `curve/report.md` |
 
+Each stage is a module of `mocorr/stages/`, and `mocorr/flow.py` holds only the build context (study, kit, run identity, the paths of the build folder) and the order of the stages, so a new deck kind, family or corner lands in the stage it changes.
+
+| module | holds |
+|---|---|
+| `mocorr/stages/` | `plan.py`, `simulate.py`, `fit.py` (with the fit key), `evaluate.py`, `write.py` |
+| `mocorr/records.py` | the readers of a build folder's files: plans, results, training rows, model choices |
+| `mocorr/verdicts.py` | the arc verdicts that evaluate writes and that write and `mocorr accuracy` read |
+| `mocorr/content.py` | the Liberty content of a cell: pins, functions, state group and timing arcs |
+| `mocorr/compare.py` | `mocorr signoff-compare` against signoff's ngspice |
+
 ## Studies
 
 A study is a TOML file. The package ships `ci` (for continuous integration) and `daily`. Pass a path ending in `.toml` to run your own.
