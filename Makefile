@@ -5,7 +5,10 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: run test install ci-build faults-netlist
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+.PHONY: run test install unit-tests ci-build
 
 # create the environment and install the package
 $(STAMP): pyproject.toml
@@ -20,10 +23,16 @@ install: $(STAMP)
 run: $(STAMP)
 	$(BIN)/mocorr run --study daily
 
-# unit tests, the CI build, its accuracy check, the sign-off and the simulator comparison
+# unit tests beside the CI build, then its accuracy check, the sign-off and the simulator comparison
 test: $(STAMP)
-	$(BIN)/pytest -q -s tests
-	$(BIN)/mocorr run --study ci
+	$(MAKE) --no-print-directory -j2 --output-sync=line unit-tests ci-build
 	$(BIN)/mocorr accuracy --study ci
 	signoff run signoff/mocorr.toml
 	$(BIN)/mocorr signoff-compare --study ci
+
+# run the unit tests on one core, their lines marked, while the CI build takes the others
+unit-tests: $(STAMP)
+	$(BIN)/pytest -q -s tests 2>&1 | sed -u 's/^/tests| /'
+
+ci-build: $(STAMP)
+	$(BIN)/mocorr run --study ci

@@ -252,8 +252,8 @@ These were found while MARS, the hybrid, LOLA-Voronoi and the study stage were b
      - The folds of the method choice reused each fitted model's hyperparameters, so a MARS basis kept
        there would judge MARS on points that had placed its knots.
      - medium
-     - Only Kriging and the hybrid reuse hyperparameters in the folds; MARS and RBF are fitted afresh in
-       every fold.
+     - Only Kriging reuses hyperparameters in the folds; MARS and RBF are fitted afresh in every fold, and
+       the hybrid refits its members that way and solves its weights again (DR-49).
      - ``tests/test_methods.py`` (a spy sees five frozen Kriging refits and no frozen MARS refit).
    * - DR-23
      - The hybrid's refits inside its splits reuse the Kriging kernel and the MARS basis fitted on every
@@ -262,8 +262,9 @@ These were found while MARS, the hybrid, LOLA-Voronoi and the study stage were b
        0.169 for Kriging alone.
      - low
      - Kept as the architecture sets it, because a fresh search in every split costs seconds. The hybrid
-       is gated on the held-out groups like every method, and the study stage reports its worst error
-       over its best member's.
+       is gated on the judging groups like every method, and the study stage reports its worst error
+       over its best member's. Inside the folds of the method choice the splits reuse the fold's own
+       kernel and basis (DR-49).
      - ``tests/test_hybrid.py`` (rows seen by each refit), the study reports.
    * - DR-24
      - A first LOLA-Voronoi design larger than a table's full design, or learning-curve budgets below it,
@@ -445,3 +446,64 @@ report. A fresh clone was then run again as a new user would run it, with three 
      - low
      - The counts come from the run that the guide names, and the README counts both kinds of run.
      - The budget table of the user guide.
+
+Review of the judging groups and the CI budget
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-47
+     - Judging groups that had served a decision still gated the fits and were called held out: the
+       ``ci`` nand2 count was chosen on ``spread``, ``spread-2`` and both condition groups, and the
+       ``daily`` study had no unseen group at all.
+     - high
+     - ``[quiet] seen`` names such groups, ``spread_groups`` may list names so that a new group gets a seed
+       of its own, a study whose spread groups are all seen is refused, and every report marks each
+       group seen or unseen. The study stage's claims pool only unseen groups. ``ci`` judges the new
+       ``spread-7`` and keeps ``spread-3`` unseen, and ``daily`` judges the new ``spread-8``.
+     - ``tests/test_study.py``, ``tests/test_seen_groups.py``, ``tests/test_curve.py``; run RUN2C.
+   * - DR-48
+     - A review draw of three more spread groups (``spread-4`` to ``spread-6``) on the fits of run
+       ``ci-20261220-6cdc1f`` found sg13g2_nand2_1 A to Y rise_transition 4.05 % off at 158 ps, 1.32 fF,
+       0.754 V and 7 C, past the 3.5 % needed to write it. The output slew bends where the input slew
+       overtakes the output's own, along the slew-less-load direction, and the slow-input edge of the box
+       held few training points.
+     - high
+     - A fifth fitting axis, the slew axis less the load axis, in every method's menu but RBF's, and 32
+       training points on the four slew-load edges of each combinational table. The nand2 count of 560
+       (672 runs a table, 880 before) is the smallest of the learning curve that passed every group.
+     - ``tests/test_transforms.py`` (a slew with a bend along that direction takes the axis),
+       ``tests/test_sampling.py``, ``tests/test_study.py``; runs ``curve-nand2-20261220-c6c2a1`` and
+       ``curve-nand2-20261220-d82b37``.
+   * - DR-49
+     - The hybrid's cross-validation folds kept its full-data weights and its MARS member's full-data
+       basis, so its score saw each fold's test points. It was chosen for 31 of 96 study fits.
+     - medium
+     - Each fold refits the members (Kriging with its kernel kept, as in Kriging's own folds, RBF and
+       MARS afresh) and solves the weights again on the fold's training points. The hybrid then needs 42
+       training points.
+     - ``tests/test_hybrid_folds.py`` (a delay on which frozen weights win the choice and fold-fitted
+       ones lose it), ``tests/test_hybrid.py``.
+   * - DR-50
+     - The Kriging winner's refit drew three random restarts. On the eight nand2 responses at 880 points
+       of run ``ci-20261220-37bd88``, a comparison outside the repository found the same transform and
+       the same worst figure on every group, to within 0.001 of a percentage point, with and without
+       them; the restarts took 37 to 56 % of each fit.
+     - low
+     - The refit starts once from the search's optimum and runs to scipy's default tolerance.
+     - ``tests/test_transforms.py`` (the refit is no worse by likelihood than the candidate it starts
+       from).
+   * - DR-51
+     - CI took 58 minutes on two cores. The planted faults rebuilt the LOLA-Voronoi design and fits of
+       sg13g2_dfrbp_1, which the written library does not use, and the unit tests ran alone on one core.
+     - medium
+     - ``--written-only`` builds only the written sampler's part, and the fault builds use it; the unit
+       tests run beside the ``ci`` build; two test files share one stand-in study.
+     - ``tests/test_written_only.py``; the budget table of the user guide (run RUN2C).

@@ -6,7 +6,7 @@ in for full characterisation when supply and temperature move? You give it a stu
 load, supply and temperature for each cell, runs generated ngspice batch decks on the IHP SG13G2 kit,
 fits Kriging, RBF, MARS and a hybrid of the three to every delay and slew response over a short menu of
 input and response transforms, chooses one method and one transform by cross-validation on the training
-points, judges the chosen model on points that no fit saw, and writes Liberty only for arcs that pass.
+points, judges the chosen model on points outside its training set, and writes Liberty only for arcs that pass.
 On the tables you name, an adaptive design (LOLA-Voronoi) is run beside the Latin hypercube with the same
 number of runs, and a study stage measures the claims of the method's paper on this project's own runs.
 ``signoff`` then reads the Liberty in OpenSTA and Yosys, compares it with the kit's tables and simulates
@@ -42,7 +42,7 @@ numerical libraries and Python version are all unchanged, and says so for each r
 refits that response. Ctrl-C or SIGTERM stops a run with one line that says what was kept: the cache
 holds every finished ngspice run, so a rerun starts where the stopped one ended, and the plan and result
 files of a stage are replaced only when they are whole. No worker or ngspice run is left behind. A run ends with a summary
-that names the held-out report, the histograms and every library of the study with the run that wrote
+that names the accuracy report, the histograms and every library of the study with the run that wrote
 it, and the cells left out of each.
 
 Once a study is fitted, you can write Liberty at a supply and temperature of your own:
@@ -51,7 +51,7 @@ Once a study is fitted, you can write Liberty at a supply and temperature of you
 
    .venv/bin/mocorr liberty --study ci --vdd 1.55 --temp -20
 
-The command runs that condition's own held-out points (the table corners, last-interval midpoints and
+The command runs that condition's own judging points (the table corners, last-interval midpoints and
 corner-cell centres of every table, 12 runs a table) and the pin-capacitance runs of every input in every
 state of the other inputs (4 for sg13g2_nand2_1, 12 for sg13g2_dfrbp_1), all cached, writes only the arcs that pass there and in
 every spread group of the study, and prints how many new ngspice runs it took. The library lands in
@@ -119,7 +119,7 @@ with its last time point and the temperature seen by a ``temper`` probe. A sampl
 transient stops short, the temperature differs, a measurement fails, a stored state is not within 10 %
 of its rail, or a flop's delay or any slew is zero or less. A combinational delay may be negative when
 both crossings are measured, because a slow input ramp can let the output cross first. A rejected sample
-is rerun alone once; a training sample that still fails is listed and left out of the fit, and a held-out
+is rerun alone once; a training sample that still fails is listed and left out of the fit, and a judging
 sample that still fails counts as a miss of its arc.
 
 The transient runs with ``reltol=1e-4 trtol=1 chgtol=1e-16`` and a step limit of twice the fastest edge
@@ -159,26 +159,47 @@ Sampling and fitting
      - linear
 
 The training design of each table holds the 16 corners of the box, a Latin hypercube, and points on the
-four faces where slew or load sits at an end of its range, because table edges are written there. The
+four faces where slew or load sits at an end of its range, because table edges are written there. A
+study may add points on the four edges where slew and load both sit at an end of their range
+(``[quiet] edges``, a number of fours, for every deck kind or by deck kind), with supply and temperature
+from a Latin hypercube of their own on each edge. The ``ci`` and ``daily`` studies put 32 on the edges of
+each combinational table, because the slow-input corner (slowest slew into the lightest load) is where
+sg13g2_nand2_1's delays and slews bend most and where a Latin hypercube leaves the fewest points. The
 Latin hypercube is drawn with scipy's ``random-cd`` optimization, which lowers its centred discrepancy and
 leaves fewer holes in the box. The number of Latin hypercube points is set for each deck kind: the
-``ci`` study draws 200 for the flip-flop's clock arc and 800 for each input of sg13g2_nand2_1, because
-combinational delays and slews bend sharply at slow inputs and light loads (see the learning curve
-below). Held-out points are drawn in several groups: three spread groups of 100 uniform points over the
-box, each from its own seed, and one group at each written condition (the four table corners, the
-midpoints of the last intervals along the edges, and the centres of the four corner cells).
+``ci`` study draws 200 for the flip-flop's clock arc and 560 for each input of sg13g2_nand2_1 (see the
+learning curve below).
+
+Judging points are drawn in groups: spread groups of uniform points over the box (100 each in ``ci``),
+each from a seed of its own that its name sets, and one group at each written condition (the four table
+corners, the midpoints of the last intervals along the edges, and the centres of the four corner cells).
+``[quiet] spread_groups`` is a count (``spread``, ``spread-2`` and on) or a list of names, so that a new
+group with a new seed can be added without drawing the ones between. A group that served a decision,
+such as the choice of a training count, is listed in ``[quiet] seen``. Seen groups still gate every fit,
+but only unseen groups are held out in the full sense, and reports mark each group seen or unseen. A
+study whose spread groups are all seen is refused when it loads: add a new group. The ``ci`` study judges
+``spread``, ``spread-2``, ``spread-3`` and ``spread-7``, of which ``spread-3`` and ``spread-7`` are unseen,
+and the ``daily`` study judges ``spread`` to ``spread-3`` (seen) and ``spread-8`` (unseen).
 
 Delays are fitted as ``asinh(d / s)``, which is logarithmic for large delays and passes through zero,
 and slews as logarithms. The shifts a, c and v and the delay scale s (20 or 100 ps) are chosen for each
 response and each method from the study's menus by 5-fold cross-validation on the training points. The
-search starts from the first entry of every menu, tries each entry of one axis with the others held at
-their best so far, keeps the lowest score (the earlier entry on a tie), and goes on to the next axis in
-the order delay scale, load, slew and supply; a delay response tries at most 9 candidates and a slew 8.
-Each candidate is a Kriging fit with one optimizer start, stopped once the likelihood changes by less
-than 1e-5 of itself between iterations, and its folds reuse that fit's kernel. The winner is fitted
-again to scipy's default tolerance, with one start at the candidate's optimum and three more drawn at
-random. Every nand2 delay took a load shift: a plain logarithm of the load bends the delay sharply below
-a few fF, where the output node's own capacitance dominates.
+menu ``slew_load_axis = [0, 1]`` also lets the search add a fifth fitting axis, the difference of the slew
+and load axes on the unit scale. An output slew stays flat while the input is fast and then follows the
+input ramp, and the bend lies where the input slew overtakes the output's own, which moves with the load,
+so it runs across the slew and load axes. The extra axis gives Kriging's anisotropic kernel a length
+scale along that direction. RBF never takes it, because its linear tail is singular on a column that is
+the difference of two others. A menu without the key leaves the axis out.
+
+The search starts from the first entry of every menu, tries each entry of one axis with the others held
+at their best so far, keeps the lowest score (the earlier entry on a tie), and goes on to the next axis
+in the order extra axis, delay scale, load, slew and supply; a delay response tries at most 10 candidates
+and a slew 9. Each candidate is a Kriging fit with one optimizer start, stopped once the likelihood
+changes by less than 1e-5 of itself between iterations, and its folds reuse that fit's kernel. The winner
+is fitted again to scipy's default tolerance from the candidate's optimum, with no random restarts,
+because three restarts never moved that optimum on the eight nand2 responses at 880 points and took 37
+to 56 % of each Kriging fit (design review DR-50). Every nand2 delay took a load shift: a plain logarithm
+of the load bends the delay sharply below a few fF, where the output node's own capacitance dominates.
 
 Methods
 -------
@@ -192,8 +213,8 @@ Each response gets a model from every method of the study, each over its own tra
      - Model
      - Folds of the choice
    * - ``kriging``
-     - Gaussian process, anisotropic Matern 5/2 plus white noise, three optimizer restarts, fixed random
-       state
+     - Gaussian process, anisotropic Matern 5/2 plus white noise, one optimizer start from the transform
+       search's optimum, fixed random state
      - reuse the full fit's kernel
    * - ``rbf``
      - thin-plate spline with a linear tail (scipy's ``RBFInterpolator``)
@@ -206,7 +227,7 @@ Each response gets a model from every method of the study, each over its own tra
      - fitted afresh
    * - ``hybrid``
      - weighted sum of the ``kriging``, ``rbf`` and ``mars`` models
-     - members refitted as in their own folds, weights kept
+     - members refitted as in their own folds, weights solved again
 
 The method with the lowest 5-fold cross-validation score on the training points (the root mean square of
 the error over the write bound) is gated and written. The choice, the transform of each method, the
@@ -214,7 +235,13 @@ hybrid's weights and the score of every candidate are recorded in
 ``build/STUDY/models/SAMPLER/PROCESS/TABLE/RESPONSE.choice.json`` and in the evaluation report. Kriging's
 folds reuse the full fit's kernel, which favours Kriging slightly, because its hyperparameters have seen
 every fold. The MARS folds each search their own knots, because a basis chosen on all points would judge
-MARS on points that placed its knots.
+MARS on points that placed its knots. The hybrid's folds refit its members as their own folds do (the
+Kriging kernel kept, RBF and MARS fitted afresh) and solve its weights again on the fold's training
+points alone, so neither its weights nor its MARS basis have seen the points that score it. Before, the
+folds kept the full-data weights and basis, and the hybrid won 31 of 96 study fits on that score; a test
+builds a delay on which those frozen weights win the choice and the fold-fitted ones lose it (design
+review DR-49). The hybrid needs 42 training points for this, so that each fold leaves it enough for its
+weights.
 
 MARS works on the unit box of the transformed inputs. Its forward pass starts from the constant and adds
 one mirrored pair of hinges, max(0, x - t) and max(0, t - x), at a time. A pair multiplies the constant
@@ -236,21 +263,70 @@ score. Inside a split, the weights are solved on out-of-fold predictions of five
 the members refitted on the whole 75 % are scored on its 25 % by GCV with C = D. The split of the lowest
 score keeps its weights, and the members stay fitted on every training point. The refits inside the
 splits reuse the Kriging kernel and the MARS basis of the full fits, so each costs one factorisation or
-one least-squares solve; those hyperparameters have seen every point, so the weights are not fully held
-out (design review DR-23).
+one least-squares solve; those hyperparameters have seen every point, so the weights are not scored on
+wholly independent points (design review DR-23).
 
 Learning curve
 --------------
 
 ``mocorr curve --budgets N N N`` fits every response of a study's tables at three or more training budgets
-and judges each fit on the study's own held-out groups. The combinational training count of the ``ci``
-study comes from three such curves on sg13g2_nand2_1 (runs ``first-slice-20261220-17c977``,
-``ci-20261220-4f8bed`` and ``ci-20261220-56a640``; ``reports/curve-*.md`` hold every group and the mean
-errors). The first ran the study ``reports/curve-first-slice.toml``, whose menu holds only the first
-slice's transform. The other two ran the ``ci`` study with the menus above, first on a plain Latin
-hypercube and then with ``random-cd``. The point counts include the 16 box corners and 64 face points.
-Each figure is the worst relative error in % of the chosen model over two spread groups of 100 points
-and both condition groups; a figure marked * is outside the 3.5 % or 1.5 ps needed to write it.
+and judges each fit on the study's own judging groups. The combinational training count of the ``ci``
+study, 560 Latin hypercube points with 32 edge points, comes from run ``curve-nand2-20261220-d82b37`` of
+the study ``reports/curve-nand2.toml`` (``reports/curve-nand2-20261220-d82b37.md``). That study is the
+``ci`` study's nand2 part, judged on ``spread`` and ``spread-2``, both condition groups, and ``spread-4``
+to ``spread-6``, the three groups of a review draw that had found the earlier fits missing. It leaves out
+``spread-3`` and ``spread-7``, so that ``ci`` keeps them unseen. Run ``curve-nand2-20261220-c6c2a1``
+(``reports/curve-nand2-20261220-c6c2a1.md``) ran the same study before it had edge points. Each figure is
+the worst relative error in % of the chosen model over those groups; a figure marked * is outside the
+3.5 % or 1.5 ps needed to write it. The point counts include the 16 box corners and 64 face points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nand2 response
+     - extra axis, no edge points: 560 / 640 / 720 / 800 points
+     - extra axis and 32 edge points: 592 / 672 / 752 points
+   * - A to Y cell_rise
+     - 2.96 / 3.17 / 8.23* / 6.02*
+     - 1.84 / 2.19 / 2.59
+   * - A to Y rise_transition
+     - 3.29 / 1.53 / 2.64 / 1.52
+     - 2.62 / 1.57 / 2.42
+   * - A to Y cell_fall
+     - 1.02 / 2.27 / 0.75 / 0.92
+     - 0.99 / 2.27 / 0.70
+   * - A to Y fall_transition
+     - 1.81 / 1.88 / 1.93 / 4.00*
+     - 1.65 / 1.85 / 1.86
+   * - B to Y cell_rise
+     - 0.82 / 1.09 / 0.81 / 0.79
+     - 1.74 / 0.82 / 0.89
+   * - B to Y rise_transition
+     - 2.34 / 2.06 / 2.48 / 1.55
+     - 2.31 / 2.04 / 2.46
+   * - B to Y cell_fall
+     - 3.68* / 4.55* / 1.25 / 2.28
+     - 1.45 / 1.57 / 1.25
+   * - B to Y fall_transition
+     - 3.61* / 3.93* / 3.06 / 3.17
+     - 3.61* / 3.24 / 2.64
+
+The review draw had found sg13g2_nand2_1 A to Y rise_transition 4.05 % off at 158 ps, 1.32 fF, 0.754 V
+and 7 C on ``spread-6``, with the earlier 880-point fits. A sweep of the input slew through that point
+shows the cause: the output slew stays at 49.3 ps up to an input slew of about 105 ps and then rises
+with it, and the fit rounded that bend off by up to 4.8 %. The extra axis lets the kernel follow the bend
+(A to Y rise_transition passes from 640 points on). Without edge points the worst errors still came from
+slow inputs into loads of 1 to 3 fF, near the edge where the slowest slew meets the lightest load, and
+moved from one budget to the next (A to Y cell_rise 3.17 % at 640 points and 8.23 % at 720). With 32
+edge points every response passes every group from 672 points on, so the ``ci`` study draws 560 Latin
+hypercube points, the smallest count of the curve that passed, at 672 runs a table against 880 before.
+``spread-4`` to ``spread-6`` served this choice and are no groups of ``ci``.
+
+The earlier count of 800 came from three curves without the extra axis and edge points (runs
+``first-slice-20261220-17c977``, ``ci-20261220-4f8bed`` and ``ci-20261220-56a640``). The first ran the
+study ``reports/curve-first-slice.toml``, whose menu holds only the first slice's transform. The other two
+ran the ``ci`` study with the menus above, first on a plain Latin hypercube and then with ``random-cd``.
+Each figure is the worst over two spread groups of 100 points and both condition groups.
 
 .. list-table::
    :header-rows: 1
@@ -307,11 +383,10 @@ delay scale, A to Y cell_rise got worse from 280 to 380 points (11.86 % to 20.95
 fell (1.16 % to 0.73 % on the first spread group). The added points improved the fit over the box and
 left the small delays of slow inputs into light loads at high supply, where the delay rises and falls
 again with slew, to a smoother model. The load shift and the 100 ps scale make that corner less steep on
-the fitting scale. The menus alone did not suffice at 280 points, as the table shows, and the ``ci``
-study draws 800 Latin hypercube points for each nand2 table.
+the fitting scale. The menus alone did not suffice at 280 points, as the table shows.
 
-Note that the second spread group was seen when the count was chosen, so the ``ci`` study draws a third
-spread group from a seed of its own, which no choice of this step saw.
+Both spread groups and both condition groups of these curves served a choice of the count, so the ``ci``
+study lists them as seen.
 
 Samplers
 --------
@@ -353,10 +428,10 @@ The ``study`` stage, the last of ``mocorr run``, answers the two questions of th
 project's runs: how many runs does LOLA-Voronoi save against a Latin hypercube for the same worst error,
 and which method wins with four inputs. For every table that both samplers design, it fits every method
 under both samplers at each budget of ``[curve] budgets`` and at the full design, and judges every fit on
-the pooled spread groups. A lower Latin hypercube budget is a design of its own from the table's seed,
-with the same corners and faces, and costs new runs; a lower LOLA-Voronoi budget is the first runs of the
-adaptive design, which is the design the sampler makes with that budget, and costs none. The full budget
-reuses the fits of the fit stage.
+the pooled unseen spread groups, leaving the seen ones out. A lower Latin hypercube budget is a design of
+its own from the table's seed, with the same corners and faces, and costs new runs; a lower LOLA-Voronoi
+budget is the first runs of the adaptive design, which is the design the sampler makes with that budget,
+and costs none. The full budget reuses the fits of the fit stage.
 
 .. code-block:: sh
 
@@ -425,15 +500,15 @@ one response.
 Accuracy
 --------
 
-A held-out point meets the specification when its error is at most 5 % or 2 ps, whichever is larger. A
-response is written at a condition only when every held-out point of every spread group and of that
+A judging point meets the specification when its error is at most 5 % or 2 ps, whichever is larger. A
+response is written at a condition only when every point of every spread group, seen or unseen, and of that
 condition's own group lies within 3.5 % or 1.5 ps, because the table adds interpolation error (0.5 %) and
 signoff's simulation may differ from the project's (1 %). An arc is written only when all four of its
 tables pass, and a cell only when all of its built arcs do. ``mocorr accuracy`` fails when a miss has no
 row in ``signoff/pending``, when a listed arc has passed, or when a cell is written at a condition where
 one of its arcs misses.
 
-Reports, logs and the written list use three verdict words, the same for a response, a held-out group
+Reports, logs and the written list use three verdict words, the same for a response, a judging group
 and an arc.
 
 .. list-table::
@@ -443,7 +518,7 @@ and an arc.
      - Meaning
      - Written
    * - ``pass``
-     - every held-out point within 3.5 % or 1.5 ps, and no failed sample
+     - every judging point within 3.5 % or 1.5 ps, and no failed sample
      - yes
    * - ``miss``
      - every point within the specification (5 % or 2 ps), at least one past 3.5 % or 1.5 ps
@@ -466,9 +541,9 @@ Results
 
 The tables below were made by run ``ci-20261220-2d9026`` (study ``ci``: 200 Latin hypercube points for
 the flip-flop's clock arc and 800 for each nand2 input, each with 16 box corners and 64 face points; three
-spread groups of 100 points and 12 condition points at each written condition held out, for each table)
-on two cores. Kriging won the cross-validation for every response. Each figure is the worst relative
-error of the chosen model over every held-out group; RBF is reported without a verdict.
+spread groups of 100 points and a group of 12 points at each written condition to judge each table) on two
+cores. Kriging won the cross-validation for every response. Each figure is the worst relative
+error of the chosen model over every judging group; RBF is reported without a verdict.
 
 .. list-table::
    :header-rows: 1
@@ -548,7 +623,7 @@ Latin hypercube points a nand2 table (run ``daily-20261220-888077``) it missed o
 at 5.79 % on its second spread group, at 78.8 ps, 1.0 fF, 0.752 V and 95 C, a corner of the box outside
 the written supply range. With 1000 points (run ``daily-20261220-02e2b2``) it passed every group, worst
 3.38 % (A to Y rise_transition). The ``ci`` study keeps 800 points to stay within its budget, so its
-nand2 model is judged on fewer held-out points than the ``daily`` one.
+nand2 model is judged on fewer judging points than the ``daily`` one.
 
 Liberty
 -------
@@ -565,7 +640,7 @@ takes the blame, so a bend in slew alone never adds load points. sg13g2_nand2_1 
 an axis; the sizes of every written table are in the report of each condition.
 
 Each written library has a report beside it (``build/STUDY/lib/CONDITION.md``) that names the run, the
-verdict of every arc at that condition with the worst figure of each held-out group, the cells left out
+verdict of every arc at that condition with the worst figure of each judging group, the cells left out
 and why, the size of every table, and the input capacitance of every pin by state.
 
 The library header carries the attributes below. The comment block above it repeats the provenance,
@@ -650,7 +725,7 @@ Run ``ci-20261220-f8d7c0`` (``reports/ci-20261220-f8d7c0.md``) ran ``.ci/run`` o
    * - unit tests (874 passed, 6 listed misses; ngspice cross-checks, a wheel build, stand-in studies of
        every stage, and signals sent to a stand-in run included)
      - 291 s
-   * - runs (3044 samples of the Latin hypercube and held-out groups, and the 280-run LOLA-Voronoi design
+   * - runs (3044 samples of the Latin hypercube and judging groups, and the 280-run LOLA-Voronoi design
        of the sg13g2_dfrbp_1 clock arc)
      - 469 s
    * - fitting (24 responses, five methods, each over its transform menu, 5-fold choice)

@@ -12,6 +12,7 @@ from matplotlib.ticker import NullFormatter, ScalarFormatter
 
 from . import evaluate
 from .records import INPUTS, load_model, read_results, response_kind, responses, training_rows
+from .stages.evaluate import names_text
 from .stages.fit import fit_tasks
 from .stages.simulate import hypercube_runs
 from .study import HYBRID_MEMBERS, LATIN_HYPERCUBE, LOLA_VORONOI, SAMPLERS
@@ -112,6 +113,22 @@ def check_records(records, responses, methods, budgets_of):
                         raise ClaimsError(f"{response}: no figure for {method} under {sampler} at {budget} runs")
 
 
+def unseen_rows(rows, study, table_name):
+    """Result rows of the unseen spread groups, the only ones that the claims pool."""
+    held = [row for row in rows if row["group"] in study.unseen_spread]
+    if not held:
+        raise ClaimsError(f"{table_name} has no rows of the unseen spread groups {', '.join(study.unseen_spread)}; "
+                          f"run the simulate stage first")
+    return held
+
+
+def pooled_record(model, held_X, truth):
+    """Point errors of one fit on the pooled points, and its worst, mean and outside figures."""
+    errors = evaluate.point_errors(model.predict(held_X), truth)
+    return errors, {"worst_pct": float(errors.rel.max() * 100), "mean_pct": float(errors.rel.mean() * 100),
+                    "outside": int(np.sum(errors.spec_ratio > 1 + evaluate.TOLERANCE)), "held": len(truth)}
+
+
 def study_stage(flow, cells, reports=Path("reports")):
     """Fit every method under both samplers at each budget of the compared tables and write the claims."""
     study = flow.study
@@ -124,9 +141,7 @@ def study_stage(flow, cells, reports=Path("reports")):
     tasks, judged = [], []
     for process, cell, table in tables:
         rows, _ = read_results(flow, process, table.name)
-        held = [row for row in rows if row["group"] in study.spread_names]
-        if not held:
-            raise ClaimsError(f"{table.name} has no spread held-out rows; run the simulate stage first")
+        held = unseen_rows(rows, study, table.name)
         held_X = np.array([[float(row[key]) for key in INPUTS] for row in held])
         budgets = study.budgets_of(table.kind)
         adaptive = training_rows(flow, process, table.name, LOLA_VORONOI)
@@ -146,7 +161,7 @@ def study_stage(flow, cells, reports=Path("reports")):
                                    response_kind(response), model_folder, held_X, truth))
     fit_tasks(flow, tasks)
 
-    # judge every method of every fit on the pooled spread groups
+    # judge every method of every fit on the pooled unseen spread groups
     records, point_errors, fits = [], {}, []
     for process, cell_name, table, sampler, budget, full, points, response, kind, model_folder, held_X, truth \
             in judged:
@@ -155,13 +170,10 @@ def study_stage(flow, cells, reports=Path("reports")):
         fits.append((path, table, full, choice))
         for method in study.methods:
             model = load_model(model_folder / f"{response}.{method}.joblib")
-            errors = evaluate.point_errors(model.predict(held_X), truth)
+            errors, figures = pooled_record(model, held_X, truth)
             records.append({"process": process, "cell": cell_name, "table": table,
                             "response": f"{cell_name}/{response}", "sampler": sampler, "budget": budget,
-                            "points": points, "method": method, "chosen": method == choice["winner"],
-                            "worst_pct": float(errors.rel.max() * 100), "mean_pct": float(errors.rel.mean() * 100),
-                            "outside": int(np.sum(errors.spec_ratio > 1 + evaluate.TOLERANCE)),
-                            "held": len(truth)})
+                            "points": points, "method": method, "chosen": method == choice["winner"], **figures})
             if full:
                 point_errors.setdefault((method, sampler), []).extend(errors.rel.tolist())
     kinds = {table.name: table.kind for _, _, table in tables}
@@ -259,8 +271,8 @@ def training_at(flow, process, cell, table, sampler, budget, adaptive):
     if budget == study.full_budget(table.kind):
         return training_rows(flow, process, table.name, LATIN_HYPERCUBE)
 
-    # draw a smaller hypercube from the table's own seed, with the corners and faces
-    count = budget - 2 ** flow.space.dimension - study.faces
+    # draw a smaller hypercube from the table's own seed, with the corners, faces and edges
+    count = budget - 2 ** flow.space.dimension - study.faces - study.edge_count(table.kind)
     runs = hypercube_runs(flow, process, cell, table, count, f"study-{budget}")
     return [{**dict(zip(INPUTS, map(str, point))), **{key: str(value) for key, value in values.items()}}
             for point, values in runs]
@@ -521,6 +533,17 @@ def seconds_lines(seconds, methods):
     return lines
 
 
+def pooled_text(study, held):
+    """The groups that the claims pool, and the seen ones that they leave out."""
+    text = (f"judged on the unseen spread {names_text(study.unseen_spread, 'group')} "
+            f"({', '.join(map(str, held))} points a table, pooled), which no fit, no adaptive step and no choice "
+            f"saw.")
+    if study.seen:
+        text += (f" The seen {names_text(study.seen, 'group')} served a decision and "
+                 f"{'is' if len(study.seen) == 1 else 'are'} left out of the claims.")
+    return text
+
+
 def study_report(flow, records, responses, methods, folder, weights, seconds):
     study = flow.study
     tables = sorted({row["table"] for row in records})
@@ -531,8 +554,7 @@ def study_report(flow, records, responses, methods, folder, weights, seconds):
              f"Generated by `mocorr study` (mocorr/claims.py) from study `{study.name}`. It compares the Latin "
              f"hypercube with LOLA-Voronoi at equal run counts on {len(tables)} table(s), at the budgets "
              f"{budget_text} runs (the last is the table's full design). Every method ({', '.join(methods)}) is "
-             f"fitted over its transform menu at every budget and judged on the pooled spread groups "
-             f"({', '.join(map(str, held))} points a table), which no fit and no adaptive step saw. A figure is the "
+             f"fitted over its transform menu at every budget and {pooled_text(study, held)} A figure is the "
              f"worst relative error and, in brackets, the mean. The figures are findings of this run and are "
              f"never pass marks. The claims quoted are those of the study \"{PAPER}\", Section V.", ""]
     lines += claims_lines(records, responses, methods)

@@ -14,6 +14,8 @@ STAGES = ("catalogue", "plan", "simulate", "fit", "evaluate", "write", "study")
 BUILD_HELP = "root of the build folders; a study builds in BUILD/STUDY and shares BUILD/cache"
 STUDY_HELP = "shipped study name or a TOML path (default: daily)"
 REPORTS_HELP = "folder of the study report study-RUN.md (default: BUILD/STUDY/reports)"
+WRITTEN_ONLY_HELP = ("only the written sampler's designs, fits and verdicts, which the library needs; the sampler "
+                     "comparison and so the study stage are left out")
 
 
 class Stopped(BaseException):
@@ -137,7 +139,7 @@ def closing_summary(flow, stages, seconds):
     print(f"mocorr: {' and '.join(stages) if len(stages) < 3 else 'every stage'} of run {flow.identity} "
           f"done in {seconds:.1f} s, {flow.new_runs} new ngspice runs")
     if "evaluate" in stages:
-        print(f"  held-out report: {flow.evaluate_folder / 'report.md'}")
+        print(f"  accuracy report: {flow.evaluate_folder / 'report.md'}")
         print(f"  histograms: {flow.evaluate_folder / 'histogram.png'}, error tables "
               f"{flow.evaluate_folder / 'errors.csv'}")
     if flow.study_report:
@@ -162,9 +164,11 @@ def main(argv=None):
         command.add_argument("--study", default="daily", help=STUDY_HELP)
         command.add_argument("--build", default="build", help=BUILD_HELP)
         command.add_argument("--cells", nargs="+", help="only these cells of the study")
+        if name in ("simulate", "fit", "evaluate", "run"):
+            command.add_argument("--written-only", action="store_true", help=WRITTEN_ONLY_HELP)
         if name in ("study", "run"):
             command.add_argument("--reports", default=None, help=REPORTS_HELP)
-    check = commands.add_parser("accuracy", help="compare held-out misses with signoff/pending")
+    check = commands.add_parser("accuracy", help="compare the misses on judging groups with signoff/pending")
     check.add_argument("--study", default="daily", help=STUDY_HELP)
     check.add_argument("--build", default="build", help=BUILD_HELP)
     check.add_argument("--pending", default="signoff/pending")
@@ -183,7 +187,7 @@ def main(argv=None):
     request.add_argument("--study", default="daily", help=STUDY_HELP)
     request.add_argument("--build", default="build", help=BUILD_HELP)
     request.add_argument("--cells", nargs="+", help="only these cells of the study")
-    curve = commands.add_parser("curve", help="learning curve of training budgets on the study's held-out groups")
+    curve = commands.add_parser("curve", help="learning curve of training budgets on the study's judging groups")
     curve.add_argument("--budgets", type=int, nargs="+", required=True, help="Latin hypercube points a table")
     curve.add_argument("--kinds", nargs="+", help="only tables of these deck kinds (clock_arc, comb_arc)")
     curve.add_argument("--study", default="daily", help=STUDY_HELP)
@@ -204,6 +208,7 @@ def main(argv=None):
             if unknown:
                 raise StudyError(f"cells {sorted(unknown)} are not in the study {study.name}")
             study.cells = [cell for cell in study.cells if cell in arguments.cells]
+        study.written_only = getattr(arguments, "written_only", False)
         kit = find_kit(pdk=getattr(arguments, "kit", None))
         condition = None
         if arguments.command == "liberty":

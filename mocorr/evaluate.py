@@ -1,4 +1,4 @@
-# Accuracy on held-out points
+# Accuracy on judging points
 
 import csv
 from dataclasses import dataclass
@@ -205,7 +205,7 @@ def histogram_png(rel_errors, methods, samplers, path, title):
                             fontsize=7)
             axes.set_title(f"{method}, {sampler}\n{int(values.sum())} points", fontsize=8)
             if column == 0:
-                axes.set_ylabel("held-out points")
+                axes.set_ylabel("points")
             if row == len(samplers) - 1:
                 axes.set_xlabel("relative error, %")
     figure.suptitle(title, fontsize=9)

@@ -209,3 +209,32 @@ class Hybrid:
         copy.split_scores = list(self.split_scores)
         copy.best_split = self.best_split
         return copy
+
+    def refit(self, X, y, frozen=()):
+        """A copy whose members are refitted on X, y and whose weights are solved again on X, y alone.
+
+        Members named in frozen keep their hyperparameters (refit_frozen), the others are fitted afresh (refit).
+        """
+        if self.weights is None:
+            raise RuntimeError("the hybrid is not fitted")
+        X, y = self._checked(X, y)
+        unknown = sorted(set(frozen) - set(self.members))
+        if unknown:
+            raise HybridError(f"no member named {', '.join(map(repr, unknown))} to refit frozen")
+
+        # check the point count before the members' refits, which cost far more
+        self._parts(y.size)
+
+        # refit the members
+        members = {}
+        for name, member in self.members.items():
+            refit = member.refit_frozen if name in frozen else getattr(member, "refit", None)
+            if not callable(refit):
+                raise HybridError(f"member {name!r} has no refit")
+            try:
+                members[name] = refit(X, y)
+            except ValueError as error:
+                raise HybridError(f"member {name!r} failed a refit on {y.size} points: {error}") from error
+
+        # solve the weights again
+        return Hybrid(members, self.splits, self.share, self.folds, self.seed, self.dimension).fit(X, y)

@@ -1,4 +1,4 @@
-# Training and held-out designs
+# Training and judging designs
 
 import hashlib
 
@@ -50,16 +50,41 @@ def face_design(space, count, seed):
     return points
 
 
-def training_design(space, count, seed, faces=0, optimization="none"):
-    """Latin hypercube with every corner of the box and points on the slew and load faces added."""
+def edge_design(space, count, seed):
+    """Points on the four edges where slew and load both sit at an end of their range, with supply and
+    temperature from a Latin hypercube of their own on each edge."""
+    if count % 4:
+        raise ValueError(f"edge points come in fours (one for each slew and load end), not {count}")
+    ends = ((0.0, 0.0), (0.0, 1.0), (1.0, 0.0), (1.0, 1.0))
+    blocks = []
+    for number, (slew_end, load_end) in enumerate(ends):
+        unit = np.empty((count // 4, space.dimension))
+        unit[:, 2:] = qmc.LatinHypercube(d=space.dimension - 2, seed=seed + number).random(count // 4)
+        unit[:, 0], unit[:, 1] = slew_end, load_end
+        blocks.append(unit)
+    points = space.from_unit(np.vstack(blocks))
+
+    # pin the ends exactly, because from_unit goes through a logarithm
+    for number, ends_of_edge in enumerate(ends):
+        rows = slice(number * (count // 4), (number + 1) * (count // 4))
+        for axis, end in enumerate(ends_of_edge):
+            points[rows, axis] = space.axes[axis].low if end == 0.0 else space.axes[axis].high
+    return points
+
+
+def training_design(space, count, seed, faces=0, optimization="none", edges=0):
+    """Latin hypercube with every corner of the box, points on the slew and load faces and points on the
+    slew-load edges added."""
     parts = [space.corners(), latin_hypercube(space, count, seed, optimization)]
     if faces:
         parts.append(face_design(space, faces, seed + 1))
+    if edges:
+        parts.append(edge_design(space, edges, seed + 5))
     return np.vstack(parts)
 
 
 def spread_design(space, count, seed):
-    """Uniform random held-out points, drawn once for every method."""
+    """Uniform random judging points, drawn once for every method."""
     rng = np.random.default_rng(seed)
     return space.from_unit(rng.random((count, space.dimension)))
 

@@ -48,10 +48,18 @@ WRITTEN_TEMP = (-40.0, 125.0)
 
 
 class Space:
-    """An input box with a transform for each axis, mapped to the unit cube."""
+    """An input box with a transform for each axis, mapped to the unit cube.
 
-    def __init__(self, axes=QUIET):
+    A derived axis (i, j) is appended to the unit columns as (u_i - u_j + 1) / 2, so that a kernel can give the
+    direction between two inputs a length scale of its own.
+    """
+
+    def __init__(self, axes=QUIET, derived=()):
         self.axes = tuple(axes)
+        self.derived = tuple(derived)
+        for pair in self.derived:
+            if len(pair) != 2 or not all(0 <= index < len(self.axes) for index in pair) or pair[0] == pair[1]:
+                raise ValueError(f"a derived axis needs two different input columns, got {pair}")
 
     @property
     def names(self):
@@ -65,7 +73,12 @@ class Space:
         points = np.atleast_2d(np.asarray(points, dtype=float))
         if points.shape[1] != self.dimension:
             raise ValueError(f"expected {self.dimension} columns ({', '.join(self.names)}), got {points.shape[1]}")
-        return np.column_stack([axis.to_unit(points[:, i]) for i, axis in enumerate(self.axes)])
+        unit = np.column_stack([axis.to_unit(points[:, i]) for i, axis in enumerate(self.axes)])
+
+        # append the derived axes
+        if self.derived:
+            unit = np.column_stack([unit] + [(unit[:, i] - unit[:, j] + 1) / 2 for i, j in self.derived])
+        return unit
 
     def from_unit(self, unit):
         unit = np.atleast_2d(np.asarray(unit, dtype=float))
@@ -115,15 +128,19 @@ class Transform:
     """Shifts of the fitting axes and the delay scale of one response.
 
     Slew is fitted as log(slew + a), load as log(load + c), supply as log(vdd - v) and a delay as
-    asinh(delay / s); temperature stays linear.
+    asinh(delay / s); temperature stays linear. With slew_load_axis 1 the difference of the slew and load
+    axes is a fifth axis, along which an output's slew bends where the input slew overtakes the output's
+    own.
     """
     slew_shift_ps: float = 0.0
     load_shift_ff: float = 0.0
     supply_shift_v: float = 0.45
     delay_scale_ps: float = DELAY_SCALE_PS
+    slew_load_axis: float = 0.0
 
     def __post_init__(self):
-        values = [self.slew_shift_ps, self.load_shift_ff, self.supply_shift_v, self.delay_scale_ps]
+        values = [self.slew_shift_ps, self.load_shift_ff, self.supply_shift_v, self.delay_scale_ps,
+                  self.slew_load_axis]
         if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and np.isfinite(value)
                    for value in values):
             raise ValueError(f"transform values must be finite numbers, got {values}")
@@ -136,6 +153,8 @@ class Transform:
             raise ValueError(f"supply shift {self.supply_shift_v} V leaves log(vdd - v) undefined at {vdd.low} V")
         if self.delay_scale_ps <= 0:
             raise ValueError(f"delay scale {self.delay_scale_ps} ps must be positive")
+        if self.slew_load_axis not in (0, 1):
+            raise ValueError(f"slew_load_axis {self.slew_load_axis} must be 0 (left out) or 1 (added)")
 
     def space(self):
         slew, load, vdd, temp = QUIET
@@ -144,11 +163,13 @@ class Transform:
             Axis(load.name, load.low, load.high, log=True, shift=-float(self.load_shift_ff)),
             Axis(vdd.name, vdd.low, vdd.high, log=True, shift=float(self.supply_shift_v)),
             temp,
-        ))
+        ), derived=((0, 1),) if self.slew_load_axis else ())
 
     def text(self, kind):
         parts = [f"log(slew + {self.slew_shift_ps:g} ps)", f"log(load + {self.load_shift_ff:g} fF)",
                  f"log(vdd - {self.supply_shift_v:g} V)"]
+        if self.slew_load_axis:
+            parts.append("slew less load axis")
         if kind == "delay":
             parts.append(f"asinh(d / {self.delay_scale_ps:g} ps)")
         elif kind == "slew":
@@ -157,4 +178,5 @@ class Transform:
 
     def as_dict(self):
         return {"slew_shift_ps": self.slew_shift_ps, "load_shift_ff": self.load_shift_ff,
-                "supply_shift_v": self.supply_shift_v, "delay_scale_ps": self.delay_scale_ps}
+                "supply_shift_v": self.supply_shift_v, "delay_scale_ps": self.delay_scale_ps,
+                "slew_load_axis": self.slew_load_axis}

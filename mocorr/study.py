@@ -6,7 +6,7 @@ import os
 import re
 import subprocess
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from importlib import resources
 from pathlib import Path
 
@@ -18,7 +18,7 @@ from .surrogates import MARS_DEFAULTS
 
 KEYS = {"name", "seed", "processes", "cells", "methods", "workers", "quiet", "condition", "transforms", "mars",
         "sampling", "curve"}
-QUIET_KEYS = {"train", "faces", "spread", "spread_groups", "optimization"}
+QUIET_KEYS = {"train", "faces", "edges", "spread", "spread_groups", "optimization", "seen"}
 DECK_KINDS = ("clock_arc", "comb_arc")
 CONDITION_KEYS = {"name", "process", "vdd", "temp"}
 
@@ -35,6 +35,10 @@ SAMPLING_DEFAULTS = {"written": LATIN_HYPERCUBE, "adaptive_tables": [], "initial
 # A study builds under a folder of its name beside these shared ones
 STUDY_NAME = re.compile(r"^[A-Za-z0-9][A-Za-z0-9_-]*$")
 RESERVED_NAMES = {"cache", "signoff"}
+
+# Spread groups: spread, then spread-N for a whole N of at least 2
+SPREAD_NAME = re.compile(r"^spread(-([2-9]|[1-9][0-9]+))?$")
+SEEN, UNSEEN = "seen", "unseen"
 
 
 # Temperatures strictly inside the training box may be written
@@ -77,6 +81,9 @@ class Study:
     mars: dict = None
     sampling: dict = None
     budgets: dict = None
+    seen: list = field(default_factory=list)
+    written_only: bool = False
+    edges: dict = field(default_factory=dict)
 
     def train_count(self, kind):
         """Latin hypercube points of a table of one deck kind, before corners and faces."""
@@ -94,16 +101,24 @@ class Study:
         return (self.sampling or SAMPLING_DEFAULTS)["written"]
 
     def samplers_of(self, table):
-        """Samplers that design a table's training points, the written one first."""
+        """Samplers that design a table's training points, the written one first; only that one when the
+        build is limited to what the written library needs."""
         sampling = self.sampling or SAMPLING_DEFAULTS
         adaptive = sampling["adaptive_tables"]
+        if self.written_only:
+            return [sampling["written"]]
         if sampling["written"] == LOLA_VORONOI or adaptive == "all" or table in adaptive:
             return [sampling["written"]] + [name for name in SAMPLERS if name != sampling["written"]]
         return [LATIN_HYPERCUBE]
 
     def full_budget(self, kind):
-        """Runs of a table's full training design: the Latin hypercube, the box corners and the faces."""
-        return self.train_count(kind) + 2 ** len(QUIET) + self.faces
+        """Runs of a table's full training design: the Latin hypercube, the box corners, the faces and the
+        edges."""
+        return self.train_count(kind) + 2 ** len(QUIET) + self.faces + self.edge_count(kind)
+
+    def edge_count(self, kind):
+        """Points on the four slew-load edges of a table of one deck kind."""
+        return self.edges.get(kind, 0)
 
     def budgets_of(self, kind):
         """Runs a table at each budget of the learning curves, the full design last."""
@@ -112,8 +127,25 @@ class Study:
 
     @property
     def spread_names(self):
-        """Names of the spread held-out groups: spread, then spread-2 and on, each from its own seed."""
+        """Names of the spread groups in study order, each drawn from its own seed."""
+        if isinstance(self.spread_groups, list):
+            return list(self.spread_groups)
         return ["spread"] + [f"spread-{number}" for number in range(2, self.spread_groups + 1)]
+
+    @property
+    def condition_groups(self):
+        return [f"condition:{condition.name}" for condition in self.conditions]
+
+    @property
+    def unseen_spread(self):
+        """Spread groups that served no decision, the only ones held out."""
+        return [name for name in self.spread_names if name not in self.seen]
+
+    def group_status(self, name):
+        """Status of a judging group: seen when it served a decision, unseen otherwise."""
+        if name not in self.spread_names and name not in self.condition_groups:
+            raise StudyError(f"study {self.name} has no judging group {name!r}")
+        return SEEN if name in self.seen else UNSEEN
 
     @property
     def worker_count(self):
@@ -187,9 +219,10 @@ def load(name_or_path):
                          f"or digit, and not {' or '.join(sorted(RESERVED_NAMES))}, because the study builds "
                          f"under a folder of that name")
     quiet = data["quiet"]
-    required = QUIET_KEYS - {"spread_groups", "optimization"}
+    required = QUIET_KEYS - {"spread_groups", "optimization", "seen", "edges"}
     if set(quiet) - QUIET_KEYS or required - set(quiet):
-        raise StudyError(f"{where}: [quiet] needs {sorted(required)} and may set spread_groups and optimization")
+        raise StudyError(f"{where}: [quiet] needs {sorted(required)} and may set edges, spread_groups, optimization "
+                         f"and seen")
     optimization = quiet.get("optimization", "none")
     if optimization not in OPTIMIZATIONS:
         raise StudyError(f"{where}: [quiet] optimization {optimization!r} is not one of {', '.join(OPTIMIZATIONS)}")
@@ -216,13 +249,14 @@ def load(name_or_path):
                              f"known: {', '.join(DECK_KINDS)}")
     else:
         train = {kind: train for kind in DECK_KINDS}
-    spread_groups = quiet.get("spread_groups", 1)
-    for count in list(train.values()) + [quiet["spread"], spread_groups]:
+    spread_groups = check_spread_groups(quiet.get("spread_groups", 1), where)
+    for count in list(train.values()) + [quiet["spread"]]:
         if isinstance(count, bool) or not isinstance(count, int) or count < 1:
             raise StudyError(f"{where}: sample counts must be positive whole numbers")
     faces = quiet["faces"]
     if isinstance(faces, bool) or not isinstance(faces, int) or faces < 0 or faces % 4:
         raise StudyError(f"{where}: faces must be a whole number of fours")
+    edges = check_edges(quiet.get("edges", 0), where)
 
     # transform menus, the shipped ones when the study gives none
     try:
@@ -235,7 +269,9 @@ def load(name_or_path):
     study = Study(data["name"], int(data["seed"]), list(data["processes"]), list(data["cells"]),
                   methods, int(data.get("workers", 0)), train, faces, quiet["spread"],
                   conditions, text, path, spread_groups, menu, optimization, mars, sampling)
+    study.edges = edges
     study.budgets = check_budgets(data.get("curve", {}), study, where)
+    study.seen = check_seen(quiet.get("seen", []), study, where)
 
     # give every table that both samplers design a cell of the study and a learning curve
     tables = sampling["adaptive_tables"]
@@ -258,6 +294,60 @@ def load(name_or_path):
 
 def whole(value):
     return not isinstance(value, bool) and isinstance(value, int)
+
+
+def check_spread_groups(value, where):
+    """A count of spread groups, or a list of their names, each name drawing from a seed of its own."""
+    if whole(value):
+        if value < 1:
+            raise StudyError(f"{where}: [quiet] spread_groups must be a positive whole number or a list of "
+                             f"group names, got {value!r}")
+        return value
+    if not isinstance(value, list):
+        raise StudyError(f"{where}: [quiet] spread_groups must be a positive whole number or a list of group "
+                         f"names, got {value!r}")
+    if not value:
+        raise StudyError(f"{where}: [quiet] spread_groups is an empty list; name at least one group")
+    for name in value:
+        if not isinstance(name, str) or not SPREAD_NAME.match(name):
+            raise StudyError(f"{where}: [quiet] spread group {name!r} must be spread or spread-N, N a whole "
+                             f"number of at least 2")
+    if len(set(value)) != len(value):
+        raise StudyError(f"{where}: [quiet] a spread group is listed twice in {value}")
+    return list(value)
+
+
+def check_seen(value, study, where):
+    """Judging groups that served a decision; at least one spread group must stay unseen."""
+    known = study.spread_names + study.condition_groups
+    if not isinstance(value, list) or not all(isinstance(name, str) for name in value):
+        raise StudyError(f"{where}: [quiet] seen must be a list of judging group names")
+    unknown = [name for name in value if name not in known]
+    if unknown:
+        raise StudyError(f"{where}: [quiet] seen names {unknown}, which are not judging groups of the study; "
+                         f"known: {', '.join(known)}")
+    if len(set(value)) != len(value):
+        raise StudyError(f"{where}: [quiet] a group is listed twice in seen {value}")
+    if set(study.spread_names) <= set(value):
+        numbers = [int(name.split("-")[1]) if "-" in name else 1 for name in study.spread_names]
+        raise StudyError(f"{where}: [quiet] every spread group is seen; at least one spread group must stay "
+                         f"unseen, so add a new group with a seed of its own, such as spread-{max(numbers) + 1}, "
+                         f"and leave it out of seen")
+    return list(value)
+
+
+def check_edges(edges, where):
+    """Edge points by deck kind, from one count for every kind or a table of counts."""
+    counts = edges if isinstance(edges, dict) else {kind: edges for kind in DECK_KINDS}
+    unknown = set(counts) - set(DECK_KINDS)
+    if unknown:
+        raise StudyError(f"{where}: [quiet] edges names unknown deck kinds {sorted(unknown)}; "
+                         f"known: {', '.join(DECK_KINDS)}")
+    for count in counts.values():
+        if not whole(count) or count < 0 or count % 4:
+            raise StudyError(f"{where}: [quiet] edges must be a whole number of fours, or a table of them by "
+                             f"deck kind, got {edges!r}")
+    return {kind: count for kind, count in counts.items() if count}
 
 
 def check_methods(methods, where):
@@ -329,7 +419,7 @@ def check_budgets(table, study, where):
 
         # start every budget past the adaptive sampler's first design and the hypercube's fixed points
         corners = 2 ** len(QUIET)
-        least = max(corners + study.sampling["initial"], corners + study.faces + 1)
+        least = max(corners + study.sampling["initial"], corners + study.faces + study.edge_count(kind) + 1)
         if counts != sorted(set(counts)) or counts[0] < least or counts[-1] >= full:
             raise StudyError(f"{where}: [curve] budgets of {kind} must rise from at least {least} runs to below "
                              f"the full design of {full} runs, got {counts}")

@@ -133,8 +133,9 @@ def _mars(penalty):
 METHODS = {"kriging": _kriging, "rbf": _rbf, "mars": _mars("dimension"), "mars-friedman": _mars("friedman")}
 
 # Methods whose cross-validation folds reuse the full fit's hyperparameters, because a fresh search
-# costs seconds; the others refit from scratch in every fold
-FROZEN_IN_FOLDS = ("kriging", "hybrid")
+# costs seconds; the others refit from scratch in every fold. The hybrid refits its members by the same
+# rule and solves its weights again in every fold.
+FROZEN_IN_FOLDS = ("kriging",)
 
 
 class ResponseModel:
@@ -268,6 +269,19 @@ class HybridModel:
         copy.members = dict(copy.hybrid.members)
         return copy
 
+    def refit(self, X_phys, y_phys):
+        """A copy with its members refitted on other points and its weights solved again there alone.
+
+        Members of a method in FROZEN_IN_FOLDS keep their hyperparameters, so they are scored as that method is.
+        """
+        if self.hybrid is None:
+            raise RuntimeError(f"the hybrid model of this {self.kind} response is not fitted")
+        frozen = [name for name, member in self.members.items() if member.method in FROZEN_IN_FOLDS]
+        copy = HybridModel({}, self.kind, self.seed, self.dimension)
+        copy.hybrid = self.hybrid.refit(*_checked_inputs(X_phys, y_phys), frozen=frozen)
+        copy.members = dict(copy.hybrid.members)
+        return copy
+
     def save(self, path):
         if self.hybrid is None:
             raise RuntimeError("an unfitted model can't be saved")
@@ -292,7 +306,8 @@ def score_ratios(ratios):
 
 
 def choose_method(X, y, kind, space, methods=("kriging", "rbf"), folds=5, seed=0, fitted=None, settings=None):
-    """Cross-validate each method on the training points; with fitted models, Kriging's folds reuse its kernel."""
+    """Cross-validate each method on the training points; with fitted models, Kriging's folds reuse its kernel
+    and the hybrid's folds refit its members and solve its weights again."""
     X, y = _checked_inputs(X, y)
     methods = tuple(methods)
     if not methods:
@@ -308,13 +323,16 @@ def choose_method(X, y, kind, space, methods=("kriging", "rbf"), folds=5, seed=0
     scores, worst = {}, {}
     for method in methods:
         predicted = np.empty_like(y)
-        for train, test in splits:
-            if fitted and method in fitted:
-                model = (fitted[method].refit_frozen(X[train], y[train]) if method in FROZEN_IN_FOLDS else
-                         fitted[method].refit(X[train], y[train]))
-            else:
-                model = ResponseModel(method, kind, space, seed, settings=settings).fit(X[train], y[train])
-            predicted[test] = model.predict(X[test])
+        for number, (train, test) in enumerate(splits, start=1):
+            try:
+                if fitted and method in fitted:
+                    model = (fitted[method].refit_frozen(X[train], y[train]) if method in FROZEN_IN_FOLDS else
+                             fitted[method].refit(X[train], y[train]))
+                else:
+                    model = ResponseModel(method, kind, space, seed, settings=settings).fit(X[train], y[train])
+                predicted[test] = model.predict(X[test])
+            except ValueError as error:
+                raise ValueError(f"cross-validation of {method}, fold {number} of {folds}: {error}") from error
         try:
             ratios = bound_ratio(predicted, y, WRITE_REL, WRITE_ABS_PS)
         except ValueError as error:

@@ -9,20 +9,33 @@ from .surrogates import HybridModel, ResponseModel, _checked_inputs, choose_meth
 # Members of the hybrid, each with its own chosen transform
 HYBRID_MEMBERS = ("kriging", "rbf", "mars")
 
-# Menus of each shift; the first entry of each is where the search starts
+# Menus of each shift and of the slew-less-load axis; the first entry of each is where the search starts
 DEFAULT_MENU = {
+    "slew_load_axis": (0.0, 1.0),
     "delay_scale_ps": (20.0, 100.0),
     "load_shift_ff": (0.0, 2.0, 4.0, 8.0),
     "slew_shift_ps": (0.0, 20.0, 100.0),
     "supply_shift_v": (0.45, 0.3, 0.6),
 }
 
-# Order in which the axes are searched
-SEARCH_ORDER = ("delay_scale_ps", "load_shift_ff", "slew_shift_ps", "supply_shift_v")
+# Order in which the axes are searched; the extra axis goes first, so the shifts are chosen with it in place
+SEARCH_ORDER = ("slew_load_axis", "delay_scale_ps", "load_shift_ff", "slew_shift_ps", "supply_shift_v")
+
+# Menu entries that a study may leave out, and what they then hold
+OPTIONAL_MENU = {"slew_load_axis": (0.0,)}
+
+# Methods that never take the slew-less-load axis. RBF's linear tail is singular on a column that is a
+# sum of two others.
+NO_EXTRA_AXIS = ("rbf",)
 
 # Candidates stop their one optimizer start at this relative change of the likelihood, which halves
 # their iterations at a thousand points; the winner's refit runs to scipy's default
 SEARCH_TOLERANCE = 1e-5
+
+# Random restarts of the winner's refit. None is drawn, because on the eight sg13g2_nand2_1 responses at
+# 880 points three restarts never moved the optimum that the search's start reached, and took 37 to 56 %
+# of each Kriging fit.
+REFIT_RESTARTS = 0
 
 
 class MenuError(ValueError):
@@ -36,6 +49,7 @@ def check_menu(menu):
     unknown = set(menu) - set(SEARCH_ORDER)
     if unknown:
         raise MenuError(f"unknown transform menu keys {sorted(unknown)}; known: {', '.join(SEARCH_ORDER)}")
+    menu = {**OPTIONAL_MENU, **menu}
     missing = set(SEARCH_ORDER) - set(menu)
     if missing:
         raise MenuError(f"the transform menu lacks {', '.join(sorted(missing))}")
@@ -79,6 +93,8 @@ def choose_transform(X, y, kind, method, menu, folds=5, seed=0, settings=None):
     """
     X, y = _checked_inputs(X, y)
     menu = check_menu(menu)
+    if method in NO_EXTRA_AXIS:
+        menu["slew_load_axis"] = OPTIONAL_MENU["slew_load_axis"]
     keys = [key for key in SEARCH_ORDER if kind == "delay" or key != "delay_scale_ps"]
     tried, models = {}, {}
 
@@ -108,8 +124,8 @@ def choose_transform(X, y, kind, method, menu, folds=5, seed=0, settings=None):
     return best, models[best], [(transform, scores[0], scores[1]) for transform, scores in tried.items()]
 
 
-def fit_with_menu(X, y, kind, methods, menu, seed=0, folds=5, restarts=3, settings=None):
-    """Choose a transform for each method, refit each winner with every restart, weigh the hybrid's members,
+def fit_with_menu(X, y, kind, methods, menu, seed=0, folds=5, restarts=REFIT_RESTARTS, settings=None):
+    """Choose a transform for each method, refit each winner, weigh the hybrid's members,
     then choose the method.
 
     Returns the fitted models by method, the method choice and a record of the search for each method.
@@ -122,7 +138,7 @@ def fit_with_menu(X, y, kind, methods, menu, seed=0, folds=5, restarts=3, settin
                                                    settings=settings)
         searched = time.perf_counter()
 
-        # refit Kriging with the full restarts, its one-start optimum as the first; the others have no optimizer
+        # refit Kriging from its one-start optimum to the default tolerance; the others have no optimizer
         if method == "kriging":
             models[method] = ResponseModel(method, kind, seed=seed, transform=transform, restarts=restarts,
                                            settings=settings).fit(X, y, start=first)

@@ -4,8 +4,10 @@ from pathlib import Path
 
 from . import evaluate
 from .records import FlowError, read_record
+from .study import SEEN, UNSEEN
 
 VERDICT_FIELDS = {"passes", "verdict", "worst", "cell", "arc", "process", "groups", "responses"}
+STATUSES = (SEEN, UNSEEN)
 
 
 def read_verdicts(path):
@@ -44,7 +46,7 @@ def short_text(verdicts):
 
 
 def response_figures(verdicts):
-    """Word and worst figure of each response on each held-out group."""
+    """Word and worst figure of each response on each judging group."""
     responses = {}
     for verdict in verdicts:
         failed = f", {verdict.failed} failed" if verdict.failed else ""
@@ -54,17 +56,23 @@ def response_figures(verdicts):
     return responses
 
 
-def group_summary(verdicts):
-    return {"passes": evaluate.arc_passes(verdicts), "verdict": evaluate.combined_word(v.label for v in verdicts),
-            "worst": worst_text(verdicts), "short": short_text(verdicts)}
+def group_summary(verdicts, status=None):
+    summary = {"passes": evaluate.arc_passes(verdicts), "verdict": evaluate.combined_word(v.label for v in verdicts),
+               "worst": worst_text(verdicts), "short": short_text(verdicts)}
+    if status is not None:
+        summary["status"] = checked_status(status, verdicts[0].group)
+    return summary
 
 
-def arc_summary(cell_name, label, process, verdicts):
-    """Verdict of an arc over all its held-out groups, and over each group alone."""
+def arc_summary(cell_name, label, process, verdicts, statuses=None):
+    """Verdict of an arc over all its judging groups, and over each group alone with its status when given."""
     by_group = {}
     for verdict in verdicts:
         by_group.setdefault(verdict.group, []).append(verdict)
-    groups = {group: group_summary(members) for group, members in by_group.items()}
+    if statuses is not None and set(by_group) - set(statuses):
+        raise FlowError(f"{cell_name} {label}: no seen or unseen status for {sorted(set(by_group) - set(statuses))}")
+    groups = {group: group_summary(members, statuses[group] if statuses is not None else None)
+              for group, members in by_group.items()}
     return {"passes": evaluate.arc_passes(verdicts), "verdict": evaluate.combined_word(v.label for v in verdicts),
             "worst": worst_text(verdicts), "cell": cell_name, "arc": label, "process": process, "groups": groups,
             "responses": response_figures(verdicts),
@@ -75,10 +83,33 @@ def group_order(names):
     return sorted(names, key=lambda name: (not name.startswith("spread"), name))
 
 
+def checked_status(status, name):
+    if status not in STATUSES:
+        raise FlowError(f"judging group {name} has the status {status!r}, not seen or unseen; run the evaluate "
+                        f"stage again")
+    return status
+
+
+def group_label(name, entry):
+    """A group's name with its status, or the bare name when the verdicts record none."""
+    status = entry.get("status")
+    if status is None:
+        return name
+    return f"{name} ({checked_status(status, name)})"
+
+
+def column_status(statuses):
+    """One status for a column of several groups, given by name: seen, unseen or mixed."""
+    found = {checked_status(status, name) for name, status in statuses.items()}
+    if not found:
+        raise FlowError("a column of judging groups needs at least one status")
+    return found.pop() if len(found) == 1 else "mixed"
+
+
 def groups_text(groups):
-    """Worst figure of each held-out group, the spread groups first."""
-    return "; ".join(f"{name} {groups[name]['verdict']} {groups[name].get('short', groups[name]['worst'])}"
-                     for name in group_order(groups))
+    """Worst figure of each judging group, the spread groups first."""
+    return "; ".join(f"{group_label(name, groups[name])} {groups[name]['verdict']} "
+                     f"{groups[name].get('short', groups[name]['worst'])}" for name in group_order(groups))
 
 
 def blame_text(responses, groups):
@@ -92,7 +123,7 @@ def blame_text(responses, groups):
         if word == "pass":
             continue
         worst = [name for name in group_order(judged) if judged[name]["verdict"] == word]
-        figures = ", ".join(f"{judged[name]['figure']} on {name}" for name in worst)
+        figures = ", ".join(f"{judged[name]['figure']} on {group_label(name, groups[name])}" for name in worst)
         blamed.append(f"{response} {word} {figures}")
     return "; ".join(blamed)
 

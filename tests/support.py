@@ -1,14 +1,27 @@
 # Shared test helpers
 
+import csv
+import json
+from pathlib import Path
+
 import numpy as np
 
 from mocorr import runner
+from mocorr.hybrid import Hybrid
 from mocorr.liberty import bilinear
+from mocorr.mars import MARS
 from mocorr.space import Transform
+from mocorr.surrogates import RBF, HybridModel, Kriging, ResponseModel
 
 # Kit delay grid of sg13g2_stdcell, in ps and fF
 KIT_SLEW = np.array([18.6, 96.6, 174.0, 329.4, 640.8, 1263.0, 2507.4])
 KIT_LOAD = np.array([1.0, 23.4, 39.0, 64.8, 108.0, 180.0, 300.0])
+
+INPUTS = ["slew_ps", "load_ff", "vdd", "temp"]
+
+# The stand-in studies' menus hold one transform, the default, so a fit outside a response model is mapped
+# back with it
+STUDY_SPACE = Transform().space()
 
 
 def ratio_to_limit(index_1, index_2, values, func, slew, load, rel=0.005, floor_ps=0.2):
@@ -70,8 +83,24 @@ def stand_in(job, samples, folder, kit, fail=False):
     return accepted, failures
 
 
-def stand_in_study(name, train, spread, spread_groups=1):
-    """A study of sg13g2_nand2_1 with RBF alone and one transform, for the stand-in simulator."""
+def bent(job, samples, folder, kit):
+    """The stand-in simulator with a bend along the load axis, so that no method is exact."""
+    accepted, failures = stand_in(job, samples, folder, kit)
+    space = Transform().space()
+    for sample in samples:
+        if sample.index not in accepted or job.kind == "pin_cap":
+            continue
+        unit = space.to_unit([[sample.params["ramp"] * 0.6e12, sample.params["load"] * 1e15,
+                               sample.params["vdd"], sample.temp]])[0]
+        factor = 1.0 + 0.3 * max(0.0, unit[1] - 0.6) + 0.05 * unit[0] * unit[2]
+        accepted[sample.index] = {key: value * factor for key, value in accepted[sample.index].items()}
+    return accepted, failures
+
+
+def stand_in_study(name, train, spread, spread_groups=1, seen=()):
+    """A study of sg13g2_nand2_1 with RBF alone and one transform, for the stand-in simulator. spread_groups is a
+    count or a list of group names."""
+    seen_line = f"seen = {json.dumps(list(seen))}\n" if seen else ""
     return f"""\
 name = "{name}"
 seed = 11
@@ -84,8 +113,8 @@ workers = 1
 train = {train}
 faces = 8
 spread = {spread}
-spread_groups = {spread_groups}
-
+spread_groups = {json.dumps(spread_groups)}
+{seen_line}
 [transforms]
 delay_scale_ps = [20]
 load_shift_ff = [0]
@@ -100,19 +129,104 @@ temp = 25
 """
 
 
-def every_method_study(name, spread_groups=1):
+def every_method_study(name, spread_groups=1, seen=()):
     """The stand-in study with every method, both samplers on the A table and two lower budgets; TOML lets
     the tables follow its conditions."""
-    return stand_in_study(name, 40, 12, spread_groups).replace(
+    return stand_in_study(name, 40, 12, spread_groups, seen).replace(
         'methods = ["rbf"]', 'methods = ["kriging", "rbf", "mars", "mars-friedman", "hybrid"]') + """
 [mars]
 pairs = 3
+""" + BOTH_SAMPLERS
 
+
+# Both samplers on the stand-in study's A table, with two lower budgets of its learning curve
+BOTH_SAMPLERS = """
 [sampling]
 adaptive_tables = ["sg13g2_nand2_1.comb_arc.A"]
 initial = 16
 batch = 8
 
 [curve]
-budgets = { comb_arc = [40, 52] }
+budgets = { comb_arc = [44, 52] }
 """
+
+
+class PlanError(ValueError):
+    pass
+
+
+def read_plans(folder):
+    """Rows (table, index, group, point) of every plan CSV under folder/PROCESS/TABLE.csv."""
+    paths = sorted(Path(folder).glob("*/*.csv"))
+    if not paths:
+        raise PlanError(f"no plan CSV under {folder}")
+    rows = []
+    for path in paths:
+        table = f"{path.parent.name}/{path.stem}"
+        with path.open(newline="") as handle:
+            reader = csv.DictReader(handle)
+            missing = {"index", "group", *INPUTS} - set(reader.fieldnames or [])
+            if missing:
+                raise PlanError(f"{path} lacks the columns {sorted(missing)}")
+            for line, row in enumerate(reader, start=2):
+                try:
+                    index = int(row["index"])
+                    point = [float(row[key]) for key in INPUTS]
+                except (TypeError, ValueError):
+                    raise PlanError(f"{path} line {line}: an index or input is not a number") from None
+                if not np.all(np.isfinite(point)):
+                    raise PlanError(f"{path} line {line}: an input is NaN or infinite")
+                if not row["group"]:
+                    raise PlanError(f"{path} line {line}: no group")
+                rows.append((table, index, row["group"], point))
+    if not any(group != "train" for _, _, group, _ in rows):
+        raise PlanError(f"no held-out row in the plans under {folder}")
+    return rows
+
+
+class FitSpy:
+    """Records the training rows of every fit, on physical inputs."""
+
+    def __init__(self):
+        self.fits = []
+        self.spaces = []
+        self.outside = 0
+
+    def install(self, patcher):
+        for owner in (Kriging, RBF, MARS):
+            patcher.setattr(owner, "fit", self.unit_fit(owner.fit, owner.__name__))
+        for owner in (Hybrid, HybridModel):
+            patcher.setattr(owner, "fit", self.physical_fit(owner.fit, owner.__name__))
+        patcher.setattr(ResponseModel, "fit", self.scoped_fit(ResponseModel.fit, "ResponseModel.fit"))
+        patcher.setattr(ResponseModel, "_refit", self.scoped_fit(ResponseModel._refit, "ResponseModel._refit"))
+
+    def record(self, label, X):
+        self.fits.append((label, np.atleast_2d(np.array(X, dtype=float))))
+
+    def unit_fit(self, original, label):
+        # map unit inputs back through the space of the response model that runs the fit
+        def fit(model, X_unit, y, *args, **kwargs):
+            if self.spaces:
+                space = self.spaces[-1]
+            else:
+                space = STUDY_SPACE
+                self.outside += 1
+            self.record(label, space.from_unit(X_unit))
+            return original(model, X_unit, y, *args, **kwargs)
+        return fit
+
+    def physical_fit(self, original, label):
+        def fit(model, X_phys, y, *args, **kwargs):
+            self.record(label, X_phys)
+            return original(model, X_phys, y, *args, **kwargs)
+        return fit
+
+    def scoped_fit(self, original, label):
+        def fit(model, X_phys, y, *args, **kwargs):
+            self.record(label, X_phys)
+            self.spaces.append(model.space)
+            try:
+                return original(model, X_phys, y, *args, **kwargs)
+            finally:
+                self.spaces.pop()
+        return fit

@@ -12,8 +12,7 @@ from mocorr import cli, runner
 from mocorr.claims import (ClaimsError, check_records, claims_lines, curve_png, fit_seconds, hybrid_weights,
                            least_method, method_claims, needs_text, read_choice, recorded_seconds, recorded_weights,
                            runs_saved, runs_to_reach, savings_lines, seconds_lines, share_text, weights_lines)
-from mocorr.space import Transform
-from support import every_method_study, stand_in
+from support import bent
 
 BUDGETS = [100, 200, 400]
 
@@ -306,32 +305,11 @@ def test_curve_png(tmp_path):
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
-def bent(job, samples, folder, kit):
-    """The stand-in simulator with a bend along the load axis, so that no method is exact."""
-    accepted, failures = stand_in(job, samples, folder, kit)
-    space = Transform().space()
-    for sample in samples:
-        if sample.index not in accepted or job.kind == "pin_cap":
-            continue
-        unit = space.to_unit([[sample.params["ramp"] * 0.6e12, sample.params["load"] * 1e15,
-                               sample.params["vdd"], sample.temp]])[0]
-        factor = 1.0 + 0.3 * max(0.0, unit[1] - 0.6) + 0.05 * unit[0] * unit[2]
-        accepted[sample.index] = {key: value * factor for key, value in accepted[sample.index].items()}
-    return accepted, failures
-
-
-STUDY = every_method_study("claims")
-
-
-def test_study_stage_on_stand_in(tmp_path, monkeypatch, capsys):
-    study = tmp_path / "claims.toml"
-    study.write_text(STUDY)
-    build, reports = tmp_path / "build", tmp_path / "reports"
-    monkeypatch.setattr(runner, "run_batch", bent)
+def test_study_stage_on_stand_in(study_run, monkeypatch, capsys):
     with capsys.disabled():
-        print("running every stage with both samplers and five methods on the stand-in simulator")
-    assert cli.main(["run", "--study", str(study), "--build", str(build), "--reports", str(reports)]) == 0
-    output = capsys.readouterr().out
+        print("checking the study report and files of the shared stand-in run, spread seen")
+    study, build, reports, output = study_run.study, study_run.build, study_run.reports, study_run.output
+    assert study_run.status == 0
 
     # check the adaptive design has the full budget in run order
     with (build / "claims" / "results" / "tt" / "sg13g2_nand2_1.comb_arc.A.lola-voronoi.csv").open() as handle:
@@ -347,13 +325,17 @@ def test_study_stage_on_stand_in(tmp_path, monkeypatch, capsys):
     for method in ("kriging", "rbf", "mars", "mars-friedman", "hybrid"):
         for sampler in ("latin-hypercube", "lola-voronoi"):
             assert f"| {method} | {sampler} |" in report
-    assert "| sg13g2_nand2_1/A-Y.cell_rise | sampler | 40 runs | 52 runs | 64 runs |" in report
+    assert "| sg13g2_nand2_1/A-Y.cell_rise | sampler | 44 runs | 52 runs | 64 runs |" in report
+    assert ("judged on the unseen spread group `spread-2` (12 points a table, pooled), which no fit, no adaptive "
+            "step and no choice saw. The seen group `spread` served a decision and is left out of the "
+            "claims.") in report
     for name in ("learning-worst.png", "learning-mean.png", "histogram.png", "curve.csv"):
         assert (build / "claims" / "study" / name).is_file()
 
     # recompute one saving and one least method from curve.csv
     with (build / "claims" / "study" / "curve.csv").open() as handle:
         curve = list(csv.DictReader(handle))
+    assert {row["held"] for row in curve} == {"12"}
     with capsys.disabled():
         print("recomputing a saving, a least method and the kriging weights from the study's files")
         check_saving_from_curve(curve, report, "sg13g2_nand2_1/A-Y.cell_rise")
@@ -372,9 +354,11 @@ def test_study_stage_on_stand_in(tmp_path, monkeypatch, capsys):
     # check the evaluate stage judged both samplers and drew every panel
     errors = (build / "claims" / "evaluate" / "errors.csv").read_text()
     assert ",hybrid,lola-voronoi,spread," in errors and ",mars-friedman,latin-hypercube,spread," in errors
-    assert "held-out relative error, mars, lola-voronoi" in output
+    assert ",hybrid,lola-voronoi,spread-2," in errors
+    assert "relative error on the judging groups, mars, lola-voronoi" in output
 
     # a second run reuses every fit and runs no ngspice
+    monkeypatch.setattr(runner, "run_batch", bent)
     assert cli.main(["run", "--study", str(study), "--build", str(build), "--reports", str(reports)]) == 0
     again = capsys.readouterr().out
     assert " 0 new ngspice runs" in again and "fitting 0 of" in again

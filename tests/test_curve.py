@@ -26,10 +26,11 @@ def test_budgets_sorted():
     assert check_budgets([600, 200, 400]) == [200, 400, 600]
 
 
-def record(points, group, worst_pct, ratio):
+def record(points, group, worst_pct, ratio, status="unseen"):
     return {"response": "cell/A-Y.cell_rise", "points": points, "method": "kriging", "chosen": True,
-            "group": group, "worst_pct": worst_pct, "mean_pct": worst_pct / 4, "worst_ratio": ratio,
-            "verdict": "pass" if ratio <= 1 else "miss", "transform": "log(load + 2 fF)", "seconds": 12.0}
+            "group": group, "status": status, "worst_pct": worst_pct, "mean_pct": worst_pct / 4,
+            "worst_ratio": ratio, "verdict": "pass" if ratio <= 1 else "miss", "transform": "log(load + 2 fF)",
+            "seconds": 12.0}
 
 
 def test_report_marks_misses_and_gaps():
@@ -42,6 +43,37 @@ def test_report_marks_misses_and_gaps():
     assert lines[-2] == ("| cell/A-Y.cell_rise | 280 | kriging | log(load + 2 fF) | 4.00 %* (1.00 %) | "
                          "1.00 % (0.25 %) | 12 |")
     assert lines[-1] == "| cell/A-Y.cell_rise | 480 | kriging | log(load + 2 fF) | 3.40 % (0.85 %) | - | 12 |"
+
+
+@pytest.mark.parametrize("spread, condition", [("seen", "unseen"), ("unseen", "seen")])
+def test_report_marks_seen_groups(spread, condition):
+    print(f"the report heads spread as {spread} and the condition group as {condition}")
+    records = [record(280, "spread", 4.0, 1.14, spread), record(280, "condition:cool", 1.0, 0.3, condition),
+               record(480, "spread", 3.4, 0.97, spread)]
+    lines = curve_report(records, "curve-20260102-000000", "curve").splitlines()
+    header = next(line for line in lines if line.startswith("| response |"))
+    print(f"  {header}")
+    assert header == (f"| response | points | method | transform | spread ({spread}) | condition:cool ({condition}) | "
+                      f"fit s |")
+    assert "only the groups marked unseen are held out" in lines[2]
+
+
+@pytest.mark.parametrize("change, message", [
+    ("missing", "status None is not seen or unseen"),
+    ("garbled", "status 'held' is not seen or unseen"),
+    ("both", "group spread is both seen and unseen"),
+])
+def test_report_refuses_a_missing_or_garbled_status(change, message):
+    print(f"checking a learning-curve record with a {change} status fails")
+    records = [record(280, "spread", 4.0, 1.14), record(480, "spread", 3.4, 0.97)]
+    if change == "missing":
+        del records[1]["status"]
+    elif change == "garbled":
+        records[1]["status"] = "held"
+    else:
+        records[1]["status"] = "seen"
+    with pytest.raises(CurveError, match=message):
+        curve_report(records, "curve-20260102-000000", "curve")
 
 
 def test_empty_curve_fails(tmp_path):
@@ -57,7 +89,7 @@ def test_curve_on_stand_in(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(runner, "run_batch", stand_in)
     assert cli.main(["run", "--study", str(study), "--build", str(build)]) == 0
 
-    # a curve needs the study's held-out groups, which the run above simulated
+    # a curve needs the study's judging groups, which the run above simulated
     assert cli.main(["curve", "--study", str(study), "--build", str(build), "--budgets", "12", "18", "24"]) == 0
     report = (build / "curve" / "curve" / "report.md").read_text()
     with capsys.disabled():
@@ -65,4 +97,4 @@ def test_curve_on_stand_in(tmp_path, monkeypatch, capsys):
     rows = [line for line in report.splitlines() if line.startswith("| sg13g2_nand2_1/")]
     assert len(rows) == 3 * 8
     assert {line.split(" | ")[1] for line in rows} == {"36", "42", "48"}
-    assert "| spread | condition:typ_1p20V_25C |" in report
+    assert "| spread (unseen) | condition:typ_1p20V_25C (unseen) |" in report

@@ -1,4 +1,4 @@
-# Held-out accuracy checks
+# Accuracy checks on judging points
 
 import csv
 

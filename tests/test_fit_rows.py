@@ -1,66 +1,20 @@
 # Held-out rows and the fits
 
-import csv
 from collections import Counter
-from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.spatial import cKDTree
 
-import mocorr.cli
-import mocorr.runner
-import support
-from mocorr.hybrid import Hybrid
 from mocorr.mars import MARS
 from mocorr.space import Space, Transform
-from mocorr.surrogates import RBF, HybridModel, Kriging, ResponseModel
-
-INPUTS = ["slew_ps", "load_ff", "vdd", "temp"]
-
-# The study's menus hold one transform, the default, so a fit outside a response model is mapped back with it
-STUDY_SPACE = Transform().space()
+from mocorr.surrogates import ResponseModel
+from support import STUDY_SPACE, FitSpy, PlanError, read_plans
 
 # Rows closer than this on the unit scale of the input box are one row. The plan and the results
 # both keep 9 digits, so a row read from either is the same number, and the round trip through a
 # fitting scale moves it by about 1e-15.
 SAME_ROW = 1e-9
-
-# Every method and both samplers on the A table, with two spread groups
-STUDY = support.every_method_study("fitrows", spread_groups=2)
-
-
-class PlanError(ValueError):
-    pass
-
-
-def read_plans(folder):
-    """Rows (table, index, group, point) of every plan CSV under folder/PROCESS/TABLE.csv."""
-    paths = sorted(Path(folder).glob("*/*.csv"))
-    if not paths:
-        raise PlanError(f"no plan CSV under {folder}")
-    rows = []
-    for path in paths:
-        table = f"{path.parent.name}/{path.stem}"
-        with path.open(newline="") as handle:
-            reader = csv.DictReader(handle)
-            missing = {"index", "group", *INPUTS} - set(reader.fieldnames or [])
-            if missing:
-                raise PlanError(f"{path} lacks the columns {sorted(missing)}")
-            for line, row in enumerate(reader, start=2):
-                try:
-                    index = int(row["index"])
-                    point = [float(row[key]) for key in INPUTS]
-                except (TypeError, ValueError):
-                    raise PlanError(f"{path} line {line}: an index or input is not a number") from None
-                if not np.all(np.isfinite(point)):
-                    raise PlanError(f"{path} line {line}: an input is NaN or infinite")
-                if not row["group"]:
-                    raise PlanError(f"{path} line {line}: no group")
-                rows.append((table, index, row["group"], point))
-    if not any(group != "train" for _, _, group, _ in rows):
-        raise PlanError(f"no held-out row in the plans under {folder}")
-    return rows
 
 
 def held_out_in_fits(fits, plan):
@@ -90,79 +44,16 @@ def train_rows_unseen(fits, plan):
     return unseen
 
 
-class FitSpy:
-    """Records the training rows of every fit, on physical inputs."""
-
-    def __init__(self):
-        self.fits = []
-        self.spaces = []
-        self.outside = 0
-
-    def install(self, patcher):
-        for owner in (Kriging, RBF, MARS):
-            patcher.setattr(owner, "fit", self.unit_fit(owner.fit, owner.__name__))
-        for owner in (Hybrid, HybridModel):
-            patcher.setattr(owner, "fit", self.physical_fit(owner.fit, owner.__name__))
-        patcher.setattr(ResponseModel, "fit", self.scoped_fit(ResponseModel.fit, "ResponseModel.fit"))
-        patcher.setattr(ResponseModel, "_refit", self.scoped_fit(ResponseModel._refit, "ResponseModel._refit"))
-
-    def record(self, label, X):
-        self.fits.append((label, np.atleast_2d(np.array(X, dtype=float))))
-
-    def unit_fit(self, original, label):
-        # map unit inputs back through the space of the response model that runs the fit
-        def fit(model, X_unit, y, *args, **kwargs):
-            if self.spaces:
-                space = self.spaces[-1]
-            else:
-                space = STUDY_SPACE
-                self.outside += 1
-            self.record(label, space.from_unit(X_unit))
-            return original(model, X_unit, y, *args, **kwargs)
-        return fit
-
-    def physical_fit(self, original, label):
-        def fit(model, X_phys, y, *args, **kwargs):
-            self.record(label, X_phys)
-            return original(model, X_phys, y, *args, **kwargs)
-        return fit
-
-    def scoped_fit(self, original, label):
-        def fit(model, X_phys, y, *args, **kwargs):
-            self.record(label, X_phys)
-            self.spaces.append(model.space)
-            try:
-                return original(model, X_phys, y, *args, **kwargs)
-            finally:
-                self.spaces.pop()
-        return fit
-
-
-@pytest.fixture(scope="module")
-def study_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("fitrows")
-    study = folder / "fitrows.toml"
-    study.write_text(STUDY)
-    build, reports = folder / "build", folder / "reports"
-    spy = FitSpy()
-    print("\nrunning every stage with five methods and both samplers on the stand-in simulator, fits spied")
-    with pytest.MonkeyPatch.context() as patcher:
-        patcher.setattr(mocorr.runner, "run_batch", support.stand_in)
-        spy.install(patcher)
-        status = mocorr.cli.main(["run", "--study", str(study), "--build", str(build), "--reports", str(reports)])
-    assert status == 0
-    return spy, read_plans(build / "fitrows" / "plan")
-
-
 def test_no_held_out_row_reaches_a_fit(study_run):
-    print("checking no spread or condition row of the plan reaches any fit of a whole study")
-    spy, plan = study_run
+    print("checking no spread, seen or condition row of the plan reaches any fit of a whole study")
+    spy, plan = study_run.spy, study_run.plan
     groups = sorted({group for _, _, group, _ in plan})
     tables = sorted({table for table, *_ in plan})
     labels = dict(Counter(label for label, _ in spy.fits))
     print(f"  plans {tables}, groups {groups}, {sum(group != 'train' for _, _, group, _ in plan)} held-out rows")
     print(f"  {len(spy.fits)} fits seen: {labels}; {spy.outside} outside a response model")
     assert any(group.startswith("spread") for group in groups)
+    assert study_run.seen and set(study_run.seen) <= set(groups)
     assert any(group.startswith("condition:") for group in groups)
     assert {"Kriging", "RBF", "MARS", "Hybrid"} <= set(labels)
 
@@ -177,7 +68,7 @@ def test_no_held_out_row_reaches_a_fit(study_run):
 
 def test_added_held_out_row_is_reported(study_run):
     print("checking one held-out row added to a recorded training set is reported")
-    spy, plan = study_run
+    spy, plan = study_run.spy, study_run.plan
     label, rows = next((label, rows) for label, rows in spy.fits if label == "RBF")
     held = [entry for entry in plan if entry[2] != "train"]
     for table, index, group, point in (held[0], held[-1]):

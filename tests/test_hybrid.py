@@ -91,6 +91,24 @@ class Linear:
     def refit_frozen(self, X, y):
         return Linear(self.axes).fit(X, y)
 
+    def refit(self, X, y):
+        return Linear(self.axes).fit(X, y)
+
+
+class Fresh(Fixed):
+    """As Fixed, with a fresh refit that marks its copy, or fails when failing is set."""
+
+    def __init__(self, error, failing=False):
+        super().__init__(error)
+        self.failing = failing
+
+    def refit(self, X, y):
+        if self.failing:
+            raise ValueError("the forward pass found no basis")
+        copy = self.refit_frozen(X, y)
+        copy.fresh = True
+        return copy
+
 
 class Broken:
     """Fails every refit, as a member given too few points does."""
@@ -373,6 +391,72 @@ def test_predict_and_refit_frozen():
                    for name, weight in hybrid.weights.items())
     np.testing.assert_allclose(copy.predict(X), expected, rtol=1e-9)
     np.testing.assert_array_equal(hybrid.predict(X), before)
+
+
+def test_refit_solves_weights_again():
+    print("checking a refit fits the members afresh on the new points and solves the weights there alone")
+    X, y = data()
+    y = y + 40.0 * np.sin(6.0 * X[:, 2])
+    members = {"plane": Linear([1, 2, 3]).fit(X, y), "slope": Linear([1]).fit(X, y)}
+    hybrid = Hybrid(members).fit(X, y)
+    before = hybrid.predict(X)
+
+    # refit on half the points and compare with a hybrid built there from the start
+    half = slice(0, POINTS // 2)
+    copy = hybrid.refit(X[half], y[half])
+    fresh = {name: Linear(member.axes).fit(X[half], y[half]) for name, member in members.items()}
+    expected = Hybrid(fresh).fit(X[half], y[half])
+    print(f"  full weights {hybrid.weights}, refitted {copy.weights}")
+    assert copy.weights == expected.weights
+    assert copy.split_scores == expected.split_scores
+    assert all(copy.members[name] is not members[name] for name in members)
+    np.testing.assert_allclose(copy.predict(X), expected.predict(X), rtol=1e-12)
+    np.testing.assert_array_equal(hybrid.predict(X), before)
+
+
+@pytest.mark.parametrize("frozen", [("a",), ("b",)])
+def test_refit_keeps_named_members_frozen(frozen):
+    print(f"checking a refit keeps {frozen} frozen and fits the other member afresh")
+    X, y = data()
+    first, second, _, _ = noises()
+    hybrid = Hybrid({"a": Fresh(first), "b": Fresh(2.0 * second)}, splits=2).fit(X, y)
+    copy = hybrid.refit(X[:60], y[:60], frozen=frozen)
+    for name, member in copy.members.items():
+        assert getattr(member, "fresh", False) == (name not in frozen)
+        assert member.rows == frozenset(range(60))
+
+
+def test_refit_failures():
+    print("checking a refit of an unfitted hybrid, a member without refit or failing one, or too few points fails")
+    X, y = data()
+    first, second, _, _ = noises()
+    with pytest.raises(RuntimeError, match="not fitted"):
+        Hybrid({"a": Fresh(first), "b": Fresh(second)}).refit(X, y)
+
+    # a member with only a frozen refit may be refitted frozen and no other way
+    hybrid = Hybrid({"a": Fresh(first), "plain": Fixed(2.0 * second)}, splits=2).fit(X, y)
+    hybrid.refit(X[:60], y[:60], frozen=("plain",))
+    with pytest.raises(HybridError, match="member 'plain' has no refit"):
+        hybrid.refit(X[:60], y[:60])
+
+    # a fresh refit that fails is named, but only once the point count has passed
+    hybrid = Hybrid({"a": Fresh(first), "failing": Fresh(2.0 * second, failing=True)}, splits=2).fit(X, y)
+    with pytest.raises(HybridError, match="member 'failing' failed a refit on 60 points: the forward pass"):
+        hybrid.refit(X[:60], y[:60])
+    with pytest.raises(HybridError, match="32 points give 24 for the weights"):
+        hybrid.refit(X[:32], y[:32])
+
+    # 33 points are just enough
+    good = Hybrid({"a": Fresh(first), "b": Fresh(2.0 * second)}, splits=2).fit(X, y)
+    assert sum(good.refit(X[:33], y[:33]).weights.values()) == pytest.approx(1.0, abs=1e-12)
+
+    # garbled points
+    garbled = y.copy()
+    garbled[4] = np.nan
+    with pytest.raises(HybridError, match="response is NaN"):
+        good.refit(X, garbled)
+    with pytest.raises(HybridError, match="80 points against"):
+        good.refit(X, y[:-1])
 
 
 def real_delay_ps(points):

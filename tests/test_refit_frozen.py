@@ -7,7 +7,7 @@ import pytest
 from scipy.stats import qmc
 
 from mocorr.surrogates import METHODS, ResponseModel, choose_method
-from mocorr.space import Space
+from mocorr.space import Space, Transform
 from support import Flat
 
 SPACE = Space()
@@ -71,6 +71,24 @@ def test_other_points_keep_kernel(training, fitted):
     # the copy predicts differently, the original as before
     assert not np.allclose(copy.predict(held), before, rtol=1e-9, atol=0)
     np.testing.assert_array_equal(original.predict(held), before)
+
+
+def test_mars_refit_draws_new_basis(training):
+    print("checking a MARS refit draws its own basis with the model's settings and transform, and a frozen one does not")
+    points, values = training
+    settings = {"mars": {"pairs": 4, "least_improvement": 1e-4, "knots": 20}}
+    transform = Transform(load_shift_ff=4.0)
+    original = ResponseModel("mars", "delay", seed=4, transform=transform, settings=settings).fit(points, values)
+    subset = np.arange(POINTS) % 5 != 0
+    fresh = original.refit(points[subset], values[subset])
+    frozen = original.refit_frozen(points[subset], values[subset])
+    print(f"  {len(original.model.basis)} terms on every point, {len(fresh.model.basis)} refitted on {subset.sum()}")
+    for copy in (fresh, frozen):
+        assert copy.transform == transform and copy.settings == settings
+        assert (copy.model.max_pairs, copy.model.knots) == (4, 20)
+    assert fresh.model._fixed is None and fresh.model.backward_gcv
+    assert fresh.model.basis != original.model.basis
+    assert frozen.model.basis == original.model.basis and frozen.model.backward_gcv == []
 
 
 def test_refit_bad_input(training, fitted):

@@ -7,6 +7,7 @@ import pytest
 from scipy.stats import qmc
 
 from mocorr import sampling
+from mocorr.sampling import edge_design, training_design
 from mocorr.space import QUIET, Space
 
 SLEWS = [18.6, 40.0, 95.0, 300.0, 2507.4]
@@ -144,3 +145,26 @@ def test_unknown_optimization():
     print("checking that an unknown Latin hypercube optimization fails")
     with pytest.raises(ValueError, match="unknown Latin hypercube optimization 'lloyd'"):
         sampling.training_design(Space(), 10, 7, optimization="lloyd")
+
+
+def test_edge_design():
+    print("edge points sit on the four slew-load edges, a quarter on each, with supply and temperature spread")
+    space = Space()
+    points = edge_design(space, 32, seed=4)
+    slew, load = space.axes[0], space.axes[1]
+    ends = {(s, l): 0 for s in (slew.low, slew.high) for l in (load.low, load.high)}
+    for point in points:
+        ends[(point[0], point[1])] += 1
+    print(f"  points on each edge: {list(ends.values())}")
+    assert list(ends.values()) == [8, 8, 8, 8]
+    unit = space.to_unit(points)
+    assert unit[:, 2].min() < 0.2 and unit[:, 2].max() > 0.8 and unit[:, 3].min() < 0.2 and unit[:, 3].max() > 0.8
+    assert np.all(space.contains(points))
+
+    # the design adds them after the corners, the hypercube and the faces
+    design = training_design(space, 40, seed=4, faces=8, edges=32)
+    assert design.shape == (16 + 40 + 8 + 32, 4)
+    assert np.array_equal(design[-32:], edge_design(space, 32, seed=4 + 5))
+    assert np.array_equal(training_design(space, 40, seed=4, faces=8)[:64], design[:64])
+    with pytest.raises(ValueError, match="in fours"):
+        edge_design(space, 30, seed=4)

@@ -46,16 +46,19 @@ def write(tmp_path, train="20", spread="10", process="tt", vdd="1.2", temp="25",
     return path
 
 
-@pytest.mark.parametrize("name, train, faces, spread", [
-    ("ci", {"clock_arc": 200, "comb_arc": 800}, 64, 100),
-    ("daily", {"clock_arc": 300, "comb_arc": 1000}, 48, 200),
+@pytest.mark.parametrize("name, train, faces, spread, groups, unseen", [
+    ("ci", {"clock_arc": 200, "comb_arc": 560}, 64, 100, ["spread", "spread-2", "spread-3", "spread-7"],
+     ["spread-3", "spread-7"]),
+    ("daily", {"clock_arc": 300, "comb_arc": 1000}, 48, 200, ["spread", "spread-2", "spread-3", "spread-8"],
+     ["spread-8"]),
 ])
-def test_shipped_studies(name, train, faces, spread):
+def test_shipped_studies(name, train, faces, spread, groups, unseen):
     print(f"loading the shipped study {name}")
     loaded = studymod.load(name)
     assert loaded.name == name
     assert (loaded.train, loaded.faces, loaded.spread) == (train, faces, spread)
-    assert loaded.spread_names == ["spread", "spread-2", "spread-3"]
+    assert loaded.edges == {"comb_arc": 32}
+    assert loaded.spread_names == groups and loaded.unseen_spread == unseen
     assert loaded.menu == DEFAULT_MENU
     assert loaded.optimization == "random-cd"
     assert loaded.processes == ["tt"]
@@ -160,8 +163,120 @@ def test_bad_spread_groups(tmp_path, groups):
     print(f"checking that spread_groups = {groups} fails")
     path = write(tmp_path)
     path.write_text(path.read_text().replace("faces = 32", f"faces = 32\nspread_groups = {groups}"))
-    with pytest.raises(StudyError, match="positive whole numbers"):
+    with pytest.raises(StudyError, match="spread_groups must be a positive whole number"):
         studymod.load(path)
+
+
+def with_groups(tmp_path, groups, seen=None):
+    """The check study with its own spread_groups and, when given, seen lines."""
+    path = write(tmp_path)
+    lines = f"faces = 32\nspread_groups = {groups}" + (f"\nseen = {seen}" if seen is not None else "")
+    path.write_text(path.read_text().replace("faces = 32", lines))
+    return path
+
+
+@pytest.mark.parametrize("groups, names", [
+    ('["spread"]', ["spread"]),
+    ('["spread", "spread-2", "spread-3", "spread-7"]', ["spread", "spread-2", "spread-3", "spread-7"]),
+    ('["spread-12", "spread"]', ["spread-12", "spread"]),
+    ('["spread-2"]', ["spread-2"]),
+])
+def test_spread_group_list(tmp_path, groups, names):
+    print(f"spread_groups = {groups} names {names} in study order")
+    loaded = studymod.load(with_groups(tmp_path, groups))
+    assert loaded.spread_names == names
+    assert loaded.seen == [] and loaded.unseen_spread == names
+
+
+def test_count_form_is_unchanged(tmp_path):
+    print("a count of 3 and the list of the same three names give the same groups, and no group is seen")
+    counted = studymod.load(with_groups(tmp_path, "3"))
+    listed = studymod.load(with_groups(tmp_path, '["spread", "spread-2", "spread-3"]'))
+    assert counted.spread_groups == 3
+    assert counted.spread_names == listed.spread_names == ["spread", "spread-2", "spread-3"]
+    assert counted.seen == [] and counted.group_status("spread") == "unseen"
+
+
+@pytest.mark.parametrize("groups, message", [
+    ('["spread-1"]', "spread group 'spread-1' must be spread or spread-N"),
+    ('["spread-x"]', "spread group 'spread-x' must be spread or spread-N"),
+    ('["sprd"]', "spread group 'sprd' must be spread or spread-N"),
+    ('["spread-02"]', "spread group 'spread-02' must be spread or spread-N"),
+    ('["spread-0"]', "spread group 'spread-0' must be spread or spread-N"),
+    ('["spread", 2]', "spread group 2 must be spread or spread-N"),
+    ('["spread", "spread-2", "spread"]', "a spread group is listed twice"),
+    ("[]", "spread_groups is an empty list"),
+    ('"spread"', "spread_groups must be a positive whole number or a list of group names, got 'spread'"),
+    ("{ spread = 1 }", "spread_groups must be a positive whole number or a list"),
+])
+def test_bad_spread_group_list(tmp_path, groups, message):
+    print(f"checking that spread_groups = {groups} fails with the file named")
+    with pytest.raises(StudyError, match=rf"check\.toml: \[quiet\] {re.escape(message)}"):
+        studymod.load(with_groups(tmp_path, groups))
+
+
+def test_seen_groups(tmp_path):
+    print("seen names spread and condition groups, and the others stay unseen")
+    loaded = studymod.load(with_groups(tmp_path, '["spread", "spread-2", "spread-5"]',
+                                       '["spread-2", "condition:edge"]'))
+    assert loaded.seen == ["spread-2", "condition:edge"]
+    assert loaded.unseen_spread == ["spread", "spread-5"]
+    assert [loaded.group_status(name) for name in ("spread", "spread-2", "spread-5")] == ["unseen", "seen", "unseen"]
+    assert loaded.group_status("condition:edge") == "seen"
+    assert loaded.group_status("condition:typ_1p20V_25C") == "unseen"
+    with pytest.raises(StudyError, match="study check has no judging group 'spread-3'"):
+        loaded.group_status("spread-3")
+    with pytest.raises(StudyError, match="no judging group 'condition:nokit'"):
+        loaded.group_status("condition:nokit")
+
+
+@pytest.mark.parametrize("seen, message", [
+    ('["spread-3"]', r"seen names \['spread-3'\], which are not judging groups of the study"),
+    ('["condition:cool"]', r"seen names \['condition:cool'\]"),
+    ('["typ_1p20V_25C"]', r"seen names \['typ_1p20V_25C'\]"),
+    ('["spread-2", "spread-2"]', "a group is listed twice in seen"),
+    ('"spread"', "seen must be a list of judging group names"),
+    ('["spread", 2]', "seen must be a list of judging group names"),
+])
+def test_bad_seen(tmp_path, seen, message):
+    print(f"checking that seen = {seen} fails with the file named")
+    with pytest.raises(StudyError, match=rf"check\.toml: \[quiet\] {message}"):
+        studymod.load(with_groups(tmp_path, "2", seen))
+
+
+@pytest.mark.parametrize("groups, seen, unseen", [
+    ("2", '["spread"]', ["spread-2"]),
+    ("2", '["spread-2"]', ["spread"]),
+    ('["spread", "spread-4"]', '["spread-4", "condition:edge"]', ["spread"]),
+])
+def test_one_unseen_spread_group_is_enough(tmp_path, groups, seen, unseen):
+    print(f"spread_groups = {groups} with seen = {seen} keeps {unseen} unseen and loads")
+    assert studymod.load(with_groups(tmp_path, groups, seen)).unseen_spread == unseen
+
+
+@pytest.mark.parametrize("groups, seen, remedy", [
+    ("2", '["spread", "spread-2"]', "spread-3"),
+    ("2", '["spread-2", "spread", "condition:edge"]', "spread-3"),
+    ("1", '["spread"]', "spread-2"),
+    ('["spread-7", "spread"]', '["spread", "spread-7"]', "spread-8"),
+])
+def test_every_spread_group_seen_fails(tmp_path, groups, seen, remedy):
+    print(f"checking that spread_groups = {groups} with seen = {seen} fails and names {remedy} as the remedy")
+    with pytest.raises(StudyError, match=rf"check\.toml: \[quiet\] every spread group is seen; at least one spread "
+                                         rf"group must stay unseen, so add a new group with a seed of its own, "
+                                         rf"such as {remedy}"):
+        studymod.load(with_groups(tmp_path, groups, seen))
+
+
+def test_shipped_seen_groups():
+    print("checking the ci study's seen groups leave spread-3 and spread-7 unseen, and daily's spread-8")
+    ci = studymod.load("ci")
+    assert ci.seen == ["spread", "spread-2", "condition:typ_1p20V_25C", "condition:typ_1p13V_47C"]
+    assert ci.unseen_spread == ["spread-3", "spread-7"]
+    assert [ci.group_status(name) for name in ci.spread_names] == ["seen", "seen", "unseen", "unseen"]
+    daily = studymod.load("daily")
+    assert [daily.group_status(name) for name in daily.spread_names] == ["seen", "seen", "seen", "unseen"]
+    assert all(daily.group_status(name) == "seen" for name in daily.condition_groups)
 
 
 MENU = """
@@ -300,6 +415,28 @@ def test_bad_face_count(tmp_path, faces):
         studymod.load(path)
 
 
+@pytest.mark.parametrize("edges, expected", [("32", {"clock_arc": 32, "comb_arc": 32}),
+                                             ("{ comb_arc = 32 }", {"comb_arc": 32}), ("0", {}), ("4", None)])
+def test_edge_counts(tmp_path, edges, expected):
+    print(f"checking edges = {edges}")
+    path = write(tmp_path)
+    path.write_text(path.read_text().replace("faces = 32", f"faces = 32\nedges = {edges}"))
+    loaded = studymod.load(path)
+    expected = {"clock_arc": 4, "comb_arc": 4} if expected is None else expected
+    assert loaded.edges == expected
+    for kind in ("clock_arc", "comb_arc"):
+        assert loaded.full_budget(kind) == 20 + 16 + 32 + expected.get(kind, 0)
+
+
+@pytest.mark.parametrize("edges", ["30", "-4", "true", "4.0", "{ nokind = 4 }", "{ comb_arc = 6 }"])
+def test_bad_edge_count(tmp_path, edges):
+    print(f"checking that edges = {edges} fails")
+    path = write(tmp_path)
+    path.write_text(path.read_text().replace("faces = 32", f"faces = 32\nedges = {edges}"))
+    with pytest.raises(StudyError, match="edges"):
+        studymod.load(path)
+
+
 @pytest.mark.parametrize("value, fails", [('"random-cd"', False), ('"none"', False), ('"lloyd"', True)])
 def test_design_optimization(tmp_path, value, fails):
     print(f"optimization = {value}")
@@ -360,7 +497,7 @@ def test_shipped_method_and_sampler_settings():
     assert ci.samplers_of("sg13g2_nand2_1.comb_arc.A") == ["latin-hypercube"]
     assert daily.samplers_of("sg13g2_nand2_1.comb_arc.A") == ["latin-hypercube", "lola-voronoi"]
     assert ci.budgets_of("clock_arc") == [120, 200, 280]
-    assert daily.budgets_of("comb_arc") == [264, 532, 1064]
+    assert daily.budgets_of("comb_arc") == [264, 532, 1096]
 
 
 @pytest.mark.parametrize("methods, message", [

@@ -66,7 +66,7 @@ def test_closing_summary_names_outputs(tmp_path, simulated, capsys):
         print("checking the run ends naming its report, histograms and library")
         print("\n".join(f"  {line}" for line in tail.splitlines()))
     folder = tmp_path / "build" / "first"
-    assert f"held-out report: {folder / 'evaluate' / 'report.md'}" in tail
+    assert f"accuracy report: {folder / 'evaluate' / 'report.md'}" in tail
     assert f"histograms: {folder / 'evaluate' / 'histogram.png'}" in tail
     assert f"library: {folder / 'lib' / 'typ_1p20V_25C.lib'} (write stage, run first-" in tail
 

@@ -8,7 +8,7 @@ from mocorr.space import Space, Transform, response_forward, response_inverse
 from mocorr.surrogates import ResponseModel
 from mocorr import surrogates
 from mocorr.surrogates import bounded_descent
-from mocorr.transforms import (DEFAULT_MENU, SEARCH_TOLERANCE, MenuError, check_menu, choose_transform,
+from mocorr.transforms import (DEFAULT_MENU, REFIT_RESTARTS, SEARCH_TOLERANCE, MenuError, check_menu, choose_transform,
                                fit_with_menu, menu_size)
 
 POINTS = 80
@@ -57,7 +57,7 @@ def test_search_goes_one_axis_at_a_time():
     assert order == [(0, 0, 0.45), (4, 0, 0.45), (4, 20, 0.45), (4, 0, 0.6)]
     assert menu_size(check_menu(menu(load_shift_ff=[0, 4], slew_shift_ps=[0, 20], supply_shift_v=[0.45, 0.6],
                                      delay_scale_ps=[20, 100])), "slew") == 4
-    assert menu_size(check_menu(DEFAULT_MENU), "delay") == 9
+    assert menu_size(check_menu(DEFAULT_MENU), "delay") == 10
 
 
 def test_tie_keeps_the_earlier_entry():
@@ -68,7 +68,8 @@ def test_tie_keeps_the_earlier_entry():
 
 
 def test_kriging_candidates_start_once():
-    print("Kriging candidates take one optimizer start, the winner every restart from the candidate's optimum")
+    print("Kriging candidates take one optimizer start at the loose tolerance, the winner one start from the "
+          "candidate's optimum at the default tolerance")
     points = design(60, seed=5)
     values = shifted_slew(points)
     models, choice, record = fit_with_menu(points, values, "slew", ["kriging", "rbf"], menu(load_shift_ff=[0, 4]))
@@ -76,16 +77,17 @@ def test_kriging_candidates_start_once():
     print(f"  kriging chose {entry['transform']}, search {entry['search_s']} s, refit {entry['refit_s']} s")
     assert entry["transform"]["load_shift_ff"] == 4.0
     assert [candidate["transform"]["load_shift_ff"] for candidate in entry["candidates"]] == [0.0, 4.0]
-    assert models["kriging"].restarts == 3 and models["kriging"].model.restarts == 3
+    assert models["kriging"].restarts == REFIT_RESTARTS == 0 and models["kriging"].model.restarts == 0
     assert models["kriging"].tolerance is None
     assert models["kriging"].transform.load_shift_ff == 4.0
     assert choice.winner in ("kriging", "rbf") and set(choice.scores) == {"kriging", "rbf"}
 
-    # the full fit is no worse than its one-start candidate by likelihood
-    candidate = ResponseModel("kriging", "slew", transform=models["kriging"].transform, restarts=0).fit(points, values)
+    # the refit is no worse than the loose candidate that it starts from, by likelihood
+    candidate = ResponseModel("kriging", "slew", transform=models["kriging"].transform, restarts=0,
+                              tolerance=SEARCH_TOLERANCE).fit(points, values)
     full = models["kriging"].model.regressor.log_marginal_likelihood_value_
     one = candidate.model.regressor.log_marginal_likelihood_value_
-    print(f"  log marginal likelihood: one start {one:.3f}, full restarts {full:.3f}")
+    print(f"  log marginal likelihood: loose candidate {one:.3f}, refit {full:.3f}")
     assert full >= one - 1e-6
 
 
@@ -173,3 +175,73 @@ def test_candidates_stop_early(monkeypatch):
         print(f"  tolerance {tolerance}: {len(calls)} evaluations, log likelihood "
               f"{model.model.regressor.log_marginal_likelihood_value_:.3f}")
     assert counts[SEARCH_TOLERANCE] < counts[None]
+
+
+# The slew-less-load axis
+
+def kinked_slew(points):
+    # the output slew follows the larger of a load-driven and an input-driven slew, with a sharp bend between
+    slew, load, vdd, temp = np.asarray(points).T
+    driven = np.log(3.0 * load / (vdd - 0.45))
+    followed = np.log(0.25 * slew)
+    return np.exp(np.logaddexp(8 * driven, 8 * followed) / 8)
+
+
+def test_slew_load_axis_columns():
+    print("the slew-less-load axis is (u_slew - u_load + 1) / 2 of the transformed unit columns")
+    points = np.array([[2507.4, 1.0, 1.2, 25.0], [18.6, 300.0, 1.2, 25.0], [18.6, 1.0, 0.75, -50.0],
+                       [150.0, 20.0, 0.9, 60.0]])
+    plain = Transform(20.0, 4.0, 0.6, 100.0).space().to_unit(points)
+    extra = Transform(20.0, 4.0, 0.6, 100.0, slew_load_axis=1).space().to_unit(points)
+    assert plain.shape == (4, 4) and extra.shape == (4, 5)
+    assert np.array_equal(extra[:, :4], plain)
+    assert np.allclose(extra[:, 4], (plain[:, 0] - plain[:, 1] + 1) / 2)
+    assert extra[0, 4] == pytest.approx(1.0) and extra[1, 4] == pytest.approx(0.0)
+    assert extra[2, 4] == pytest.approx(0.5)
+    print(f"  {Transform(slew_load_axis=1).text('slew')}")
+    assert "slew less load axis" in Transform(slew_load_axis=1).text("slew")
+    assert "slew less load axis" not in Transform().text("slew")
+
+
+@pytest.mark.parametrize("pair", [(0, 0), (0, 4), (1,)])
+def test_bad_derived_axis(pair):
+    print(f"checking that a derived axis {pair} fails")
+    with pytest.raises(ValueError, match="derived axis"):
+        Space(derived=(pair,))
+
+
+@pytest.mark.parametrize("value, message", [(0.5, "must be 0"), (2, "must be 0"), (-1, "must be 0"),
+                                            (True, "finite numbers"), (1, None), (0, None)])
+def test_slew_load_axis_values(value, message):
+    print(f"slew_load_axis {value!r}")
+    if message is None:
+        Transform(slew_load_axis=value)
+        check_menu(menu(slew_load_axis=[value]))
+        return
+    with pytest.raises(ValueError, match=message):
+        Transform(slew_load_axis=value)
+    with pytest.raises(MenuError):
+        check_menu(menu(slew_load_axis=[value]))
+
+
+def test_menu_without_the_axis():
+    print("a menu that leaves the slew-less-load axis out never adds it")
+    checked = check_menu(menu())
+    assert checked["slew_load_axis"] == (0.0,)
+    assert check_menu(menu(slew_load_axis=[0, 1]))["slew_load_axis"] == (0.0, 1.0)
+    assert menu_size(checked, "slew") == 1
+
+
+def test_kinked_slew_takes_the_axis():
+    print("a slew that bends along the slew-less-load direction takes the extra axis by cross-validation")
+    points = design(POINTS, seed=3)
+    chosen, _, tried = choose_transform(points, kinked_slew(points), "slew", "kriging",
+                                        menu(slew_load_axis=[0, 1]))
+    for transform, score, worst in tried:
+        print(f"  slew_load_axis {transform.slew_load_axis:g}: CV score {score:.4f}, worst {worst:.3f}")
+    scores = {transform.slew_load_axis: score for transform, score, _ in tried}
+    assert chosen.slew_load_axis == 1 and scores[1] < scores[0]
+
+    # RBF never takes the axis, because its linear tail would be singular
+    chosen, _, tried = choose_transform(points, kinked_slew(points), "slew", "rbf", menu(slew_load_axis=[0, 1]))
+    assert chosen.slew_load_axis == 0 and len(tried) == 1

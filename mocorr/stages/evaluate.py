@@ -7,8 +7,8 @@ import numpy as np
 
 from .. import evaluate as judging
 from ..records import INPUTS, TABLE_GROUPS, FlowError, condition_record, load_model, read_choice, read_results
-from ..study import LATIN_HYPERCUBE, LOLA_VORONOI
-from ..verdicts import arc_summary, arc_word_at
+from ..study import LATIN_HYPERCUBE, LOLA_VORONOI, SEEN, UNSEEN
+from ..verdicts import arc_summary, arc_word_at, column_status
 
 
 def evaluate(flow, cells):
@@ -19,13 +19,14 @@ def evaluate(flow, cells):
     if scratch.exists():
         shutil.rmtree(scratch)
     scratch.mkdir(parents=True)
-    verdicts, chosen, summary = [], [], {"identity": flow.identity, "arcs": {}, "conditions": {}}
+    verdicts, chosen, summary = [], [], {"identity": flow.identity, "arcs": {}, "conditions": {}, "groups": {}}
     errors, transforms = {}, {}
     for condition in study.conditions:
         summary["conditions"][condition.name] = condition_record(condition)
     for process in study.processes:
         groups = study.spread_names + [f"condition:{condition.name}" for condition in study.conditions
                                        if condition.process == process]
+        summary["groups"].update({group: study.group_status(group) for group in groups})
         for cell in cells:
             for table in cell.tables:
                 rows, failures = read_results(flow, process, table.name)
@@ -48,7 +49,8 @@ def evaluate(flow, cells):
                                         chosen.append(verdict)
                                         arc_verdicts.append(verdict)
                     key = f"accuracy:{cell.name}/{arc.label}/{process}"
-                    summary["arcs"][key] = arc_summary(cell.name, arc.label, process, arc_verdicts)
+                    summary["arcs"][key] = arc_summary(cell.name, arc.label, process, arc_verdicts,
+                                                       summary["groups"])
     judging.write_error_table(verdicts, scratch / "errors.csv")
     judging.write_error_table(chosen, scratch / "chosen.csv")
     (scratch / "report.md").write_text(report(flow, verdicts, chosen, summary, transforms))
@@ -63,11 +65,11 @@ def evaluate(flow, cells):
 
 
 def judge_group(model, cell_name, response, method, group, rows, failures, table_name, sampler=LATIN_HYPERCUBE):
-    """Verdict of one response on one held-out group, and the relative error of each point."""
+    """Verdict of one response on one judging group, and the relative error of each point."""
     subset = [row for row in rows if row["group"] == group]
     failed = sum(1 for failure in failures if failure["group"] == group)
     if not subset:
-        raise FlowError(f"{table_name}: held-out group {group} has no accepted samples ({failed} failed, "
+        raise FlowError(f"{table_name}: judging group {group} has no accepted samples ({failed} failed, "
                         f"none simulated otherwise)")
     X = np.array([[float(row[key]) for key in INPUTS] for row in subset])
     truth = np.array([float(row[response]) for row in subset])
@@ -76,8 +78,31 @@ def judge_group(model, cell_name, response, method, group, rows, failures, table
     return verdict, judging.point_errors(predicted, truth).rel
 
 
+def names_text(names, noun=None):
+    """Names in words, such as `a`, `b` and `c`, after a noun in the singular or plural."""
+    quoted = [f"`{name}`" for name in names]
+    text = quoted[0] if len(quoted) == 1 else ", ".join(quoted[:-1]) + " and " + quoted[-1]
+    if noun is None:
+        return text
+    return f"{noun if len(names) == 1 else noun + 's'} {text}"
+
+
+def status_text(study):
+    """Which judging groups served a decision and which are held out."""
+    groups = study.spread_names + study.condition_groups
+    seen = [name for name in groups if study.group_status(name) == SEEN]
+    unseen = [name for name in groups if study.group_status(name) == UNSEEN]
+    if not seen:
+        return "No judging group served a decision, so every group is unseen and held out."
+    text = (f"The seen {names_text(seen, 'group')} served a decision, such as a training count, a transform "
+            f"menu or a repair, and still {'gates' if len(seen) == 1 else 'gate'} every fit.")
+    if not unseen:
+        return text + " No group is unseen, so none is held out."
+    return text + f" Only the unseen {names_text(unseen, 'group')} {'is' if len(unseen) == 1 else 'are'} held out."
+
+
 def report(flow, verdicts, chosen, summary, transforms):
-    """Short report of the worst held-out error of every response and method."""
+    """Short report of the worst error of every response and method on each judging group."""
     study = flow.study
     chosen_keys = {(verdict.response, verdict.method, verdict.sampler) for verdict in chosen}
     spread_names = study.spread_names
@@ -85,21 +110,27 @@ def report(flow, verdicts, chosen, summary, transforms):
     for verdict in verdicts:
         entry = table.setdefault((verdict.response, verdict.method, verdict.sampler), {})
         entry[verdict.group] = verdict
-    spread_text = " and ".join(f"`{name}`" for name in spread_names)
-    lines = [f"# Held-out accuracy of run {flow.identity}", "",
+
+    # head each group column with its status
+    headers = [f"{name} ({study.group_status(name)})" for name in spread_names]
+    condition = "condition"
+    if study.condition_groups:
+        condition += f" ({column_status({name: study.group_status(name) for name in study.condition_groups})})"
+    lines = [f"# Accuracy of run {flow.identity} on its judging groups", "",
              f"Generated by `mocorr evaluate` (mocorr/stages/evaluate.py) from study `{study.name}`. "
-             f"Each figure is the worst relative error over the held-out points of one group and, in "
+             f"Each figure is the worst relative error over the points of one judging group and, in "
              f"brackets, the largest error in ps, which may lie at another point. The spread groups "
-             f"{spread_text} hold {study.spread} uniform points over the box each, drawn from "
+             f"{names_text(spread_names)} hold {study.spread} uniform points over the box each, drawn from "
              f"seeds of their own. The condition column is the worst over the table corners, "
-             f"last-interval midpoints and corner-cell centres of every written condition. The method "
+             f"last-interval midpoints and corner-cell centres of every written condition. "
+             f"{status_text(study)} A response passes only when it passes every group, seen and unseen. The method "
              f"marked chosen won 5-fold cross-validation on the training points of the written sampler "
              f"({study.written_sampler}), each method over its own transform menu, and is the one "
              f"gated and written; the others, and every method of another sampler, are reported without a "
              f"verdict. The verdict words pass, miss and fail are those of the Mocorr user guide, "
              f"section Accuracy.", "",
-             "| response | method | sampler | transform | " + " | ".join(spread_names) +
-             " | condition | failed | verdict |",
+             "| response | method | sampler | transform | " + " | ".join(headers) +
+             f" | {condition} | failed | verdict |",
              "|---|---|---|---|" + "---|" * len(spread_names) + "---|---|---|"]
     for (response, method, sampler), groups in table.items():
         mark = "chosen" if (response, method, sampler) in chosen_keys else "reported"
@@ -141,7 +172,7 @@ def print_histograms(flow, errors, chosen, folder):
     for sampler in samplers:
         for method in flow.study.methods:
             flow.say(judging.histogram_text(np.array(errors[(method, sampler)]),
-                                            f"held-out relative error, {method}, {sampler}"))
+                                            f"relative error on the judging groups, {method}, {sampler}"))
     judging.histogram_png({key: np.array(values) for key, values in errors.items()}, flow.study.methods,
-                          samplers, folder / "histogram.png", f"held-out error, {flow.identity}")
+                          samplers, folder / "histogram.png", f"error on the judging groups, {flow.identity}")
     flow.say(judging.markdown_table(chosen))

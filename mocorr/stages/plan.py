@@ -31,7 +31,7 @@ def write_plan(flow, process, table):
     name = f"{process}/{table.name}"
     train = sampling.training_design(flow.space, study.train_count(table.kind),
                                      sampling.table_seed(study.seed, name, "train"), study.faces,
-                                     study.optimization)
+                                     study.optimization, study.edge_count(table.kind))
     rows = [("train", point) for point in train]
 
     # draw each spread group from its own seed; the first keeps the seed of earlier runs

@@ -115,11 +115,12 @@ def write_adaptive(flow, process, table, taken, rounds, failures, names):
 
 
 def hypercube_runs(flow, process, cell, table, count, label):
-    """Accepted runs of a Latin hypercube of `count` points from the table's own seed, with corners and faces."""
+    """Accepted runs of a Latin hypercube of `count` points from the table's own seed, with corners, faces and
+    edges."""
     study = flow.study
     design = sampling.training_design(flow.space, count,
                                       sampling.table_seed(study.seed, f"{process}/{table.name}", "train"),
-                                      study.faces, study.optimization)
+                                      study.faces, study.optimization, study.edge_count(table.kind))
     plan = [(index, "train", point) for index, point in enumerate(design)]
     results, failures = run_plan(flow, process, cell, table, plan,
                                  flow.build / "runs" / process / f"{table.name}.{label}", f"{table.name} {label}",
@@ -148,7 +149,7 @@ def write_results(flow, process, table, plan, results, failures):
             writer.writerow([failure.index, groups[failure.index], failure.reason, failure.log_tail])
 
     # stop when too many samples of one group fail
-    for group in {group.split(":")[0] for _, group, _ in plan}:
+    for group in sorted({group.split(":")[0] for _, group, _ in plan}):
         total = sum(1 for _, g, _ in plan if g.split(":")[0] == group)
         failed = sum(1 for f in failures if groups[f.index].split(":")[0] == group)
         flow.say(f"  {table.name} {group}: {total - failed} of {total} samples accepted")

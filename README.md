@@ -1,6 +1,6 @@
 # Mocorr
 
-Mocorr fits surrogate models to ngspice runs of IHP SG13G2 standard cells and writes Liberty from them at any supply and temperature inside the characterised range. You give it a study: the cells, the process corners, the sample counts and the conditions to write. It samples slew, load, supply and temperature with a Latin hypercube and, on the tables you name, with the adaptive LOLA-Voronoi design as well, runs generated ngspice batch decks, fits Kriging, RBF, MARS and a hybrid of the three to every delay and slew response over a short menu of input and response transforms, judges every surrogate on points that no fit saw, and writes NLDM tables only for the arcs that pass. A study stage then measures how many runs the adaptive design saves and which method wins.
+Mocorr fits surrogate models to ngspice runs of IHP SG13G2 standard cells and writes Liberty from them at any supply and temperature inside the characterised range. You give it a study: the cells, the process corners, the sample counts and the conditions to write. It samples slew, load, supply and temperature with a Latin hypercube and, on the tables you name, with the adaptive LOLA-Voronoi design as well, runs generated ngspice batch decks, fits Kriging, RBF, MARS and a hybrid of the three to every delay and slew response over a short menu of input and response transforms, judges every surrogate on judging points outside its training set, some of them in groups that no decision has seen, and writes NLDM tables only for the arcs that pass. A study stage then measures how many runs the adaptive design saves and which method wins.
 
 ## Set-up and runs
 
@@ -9,7 +9,7 @@ You need the machine's ngspice, OpenSTA (`sta`), Yosys, the kit under `$PDK_ROOT
 | command | what it does |
 |---|---|
 | `make run` | creates `.venv`, installs the package and runs the shipped `daily` study; from a clean clone on three cores this took 61 min (run daily-20261220-98ea49: simulate stage 11 min, fitting 34 min, study stage 14 min, 8417 ngspice runs in all, while other runs shared the machine) |
-| `make test` | installs the same, runs the unit tests, builds the `ci` study, checks its held-out accuracy against `signoff/pending` and runs `signoff run signoff/mocorr.toml` |
+| `make test` | installs the same, runs the unit tests beside the build of the `ci` study, checks its accuracy against `signoff/pending` and runs `signoff run signoff/mocorr.toml` |
 
 Ctrl-C or SIGTERM stops any `mocorr` command with one line and no worker left behind. The cache keeps every finished ngspice run, so a rerun starts where the stopped one ended.
 
@@ -22,19 +22,19 @@ Every study builds under a folder of its own name, `build/STUDY/`, so `ci`, `dai
 | stage | writes under `build/STUDY/` |
 |---|---|
 | `catalogue` | `netlists/CELL.sp`, the cell's subcircuit taken from the kit netlist |
-| `plan` | `plan/PROCESS/TABLE.csv`, training and held-out samples |
+| `plan` | `plan/PROCESS/TABLE.csv`, training and judging samples |
 | `simulate` | `results/PROCESS/TABLE.csv` and the failures beside it, and `results/PROCESS/TABLE.lola-voronoi.csv` for a table that LOLA-Voronoi designs too; accepted samples are cached in `build/cache` |
 | `fit` | `models/SAMPLER/PROCESS/TABLE/`, one model for each response and method under each sampler, and the method chosen by cross-validation; a fit whose training rows, methods, settings, transform menu, fitting code, numerical libraries and Python version are unchanged is reused |
 | `evaluate` | `evaluate/`: the report, error tables, histograms and the verdict of every arc |
 | `write` | `lib/CONDITION.lib` and its report `lib/CONDITION.md` for the study's conditions, and `lib/written.json`, the list of every library of the study with its run |
 | `study` | `study/`: learning curves of every method under both samplers (`curve.csv`, `learning-worst.png`, `learning-mean.png`), error histograms at the full budget, and the report, also written to `reports/study-RUN.md` (`--reports` names another folder for it) |
 
-`mocorr run` runs them all and ends by naming the report, the histograms and each library written. `mocorr accuracy` compares the misses of the run with `signoff/pending`. Two more commands work on an existing fit:
+`mocorr run` runs them all and ends by naming the report, the histograms and each library written. With `--written-only`, `simulate`, `fit`, `evaluate` and `run` build only the written sampler's designs, fits and verdicts, which the library needs, and leave out the sampler comparison and so the study stage; the planted faults build this way. `mocorr accuracy` compares the misses of the run with `signoff/pending`. Two more commands work on an existing fit:
 
 | command | what it does |
 |---|---|
-| `mocorr liberty --vdd V --temp T` | runs the held-out points of that condition (12 a table) and the pin-capacitance runs of every input in every state of the other inputs (4 for sg13g2_nand2_1), all cached, writes `lib/NAME.lib` with the arcs that pass there and its report, and prints how many new ngspice runs it took; `--process`, `--name`, `--study` and `--build` as for the stages, and without `--study` it uses the `daily` study |
-| `mocorr curve --budgets N N N` | fits every response at three or more training budgets and judges each on the study's held-out groups; writes `curve/report.md` |
+| `mocorr liberty --vdd V --temp T` | runs the judging points of that condition (12 a table) and the pin-capacitance runs of every input in every state of the other inputs (4 for sg13g2_nand2_1), all cached, writes `lib/NAME.lib` with the arcs that pass there and its report, and prints how many new ngspice runs it took; `--process`, `--name`, `--study` and `--build` as for the stages, and without `--study` it uses the `daily` study |
+| `mocorr curve --budgets N N N` | fits every response at three or more training budgets and judges each on the study's judging groups, marked seen or unseen; writes `curve/report.md` |
 
 Each stage is a module of `mocorr/stages/`, and `mocorr/flow.py` holds only the build context (study, kit, run identity, the paths of the build folder) and the order of the stages, so a new deck kind, family or corner lands in the stage it changes.
 
@@ -57,13 +57,13 @@ A study is a TOML file. The package ships `ci` (for continuous integration) and 
 | `cells` | kit cell names; an unknown name stops the run |
 | `methods` | surrogate methods among `kriging`, `rbf`, `mars` (GCV with C = D), `mars-friedman` (Friedman's penalty) and `hybrid` (weights over kriging, rbf and mars, which must be listed too); the one with the lowest cross-validation score on training points is gated and written |
 | `workers` | parallel ngspice runs and fits (0: one for each core, or `MOCORR_WORKERS`) |
-| `[quiet]` | `train` (one count, or one for each deck kind such as `{ clock_arc = 200, comb_arc = 600 }`; the 16 corners of the box and `faces` points are added), `optimization` of the Latin hypercube (`none` or `random-cd`), `spread` held-out points and `spread_groups`, each group from its own seed |
+| `[quiet]` | `train` (one count, or one for each deck kind such as `{ clock_arc = 200, comb_arc = 600 }`; the 16 corners of the box and `faces` points are added), `edges` (points on the four slew-load edges, a number of fours, for every deck kind or by kind), `optimization` of the Latin hypercube (`none` or `random-cd`), `spread` judging points a group and `spread_groups` (a count, or a list of names such as `["spread", "spread-2", "spread-7"]`), each group from the seed of its name, and `seen`, the spread and `condition:NAME` groups that served a decision; a study whose spread groups are all seen is refused |
 | `[mars]` | `pairs` of hinges the forward pass may add (1 to 9), its `least_improvement` of the residual, and `knots` tried on each input |
 | `[sampling]` | `written`, the sampler whose fits are gated and written (`latin-hypercube`, or `lola-voronoi` with every table adaptive); `adaptive_tables`, the tables that LOLA-Voronoi designs again with the same number of runs (a list of names such as `sg13g2_dfrbp_1.clock_arc.CLK`, or `"all"`); `initial` Latin hypercube points after the 16 box corners, `batch` runs between two scorings and `monte_carlo` Voronoi candidates a design point |
 | `[curve]` | `budgets` by deck kind, two or more run counts below the full design, at which the study stage fits again |
-| `[transforms]` | menus of `slew_shift_ps`, `load_shift_ff`, `supply_shift_v` and `delay_scale_ps`; the search starts from the first entry of each |
+| `[transforms]` | menus of `slew_shift_ps`, `load_shift_ff`, `supply_shift_v` and `delay_scale_ps`, and optionally `slew_load_axis` (`[0, 1]` lets the search add the slew-less-load axis); the search starts from the first entry of each |
 | `[[condition]]` | a written condition: name, process, supply and temperature |
 
 ## Accuracy
 
-A held-out point is within the specification when its error is at most 5 % of the simulated value or 2 ps, whichever is larger. A response is written at a condition only when every held-out point of every spread group and of that condition's own group (table corners and last intervals) is within 3.5 % or 1.5 ps. A cell is written only when every built arc passes. The verdict words `pass`, `miss` and `fail` are defined in the Mocorr user guide, section Accuracy. A cell or arc that misses is left out of the Liberty and must stand in `signoff/pending` as `accuracy:CELL/ARC/PROCESS` with its measured error, or `mocorr accuracy` fails. No stage writes a condition whose own held-out group was not run and judged.
+A judging point is within the specification when its error is at most 5 % of the simulated value or 2 ps, whichever is larger. A response is written at a condition only when every judging point of every spread group, seen or unseen, and of that condition's own group (table corners and last intervals) is within 3.5 % or 1.5 ps. Only unseen groups are called held out. A cell is written only when every built arc passes. The verdict words `pass`, `miss` and `fail` are defined in the Mocorr user guide, section Accuracy. A cell or arc that misses is left out of the Liberty and must stand in `signoff/pending` as `accuracy:CELL/ARC/PROCESS` with its measured error, or `mocorr accuracy` fails. No stage writes a condition whose own judging group was not run and judged.
