@@ -25,14 +25,15 @@ run: $(STAMP)
 
 # unit tests beside the CI build, then its accuracy check, the sign-off and the simulator comparison
 test: $(STAMP)
-	$(MAKE) --no-print-directory -j2 --output-sync=line unit-tests ci-build
+	$(MAKE) --no-print-directory -j2 unit-tests ci-build
 	$(BIN)/mocorr accuracy --study ci
 	signoff run signoff/mocorr.toml
 	$(BIN)/mocorr signoff-compare --study ci
 
-# run the unit tests on one core, their lines marked, while the CI build takes the others
+# Run the unit tests on one core while the CI build takes the others. Both print unbuffered, and sed
+# passes on whole marked lines, so the two streams interleave by line as they run.
 unit-tests: $(STAMP)
-	$(BIN)/pytest -q -s tests 2>&1 | sed -u 's/^/tests| /'
+	PYTHONUNBUFFERED=1 $(BIN)/pytest -q -s tests 2>&1 | sed -u 's/^/tests| /'
 
 ci-build: $(STAMP)
-	$(BIN)/mocorr run --study ci
+	PYTHONUNBUFFERED=1 $(BIN)/mocorr run --study ci 2>&1 | sed -u 's/^/build| /'

@@ -468,7 +468,8 @@ Review of the judging groups and the CI budget
        of its own, a study whose spread groups are all seen is refused, and every report marks each
        group seen or unseen. The study stage's claims pool only unseen groups. ``ci`` judges the new
        ``spread-7`` and keeps ``spread-3`` unseen, and ``daily`` judges the new ``spread-8``.
-     - ``tests/test_study.py``, ``tests/test_seen_groups.py``, ``tests/test_curve.py``; run RUN2C.
+     - ``tests/test_study.py``, ``tests/test_seen_groups.py``, ``tests/test_curve.py``; runs
+       ``ci-20261220-ed7d2c`` and ``daily-20261220-e03786``, which pass on their unseen groups.
    * - DR-48
      - A review draw of three more spread groups (``spread-4`` to ``spread-6``) on the fits of run
        ``ci-20261220-6cdc1f`` found sg13g2_nand2_1 A to Y rise_transition 4.05 % off at 158 ps, 1.32 fF,
@@ -505,5 +506,7 @@ Review of the judging groups and the CI budget
        sg13g2_dfrbp_1, which the written library does not use, and the unit tests ran alone on one core.
      - medium
      - ``--written-only`` builds only the written sampler's part, and the fault builds use it; the unit
-       tests run beside the ``ci`` build; two test files share one stand-in study.
-     - ``tests/test_written_only.py``; the budget table of the user guide (run RUN2C).
+       tests run beside the ``ci`` build; two test files share one stand-in study. With DR-48 and DR-50,
+       ``.ci/run`` took 45.5 minutes on two cores, not the 30 that the review asked for; the fault that
+       rebuilds the flop and the flop's runs remain the largest costs.
+     - ``tests/test_written_only.py``; the budget table of the user guide (run ``ci-20261220-ed7d2c``).

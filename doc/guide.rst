@@ -539,53 +539,64 @@ only when every table is judged.
 Results
 -------
 
-The tables below were made by run ``ci-20261220-2d9026`` (study ``ci``: 200 Latin hypercube points for
-the flip-flop's clock arc and 800 for each nand2 input, each with 16 box corners and 64 face points; three
-spread groups of 100 points and a group of 12 points at each written condition to judge each table) on two
-cores. Kriging won the cross-validation for every response. Each figure is the worst relative
-error of the chosen model over every judging group; RBF is reported without a verdict.
+The table below was made by run ``ci-20261220-ed7d2c`` (``reports/ci-20261220-ed7d2c.md``; study ``ci``: 200
+Latin hypercube points for the flip-flop's clock arc and 560 with 32 edge points for each nand2 input, each
+with 16 box corners and 64 face points; four spread groups of 100 points and a group of 12 points at each
+written condition to judge each table) on two cores. Kriging won the cross-validation for every response
+of the written sampler. Each figure is the worst relative error of the chosen model over every judging
+group, and then over the unseen groups ``spread-3`` and ``spread-7`` alone; RBF is reported without a
+verdict.
 
 .. list-table::
    :header-rows: 1
 
    * - Arc
-     - Kriging worst
+     - Kriging worst, every group
+     - Kriging worst, unseen groups
      - RBF worst (reported)
      - Verdict
    * - sg13g2_dfrbp_1 CLK to Q
      - 1.59 % (cell_fall, spread-2)
+     - 1.18 % (rise_transition, spread-3)
      - 3.55 % (cell_fall)
      - written
    * - sg13g2_dfrbp_1 CLK to Q_N
      - 2.42 % (fall_transition, spread-3)
-     - 4.33 % (rise_transition)
+     - 2.42 % (fall_transition, spread-3)
+     - 5.08 % (fall_transition)
      - written
    * - sg13g2_nand2_1 A to Y
-     - 3.34 % (fall_transition, spread)
-     - 12.01 % (cell_rise)
+     - 2.57 % (cell_rise, spread-3)
+     - 2.57 % (cell_rise, spread-3)
+     - 9.87 % (rise_transition)
      - written
    * - sg13g2_nand2_1 B to Y
-     - 3.47 % (rise_transition, spread-3)
-     - 5.70 % (rise_transition)
+     - 1.99 % (fall_transition, spread)
+     - 1.11 % (fall_transition, spread-7)
+     - 14.21 % (fall_transition)
      - written
 
-Run ``ci-20261220-42867d`` of this release gave the same figures, the same signoff items and the same
-kit median error (report ``reports/ci-20261220-42867d.md``); its two libraries, with the header that
-names their provenance, left-out arcs and default limits, are in ``libs/ci-20261220-42867d/``.
+Both cells passed every item of signoff's ``arcs`` check at both conditions in that run (74 items), the
+kit median error at ``typ_1p20V_25C`` was 4.3 %, and ``mocorr signoff-compare`` found the project's own
+simulation within 0.35 % of signoff's at 32 points. The ``daily`` study of the same commit, run
+``daily-20261220-e03786`` (``reports/daily-20261220-e03786.md``), passed every arc on every group. Its
+worst figure, 1.99 %, lay on seen groups (A to Y cell_rise on ``spread``, B to Y cell_fall on
+``spread-2``), and on its unseen group ``spread-8`` of 200 points the worst was 1.74 % (CLK to Q_N
+cell_rise).
 
-The transforms that cross-validation chose are in ``reports/ci-20261220-2d9026.md``. Every nand2 delay
-took a load shift of 4 or 8 fF, A to Y cell_rise also the 100 ps delay scale, and the flip-flop's delays
-a slew shift of 20 ps, a load shift of 8 fF and log(vdd - 0.6 V). The third spread group, which no choice
-of this step saw, gave the worst figure of two of the four arcs and stayed within the write bound.
+The two libraries of run ``ci-20261220-ed7d2c``, with the header that names their provenance, left-out
+arcs and default limits, are in ``libs/ci-20261220-ed7d2c/``. The results of the earlier release follow,
+each with its run. Run ``ci-20261220-42867d`` of that release (``reports/ci-20261220-42867d.md``, libraries
+in ``libs/ci-20261220-42867d/``) gave the same figures as run ``ci-20261220-2d9026``.
 
-Both cells passed every item of signoff's ``arcs`` check at both conditions (74 items, pin capacitances
-included), the kit median error at ``typ_1p20V_25C`` was 4.2 % (limit 25 %), and ``mocorr
-signoff-compare`` found the project's own simulation within 0.49 % of signoff's at one grid point of each
-of the 32 written tables.
+Run ``ci-20261220-2d9026`` (``reports/ci-20261220-2d9026.md``), with 800 Latin hypercube points a nand2
+table and no extra axis, passed every item of signoff's ``arcs`` check with a kit median error of 4.2 %,
+and ``mocorr signoff-compare`` found it within 0.49 % of signoff's simulation.
 
-``mocorr liberty`` wrote both cells at three conditions of the same fit, each after 36 condition runs and
-16 pin capacitance runs (52 new ngspice runs). The figure is the worst relative error of the arc on that
-condition's own points; the spread groups are those above. The reports are ``reports/ci-20261220-2d9026-*.md``.
+``mocorr liberty`` wrote both cells at three conditions of the fit of run ``ci-20261220-2d9026``, each
+after 36 condition runs and 16 pin capacitance runs (52 new ngspice runs). The figure is the worst relative
+error of the arc on that condition's own points; the spread groups are those of that run. The reports are
+``reports/ci-20261220-2d9026-*.md``.
 
 .. list-table::
    :header-rows: 1
@@ -622,8 +633,8 @@ The ``daily`` study, with three spread groups of 200 points, is the stricter tes
 Latin hypercube points a nand2 table (run ``daily-20261220-888077``) it missed on A to Y rise_transition
 at 5.79 % on its second spread group, at 78.8 ps, 1.0 fF, 0.752 V and 95 C, a corner of the box outside
 the written supply range. With 1000 points (run ``daily-20261220-02e2b2``) it passed every group, worst
-3.38 % (A to Y rise_transition). The ``ci`` study keeps 800 points to stay within its budget, so its
-nand2 model is judged on fewer judging points than the ``daily`` one.
+3.38 % (A to Y rise_transition). Both studies now add the slew-less-load axis and 32 edge points (see
+Learning curve), and the ``ci`` study draws 560 points.
 
 Liberty
 -------
@@ -677,7 +688,8 @@ Sign-off and planted faults
 
 ``signoff/mocorr.toml`` includes the locked ``signoff/mocorr.limits.toml``, names both cells and both
 written conditions, and lists four planted faults. Each fault is a patch in ``tests/faults/`` applied to a
-copy of the project.
+copy of the project and its build. A fault's build redoes only what its patch changes, and only the
+written sampler's part of it (``--written-only``), because the library comes from that alone.
 
 .. list-table::
    :header-rows: 1
@@ -696,11 +708,11 @@ copy of the project.
      - signoff ``arcs``
    * - supply column mirrored before fitting
      - fit stage
-     - ``mocorr fit`` and ``evaluate`` of sg13g2_dfrbp_1
+     - ``mocorr fit`` and ``evaluate`` of sg13g2_dfrbp_1, written sampler only
      - ``mocorr accuracy`` printing the CLK to Q miss
    * - Q output stage length doubled in the flop's netlist
      - netlist preparation
-     - ``simulate`` and ``fit`` of sg13g2_dfrbp_1, then ``evaluate`` and ``write``
+     - ``simulate`` and ``fit`` of sg13g2_dfrbp_1, then ``evaluate`` and ``write``, written sampler only
      - signoff ``arcs`` on sg13g2_dfrbp_1
 
 Only ``SIGNOFF PASS`` is signed off. While ``signoff/pending`` holds a row, the best verdict is
@@ -709,40 +721,78 @@ Only ``SIGNOFF PASS`` is signed off. While ``signoff/pending`` holds a row, the 
 Budget
 ------
 
-Run ``ci-20261220-f8d7c0`` (``reports/ci-20261220-f8d7c0.md``) ran ``.ci/run`` on a clean clone of commit
-1bf86b0, pinned to two cores of an otherwise idle machine, with an empty ``HOME``. The clone lay beside
-``../shared``, so ``signoff`` ran its ``lock`` check as well. Run ``ci-20261220-f4e842`` of commit 95cfc0d
-(``reports/ci-20261220-f4e842.md``), pinned the same way while other runs shared the machine, took
-3529 s.
+Run ``ci-20261220-ed7d2c`` (``reports/ci-20261220-ed7d2c.md``) ran ``.ci/run`` on a clean clone of commit
+15940b6, pinned to two cores, with an empty ``HOME``, while a ``daily`` study ran on five other cores. The
+clone lay beside ``../shared``, so ``signoff`` ran its ``lock`` check as well. The unit tests run beside the
+``ci`` build, so their time is part of the build's. The last column is run ``ci-20261220-f8d7c0`` of the
+earlier release, on an otherwise idle machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - Measured on two cores
+     - Run ``ci-20261220-ed7d2c``, two cores
+     - Run ``ci-20261220-f8d7c0``, two cores
    * - install (venv, pip)
+     - 52 s
      - 54 s
-   * - unit tests (874 passed, 6 listed misses; ngspice cross-checks, a wheel build, stand-in studies of
-       every stage, and signals sent to a stand-in run included)
-     - 291 s
-   * - runs (3044 samples of the Latin hypercube and judging groups, and the 280-run LOLA-Voronoi design
-       of the sg13g2_dfrbp_1 clock arc)
+   * - unit tests (975 passed, 6 listed misses), beside the build from this release
+     - 659 s, inside the build
+     - 291 s, alone
+   * - runs (2896 samples of the training designs and the judging groups, and the 280-run LOLA-Voronoi
+       design of the sg13g2_dfrbp_1 clock arc)
+     - 768 s, with the unit tests
      - 469 s
    * - fitting (24 responses, five methods, each over its transform menu, 5-fold choice)
+     - 614 s
      - 945 s
-   * - evaluation
-     - 4 s
-   * - Liberty at two conditions (pin capacitance runs included)
-     - 37 s
+   * - evaluation and Liberty at two conditions
+     - 45 s
+     - 41 s
    * - study stage (160 more runs, 32 more fits at the two lower budgets)
+     - 310 s
      - 281 s
+   * - whole ``mocorr run --study ci``
+     - 1745 s
+     - 1742 s, and the tests before it
    * - ``signoff run`` with four faults, ``mocorr accuracy`` and ``mocorr signoff-compare``
+     - 930 s, of which the faults took 881 s
      - about 1410 s, of which the faults took 1356 s
    * - whole ``.ci/run``
+     - 2727 s (45.5 min)
      - 3501 s (58.4 min)
 
-Fitting and the faults dominate. The fits took 1858 s of work, and the fault that mirrors the supply
-column refits the 16 responses of sg13g2_dfrbp_1 in about 480 s. A second run of an unchanged study
-reuses every fit and runs no ngspice. The unit tests grew in this release, because the spy on the
-rows of every fit, the study-stage test that recomputes its figures and the fit-key test each run a
-stand-in study of their own. The whole run is within 60 minutes on two cores, with little room to spare.
+Each lever was measured on its own, and these were kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Measured
+   * - the nand2 count of 560 with 32 edge points and the extra axis (see Learning curve), 672 runs a
+       table against 880
+     - the eight nand2 fits took 668 s of work in run ``ci-20261220-ed7d2c`` against 1522 s in run
+       ``ci-20261220-f8d7c0``, together with the next lever
+   * - no random restarts in the Kriging refit
+     - 37 to 56 % less time for each nand2 Kriging fit at 880 points, the same figures (design review
+       DR-50)
+   * - fault builds from the written sampler alone
+     - the supply fault refitted 8 responses in 271 s of work against 16 in 869 s, the output-stage fault
+       8 in 175 s against 16 in 484 s and no LOLA-Voronoi runs, and the faults took 881 s against 1356 s
+   * - unit tests beside the build
+     - the second core no longer idles while the tests run
+   * - one stand-in study for two test files
+     - 217 s of processor time for the two files against 380 s
+
+Fitting every method only on the tables that the study stage compares, and on the others only Kriging,
+was measured and not kept: on the nand2 tables of run ``ci-20261220-ed7d2c`` Kriging took 594 s of the 668
+s of recorded fitting work, and the written choice takes Kriging, so it would save about 75 s on two
+cores at the cost of the method comparison on those tables. The hybrid's fold refits (design review
+DR-49) added about 5 s to each 280-point response and about 9 s to each nand2 response. The fourth spread
+group added 100 runs to each table, in the build and in the fault that rebuilds the flop.
+
+The whole run is within 60 minutes on two cores, but not within 30. Processor time is the limit: the two
+cores are busy throughout, and the largest remaining costs are the fault that rebuilds sg13g2_dfrbp_1
+from a doubled output stage (704 flop runs and 8 fits, about 12 minutes of the faults' 15), the flop's
+runs in the build (about 0.7 s of one core each, against 0.08 s for a nand2 run), and the study stage.
+A second run of an unchanged study reuses every fit and runs no ngspice.

@@ -370,12 +370,17 @@ def test_hybrid_uses_write_scale():
 
 # Prediction and refits
 
-def test_predict_and_refit_frozen():
-    print("checking the hybrid predicts the weighted sum and a frozen refit keeps the weights")
+def plane_and_slope():
+    """A wavy response and a hybrid of a plane and a one-input slope fitted to it."""
     X, y = data()
     y = y + 40.0 * np.sin(6.0 * X[:, 2])
     members = {"plane": Linear([1, 2, 3]).fit(X, y), "slope": Linear([1]).fit(X, y)}
-    hybrid = Hybrid(members).fit(X, y)
+    return X, y, members, Hybrid(members).fit(X, y)
+
+
+def test_predict_and_refit_frozen():
+    print("checking the hybrid predicts the weighted sum and a frozen refit keeps the weights")
+    X, y, members, hybrid = plane_and_slope()
     print(f"  weights {hybrid.weights}")
     expected = sum(weight * members[name].predict(X) for name, weight in hybrid.weights.items())
     np.testing.assert_allclose(hybrid.predict(X), expected, rtol=1e-12)
@@ -395,10 +400,7 @@ def test_predict_and_refit_frozen():
 
 def test_refit_solves_weights_again():
     print("checking a refit fits the members afresh on the new points and solves the weights there alone")
-    X, y = data()
-    y = y + 40.0 * np.sin(6.0 * X[:, 2])
-    members = {"plane": Linear([1, 2, 3]).fit(X, y), "slope": Linear([1]).fit(X, y)}
-    hybrid = Hybrid(members).fit(X, y)
+    X, y, members, hybrid = plane_and_slope()
     before = hybrid.predict(X)
 
     # refit on half the points and compare with a hybrid built there from the start

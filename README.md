@@ -9,11 +9,11 @@ You need the machine's ngspice, OpenSTA (`sta`), Yosys, the kit under `$PDK_ROOT
 | command | what it does |
 |---|---|
 | `make run` | creates `.venv`, installs the package and runs the shipped `daily` study; from a clean clone on three cores this took 61 min (run daily-20261220-98ea49: simulate stage 11 min, fitting 34 min, study stage 14 min, 8417 ngspice runs in all, while other runs shared the machine) |
-| `make test` | installs the same, runs the unit tests beside the build of the `ci` study, checks its accuracy against `signoff/pending` and runs `signoff run signoff/mocorr.toml` |
+| `make test` | installs the same, runs the unit tests beside the build of the `ci` study, checks its accuracy against `signoff/pending` and runs `signoff run signoff/mocorr.toml`; `.ci/run` took 45.5 min on two cores (run ci-20261220-ed7d2c) |
 
 Ctrl-C or SIGTERM stops any `mocorr` command with one line and no worker left behind. The cache keeps every finished ngspice run, so a rerun starts where the stopped one ended.
 
-`.ci/run` calls `make test` and prints `signoff/pending`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+`.ci/run` calls `make test` and prints `signoff/pending`. The unit tests and the `ci` build print side by side, their lines marked `tests|` and `build|`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
 ## The flow
 
