@@ -582,7 +582,10 @@ simulation within 0.35 % of signoff's at 32 points. The ``daily`` study of the s
 ``daily-20261220-e03786`` (``reports/daily-20261220-e03786.md``), passed every arc on every group. Its
 worst figure, 1.99 %, lay on seen groups (A to Y cell_rise on ``spread``, B to Y cell_fall on
 ``spread-2``), and on its unseen group ``spread-8`` of 200 points the worst was 1.74 % (CLK to Q_N
-cell_rise).
+cell_rise). Its study report is that of the study stage run again from the same
+checkout with a relative build folder and every fit reused (run ``daily-20261221-e03786``,
+``reports/study-daily-20261221-e03786.md``), which matched the first run's report figure for figure and
+names no folder of this machine.
 
 The two libraries of run ``ci-20261220-ed7d2c``, with the header that names their provenance, left-out
 arcs and default limits, are in ``libs/ci-20261220-ed7d2c/``. The results of the earlier release follow,

@@ -12,10 +12,10 @@ from matplotlib.ticker import NullFormatter, ScalarFormatter
 
 from . import evaluate
 from .records import INPUTS, load_model, read_results, response_kind, responses, training_rows
-from .stages.evaluate import names_text
 from .stages.fit import fit_tasks
 from .stages.simulate import hypercube_runs
 from .study import HYBRID_MEMBERS, LATIN_HYPERCUBE, LOLA_VORONOI, SAMPLERS
+from .verdicts import names_text
 
 # The study's own figures, quoted as the claims that this stage measures again; they are findings here,
 # never pass marks

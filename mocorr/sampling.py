@@ -29,47 +29,44 @@ def latin_hypercube(space, count, seed, optimization="none"):
     return space.from_unit(unit)
 
 
-def face_design(space, count, seed):
-    """Points on the faces where slew or load sits at an end of its range, where table edges lie."""
-    if count % 4:
-        raise ValueError(f"face points come in fours (one for each slew and load end), not {count}")
+# Slew and load ends of the four faces and of the four edges, as unit values by axis
+FACES = ({0: 0.0}, {0: 1.0}, {1: 0.0}, {1: 1.0})
+EDGES = ({0: 0.0, 1: 0.0}, {0: 0.0, 1: 1.0}, {0: 1.0, 1: 0.0}, {0: 1.0, 1: 1.0})
+
+
+def pinned_design(space, count, seed, ends, what):
+    """An equal block of points for each entry of ends, its axes pinned at those ends and the other axes
+    from a Latin hypercube of the block's own seed."""
+    if count % len(ends):
+        raise ValueError(f"{what} points come in fours (one for each slew and load end), not {count}")
+    size = count // len(ends)
     blocks = []
-    for number, (axis, end) in enumerate(((0, 0.0), (0, 1.0), (1, 0.0), (1, 1.0))):
-        free = [index for index in range(space.dimension) if index != axis]
-        sampler = qmc.LatinHypercube(d=len(free), seed=seed + number)
-        unit = np.empty((count // 4, space.dimension))
-        unit[:, free] = sampler.random(count // 4)
-        unit[:, axis] = end
+    for number, pinned in enumerate(ends):
+        free = [index for index in range(space.dimension) if index not in pinned]
+        unit = np.empty((size, space.dimension))
+        unit[:, free] = qmc.LatinHypercube(d=len(free), seed=seed + number).random(size)
+        for axis, end in pinned.items():
+            unit[:, axis] = end
         blocks.append(unit)
     points = space.from_unit(np.vstack(blocks))
 
     # pin the ends exactly, because from_unit goes through a logarithm
-    for number, (axis, end) in enumerate(((0, 0.0), (0, 1.0), (1, 0.0), (1, 1.0))):
-        rows = slice(number * (count // 4), (number + 1) * (count // 4))
-        points[rows, axis] = space.axes[axis].low if end == 0.0 else space.axes[axis].high
+    for number, pinned in enumerate(ends):
+        rows = slice(number * size, (number + 1) * size)
+        for axis, end in pinned.items():
+            points[rows, axis] = space.axes[axis].low if end == 0.0 else space.axes[axis].high
     return points
+
+
+def face_design(space, count, seed):
+    """Points on the faces where slew or load sits at an end of its range, where table edges lie."""
+    return pinned_design(space, count, seed, FACES, "face")
 
 
 def edge_design(space, count, seed):
     """Points on the four edges where slew and load both sit at an end of their range, with supply and
     temperature from a Latin hypercube of their own on each edge."""
-    if count % 4:
-        raise ValueError(f"edge points come in fours (one for each slew and load end), not {count}")
-    ends = ((0.0, 0.0), (0.0, 1.0), (1.0, 0.0), (1.0, 1.0))
-    blocks = []
-    for number, (slew_end, load_end) in enumerate(ends):
-        unit = np.empty((count // 4, space.dimension))
-        unit[:, 2:] = qmc.LatinHypercube(d=space.dimension - 2, seed=seed + number).random(count // 4)
-        unit[:, 0], unit[:, 1] = slew_end, load_end
-        blocks.append(unit)
-    points = space.from_unit(np.vstack(blocks))
-
-    # pin the ends exactly, because from_unit goes through a logarithm
-    for number, ends_of_edge in enumerate(ends):
-        rows = slice(number * (count // 4), (number + 1) * (count // 4))
-        for axis, end in enumerate(ends_of_edge):
-            points[rows, axis] = space.axes[axis].low if end == 0.0 else space.axes[axis].high
-    return points
+    return pinned_design(space, count, seed, EDGES, "edge")
 
 
 def training_design(space, count, seed, faces=0, optimization="none", edges=0):

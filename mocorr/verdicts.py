@@ -106,6 +106,15 @@ def column_status(statuses):
     return found.pop() if len(found) == 1 else "mixed"
 
 
+def names_text(names, noun=None):
+    """Names in words, such as `a`, `b` and `c`, after a noun in the singular or plural."""
+    quoted = [f"`{name}`" for name in names]
+    text = quoted[0] if len(quoted) == 1 else ", ".join(quoted[:-1]) + " and " + quoted[-1]
+    if noun is None:
+        return text
+    return f"{noun if len(names) == 1 else noun + 's'} {text}"
+
+
 def groups_text(groups):
     """Worst figure of each judging group, the spread groups first."""
     return "; ".join(f"{group_label(name, groups[name])} {groups[name]['verdict']} "

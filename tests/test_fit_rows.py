@@ -45,7 +45,7 @@ def train_rows_unseen(fits, plan):
 
 
 def test_no_held_out_row_reaches_a_fit(study_run):
-    print("checking no spread, seen or condition row of the plan reaches any fit of a whole study")
+    print("checking that no row of a judging group, seen or unseen, reaches any fit of a whole study")
     spy, plan = study_run.spy, study_run.plan
     groups = sorted({group for _, _, group, _ in plan})
     tables = sorted({table for table, *_ in plan})

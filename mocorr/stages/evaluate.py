@@ -8,7 +8,7 @@ import numpy as np
 from .. import evaluate as judging
 from ..records import INPUTS, TABLE_GROUPS, FlowError, condition_record, load_model, read_choice, read_results
 from ..study import LATIN_HYPERCUBE, LOLA_VORONOI, SEEN, UNSEEN
-from ..verdicts import arc_summary, arc_word_at, column_status
+from ..verdicts import arc_summary, arc_word_at, column_status, names_text
 
 
 def evaluate(flow, cells):
@@ -76,15 +76,6 @@ def judge_group(model, cell_name, response, method, group, rows, failures, table
     predicted = model.predict(X)
     verdict = judging.judge(f"{cell_name}/{response}", method, group, predicted, truth, failed, sampler)
     return verdict, judging.point_errors(predicted, truth).rel
-
-
-def names_text(names, noun=None):
-    """Names in words, such as `a`, `b` and `c`, after a noun in the singular or plural."""
-    quoted = [f"`{name}`" for name in names]
-    text = quoted[0] if len(quoted) == 1 else ", ".join(quoted[:-1]) + " and " + quoted[-1]
-    if noun is None:
-        return text
-    return f"{noun if len(names) == 1 else noun + 's'} {text}"
 
 
 def status_text(study):
