@@ -19,9 +19,10 @@ $(STAMP): pyproject.toml
 
 install: $(STAMP)
 
-# run the daily study on every built cell and corner
+# run the daily study on every built cell and corner, then its sign-off
 run: $(STAMP)
 	$(BIN)/mocorr run --study daily
+	signoff run signoff/mocorr-daily.toml
 
 # unit tests beside the CI build, then its accuracy check, the sign-off and the simulator comparison
 test: $(STAMP)

@@ -510,3 +510,41 @@ Review of the judging groups and the CI budget
        ``.ci/run`` took 45.5 minutes on two cores, not the 30 that the review asked for; the fault that
        rebuilds the flop and the flop's runs remain the largest costs.
      - ``tests/test_written_only.py``; the budget table of the user guide (run ``ci-20261220-ed7d2c``).
+   * - DR-52
+     - The first transparent and clock-gate decks wrote their starting level through the open latch a
+       few nanoseconds before the measured edge. The node between two series devices had not settled
+       (sg13g2_dlhq_1 at 0.307 V against 0.165 V, 90 ps, 35 fF, 1.0 V, 70 C), and D to Q rise came
+       0.55 % early against an independent deck; CLK to GCLK rise came 0.60 % early for the same reason.
+       Doubling the settle time moved the delay by only 0.06 to 0.1 %, so a settle test alone does not
+       find it. At 300 fF, 0.75 V and -50 C the write had not even reached the output.
+     - medium
+     - A latch with its enable open stores nothing, so the transparent deck and the clock-gate deck
+       start from the operating point with the enable open and the clear and preset inactive; the
+       enable deck starts open and closes to store its first level. Level checks before each measured
+       edge confirm the state.
+     - ``tests/test_sequential_decks.py`` (each new deck against a second deck within 0.5 %, the
+       settle time doubled at the slowest corner of the box).
+   * - DR-53
+     - sg13g2_sdfbbp_1 has two CLK to Q arcs, one with ``when : "SCE"`` and one without, so verdicts,
+       responses and fits named by related and output pin could not tell its side states apart.
+     - medium
+     - Each side state has a table of its own, and each measured arc is named with its state
+       (``CLK-Q@SCE=1``). A written arc with a ``when`` takes the states that its condition allows; one
+       without takes every state, passes only when each of them passes, and writes each table as the
+       pointwise greatest over them.
+     - ``tests/test_catalogue.py``, ``tests/test_state_maximum.py`` (two states whose delays cross: no
+       step in the slew table, and the slew of the slower state in delay would jump by 10 ps).
+   * - DR-54
+     - The sample judge named the first failed measurement before a wrong stored level, so a scan flop
+       that captured D in place of SCD was reported as a missing delay.
+     - low
+     - Stored levels are checked before measurements.
+     - ``tests/test_sequential_decks.py`` (the SCE-high sample with SCE held low is rejected by its
+       level checks).
+   * - DR-55
+     - The step limit of twice the fastest edge adds 0.36 % to the GATE_N to Q rise slew of
+       sg13g2_dllrq_1 at 300 ps, 8 fF, 1.25 V and -10 C, against a 1 ps limit.
+     - low
+     - Kept: the deck agrees with the independent deck within 0.21 % at that point, inside the 0.5 % of
+       the second-deck test and the 1 % that the accuracy split leaves to the simulator.
+     - ``tests/test_sequential_decks.py``.

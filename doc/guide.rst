@@ -72,9 +72,13 @@ its own points, so a study file with a new condition must go through ``plan``, `
 Cells and arcs
 --------------
 
-The catalogue reads the functional groups of the kit Liberty (pins, functions, the ``ff`` group and the
-timing arcs without their values) and the port order of the kit netlist. Each cell's subcircuit is written
-to ``build/STUDY/netlists/CELL.sp``, and every deck includes that copy.
+The catalogue reads the functional groups of the kit Liberty (pins, functions, the ``ff``, ``latch``,
+``statetable`` and ``test_cell`` groups, the clock-gate attributes and the timing arcs without their
+values) and the port order of the kit netlist. Each cell's subcircuit is written to
+``build/STUDY/netlists/CELL.sp``, and every deck includes that copy. The writer puts every one of those
+groups and attributes back as the kit has them, with ``timing_type``, ``timing_sense``, ``when`` and
+``sdf_cond`` of each arc; the arc of sg13g2_slgcp_1 has no ``timing_type`` in the kit and none in the
+written file.
 
 .. list-table::
    :header-rows: 1
@@ -84,18 +88,50 @@ to ``build/STUDY/netlists/CELL.sp``, and every deck includes that copy.
      - Deck
    * - sg13g2_dfrbp_1
      - CLK to Q and Q_N, both output edges (``rising_edge``, ``non_unate``)
-     - ``clock_arc.sp``: clear, a clocked write of one, then of zero
+     - ``clock_arc.sp``: clear pulse, a clocked write of one, then of zero
+   * - sg13g2_dfrbpq_2
+     - CLK to Q
+     - ``clock_arc.sp`` with Q alone
+   * - sg13g2_sdfbbp_1
+     - CLK to Q and Q_N, once with ``when : "SCE"`` and once without
+     - ``clock_arc.sp`` twice: SCE low with D captured, and SCE high with SCD captured; the other data
+       pin is driven opposite, so a wrong capture fails the level checks; SET_B is held high
+   * - sg13g2_dlhq_1
+     - D to Q (``combinational``, ``positive_unate``) and GATE to Q (``rising_edge``, ``non_unate``)
+     - ``transparent_arc.sp``: GATE held open, D rises, then falls; ``enable_arc.sp``: GATE closes to
+       store a zero, D changes while it is closed, and GATE opens at the table slew
+   * - sg13g2_dllrq_1
+     - D to Q and GATE_N to Q (``falling_edge``)
+     - the same two decks with GATE_N low for open and RESET_B held high
+   * - sg13g2_slgcp_1
+     - CLK to GCLK (``positive_unate``) with GATE high and SCE low
+     - ``gate_arc.sp``: GATE held high, so the low phase latches it, then one clock pulse
    * - sg13g2_nand2_1
      - A to Y and B to Y, the other input high (``combinational``, ``negative_unate``)
      - ``comb_arc.sp``: the related input rises, then falls
+
+A flip-flop and a closed latch are brought into their state by a clear pulse or a clocked write before
+the measured edge. A latch with its enable open stores nothing, because the data level sets the output
+at the operating point, so the transparent deck and the clock-gate deck start there. A write through the
+open latch was tried first. It left the node between two series devices of sg13g2_dlhq_1 at 0.307 V
+against 0.165 V settled, and the D to Q rise came 0.55 % early against an independent deck. Data and
+enable inputs settle 1000 ps × (1.2 V / vdd)² + 500 ps ahead of a measured edge. At the slowest corner of
+the box (0.75 V, -50 C, 2507 ps, 300 fF) twice that time moved no delay of any new deck by more than
+0.034 % (``tests/test_sequential_decks.py``).
+
+An arc that the kit gives with a ``when`` is written from the table of its own side state. An arc
+without one takes each of its four tables as the pointwise greatest over the tables of every state it
+covers, so a table has no step where two states cross. Each measured state is judged and listed under
+its own name, such as ``CLK-Q@SCE=1``, and the written arc passes only when every state it is taken from
+passes.
 
 Input capacitance comes from ``pin_cap.sp``: the charge drawn from the pin's source over each edge,
 divided by the swing, at the written condition, in every state of the other inputs. The written
 ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` are means over the states where the pin
 acts, and ``rise_capacitance_range`` and ``fall_capacitance_range`` give the least and greatest of those
 states. A pin of a combinational cell acts where toggling it toggles the output (sg13g2_nand2_1 pin A
-with B high). A pin of a flip-flop acts with the clear inactive, except the clear itself, which acts in
-every state. The report of each written condition holds the table by state. The ``RESET_B`` arcs, the
+with B high). A pin of a flip-flop or a latch acts with the clear and preset inactive, except those pins
+themselves, which act in every state. A pin of the clock gate acts in every state. The report of each written condition holds the table by state. The ``RESET_B`` and ``SET_B`` arcs, the
 constraints and the power groups are not built yet and stand in ``signoff/pending``.
 
 The states matter for sg13g2_dfrbp_1 pin D. D drives only a NAND gate with RESET_B. With RESET_B high the
@@ -116,8 +152,9 @@ A batch deck loops over its samples with ``alterparam`` and ``reset``, sets the 
 ``option temp`` after each ``reset`` and runs ngspice on one thread (``set num_threads=1``; ngspice 45
 otherwise starts two OpenMP threads whatever ``OMP_NUM_THREADS`` says). Every sample prints one line
 with its last time point and the temperature seen by a ``temper`` probe. A sample is rejected when the
-transient stops short, the temperature differs, a measurement fails, a stored state is not within 10 %
-of its rail, or a flop's delay or any slew is zero or less. A combinational delay may be negative when
+transient stops short, the temperature differs, a stored state is not within 10 % of its rail, a
+measurement fails, or a sequential delay or any slew is zero or less. The stored states are checked
+first, because a wrong capture also leaves an edge unmeasured, and its level names the cause. A combinational delay may be negative when
 both crossings are measured, because a slow input ramp can let the output cross first. A rejected sample
 is rerun alone once; a training sample that still fails is listed and left out of the fit, and a judging
 sample that still fails counts as a miss of its arc.

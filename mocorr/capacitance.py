@@ -50,9 +50,14 @@ def other_inputs(cell, pin):
 
 
 def storage_attributes(cell):
-    """Attributes of the cell's storage group, or None for a combinational cell."""
-    ff = cell.skeleton.ff
-    return ff["attributes"] if ff else None
+    """Attributes of the cell's ff or latch group, none for a statetable, or None for a combinational cell."""
+    for kind in ("ff", "latch"):
+        group = getattr(cell.skeleton, kind, None)
+        if group:
+            return group["attributes"]
+    if getattr(cell.skeleton, "statetable", None):
+        return {}
+    return None
 
 
 def inactive_controls(cell, attributes):

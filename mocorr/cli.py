@@ -189,7 +189,8 @@ def main(argv=None):
     request.add_argument("--cells", nargs="+", help="only these cells of the study")
     curve = commands.add_parser("curve", help="learning curve of training budgets on the study's judging groups")
     curve.add_argument("--budgets", type=int, nargs="+", required=True, help="Latin hypercube points a table")
-    curve.add_argument("--kinds", nargs="+", help="only tables of these deck kinds (clock_arc, comb_arc)")
+    curve.add_argument("--kinds", nargs="+", help="only tables of these deck kinds (clock_arc, comb_arc, "
+                                                  "transparent_arc, enable_arc, gate_arc)")
     curve.add_argument("--study", default="daily", help=STUDY_HELP)
     curve.add_argument("--build", default="build", help=BUILD_HELP)
     curve.add_argument("--cells", nargs="+", help="only these cells of the study")

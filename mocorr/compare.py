@@ -27,14 +27,14 @@ def compare_signoff(flow, cells, report_path):
     rows = []
     for (cell_name, corner, label, group), (slew, load, values) in sorted(points.items()):
         cell = next(cell for cell in cells if cell.name == cell_name)
-        table = next(table for table in cell.tables if any(arc.label == label for arc in table.arcs))
+        table, arc = next((table, arc) for table in cell.tables for arc in table.arcs if arc.label == label)
         condition = conditions[corner]
         plan = [(0, "check", (slew, load, condition.vdd, condition.temp))]
         results, failures = run_plan(flow, condition.process, cell, table, plan,
                                      flow.build / "runs" / condition.process / f"{table.name}.signoff")
         if failures:
             raise FlowError(f"{cell_name} {label} at slew {slew} ps, load {load} fF: {failures[0].reason}")
-        own = results[0][f"{label}.{group}"]
+        own = results[0][f"{arc.key}.{group}"]
         theirs = values[0]
         difference = (own - theirs) / theirs
         rows.append((cell_name, corner, label, group, slew, load, own, theirs, difference))

@@ -9,7 +9,10 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString, WithUnit
 
-from mocorr.liberty import CellSpec, PinSpec, TimingArc
+from mocorr.liberty import (
+    CELL_ATTRIBUTES, CLOCK_GATE_PINS, FF_ATTRIBUTES, LATCH_ATTRIBUTES, CellSpec, PinSpec, TimingArc,
+    check_cell_content, statetable_rows,
+)
 
 UNIT_NAMES = ("time_unit", "voltage_unit", "current_unit", "capacitive_load_unit",
               "leakage_power_unit", "pulling_resistance_unit")
@@ -25,17 +28,18 @@ VOLTAGE_UNITS_V = {"mV": 1e-3, "V": 1.0}
 CURRENT_UNITS = ("nA", "uA", "mA", "A")
 POWER_UNITS = ("fW", "pW", "nW", "uW", "mW", "W")
 RESISTANCE_UNITS = ("ohm", "kohm", "Mohm")
-FF_ATTRIBUTES = ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2")
+STATE_GROUPS = ("ff", "latch", "statetable", "test_cell")
 
 # Items a cell may hold. Power, the values Mocorr measures itself and sdf_edges are
 # dropped on purpose, and anything else stops the read so no function is lost.
-KNOWN_CELL_ATTRIBUTES = {"area", "cell_footprint", "cell_leakage_power"}
-KNOWN_CELL_GROUPS = {"pin", "ff", "leakage_power"}
+KNOWN_CELL_ATTRIBUTES = {"area", "cell_footprint", "cell_leakage_power", *CELL_ATTRIBUTES}
+KNOWN_CELL_GROUPS = {"pin", "leakage_power", *STATE_GROUPS}
 KNOWN_PIN_ATTRIBUTES = {
     "direction", "function", "clock", "nextstate_type", "capacitance", "rise_capacitance",
     "fall_capacitance", "rise_capacitance_range", "fall_capacitance_range", "min_capacitance",
-    "max_capacitance", "max_transition",
+    "max_capacitance", "max_transition", "internal_node", "state_function", *CLOCK_GATE_PINS,
 }
+KNOWN_TEST_PIN_ATTRIBUTES = {"direction", "function", "signal_type"}
 KNOWN_ARC_ATTRIBUTES = {"related_pin", "timing_type", "timing_sense", "when", "sdf_cond", "sdf_edges"}
 
 _UNIT_PATTERN = re.compile(r"^\s*(\d+(?:\.\d*)?)\s*([A-Za-z]+)\s*$")
@@ -317,15 +321,24 @@ def _check_known(group, allowed_attributes, allowed_groups, where):
         raise KitLibertyError(f"{where}: holds {', '.join(sorted(set(extra)))}, which the cell skeleton cannot carry")
 
 
+def _flag(group, name, where):
+    value = _optional_text(group, name, where)
+    if value not in (None, "true", "false"):
+        raise KitLibertyError(f"{where}: {name} is {value!r}, not true or false")
+    return value == "true"
+
+
 def _arc(group, where):
     related = _text(_single(group, "related_pin", where + " timing"))
     where = f"{where} timing from {related}"
     extra = [attribute.name for attribute in group.attributes if attribute.name not in KNOWN_ARC_ATTRIBUTES]
     if extra:
         raise KitLibertyError(f"{where}: holds {', '.join(extra)}, which the cell skeleton cannot carry")
+
+    # A Liberty reader takes an arc without timing_type as combinational; keep it absent
     return TimingArc(
         related_pin=related,
-        timing_type=_text(_single(group, "timing_type", where)),
+        timing_type=_optional_text(group, "timing_type", where),
         timing_sense=_text(_single(group, "timing_sense", where)),
         when=_optional_text(group, "when", where),
         sdf_cond=_optional_text(group, "sdf_cond", where),
@@ -339,38 +352,90 @@ def _pin(group, where):
     where = f"{where} pin {name}"
     _check_known(group, KNOWN_PIN_ATTRIBUTES, {"timing", "internal_power"}, where)
     direction = _text(_single(group, "direction", where))
-    if direction not in ("input", "output", "inout"):
-        raise KitLibertyError(f"{where}: direction {direction!r} is not input, output or inout")
-    clock = _optional_text(group, "clock", where)
-    if clock not in (None, "true", "false"):
-        raise KitLibertyError(f"{where}: clock is {clock!r}, not true or false")
+    if direction not in ("input", "output", "inout", "internal"):
+        raise KitLibertyError(f"{where}: direction {direction!r} is not input, output, inout or internal")
     timing = []
     if direction in ("output", "inout"):
         timing = [_arc(arc, where) for arc in group.get_groups("timing")]
-    return PinSpec(
+    pin = PinSpec(
         name=name,
         direction=direction,
         function=_optional_text(group, "function", where),
-        clock=clock == "true",
+        clock=_flag(group, "clock", where),
         nextstate_type=_optional_text(group, "nextstate_type", where),
         timing=timing,
+        internal_node=_optional_text(group, "internal_node", where),
+        state_function=_optional_text(group, "state_function", where),
     )
+    for flag in CLOCK_GATE_PINS:
+        setattr(pin, flag, _flag(group, flag, where))
+    return pin
 
 
-def _ff(group, where):
-    where = f"{where} ff"
+def _storage(group, known, required, where):
+    where = f"{where} {group.group_name}"
     if len(group.args) != 2:
         raise KitLibertyError(f"{where}: needs two state variables, got {group.args}")
-    _check_known(group, set(FF_ATTRIBUTES), set(), where)
+    _check_known(group, set(known), set(), where)
     attributes = {}
-    for name in FF_ATTRIBUTES:
+    for name in known:
         value = _optional_text(group, name, where)
         if value is not None:
             attributes[name] = value
-    for name in ("clocked_on", "next_state"):
+    for name in required:
         if name not in attributes:
             raise KitLibertyError(f"{where}: {name} is missing")
     return {"names": (_text(group.args[0]), _text(group.args[1])), "attributes": attributes}
+
+
+def _ff(group, where):
+    return _storage(group, FF_ATTRIBUTES, ("clocked_on", "next_state"), where)
+
+
+def _latch(group, where):
+    return _storage(group, LATCH_ATTRIBUTES, ("enable", "data_in"), where)
+
+
+def _statetable(group, where):
+    where = f"{where} statetable"
+    if len(group.args) != 2:
+        raise KitLibertyError(f"{where}: needs two arguments, the input nodes and the internal nodes, "
+                              f"got {group.args}")
+    _check_known(group, {"table"}, set(), where)
+    inputs, internal = (_text(argument).split() for argument in group.args)
+    if not inputs or not internal:
+        raise KitLibertyError(f"{where}: names no input or no internal node ({group.args})")
+    try:
+        rows = statetable_rows(_text(_single(group, "table", where)), inputs, internal)
+    except ValueError as error:
+        raise KitLibertyError(f"{where} ({' '.join(inputs)} : {' '.join(internal)}): garbled table, "
+                              f"{error}") from None
+    return {"inputs": inputs, "internal": internal, "table": rows}
+
+
+def _test_pin(group, where):
+    if len(group.args) != 1:
+        raise KitLibertyError(f"{where}: pin group with arguments {group.args} is not a single pin")
+    name = _text(group.args[0])
+    where = f"{where} pin {name}"
+    _check_known(group, KNOWN_TEST_PIN_ATTRIBUTES, set(), where)
+    direction = _text(_single(group, "direction", where))
+    if direction not in ("input", "output", "inout"):
+        raise KitLibertyError(f"{where}: direction {direction!r} is not input, output or inout")
+    return {"name": name, "direction": direction, "function": _optional_text(group, "function", where),
+            "signal_type": _optional_text(group, "signal_type", where)}
+
+
+def _test_cell(group, where):
+    where = f"{where} test_cell"
+    if group.args:
+        raise KitLibertyError(f"{where}: takes no arguments, got {group.args}")
+    _check_known(group, set(), {"pin", "ff"}, where)
+    flops = group.get_groups("ff")
+    if len(flops) > 1:
+        raise KitLibertyError(f"{where}: holds {len(flops)} ff groups")
+    return {"pins": [_test_pin(pin, where) for pin in group.get_groups("pin")],
+            "ff": _ff(flops[0], where) if flops else None}
 
 
 def read_cell(path, cell):
@@ -385,16 +450,34 @@ def read_cell(path, cell):
     where = f"{path}: cell {cell}"
     _check_known(group, KNOWN_CELL_ATTRIBUTES, KNOWN_CELL_GROUPS, where)
 
-    flops = group.get_groups("ff")
-    if len(flops) > 1:
-        raise KitLibertyError(f"{where}: holds {len(flops)} ff groups")
+    # Take each state group once at most
+    readers = {"ff": _ff, "latch": _latch, "statetable": _statetable, "test_cell": _test_cell}
+    state = {}
+    for kind, reader in readers.items():
+        found = group.get_groups(kind)
+        if len(found) > 1:
+            raise KitLibertyError(f"{where}: holds {len(found)} {kind} groups")
+        state[kind] = reader(found[0], where) if found else None
+
+    # Keep the cell attributes in kit order
+    attributes = {}
+    for attribute in group.attributes:
+        if attribute.name in CELL_ATTRIBUTES:
+            attributes[attribute.name] = _optional_text(group, attribute.name, where)
+
     area = _numeric(_single(group, "area", where), "area", where)
     if area <= 0:
         raise KitLibertyError(f"{where}: area is {area}, not positive")
-    return CellSpec(
+    spec = CellSpec(
         name=cell,
         area=area,
         footprint=_optional_text(group, "cell_footprint", where),
-        ff=_ff(flops[0], where) if flops else None,
         pins=[_pin(pin, where) for pin in group.get_groups("pin")],
+        attributes=attributes,
+        **state,
     )
+    try:
+        check_cell_content(spec)
+    except ValueError as error:
+        raise KitLibertyError(f"{path}: {error}") from None
+    return spec

@@ -15,7 +15,17 @@ from mocorr.space import WRITTEN_TEMP, WRITTEN_VDD
 
 DELAY_GROUPS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 DELAY_VARIABLES = ["input_net_transition", "total_output_net_capacitance"]
-PIN_DIRECTIONS = ("input", "output", "inout")
+PIN_DIRECTIONS = ("input", "output", "inout", "internal")
+FF_ATTRIBUTES = ("clocked_on", "next_state", "clear", "preset", "clear_preset_var1", "clear_preset_var2")
+LATCH_ATTRIBUTES = ("enable", "data_in", "clear", "preset", "clear_preset_var1", "clear_preset_var2")
+CELL_ATTRIBUTES = ("clock_gating_integrated_cell", "dont_touch", "dont_use")
+CLOCK_GATE_PINS = {"clock_gate_out_pin": "output", "clock_gate_clock_pin": "input",
+                   "clock_gate_enable_pin": "input", "clock_gate_test_pin": "input"}
+TEST_PIN_KEYS = ("name", "direction", "function", "signal_type")
+CLEAR_PRESET_LEVELS = ("L", "H", "N", "T", "X")
+
+# Symbols of each statetable section: inputs, current internal state, next internal state
+STATETABLE_SYMBOLS = ({"L", "H", "-", "R", "F"}, {"L", "H", "-"}, {"L", "H", "-", "N", "X"})
 NAME_PATTERN = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 CAP_UNIT_PATTERN = re.compile(r"^\s*(\d+(?:\.\d*)?)\s*,?\s*([A-Za-z]+)\s*$")
 QUARTERS = np.array([0.0, 0.25, 0.5, 0.75])
@@ -35,7 +45,7 @@ class Table:
 @dataclass
 class TimingArc:
     related_pin: str
-    timing_type: str
+    timing_type: str | None
     timing_sense: str
     when: str | None = None
     sdf_cond: str | None = None
@@ -57,6 +67,12 @@ class PinSpec:
     timing: list = field(default_factory=list)
     rise_capacitance_range_ff: tuple | None = None
     fall_capacitance_range_ff: tuple | None = None
+    internal_node: str | None = None
+    state_function: str | None = None
+    clock_gate_out_pin: bool = False
+    clock_gate_clock_pin: bool = False
+    clock_gate_enable_pin: bool = False
+    clock_gate_test_pin: bool = False
 
 
 @dataclass
@@ -66,6 +82,10 @@ class CellSpec:
     footprint: str | None = None
     ff: dict | None = None
     pins: list = field(default_factory=list)
+    attributes: dict = field(default_factory=dict)
+    latch: dict | None = None
+    statetable: dict | None = None
+    test_cell: dict | None = None
 
 
 @dataclass
@@ -239,6 +259,197 @@ def refine_table(func, index_1_ps, index_2_ff, rel=0.005, floor_ps=0.2, max_poin
             chosen = flagged[np.argsort(-ratio[flagged], kind="stable")][:room]
             added = _midpoints(axes[number])[chosen]
             axes[number] = np.sort(np.concatenate([axes[number], added]))
+
+
+# Functional content
+
+def _plain_name(value, where):
+    if not isinstance(value, str) or not NAME_PATTERN.match(value):
+        raise ValueError(f"{where} {value!r} is not a plain Liberty name")
+    return value
+
+
+def _safe_text(value, where):
+    if not isinstance(value, str) or not value.strip():
+        raise ValueError(f"{where} must be a non-empty text, got {value!r}")
+    for mark, harm in MARK_HARMS.items():
+        if mark in value:
+            raise ValueError(f"{where} {value!r} holds {mark}, which would {harm}")
+    if not (value.isascii() and value.isprintable()):
+        raise ValueError(f"{where} {value!r} holds a line break or a character that is not printable ASCII")
+    return value
+
+
+def statetable_row(row, inputs, internal):
+    """One statetable row with single spaces between symbols, or ValueError when it is garbled."""
+    text = " ".join(str(row).split())
+    sections = [section.split() for section in str(row).split(":")]
+    if len(sections) != 3:
+        raise ValueError(f"row {text!r} has {len(sections) - 1} colons, a statetable row needs two "
+                         f"(inputs : current state : next state)")
+    widths = (len(inputs), len(internal), len(internal))
+    names = ("input", "current state", "next state")
+    for symbols, width, name, allowed in zip(sections, widths, names, STATETABLE_SYMBOLS):
+        if len(symbols) != width:
+            raise ValueError(f"row {text!r} has {len(symbols)} {name} columns, the statetable has {width} "
+                             f"({' '.join(inputs if name == 'input' else internal)})")
+        odd = [symbol for symbol in symbols if symbol not in allowed]
+        if odd:
+            raise ValueError(f"row {text!r} holds {' '.join(odd)} among its {name} columns, which take only "
+                             f"{' '.join(sorted(allowed))}")
+    return " : ".join(" ".join(symbols) for symbols in sections)
+
+
+def statetable_rows(text, inputs, internal):
+    """Rows of a statetable's table text as Liberty writes it, each with single spaces."""
+    # Drop the line continuations, then split the rows at commas
+    joined = re.sub(r"\\[ \t]*\r?\n", " ", str(text))
+    if not joined.strip():
+        raise ValueError("the table is empty")
+    rows = []
+    for number, row in enumerate(joined.split(","), start=1):
+        if not row.strip():
+            raise ValueError(f"row {number} is empty")
+        try:
+            rows.append(statetable_row(row, inputs, internal))
+        except ValueError as error:
+            raise ValueError(f"row {number}: {error}") from None
+    return rows
+
+
+def _check_storage(group, kind, known, required, where):
+    where = f"{where} {kind}"
+    if not isinstance(group, dict) or set(group) != {"names", "attributes"}:
+        raise ValueError(f"{where} must be a dict of names and attributes, got {group!r}")
+    names = tuple(group["names"])
+    if len(names) != 2:
+        raise ValueError(f"{where} needs two state variables, got {names}")
+    for name in names:
+        _plain_name(name, f"{where} state variable")
+    if names[0] == names[1]:
+        raise ValueError(f"{where} names the state variable {names[0]} twice")
+    attributes = group["attributes"]
+    unknown = [name for name in attributes if name not in known]
+    if unknown:
+        raise ValueError(f"{where}: unknown attributes {unknown}, expected some of {', '.join(known)}")
+    missing = [name for name in required if name not in attributes]
+    if missing:
+        raise ValueError(f"{where}: {' and '.join(missing)} missing")
+    for name, value in attributes.items():
+        _safe_text(value, f"{where} {name}")
+        if name.startswith("clear_preset_var") and value not in CLEAR_PRESET_LEVELS:
+            raise ValueError(f"{where} {name} is {value!r}, not one of {' '.join(CLEAR_PRESET_LEVELS)}")
+
+
+def _check_statetable(table, pin_names, where):
+    where = f"{where} statetable"
+    if not isinstance(table, dict) or set(table) != {"inputs", "internal", "table"}:
+        raise ValueError(f"{where} must be a dict of inputs, internal and table, got {table!r}")
+    inputs, internal = list(table["inputs"]), list(table["internal"])
+    for kind, names in (("input", inputs), ("internal", internal)):
+        if not names:
+            raise ValueError(f"{where} has no {kind} nodes")
+        for name in names:
+            _plain_name(name, f"{where} {kind} node")
+    repeated = sorted({name for name in inputs + internal if (inputs + internal).count(name) > 1})
+    if repeated:
+        raise ValueError(f"{where} names {', '.join(repeated)} more than once")
+    strangers = [name for name in inputs if name not in pin_names and name not in internal]
+    if strangers:
+        raise ValueError(f"{where}: inputs {', '.join(strangers)} are neither pins nor internal nodes")
+    rows = table["table"]
+    if isinstance(rows, str) or not rows:
+        raise ValueError(f"{where}: the table must be a non-empty list of rows, got {rows!r}")
+    for number, row in enumerate(rows, start=1):
+        if not isinstance(row, str):
+            raise ValueError(f"{where} row {number} is not a text ({row!r})")
+        try:
+            statetable_row(row, inputs, internal)
+        except ValueError as error:
+            raise ValueError(f"{where} row {number}: {error}") from None
+
+
+def _check_test_cell(test_cell, pins, where):
+    where = f"{where} test_cell"
+    if not isinstance(test_cell, dict) or set(test_cell) != {"pins", "ff"}:
+        raise ValueError(f"{where} must be a dict of pins and ff, got {test_cell!r}")
+    if not test_cell["pins"]:
+        raise ValueError(f"{where} has no pins")
+    seen = set()
+    for pin in test_cell["pins"]:
+        if not isinstance(pin, dict) or not {"name", "direction"} <= set(pin) <= set(TEST_PIN_KEYS):
+            raise ValueError(f"{where}: pin {pin!r} must be a dict of {', '.join(TEST_PIN_KEYS)}")
+        name = _plain_name(pin["name"], f"{where} pin")
+        if name in seen:
+            raise ValueError(f"{where}: pin {name} is given twice")
+        seen.add(name)
+        if name not in pins or pins[name].direction == "internal":
+            raise ValueError(f"{where}: pin {name} is not a pin of the cell")
+        if pin["direction"] != pins[name].direction:
+            raise ValueError(f"{where}: pin {name} is {pin['direction']!r}, the cell has it {pins[name].direction!r}")
+        if pin.get("function") is not None:
+            _safe_text(pin["function"], f"{where} pin {name} function")
+        if pin.get("signal_type") is not None:
+            _plain_name(pin["signal_type"], f"{where} pin {name} signal_type")
+    if test_cell["ff"] is not None:
+        _check_storage(test_cell["ff"], "ff", FF_ATTRIBUTES, ("clocked_on", "next_state"), where)
+
+
+def _check_pin_content(pin, cell, where):
+    driven = pin.direction in ("output", "inout")
+    if pin.direction not in PIN_DIRECTIONS:
+        raise ValueError(f"{where}: direction {pin.direction!r} is not one of {', '.join(PIN_DIRECTIONS)}")
+    for name in ("function", "state_function", "nextstate_type"):
+        if getattr(pin, name) is not None:
+            _safe_text(getattr(pin, name), f"{where} {name}")
+    if pin.state_function is not None and not driven:
+        raise ValueError(f"{where}: only an output pin can have a state_function")
+    if pin.direction == "internal" and pin.internal_node is None:
+        raise ValueError(f"{where}: an internal pin needs its internal_node")
+    if pin.internal_node is not None:
+        if pin.direction == "input":
+            raise ValueError(f"{where}: an input pin cannot have an internal_node")
+        internal = cell.statetable["internal"] if cell.statetable else []
+        if pin.internal_node not in internal:
+            raise ValueError(f"{where}: internal_node {pin.internal_node!r} is not an internal node of the "
+                             f"cell's statetable ({', '.join(internal) or 'none'})")
+    for name, direction in CLOCK_GATE_PINS.items():
+        flag = getattr(pin, name)
+        if not isinstance(flag, bool):
+            raise ValueError(f"{where}: {name} must be True or False, got {flag!r}")
+        if flag and pin.direction != direction:
+            raise ValueError(f"{where}: {name} belongs on an {direction} pin, not an {pin.direction} pin")
+
+
+def check_cell_content(cell):
+    """Refuse functional content that would break the written file or contradict itself."""
+    where = f"cell {cell.name}"
+    _plain_name(cell.name, "cell name")
+    for pin in cell.pins:
+        _plain_name(pin.name, f"{where} pin name")
+    pins = {pin.name: pin for pin in cell.pins}
+    if cell.footprint is not None:
+        _safe_text(cell.footprint, f"{where} cell_footprint")
+
+    unknown = [name for name in cell.attributes if name not in CELL_ATTRIBUTES]
+    if unknown:
+        raise ValueError(f"{where}: unknown cell attributes {unknown}, expected some of {', '.join(CELL_ATTRIBUTES)}")
+    for name, value in cell.attributes.items():
+        if name == "clock_gating_integrated_cell":
+            _plain_name(value, f"{where} {name}")
+        elif value not in ("true", "false"):
+            raise ValueError(f"{where} {name} is {value!r}, not true or false")
+
+    if cell.ff is not None:
+        _check_storage(cell.ff, "ff", FF_ATTRIBUTES, ("clocked_on", "next_state"), where)
+    if cell.latch is not None:
+        _check_storage(cell.latch, "latch", LATCH_ATTRIBUTES, ("enable", "data_in"), where)
+    if cell.statetable is not None:
+        _check_statetable(cell.statetable, pins, where)
+    if cell.test_cell is not None:
+        _check_test_cell(cell.test_cell, pins, where)
+    for pin in cell.pins:
+        _check_pin_content(pin, cell, f"{where} pin {pin.name}")
 
 
 # Writer
@@ -460,10 +671,26 @@ def _table_lines(table, written, header, where):
     return lines
 
 
+def _internal_pin_lines(pin, where):
+    carried = [name for name in ("function", "state_function", "nextstate_type", "capacitance_ff",
+                                 "rise_capacitance_ff", "fall_capacitance_ff", "max_capacitance_ff",
+                                 "max_transition_ps", "rise_capacitance_range_ff", "fall_capacitance_range_ff")
+               if getattr(pin, name) is not None]
+    carried += [name for name in ("clock", "timing", *CLOCK_GATE_PINS) if getattr(pin, name)]
+    if carried:
+        raise ValueError(f"{where}: an internal pin carries only its internal_node, not {', '.join(carried)}")
+    return [
+        f"    pin ({pin.name}) {{",
+        f"      direction : {_quoted(pin.direction)};",
+        f"      internal_node : {_quoted(pin.internal_node)};",
+        "    }",
+    ]
+
+
 def _pin_lines(pin, cell, pin_names, written, header):
     where = f"cell {cell.name} pin {pin.name}"
-    if pin.direction not in PIN_DIRECTIONS:
-        raise ValueError(f"{where}: direction {pin.direction!r} is not one of {', '.join(PIN_DIRECTIONS)}")
+    if pin.direction == "internal":
+        return _internal_pin_lines(pin, where)
     driven = pin.direction in ("output", "inout")
     loading = pin.direction in ("input", "inout")
     if loading and pin.capacitance_ff is None:
@@ -486,8 +713,15 @@ def _pin_lines(pin, cell, pin_names, written, header):
     ]
     if pin.clock:
         lines.append("      clock : true;")
+    for name in CLOCK_GATE_PINS:
+        if getattr(pin, name):
+            lines.append(f"      {name} : true;")
     if pin.function is not None:
         lines.append(f"      function : {_quoted(pin.function)};")
+    if pin.state_function is not None:
+        lines.append(f"      state_function : {_quoted(pin.state_function)};")
+    if pin.internal_node is not None:
+        lines.append(f"      internal_node : {_quoted(pin.internal_node)};")
     if pin.nextstate_type is not None:
         lines.append(f"      nextstate_type : {_quoted(pin.nextstate_type)};")
     max_transition = _finite_positive(pin.max_transition_ps, f"{where} max_transition")
@@ -511,9 +745,13 @@ def _pin_lines(pin, cell, pin_names, written, header):
         arc_where = f"{where} arc from {arc.related_pin}"
         if arc.related_pin not in pin_names:
             raise ValueError(f"{arc_where}: related pin {arc.related_pin!r} is not a pin of the cell")
-        for kind in ("timing_type", "timing_sense"):
-            if not NAME_PATTERN.match(str(getattr(arc, kind) or "")):
-                raise ValueError(f"{arc_where}: {kind} {getattr(arc, kind)!r} is not a plain Liberty name")
+        # An arc without timing_type is combinational to a Liberty reader, so none is written
+        if arc.timing_type is not None:
+            _plain_name(arc.timing_type, f"{arc_where}: timing_type")
+        _plain_name(arc.timing_sense, f"{arc_where}: timing_sense")
+        for kind in ("when", "sdf_cond"):
+            if getattr(arc, kind) is not None:
+                _safe_text(getattr(arc, kind), f"{arc_where}: {kind}")
         if not arc.tables:
             raise ValueError(f"{arc_where} ({arc.timing_type}): the arc has no tables")
         groups = [table.group for table in arc.tables]
@@ -526,8 +764,9 @@ def _pin_lines(pin, cell, pin_names, written, header):
             "      timing () {",
             f"        related_pin : {_quoted(arc.related_pin)};",
             f"        timing_sense : {arc.timing_sense};",
-            f"        timing_type : {arc.timing_type};",
         ]
+        if arc.timing_type is not None:
+            lines.append(f"        timing_type : {arc.timing_type};")
         if arc.when is not None:
             lines.append(f"        when : {_quoted(arc.when)};")
         if arc.sdf_cond is not None:
@@ -539,6 +778,45 @@ def _pin_lines(pin, cell, pin_names, written, header):
     return lines
 
 
+def _storage_lines(kind, group, indent):
+    state, inverted = group["names"]
+    lines = [f"{indent}{kind} ({state},{inverted}) {{"]
+    for name, value in group["attributes"].items():
+        lines.append(f"{indent}  {name} : {_quoted(value)};")
+    lines.append(f"{indent}}}")
+    return lines
+
+
+def _statetable_lines(table):
+    inputs, internal = table["inputs"], table["internal"]
+    rows = [statetable_row(row, inputs, internal) for row in table["table"]]
+    lines = [f"    statetable ({_quoted(' '.join(inputs))}, {_quoted(' '.join(internal))}) {{"]
+
+    # One row a line, joined by line continuations inside the one string
+    start = '      table : "'
+    for number, row in enumerate(rows):
+        lead = start if number == 0 else " " * len(start)
+        ending = ",\\" if number < len(rows) - 1 else '";'
+        lines.append(f"{lead}{row}{ending}")
+    lines.append("    }")
+    return lines
+
+
+def _test_cell_lines(test_cell):
+    lines = ["    test_cell () {"]
+    for pin in test_cell["pins"]:
+        lines += [f"      pin ({pin['name']}) {{", f"        direction : {_quoted(pin['direction'])};"]
+        if pin.get("function") is not None:
+            lines.append(f"        function : {_quoted(pin['function'])};")
+        if pin.get("signal_type") is not None:
+            lines.append(f"        signal_type : {pin['signal_type']};")
+        lines.append("      }")
+    if test_cell["ff"] is not None:
+        lines += _storage_lines("ff", test_cell["ff"], "      ")
+    lines.append("    }")
+    return lines
+
+
 def _cell_lines(cell, written, header):
     if not cell.pins:
         raise ValueError(f"cell {cell.name} has no pins")
@@ -546,20 +824,27 @@ def _cell_lines(cell, written, header):
     if len(set(pin_names)) != len(pin_names):
         raise ValueError(f"cell {cell.name}: repeated pin names {pin_names}")
     area = _finite_positive(cell.area, f"cell {cell.name} area")
+    check_cell_content(cell)
 
+    # Cell attributes and groups in the kit's places
     lines = [f"  cell ({cell.name}) {{", f"    area : {_number(area)};"]
     if cell.footprint is not None:
         lines.append(f"    cell_footprint : {_quoted(cell.footprint)};")
+    for name, value in cell.attributes.items():
+        text = _quoted(value) if name == "clock_gating_integrated_cell" else value
+        lines.append(f"    {name} : {text};")
     for name, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
         lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name};", f"      pg_type : {kind};", "    }"]
-    if cell.ff is not None:
-        state, inverted = cell.ff["names"]
-        lines.append(f"    ff ({state},{inverted}) {{")
-        for name, value in cell.ff["attributes"].items():
-            lines.append(f"      {name} : {_quoted(value)};")
-        lines.append("    }")
+    if cell.statetable is not None:
+        lines += _statetable_lines(cell.statetable)
     for pin in cell.pins:
         lines += _pin_lines(pin, cell, pin_names, written, header)
+    if cell.ff is not None:
+        lines += _storage_lines("ff", cell.ff, "    ")
+    if cell.latch is not None:
+        lines += _storage_lines("latch", cell.latch, "    ")
+    if cell.test_cell is not None:
+        lines += _test_cell_lines(cell.test_cell)
     lines.append("  }")
     return lines
 

@@ -32,7 +32,7 @@ def response_kind(response):
 
 def responses(table):
     """Every fitted response of a table, four for each of its arcs."""
-    return [f"{arc.label}.{group}" for arc in table.arcs for group in TABLE_GROUPS]
+    return [f"{arc.key}.{group}" for arc in table.arcs for group in TABLE_GROUPS]
 
 
 def read_plan(path):

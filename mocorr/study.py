@@ -19,7 +19,7 @@ from .surrogates import MARS_DEFAULTS
 KEYS = {"name", "seed", "processes", "cells", "methods", "workers", "quiet", "condition", "transforms", "mars",
         "sampling", "curve"}
 QUIET_KEYS = {"train", "faces", "edges", "spread", "spread_groups", "optimization", "seen"}
-DECK_KINDS = ("clock_arc", "comb_arc")
+DECK_KINDS = ("clock_arc", "comb_arc", "transparent_arc", "enable_arc", "gate_arc")
 CONDITION_KEYS = {"name", "process", "vdd", "temp"}
 
 # Surrogate methods; the hybrid weighs its members

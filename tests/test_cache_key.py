@@ -29,7 +29,8 @@ def sample(index=0, **changes):
 def job(netlist, samples, **changes):
     path, ports = netlist
     fields = {"corner": "tt", "clock": "CLK", "data": "D", "clear": "RESET_B",
-              "loads": "Cq Q 0 {load}\nCqn Q_N 0 {load}", "cell": CELL, "ports": " ".join(ports)}
+              "loads": "Cq Q 0 {load}\nCqn Q_N 0 {load}", "holds": "* none", "cell": CELL,
+              "ports": " ".join(ports)}
     fields.update(changes)
     return runner.Job("clock_arc", fields, path, samples)
 

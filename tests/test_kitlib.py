@@ -218,9 +218,9 @@ def test_absent_cell_fails():
 
 
 @pytest.mark.parametrize("cell, item", [
-    ("sg13g2_dlhq_1", "latch group"),
     ("sg13g2_ebufn_2", "three_state"),
-    ("sg13g2_sdfrbp_1", "test_cell group"),
+    ("sg13g2_decap_4", "is_decap_cell"),
+    ("sg13g2_tiehi", "driver_type"),
 ])
 def test_unsupported_cell_fails(cell, item):
     print(f"reading {cell}, which holds {item}")
@@ -228,9 +228,20 @@ def test_unsupported_cell_fails(cell, item):
         kitlib.read_cell(kit_path(), cell)
 
 
-def test_arc_without_timing_type_fails():
+@pytest.mark.parametrize("cell, group", [
+    ("sg13g2_dlhq_1", "latch"),
+    ("sg13g2_sdfrbp_1", "test_cell"),
+    ("sg13g2_lgcp_1", "statetable"),
+])
+def test_state_group_cells_read(cell, group):
+    print(f"reading {cell}, which holds a {group} group")
+    spec = kitlib.read_cell(kit_path(), cell)
+    assert getattr(spec, group) is not None
+
+
+def test_arc_without_timing_type():
     print("reading demo_odd_buf, whose arc has no timing_type")
-    with pytest.raises(KitLibertyError, match="timing_type is missing"):
-        kitlib.read_cell(GOOD, "demo_odd_buf")
+    arc = kitlib.read_cell(GOOD, "demo_odd_buf").pins[0].timing[0]
+    assert (arc.related_pin, arc.timing_type, arc.timing_sense) == ("A", None, "positive_unate")
     cell = kitlib.read_cell(GOOD, "demo_buf")
     assert cell.pins[0].timing[0].timing_type == "combinational"

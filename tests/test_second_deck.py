@@ -55,12 +55,12 @@ def agrees(value, reference, tolerance=TOLERANCE):
     return abs(value - reference) <= tolerance * abs(reference)
 
 
-def run_check_deck(kit, deck, folder):
+def run_check_deck(kit, deck, folder, cell=CELL):
     """Run a plain deck in FOLDER beside the cell netlist and the kit's .spiceinit."""
     if not deck.is_file():
         raise FileNotFoundError(f"second deck {deck} is missing")
     folder.mkdir(parents=True, exist_ok=True)
-    kitmod.prepare_netlist(kit, CELL, folder)
+    kitmod.prepare_netlist(kit, cell, folder)
     shutil.copy(kit.spiceinit, folder / ".spiceinit")
     shutil.copy(deck, folder / deck.name)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")

@@ -300,9 +300,10 @@ def test_write_leaves_out_and_removes_stale(flow, capsys):
     (flow.build / "lib" / "written.json").write_text(json.dumps(written_list(["sg13g2_inv_1"])))
 
     # one cell misses, the other was never evaluated
-    cells = [SimpleNamespace(name="sg13g2_inv_1", arcs=[SimpleNamespace(built=True, label="A-Y")]),
-             SimpleNamespace(name="sg13g2_nand2_1", arcs=[SimpleNamespace(built=True, label="A-Y"),
-                                                          SimpleNamespace(built=False, label="B-Y")])]
+    def arc(label, built):
+        return SimpleNamespace(built=built, label=label, name=label, sources=[("table", label)] if built else [])
+    cells = [SimpleNamespace(name="sg13g2_inv_1", arcs=[arc("A-Y", True)]),
+             SimpleNamespace(name="sg13g2_nand2_1", arcs=[arc("A-Y", True), arc("B-Y", False)])]
     written = flow.write(cells)
     out = capsys.readouterr().out
     with capsys.disabled():

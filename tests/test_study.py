@@ -46,13 +46,18 @@ def write(tmp_path, train="20", spread="10", process="tt", vdd="1.2", temp="25",
     return path
 
 
-@pytest.mark.parametrize("name, train, faces, spread, groups, unseen", [
-    ("ci", {"clock_arc": 200, "comb_arc": 560}, 64, 100, ["spread", "spread-2", "spread-3", "spread-7"],
-     ["spread-3", "spread-7"]),
-    ("daily", {"clock_arc": 300, "comb_arc": 1000}, 48, 200, ["spread", "spread-2", "spread-3", "spread-8"],
-     ["spread-8"]),
+SEQUENTIAL = ["sg13g2_dfrbpq_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1"]
+
+
+@pytest.mark.parametrize("name, train, faces, spread, groups, unseen, cells", [
+    ("ci", {"clock_arc": 200, "comb_arc": 560, "transparent_arc": 200, "enable_arc": 200}, 64, 100,
+     ["spread", "spread-2", "spread-3", "spread-7"], ["spread-3", "spread-7"],
+     ["sg13g2_dfrbp_1", "sg13g2_nand2_1", "sg13g2_dlhq_1"]),
+    ("daily", {"clock_arc": 300, "comb_arc": 1000, "transparent_arc": 300, "enable_arc": 300, "gate_arc": 300},
+     48, 200, ["spread", "spread-2", "spread-3", "spread-8"], ["spread-8"],
+     ["sg13g2_dfrbp_1", "sg13g2_nand2_1"] + SEQUENTIAL),
 ])
-def test_shipped_studies(name, train, faces, spread, groups, unseen):
+def test_shipped_studies(name, train, faces, spread, groups, unseen, cells):
     print(f"loading the shipped study {name}")
     loaded = studymod.load(name)
     assert loaded.name == name
@@ -62,7 +67,7 @@ def test_shipped_studies(name, train, faces, spread, groups, unseen):
     assert loaded.menu == DEFAULT_MENU
     assert loaded.optimization == "random-cd"
     assert loaded.processes == ["tt"]
-    assert loaded.cells == ["sg13g2_dfrbp_1", "sg13g2_nand2_1"]
+    assert loaded.cells == cells
     assert [condition.name for condition in loaded.conditions] == ["typ_1p20V_25C", "typ_1p13V_47C"]
     assert loaded.conditions[1].vdd == 1.13 and loaded.conditions[1].temp == 47.0
     assert not any(condition.extrapolated for condition in loaded.conditions)
@@ -415,14 +420,17 @@ def test_bad_face_count(tmp_path, faces):
         studymod.load(path)
 
 
-@pytest.mark.parametrize("edges, expected", [("32", {"clock_arc": 32, "comb_arc": 32}),
+EVERY_KIND = ("clock_arc", "comb_arc", "transparent_arc", "enable_arc", "gate_arc")
+
+
+@pytest.mark.parametrize("edges, expected", [("32", {kind: 32 for kind in EVERY_KIND}),
                                              ("{ comb_arc = 32 }", {"comb_arc": 32}), ("0", {}), ("4", None)])
 def test_edge_counts(tmp_path, edges, expected):
     print(f"checking edges = {edges}")
     path = write(tmp_path)
     path.write_text(path.read_text().replace("faces = 32", f"faces = 32\nedges = {edges}"))
     loaded = studymod.load(path)
-    expected = {"clock_arc": 4, "comb_arc": 4} if expected is None else expected
+    expected = {kind: 4 for kind in EVERY_KIND} if expected is None else expected
     assert loaded.edges == expected
     for kind in ("clock_arc", "comb_arc"):
         assert loaded.full_budget(kind) == 20 + 16 + 32 + expected.get(kind, 0)

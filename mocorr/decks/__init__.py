@@ -132,12 +132,38 @@ def level_measure(name, node, at_ps):
     return Measure(name, f"meas tran {name} find v({node}) at={at_ps:.6g}p")
 
 
-def clock_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, share=STEP_EDGE_SHARE):
-    """Clear, write a one and then a zero; measure both edges of both outputs."""
+def settle_times(slew_ps, load_ff, vdd):
+    """Input ramp, output settling after an edge and the data margin ahead of a measured edge, in ps."""
     ramp = slew_ps / 0.6
     bound = delay_bound_ps(load_ff, vdd)
     settle = ramp + 2.0 * bound + 100.0
     margin = 1000.0 * (1.2 / vdd) ** 2 + 500.0
+    return ramp, bound, settle, margin
+
+
+def edge_pair(sample, tag, label, trigger, trigger_rising, output, first_rising, vdd, starts):
+    """Delay and slew of both output edges after two trigger edges."""
+    for number, (start, rising_trigger) in enumerate(starts, start=1):
+        rising = first_rising if number == 1 else not first_rising
+        group = "rise" if rising else "fall"
+        sample.measures.append(delay_measure(f"{tag}_d{number}", trigger, rising_trigger, output, rising,
+                                             vdd, start))
+        sample.measures[-1].response = f"{label}.cell_{group}"
+        sample.measures.append(slew_measure(f"{tag}_s{number}", output, rising, vdd, start))
+        sample.measures[-1].response = f"{label}.{group}_transition"
+
+
+def level_checks(sample, tag, output, levels, vdd):
+    """Output level at given times, each within 10 % of its rail."""
+    for name, at_ps, high in levels:
+        sample.measures.append(level_measure(f"{tag}_{name}", output, at_ps))
+        sample.checks.append((f"{tag}_{name}", vdd if high else 0.0, vdd))
+
+
+def clock_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, share=STEP_EDGE_SHARE, margin_scale=1.0):
+    """Clear, write a one and then a zero; measure both edges of each output."""
+    ramp, bound, settle, margin = settle_times(slew_ps, load_ff, vdd)
+    margin *= margin_scale
     t_clear = 200.0
     t_data1 = 500.0
     t_clock1 = t_data1 + DATA_RAMP_PS + margin
@@ -150,22 +176,75 @@ def clock_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, share=STEP_EDGE_S
               "tclockfall": t_clock_fall * 1e-12, "tdata2": t_data2 * 1e-12, "tclock2": t_clock2 * 1e-12}
     sample = SampleDeck(index, params, temp, stop, step_limit_ps(slew_ps, load_ff, vdd, share))
     clock = pins["clock"]
-    for output, first_rising in ((pins["true"], True), (pins["false"], False)):
-        label = f"{clock}-{output}"
+    outputs = [(pins["true"], True)] + ([(pins["false"], False)] if pins.get("false") else [])
+    for output, first_rising in outputs:
         tag = output.lower()
-        for number, start, rising in ((1, t_clock1, first_rising), (2, t_clock2, not first_rising)):
-            group = "rise" if rising else "fall"
-            sample.measures.append(delay_measure(
-                f"{tag}_d{number}", clock, True, output, rising, vdd, start))
-            sample.measures[-1].response = f"{label}.cell_{group}"
-            sample.measures.append(slew_measure(f"{tag}_s{number}", output, rising, vdd, start))
-            sample.measures[-1].response = f"{label}.{group}_transition"
+        edge_pair(sample, tag, f"{clock}-{output}{pins.get('state', '')}", clock, True, output, first_rising,
+                  vdd, [(t_clock1, True), (t_clock2, True)])
+
         # check the state held before the second edge and at the end
-        sample.measures.append(level_measure(f"{tag}_mid", output, t_clock2))
-        sample.measures.append(level_measure(f"{tag}_end", output, stop - 1.0))
-        sample.checks.append((f"{tag}_mid", vdd if first_rising else 0.0, vdd))
-        sample.checks.append((f"{tag}_end", 0.0 if first_rising else vdd, vdd))
+        level_checks(sample, tag, output, [("mid", t_clock2, first_rising), ("end", stop - 1.0, not first_rising)],
+                     vdd)
     return sample
+
+
+def pulse_sample(index, slew_ps, load_ff, vdd, temp, pins, related, names, tag, share, margin_scale):
+    """Raise and then lower one input with every other input held; measure both output edges."""
+    ramp, bound, settle, margin = settle_times(slew_ps, load_ff, vdd)
+    t_edge1 = 200.0 + margin * margin_scale
+    t_edge2 = t_edge1 + settle
+    stop = t_edge2 + settle
+    params = {"vdd": vdd, "ramp": ramp * 1e-12, "load": load_ff * 1e-15, names[0]: t_edge1 * 1e-12,
+              names[1]: t_edge2 * 1e-12}
+    sample = SampleDeck(index, params, temp, stop, step_limit_ps(slew_ps, load_ff, vdd, share))
+    output = pins["output"]
+    edge_pair(sample, tag, f"{related}-{output}{pins.get('state', '')}", related, True, output, True, vdd,
+              [(t_edge1, True), (t_edge2, False)])
+    level_checks(sample, tag, output, [("before", t_edge1, False), ("mid", t_edge2, True),
+                                       ("end", stop - 1.0, False)], vdd)
+    return sample
+
+
+def transparent_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, share=STEP_EDGE_SHARE, margin_scale=1.0):
+    """Raise and lower the data through the open latch; measure both output edges."""
+    return pulse_sample(index, slew_ps, load_ff, vdd, temp, pins, pins["data"], ("tedge1", "tedge2"), "q",
+                        share, margin_scale)
+
+
+def enable_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, share=STEP_EDGE_SHARE, margin_scale=1.0):
+    """Store a zero, set the data while the latch is closed, and measure the output after each opening."""
+    ramp, bound, settle, margin = settle_times(slew_ps, load_ff, vdd)
+    margin *= margin_scale
+    t_close0 = 500.0
+    t_data1 = t_close0 + DATA_RAMP_PS + margin
+    t_open1 = t_data1 + DATA_RAMP_PS + margin
+    t_close1 = t_open1 + settle
+    t_data2 = t_close1 + DATA_RAMP_PS + margin
+    t_open2 = t_data2 + DATA_RAMP_PS + margin
+    stop = t_open2 + settle
+    params = {"vdd": vdd, "ramp": ramp * 1e-12, "dramp": DATA_RAMP_PS * 1e-12, "load": load_ff * 1e-15,
+              "tclose0": t_close0 * 1e-12, "tdata1": t_data1 * 1e-12, "topen1": t_open1 * 1e-12,
+              "tclose1": t_close1 * 1e-12, "tdata2": t_data2 * 1e-12, "topen2": t_open2 * 1e-12}
+    sample = SampleDeck(index, params, temp, stop, step_limit_ps(slew_ps, load_ff, vdd, share))
+    enable, output = pins["enable"], pins["output"]
+    opening = pins["opening"] == "rise"
+    edge_pair(sample, "q", f"{enable}-{output}{pins.get('state', '')}", enable, opening, output, True, vdd,
+              [(t_open1, opening), (t_open2, opening)])
+
+    # check that the data held off while the latch was closed
+    level_checks(sample, "q", output, [("closed1", t_open1, False), ("closed2", t_open2, True),
+                                       ("end", stop - 1.0, False)], vdd)
+    return sample
+
+
+def gate_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, share=STEP_EDGE_SHARE, margin_scale=1.0):
+    """Pass one clock pulse with the enable held high; measure both output edges."""
+    return pulse_sample(index, slew_ps, load_ff, vdd, temp, pins, pins["clock"], ("tclock1", "tclockfall"), "g",
+                        share, margin_scale)
+
+
+SAMPLE_BUILDERS = {"clock_arc": clock_arc_sample, "transparent_arc": transparent_arc_sample,
+                   "enable_arc": enable_arc_sample, "gate_arc": gate_arc_sample}
 
 
 def comb_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, sense, share=STEP_EDGE_SHARE):
@@ -264,16 +343,16 @@ def judge_sample(sample, fields):
     if abs(numbers["tused"] - sample.temp) > 1e-3:
         return Outcome(sample.index, {}, f"ngspice ran at {numbers['tused']:.6g} C, not {sample.temp:.6g} C")
 
+    # check the stored states first, because a wrong state also leaves an edge unmeasured
+    for name, expected, vdd in sample.checks:
+        if numbers[name] is not None and abs(numbers[name] - expected) > 0.1 * vdd:
+            return Outcome(sample.index, {}, f"{name} is {numbers[name]:.4g} V, not within 10 % of the "
+                                             f"rail at {expected:.4g} V")
+
     # reject failed measurements
     for name, value in numbers.items():
         if value is None:
             return Outcome(sample.index, {}, f"measurement {name} missing or failed ({fields.get(name, '')!r})")
-
-    # check the stored states
-    for name, expected, vdd in sample.checks:
-        if abs(numbers[name] - expected) > 0.1 * vdd:
-            return Outcome(sample.index, {}, f"{name} is {numbers[name]:.4g} V, not within 10 % of the "
-                                             f"rail at {expected:.4g} V")
 
     # collect responses in ps
     values = {}

@@ -14,6 +14,9 @@ Vclear {clear} 0 pwl(0 0 {tclear} 0 {tclear+dramp} {vdd})
 Vdata {data} 0 pwl(0 0 {tdata1} 0 {tdata1+dramp} {vdd} {tdata2} {vdd} {tdata2+dramp} 0)
 Vclock {clock} 0 pwl(0 0 {tclock1} 0 {tclock1+ramp} {vdd} {tclockfall} {vdd} {tclockfall+ramp} 0 {tclock2} 0 {tclock2+ramp} {vdd})
 
+* other inputs held, the clear released and the preset off
+{holds}
+
 * output loads
 {loads}
 

@@ -32,7 +32,7 @@ def evaluate(flow, cells):
                 rows, failures = read_results(flow, process, table.name)
                 for arc in table.arcs:
                     arc_verdicts = []
-                    for response in [f"{arc.label}.{group}" for group in TABLE_GROUPS]:
+                    for response in [f"{arc.key}.{group}" for group in TABLE_GROUPS]:
                         for sampler in study.samplers_of(table.name):
                             folder_of = flow.model_folder(process, table.name, sampler)
                             choice = read_choice(folder_of, response)
@@ -48,8 +48,8 @@ def evaluate(flow, cells):
                                     if written and method == choice["winner"]:
                                         chosen.append(verdict)
                                         arc_verdicts.append(verdict)
-                    key = f"accuracy:{cell.name}/{arc.label}/{process}"
-                    summary["arcs"][key] = arc_summary(cell.name, arc.label, process, arc_verdicts,
+                    key = f"accuracy:{cell.name}/{arc.key}/{process}"
+                    summary["arcs"][key] = arc_summary(cell.name, arc.key, process, arc_verdicts,
                                                        summary["groups"])
     judging.write_error_table(verdicts, scratch / "errors.csv")
     judging.write_error_table(chosen, scratch / "chosen.csv")

@@ -21,8 +21,8 @@ def job(flow, process, cell, table, samples):
 def samples(table, plan):
     built = []
     for index, _, (slew, load, vdd, temp) in plan:
-        if table.kind == "clock_arc":
-            built.append(decks.clock_arc_sample(index, slew, load, vdd, temp, table.pins))
+        if table.kind in decks.SAMPLE_BUILDERS:
+            built.append(decks.SAMPLE_BUILDERS[table.kind](index, slew, load, vdd, temp, table.pins))
         elif table.kind == "comb_arc":
             built.append(decks.comb_arc_sample(index, slew, load, vdd, temp, table.pins, table.sense))
         else:

@@ -30,14 +30,14 @@ def write(flow, cells):
     for condition in flow.study.conditions:
         check_judged(summary, condition)
 
-        def verdict_at(cell_name, arc, condition=condition):
-            entry = summary["arcs"].get(f"accuracy:{cell_name}/{arc.label}/{condition.process}")
+        def state_verdict(cell_name, key, condition=condition):
+            entry = summary["arcs"].get(f"accuracy:{cell_name}/{key}/{condition.process}")
             if entry is None:
                 return "fail", "was not evaluated"
             groups = judged_at(entry, condition.name)
             word = arc_word_at(entry, condition.name)
             return word, groups_text(groups) if word == "pass" else blame_text(entry["responses"], groups)
-        results.append((condition, condition_library(flow, cells, condition, verdict_at)))
+        results.append((condition, condition_library(flow, cells, condition, sources_verdict(state_verdict))))
 
     # write the libraries and their reports, then the list
     written = renewed_written(flow)
@@ -88,16 +88,16 @@ def liberty_at(flow, cells, condition):
             folder = flow.model_folder(condition.process, table.name)
             for arc in table.arcs:
                 verdicts = []
-                for response in [f"{arc.label}.{name}" for name in TABLE_GROUPS]:
+                for response in [f"{arc.key}.{name}" for name in TABLE_GROUPS]:
                     winner = read_choice(folder, response)["winner"]
                     model = load_model(folder / f"{response}.{winner}.joblib")
                     verdict, _ = judge_group(model, cell.name, response, winner, group, rows, failed, table.name)
                     verdicts.append(verdict)
-                judged[(cell.name, arc.label)] = verdicts
+                judged[(cell.name, arc.key)] = verdicts
 
-    def verdict_at(cell_name, arc):
-        entry = summary["arcs"].get(f"accuracy:{cell_name}/{arc.label}/{condition.process}")
-        verdicts = judged.get((cell_name, arc.label))
+    def state_verdict(cell_name, key):
+        entry = summary["arcs"].get(f"accuracy:{cell_name}/{key}/{condition.process}")
+        verdicts = judged.get((cell_name, key))
         if entry is None or verdicts is None:
             return "fail", "was not evaluated"
         groups = {**spread_of(entry), group: group_summary(verdicts)}
@@ -108,7 +108,7 @@ def liberty_at(flow, cells, condition):
         word = evaluate.combined_word(value["verdict"] for value in groups.values())
         return word, groups_text(groups) if word == "pass" else blame_text(responses, groups)
 
-    library = condition_library(flow, cells, condition, verdict_at)
+    library = condition_library(flow, cells, condition, sources_verdict(state_verdict))
     judged_by = (f"mocorr liberty on {len(points)} points a table at this condition and the spread "
                  f"groups of run {summary.get('identity', '?')}, {flow.new_runs - before} new ngspice runs")
     wrote = write_condition(flow, condition, library, judged_by)
@@ -119,6 +119,19 @@ def liberty_at(flow, cells, condition):
     save_written(flow, written)
     flow.say(f"  {condition.name}: {flow.new_runs - before} new ngspice runs")
     return wrote
+
+
+def sources_verdict(state_verdict):
+    """Verdict of a written arc from those of the measured states it is built from."""
+    def verdict_at(cell_name, arc):
+        found = [(key, *state_verdict(cell_name, key)) for _, key in arc.sources]
+        if not found:
+            return "fail", "has no measured state"
+        word = evaluate.combined_word(word for _, word, _ in found)
+        if len(found) == 1:
+            return word, found[0][2]
+        return word, "; ".join(f"{key}: {text}" for key, _, text in found)
+    return verdict_at
 
 
 def check_judged(summary, condition):
@@ -157,34 +170,36 @@ def cell_library(flow, cell, condition, verdict_at, index_1, index_2, library):
     misses = []
     for arc in arcs:
         word, text = verdict_at(cell.name, arc)
-        library["arcs"].append((cell.name, arc.label, word, text))
+        library["arcs"].append((cell.name, arc.name, word, text))
         if word != "pass":
-            misses.append(f"{arc.label} {word} ({text})")
+            misses.append(f"{arc.name} {word} ({text})")
     if misses:
         return None, "; ".join(misses)
 
-    # refine each table of each arc from its chosen model
+    # refine each table of each arc from its chosen models, the greatest over the arc's states
     timings, sizes, fits = {}, [], {}
     for arc in arcs:
-        folder = flow.model_folder(condition.process, arc.table)
         tables = []
         for group in TABLE_GROUPS:
-            response = f"{arc.label}.{group}"
-            choice = read_choice(folder, response)
-            model = load_model(folder / f"{response}.{choice['winner']}.joblib")
-            fits[f"{condition.process}/{arc.table}/{response}"] = choice.get("fit_key")
+            models = []
+            for table_name, key in arc.sources:
+                folder = flow.model_folder(condition.process, table_name)
+                response = f"{key}.{group}"
+                choice = read_choice(folder, response)
+                models.append(load_model(folder / f"{response}.{choice['winner']}.joblib"))
+                fits[f"{condition.process}/{table_name}/{response}"] = choice.get("fit_key")
 
-            def predict(slew, load, model=model):
+            def predict(slew, load, models=models):
                 slew, load = np.broadcast_arrays(np.asarray(slew, float), np.asarray(load, float))
                 points = np.column_stack([slew.ravel(), load.ravel(), np.full(slew.size, condition.vdd),
                                           np.full(slew.size, condition.temp)])
-                return model.predict(points).reshape(slew.shape)
+                return greatest([model.predict(points) for model in models]).reshape(slew.shape)
             try:
                 axis_1, axis_2, values = liberty.refine_table(predict, index_1, index_2, group=group)
             except liberty.RefinementMiss as miss:
-                return None, f"{arc.label} {group} table: {miss}"
+                return None, f"{arc.name} {group} table: {miss}"
             tables.append(liberty.Table(group, axis_1, axis_2, values))
-            sizes.append((cell.name, arc.label, group, len(axis_1), len(axis_2)))
+            sizes.append((cell.name, arc.name, group, len(axis_1), len(axis_2)))
         timings.setdefault(arc.output, []).append(content.timing_arc(arc, tables))
     library["tables"] += sizes
     library["fits"].update(fits)
@@ -193,6 +208,13 @@ def cell_library(flow, cell, condition, verdict_at, index_1, index_2, library):
     measured, tables = pin_capacitance(flow, cell, condition, flow.cache())
     library["capacitance"] += tables
     return content.cell_spec(cell, timings, measured, flow.space.axes[1].high), ""
+
+
+def greatest(predictions):
+    """Pointwise greatest of the states' predictions, so a table taken over several states has no step."""
+    if not predictions:
+        raise FlowError("an arc without a measured state has no table")
+    return np.max(np.vstack([np.asarray(values, float).ravel() for values in predictions]), axis=0)
 
 
 def pin_capacitance(flow, cell, condition, cache):

@@ -57,7 +57,7 @@ A study is a TOML file. The package ships `ci` (for continuous integration) and 
 | `cells` | kit cell names; an unknown name stops the run |
 | `methods` | surrogate methods among `kriging`, `rbf`, `mars` (GCV with C = D), `mars-friedman` (Friedman's penalty) and `hybrid` (weights over kriging, rbf and mars, which must be listed too); the one with the lowest cross-validation score on training points is gated and written |
 | `workers` | parallel ngspice runs and fits (0: one for each core, or `MOCORR_WORKERS`) |
-| `[quiet]` | `train` (one count, or one for each deck kind such as `{ clock_arc = 200, comb_arc = 600 }`; the 16 corners of the box and `faces` points are added), `edges` (points on the four slew-load edges, a number of fours, for every deck kind or by kind), `optimization` of the Latin hypercube (`none` or `random-cd`), `spread` judging points a group and `spread_groups` (a count, or a list of names such as `["spread", "spread-2", "spread-7"]`), each group from the seed of its name, and `seen`, the spread and `condition:NAME` groups that served a decision; a study whose spread groups are all seen is refused |
+| `[quiet]` | `train` (one count, or one for each deck kind such as `{ clock_arc = 200, comb_arc = 600 }`, of the kinds `clock_arc`, `comb_arc`, `transparent_arc`, `enable_arc` and `gate_arc`; the 16 corners of the box and `faces` points are added), `edges` (points on the four slew-load edges, a number of fours, for every deck kind or by kind), `optimization` of the Latin hypercube (`none` or `random-cd`), `spread` judging points a group and `spread_groups` (a count, or a list of names such as `["spread", "spread-2", "spread-7"]`), each group from the seed of its name, and `seen`, the spread and `condition:NAME` groups that served a decision; a study whose spread groups are all seen is refused |
 | `[mars]` | `pairs` of hinges the forward pass may add (1 to 9), its `least_improvement` of the residual, and `knots` tried on each input |
 | `[sampling]` | `written`, the sampler whose fits are gated and written (`latin-hypercube`, or `lola-voronoi` with every table adaptive); `adaptive_tables`, the tables that LOLA-Voronoi designs again with the same number of runs (a list of names such as `sg13g2_dfrbp_1.clock_arc.CLK`, or `"all"`); `initial` Latin hypercube points after the 16 box corners, `batch` runs between two scorings and `monte_carlo` Voronoi candidates a design point |
 | `[curve]` | `budgets` by deck kind, two or more run counts below the full design, at which the study stage fits again |
