@@ -726,8 +726,8 @@ of the simulator.
 Sign-off and planted faults
 ---------------------------
 
-``signoff/mocorr.toml`` includes the locked ``signoff/mocorr.limits.toml``, names both cells and both
-written conditions, and lists four planted faults. Each fault is a patch in ``tests/faults/`` applied to a
+``signoff/mocorr.toml`` includes the locked ``signoff/mocorr.limits.toml``, names the three cells of the
+``ci`` study and both written conditions, and lists four planted faults. Each fault is a patch in ``tests/faults/`` applied to a
 copy of the project and its build. A fault's build redoes only what its patch changes, and only the
 written sampler's part of it (``--written-only``), because the library comes from that alone.
 
@@ -757,6 +757,32 @@ written sampler's part of it (``--written-only``), because the library comes fro
 
 Only ``SIGNOFF PASS`` is signed off. While ``signoff/pending`` holds a row, the best verdict is
 ``SIGNOFF OPEN``.
+
+The CI flow builds, writes and signs off three of the five deck kinds, and the other two run in CI only
+in their unit tests against a second deck. The ``daily`` study builds every table, and ``make run`` signs
+its libraries off with ``signoff/mocorr-daily.toml``, which includes the same locked limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck kind
+     - In the CI flow
+     - In the CI unit tests against a second deck
+   * - ``clock_arc.sp``
+     - sg13g2_dfrbp_1
+     - sg13g2_dfrbp_1, sg13g2_dfrbpq_2 (Q alone), sg13g2_sdfbbp_1 (SCE high)
+   * - ``comb_arc.sp``
+     - sg13g2_nand2_1
+     - none
+   * - ``transparent_arc.sp``
+     - sg13g2_dlhq_1
+     - sg13g2_dlhq_1
+   * - ``enable_arc.sp``
+     - sg13g2_dlhq_1
+     - sg13g2_dllrq_1
+   * - ``gate_arc.sp``
+     - none
+     - sg13g2_slgcp_1
 
 Budget
 ------

@@ -98,7 +98,9 @@ def accuracy_check(flow, pending_path):
                 passes = arc_passes_at(arc, condition)
             else:
                 # a requested condition was judged when written; its spread groups must still pass
-                recorded = entry["arcs"].get(f"{arc['cell']}/{arc['arc']}", {}).get("verdict")
+                # a measured state of an arc taken over several states is recorded under its own name
+                name = f"{arc['cell']}/{arc['arc']}"
+                recorded = entry.get("states", {}).get(name, entry["arcs"].get(name, {})).get("verdict")
                 passes = recorded == "pass" and all(group["passes"] for group in spread_of(arc).values())
             if not passes:
                 written.append(f"{key} is written into {entry['library']} but does not pass at {condition} "

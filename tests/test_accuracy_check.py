@@ -206,3 +206,28 @@ def test_missing_verdicts(tmp_path):
     print("checking that a build without verdicts fails")
     with pytest.raises(FlowError, match="run the evaluate stage first"):
         accuracy_check(Flow(load("ci"), tmp_path / "empty"), pending(tmp_path))
+
+
+@pytest.mark.parametrize("state, problems", [("pass", 0), ("miss", 1)])
+def test_requested_library_of_a_state(tmp_path, state, problems):
+    print(f"a measured state of sg13g2_sdfbbp_1 in a library of mocorr liberty, recorded as {state}")
+    key = "accuracy:sg13g2_sdfbbp_1/CLK-Q@SCE=1/tt"
+    folder = tmp_path / "build" / "evaluate"
+    folder.mkdir(parents=True)
+    summary = {"identity": "ci-20260102-000000",
+               "arcs": {key: arc("sg13g2_sdfbbp_1", "CLK-Q@SCE=1", True, "worst 0.60 % (18.13 ps)")}}
+    (folder / "verdicts.json").write_text(json.dumps(summary, indent=2))
+    flow = Flow(load("ci"), tmp_path / "build")
+
+    # the written arcs carry their kit names, the measured state its own
+    folder = flow.build / "lib"
+    folder.mkdir(parents=True)
+    entry = {"library": "tt_1p55V_m20C.lib", "run": "ci-20260102-000000", "written_by": "mocorr liberty",
+             "cells": ["sg13g2_sdfbbp_1"], "left_out": {}, "fits": {},
+             "arcs": {f"sg13g2_sdfbbp_1/{name}": {"verdict": "pass", "figure": "worst 0.60 %"}
+                      for name in ("CLK-Q", "CLK-Q when SCE")},
+             "states": {"sg13g2_sdfbbp_1/CLK-Q@SCE=1": {"verdict": state, "figure": "worst 0.60 %"}}}
+    (folder / "written.json").write_text(json.dumps({"study": "ci", "libraries": {"tt_1p55V_m20C": entry}}))
+    found = accuracy_check(flow, pending(tmp_path))
+    print(f"  {found}")
+    assert len(found) == problems

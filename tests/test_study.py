@@ -53,7 +53,7 @@ SEQUENTIAL = ["sg13g2_dfrbpq_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dll
     ("ci", {"clock_arc": 200, "comb_arc": 560, "transparent_arc": 200, "enable_arc": 200}, 64, 100,
      ["spread", "spread-2", "spread-3", "spread-7"], ["spread-3", "spread-7"],
      ["sg13g2_dfrbp_1", "sg13g2_nand2_1", "sg13g2_dlhq_1"]),
-    ("daily", {"clock_arc": 300, "comb_arc": 1000, "transparent_arc": 300, "enable_arc": 300, "gate_arc": 300},
+    ("daily", {"clock_arc": 300, "comb_arc": 1000, "transparent_arc": 300, "enable_arc": 300, "gate_arc": 700},
      48, 200, ["spread", "spread-2", "spread-3", "spread-8"], ["spread-8"],
      ["sg13g2_dfrbp_1", "sg13g2_nand2_1"] + SEQUENTIAL),
 ])
@@ -62,7 +62,7 @@ def test_shipped_studies(name, train, faces, spread, groups, unseen, cells):
     loaded = studymod.load(name)
     assert loaded.name == name
     assert (loaded.train, loaded.faces, loaded.spread) == (train, faces, spread)
-    assert loaded.edges == {"comb_arc": 32}
+    assert loaded.edges == ({"comb_arc": 32, "gate_arc": 32} if name == "daily" else {"comb_arc": 32})
     assert loaded.spread_names == groups and loaded.unseen_spread == unseen
     assert loaded.menu == DEFAULT_MENU
     assert loaded.optimization == "random-cd"

@@ -109,6 +109,8 @@ def liberty_at(flow, cells, condition):
         return word, groups_text(groups) if word == "pass" else blame_text(responses, groups)
 
     library = condition_library(flow, cells, condition, sources_verdict(state_verdict))
+    library["states"] = {f"{cell_name}/{key}": dict(zip(("verdict", "figure"), state_verdict(cell_name, key)))
+                         for cell_name, key in judged}
     judged_by = (f"mocorr liberty on {len(points)} points a table at this condition and the spread "
                  f"groups of run {summary.get('identity', '?')}, {flow.new_runs - before} new ngspice runs")
     wrote = write_condition(flow, condition, library, judged_by)
@@ -307,6 +309,7 @@ def written_entry(flow, condition, library, stage):
             "left_out": {name: reason for name, reason in library["left_out"]},
             "arcs": {f"{cell}/{arc}": {"verdict": word, "figure": text}
                      for cell, arc, word, text in library["arcs"]},
+            "states": library.get("states", {}),
             "fits": library["fits"]}
 
 
