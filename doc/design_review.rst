@@ -548,3 +548,13 @@ Review of the judging groups and the CI budget
      - Kept: the deck agrees with the independent deck within 0.21 % at that point, inside the 0.5 % of
        the second-deck test and the 1 % that the accuracy split leaves to the simulator.
      - ``tests/test_sequential_decks.py``.
+   * - DR-56
+     - With 300 training points and no edge points the ``daily`` study missed sg13g2_slgcp_1 CLK to GCLK
+       rise_transition at 7.16 % on ``spread-3`` (run ``daily-20261221-972f4a``), at 574 ps, 1.25 fF,
+       0.76 V and -32 C, where the output slew bends with the input slew.
+     - high
+     - 32 edge points and 700 training points for ``gate_arc`` tables, from a learning curve judged on
+       ``spread`` to ``spread-3`` and the new draw ``spread-9``; ``spread-8`` stays unseen in the
+       ``daily`` study.
+     - Runs ``curve-slgcp-20261221-a8fad8`` and ``daily-20261221-304d2b`` (worst 2.22 % over every group,
+       1.43 % on ``spread-8``).

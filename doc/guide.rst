@@ -624,6 +624,63 @@ checkout with a relative build folder and every fit reused (run ``daily-20261221
 ``reports/study-daily-20261221-e03786.md``), which matched the first run's report figure for figure and
 names no folder of this machine.
 
+The ``daily`` study of commit 5675b7c, run ``daily-20261221-304d2b`` (``reports/daily-20261221-304d2b.md``,
+libraries in ``libs/daily-20261221-304d2b/``), wrote all seven built cells at both conditions, and
+``signoff/mocorr-daily.toml`` signed them off (``reports/signoff-daily-20261221-304d2b.md``: liberty 50 of
+50, logic 18 of 18, arcs 268 of 268, kit median error 3.12 % at ``typ_1p20V_25C``). It trains 300 Latin
+hypercube points a sequential table and 700 with 32 edge points for the clock gate, each with 16 box
+corners and 48 face points, and judges each table on four spread groups of 200 points and 12 points at
+each condition. The unseen group is ``spread-8``. Each figure is the worst relative error of the chosen
+model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and measured arc
+     - Worst, every group
+     - Worst, unseen ``spread-8``
+   * - sg13g2_dfrbpq_2 CLK to Q
+     - 1.20 % (rise_transition, 1.13 V and 47 C)
+     - 0.74 % (cell_fall)
+   * - sg13g2_sdfbbp_1 CLK to Q, SCE low
+     - 1.04 % (cell_rise, spread-2)
+     - 0.59 % (cell_rise)
+   * - sg13g2_sdfbbp_1 CLK to Q_N, SCE low
+     - 1.22 % (cell_fall, spread-2)
+     - 0.51 % (cell_rise)
+   * - sg13g2_sdfbbp_1 CLK to Q, SCE high
+     - 0.60 % (cell_rise, spread)
+     - 0.50 % (cell_rise)
+   * - sg13g2_sdfbbp_1 CLK to Q_N, SCE high
+     - 0.65 % (cell_fall, spread)
+     - 0.49 % (cell_fall)
+   * - sg13g2_dlhq_1 D to Q
+     - 1.24 % (cell_fall, spread-8)
+     - 1.24 % (cell_fall)
+   * - sg13g2_dlhq_1 GATE to Q
+     - 2.80 % (cell_rise, spread-8)
+     - 2.80 % (cell_rise)
+   * - sg13g2_dllrq_1 D to Q
+     - 1.82 % (cell_rise, spread-3)
+     - 0.78 % (cell_rise)
+   * - sg13g2_dllrq_1 GATE_N to Q
+     - 1.39 % (cell_fall, spread-8)
+     - 1.39 % (cell_fall)
+   * - sg13g2_slgcp_1 CLK to GCLK
+     - 2.22 % (fall_transition, spread)
+     - 1.43 % (cell_rise)
+
+The two SCE states of sg13g2_sdfbbp_1 give nearly the same clock-to-output figures, because the scan
+multiplexer lies ahead of the master latch. With 300 points and no edge points the clock gate missed
+(run ``daily-20261221-972f4a``): CLK to GCLK rise_transition was 7.16 % off on ``spread-3`` at 574 ps,
+1.25 fF, 0.76 V and -32 C, where the output slew bends with the input slew as in sg13g2_nand2_1. The
+learning curve of ``reports/curve-slgcp.toml`` (run ``curve-slgcp-20261221-a8fad8``,
+``reports/curve-slgcp-20261221-a8fad8.md``), judged on ``spread`` to ``spread-3`` and a new draw
+``spread-9`` and never on ``spread-8``, gave 6.58 % at 300 points with edge points, 3.00 % at 500 and
+2.22 % at 700. Of the two passing budgets the study takes 700, which keeps every response under 0.64 of the
+3.5 % bound against 0.86 at 500. The curve was run from a copy of that
+file with ``workers = 4`` on commit 54fa3da.
+
 The two libraries of run ``ci-20261220-ed7d2c``, with the header that names their provenance, left-out
 arcs and default limits, are in ``libs/ci-20261220-ed7d2c/``. The results of the earlier release follow,
 each with its run. Run ``ci-20261220-42867d`` of that release (``reports/ci-20261220-42867d.md``, libraries
