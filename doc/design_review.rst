@@ -516,14 +516,18 @@ Review of the judging groups and the CI budget
        (sg13g2_dlhq_1 at 0.307 V against 0.165 V, 90 ps, 35 fF, 1.0 V, 70 C), and D to Q rise came
        0.55 % early against an independent deck; CLK to GCLK rise came 0.60 % early for the same reason.
        Doubling the settle time moved the delay by only 0.06 to 0.1 %, so a settle test alone does not
-       find it. At 300 fF, 0.75 V and -50 C the write had not even reached the output.
+       find it. At 300 fF, 0.75 V and -50 C the write had not even reached the output. The same node
+       made D to Q fall, 1 ns after a rise, 1.30 % faster than ``signoff``'s simulation in run
+       ``ci-20261221-a7d179`` (251.7 ps, 3.8 fF, 1.2 V, 25 C), past the simulator's 1 % share.
      - medium
      - A latch with its enable open stores nothing, so the transparent deck and the clock-gate deck
-       start from the operating point with the enable open and the clear and preset inactive; the
-       enable deck starts open and closes to store its first level. Level checks before each measured
-       edge confirm the state.
+       start from the operating point with the enable open and the clear and preset inactive. The
+       transparent deck moves the data of two instances at once, one rising and one falling, each from
+       its own operating point; the same point then gives 224.17 ps against ``signoff``'s 224.18 ps.
+       The enable deck starts open and closes to store its first level. Level checks before each
+       measured edge confirm the state.
      - ``tests/test_sequential_decks.py`` (each new deck against a second deck within 0.5 %, the
-       settle time doubled at the slowest corner of the box).
+       settle time doubled at the slowest corner of the box); ``mocorr signoff-compare`` in CI.
    * - DR-53
      - sg13g2_sdfbbp_1 has two CLK to Q arcs, one with ``when : "SCE"`` and one without, so verdicts,
        responses and fits named by related and output pin could not tell its side states apart.

@@ -98,8 +98,9 @@ written file.
        pin is driven opposite, so a wrong capture fails the level checks; SET_B is held high
    * - sg13g2_dlhq_1
      - D to Q (``combinational``, ``positive_unate``) and GATE to Q (``rising_edge``, ``non_unate``)
-     - ``transparent_arc.sp``: GATE held open, D rises, then falls; ``enable_arc.sp``: GATE closes to
-       store a zero, D changes while it is closed, and GATE opens at the table slew
+     - ``transparent_arc.sp``: GATE held open in two instances, D rising in one and falling in the
+       other; ``enable_arc.sp``: GATE closes to store a zero, D changes while it is closed, and GATE
+       opens at the table slew
    * - sg13g2_dllrq_1
      - D to Q and GATE_N to Q (``falling_edge``)
      - the same two decks with GATE_N low for open and RESET_B held high
@@ -114,7 +115,11 @@ A flip-flop and a closed latch are brought into their state by a clear pulse or 
 the measured edge. A latch with its enable open stores nothing, because the data level sets the output
 at the operating point, so the transparent deck and the clock-gate deck start there. A write through the
 open latch was tried first. It left the node between two series devices of sg13g2_dlhq_1 at 0.307 V
-against 0.165 V settled, and the D to Q rise came 0.55 % early against an independent deck. Data and
+against 0.165 V settled, and the D to Q rise came 0.55 % early against an independent deck. The same
+node made a falling data edge 1 ns after a rising one come 1.30 % early against ``signoff``'s simulation
+(run ``ci-20261221-a7d179``, 251.7 ps, 3.8 fF, 1.2 V, 25 C), so the transparent deck moves the data of two
+instances at once, each from its own operating point, and measures the rise in one and the fall in the
+other. Data and
 enable inputs settle 1000 ps × (1.2 V / vdd)² + 500 ps ahead of a measured edge. At the slowest corner of
 the box (0.75 V, -50 C, 2507 ps, 300 fF) twice that time moved no delay of any new deck by more than
 0.034 % (``tests/test_sequential_decks.py``).

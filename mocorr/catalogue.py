@@ -53,6 +53,7 @@ class Table:
     fields: dict
     sense: str = ""
     arcs: list = field(default_factory=list)
+    instances: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -188,8 +189,13 @@ def describe(kit, cell, liberty_path=None):
             measured(arc, table)
             tables.append(table)
 
+    # name the ports of each instance; a deck with two instances renames their moving pins
     for table in tables:
-        table.fields.update({"cell": cell, "ports": " ".join(ports)})
+        table.fields["cell"] = cell
+        for instance, renamed in table.instances.items():
+            table.fields[f"ports_{instance}"] = " ".join(renamed.get(port, port) for port in ports)
+        if not table.instances:
+            table.fields["ports"] = " ".join(ports)
     return Cell(cell, skeleton, ports, arcs, tables, inputs)
 
 
@@ -366,7 +372,9 @@ def latch_tables(cell, skeleton, outputs, arcs):
 
     transparent = Table(cell, "transparent_arc", f"{cell}.transparent_arc.{data}", {"data": data, **common},
                         {"data": data, "output": true,
-                         "holds": "\n".join([f"Venable {enable} 0 {open_level}"] + inactive)})
+                         "holds": "\n".join([f"Venable {enable} 0 {open_level}"] + inactive)},
+                        instances={"rise": {data: f"{data}_r", true: f"{true}_r"},
+                                   "fall": {data: f"{data}_f", true: f"{true}_f"}})
     gate = Table(cell, "enable_arc", f"{cell}.enable_arc.{enable}",
                  {"enable": enable, "opening": "rise" if closed == 0 else "fall", "data": data, **common},
                  {"enable": enable, "data": data, "output": true, "open": open_level, "closed": closed_level,

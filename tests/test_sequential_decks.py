@@ -46,7 +46,7 @@ CHECKS = {
                         {"q_zero": 0, "q_one": 1, "q_last": 0, "qn_one": 1, "qn_zero": 0, "qn_last": 1}),
     "transparent": Check("sg13g2_dlhq_1", "sg13g2_dlhq_1.transparent_arc.D", "check_transparent.sp",
                          (90.0, 35.0, 1.0, 70.0), edge_pairs("q", "D-Q"),
-                         {"q_zero": 0, "q_one": 1, "q_last": 0}),
+                         {"q_zero": 0, "q_one": 1, "qf_one": 1, "qf_zero": 0}),
     "enable": Check("sg13g2_dllrq_1", "sg13g2_dllrq_1.enable_arc.GATE_N", "check_enable.sp",
                     (300.0, 8.0, 1.25, -10.0), edge_pairs("q", "GATE_N-Q"),
                     {"q_zero": 0, "q_one": 1, "q_last": 0}),
@@ -243,16 +243,18 @@ def test_closed_latch(kit, tmp_path):
     reason = failures[0].reason
     print(f"  rejected: {reason}")
     # a closed latch keeps whatever level it holds, so either a level check or the first delay names the miss
-    named = r"(measurement q_d1 missing or failed \(''\)|q_(before|mid|end) is \S+ V, not within 10 % of the rail)"
+    named = (r"(measurement q_r_d missing or failed \(''\)|"
+             r"q_[rf]_(before|end) is \S+ V, not within 10 % of the rail)")
     assert re.match(named, reason), reason
     assert re.search(rf"rerun alone: {named}", reason), reason
 
-    # check that no edge was measured and the output stayed on one rail
-    for name in ("q_d1", "q_s1", "q_d2", "q_s2"):
+    # check that no edge was measured and each output stayed on one rail
+    for name in ("q_r_d", "q_r_s", "q_f_d", "q_f_s"):
         assert line[name] == "", f"{name} found an output edge ({line[name]})"
-    levels = [volts(line, name) for name in ("q_before", "q_mid", "q_end")]
-    print(f"  output {levels} V")
-    assert max(levels) - min(levels) <= 0.1 * vdd
+    for instance in ("q_r", "q_f"):
+        levels = [volts(line, f"{instance}_{name}") for name in ("before", "end")]
+        print(f"  output {instance} {levels} V")
+        assert max(levels) - min(levels) <= 0.1 * vdd
 
 
 # Scan enable

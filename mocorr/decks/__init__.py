@@ -188,27 +188,29 @@ def clock_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, share=STEP_EDGE_S
     return sample
 
 
-def pulse_sample(index, slew_ps, load_ff, vdd, temp, pins, related, names, tag, share, margin_scale):
-    """Raise and then lower one input with every other input held; measure both output edges."""
-    ramp, bound, settle, margin = settle_times(slew_ps, load_ff, vdd)
-    t_edge1 = 200.0 + margin * margin_scale
-    t_edge2 = t_edge1 + settle
-    stop = t_edge2 + settle
-    params = {"vdd": vdd, "ramp": ramp * 1e-12, "load": load_ff * 1e-15, names[0]: t_edge1 * 1e-12,
-              names[1]: t_edge2 * 1e-12}
-    sample = SampleDeck(index, params, temp, stop, step_limit_ps(slew_ps, load_ff, vdd, share))
-    output = pins["output"]
-    edge_pair(sample, tag, f"{related}-{output}{pins.get('state', '')}", related, True, output, True, vdd,
-              [(t_edge1, True), (t_edge2, False)])
-    level_checks(sample, tag, output, [("before", t_edge1, False), ("mid", t_edge2, True),
-                                       ("end", stop - 1.0, False)], vdd)
-    return sample
-
-
 def transparent_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, share=STEP_EDGE_SHARE, margin_scale=1.0):
-    """Raise and lower the data through the open latch; measure both output edges."""
-    return pulse_sample(index, slew_ps, load_ff, vdd, temp, pins, pins["data"], ("tedge1", "tedge2"), "q",
-                        share, margin_scale)
+    """Move the data of two open latches at once, one up and one down; measure both output edges.
+
+    Each instance starts from the operating point, because a node between two series devices settles
+    for tens of nanoseconds after an earlier edge and would speed up a second edge.
+    """
+    ramp, bound, settle, margin = settle_times(slew_ps, load_ff, vdd)
+    t_edge = 200.0 + margin * margin_scale
+    stop = t_edge + settle
+    params = {"vdd": vdd, "ramp": ramp * 1e-12, "load": load_ff * 1e-15, "tedge": t_edge * 1e-12}
+    sample = SampleDeck(index, params, temp, stop, step_limit_ps(slew_ps, load_ff, vdd, share))
+    data, output = pins["data"], pins["output"]
+    label = f"{data}-{output}{pins.get('state', '')}"
+    for suffix, rising in (("_r", True), ("_f", False)):
+        tag, group = f"q{suffix}", "rise" if rising else "fall"
+        sample.measures.append(delay_measure(f"{tag}_d", data + suffix, rising, output + suffix, rising, vdd,
+                                             t_edge))
+        sample.measures[-1].response = f"{label}.cell_{group}"
+        sample.measures.append(slew_measure(f"{tag}_s", output + suffix, rising, vdd, t_edge))
+        sample.measures[-1].response = f"{label}.{group}_transition"
+        level_checks(sample, tag, output + suffix, [("before", t_edge, not rising), ("end", stop - 1.0, rising)],
+                     vdd)
+    return sample
 
 
 def enable_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, share=STEP_EDGE_SHARE, margin_scale=1.0):
@@ -239,8 +241,19 @@ def enable_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, share=STEP_EDGE_
 
 def gate_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, share=STEP_EDGE_SHARE, margin_scale=1.0):
     """Pass one clock pulse with the enable held high; measure both output edges."""
-    return pulse_sample(index, slew_ps, load_ff, vdd, temp, pins, pins["clock"], ("tclock1", "tclockfall"), "g",
-                        share, margin_scale)
+    ramp, bound, settle, margin = settle_times(slew_ps, load_ff, vdd)
+    t_clock1 = 200.0 + margin * margin_scale
+    t_clock_fall = t_clock1 + settle
+    stop = t_clock_fall + settle
+    params = {"vdd": vdd, "ramp": ramp * 1e-12, "load": load_ff * 1e-15, "tclock1": t_clock1 * 1e-12,
+              "tclockfall": t_clock_fall * 1e-12}
+    sample = SampleDeck(index, params, temp, stop, step_limit_ps(slew_ps, load_ff, vdd, share))
+    clock, output = pins["clock"], pins["output"]
+    edge_pair(sample, "g", f"{clock}-{output}{pins.get('state', '')}", clock, True, output, True, vdd,
+              [(t_clock1, True), (t_clock_fall, False)])
+    level_checks(sample, "g", output, [("before", t_clock1, False), ("mid", t_clock_fall, True),
+                                       ("end", stop - 1.0, False)], vdd)
+    return sample
 
 
 SAMPLE_BUILDERS = {"clock_arc": clock_arc_sample, "transparent_arc": transparent_arc_sample,
