@@ -15,10 +15,16 @@ it again.
 Running a study
 ---------------
 
-``make run`` builds ``.venv`` and runs the shipped ``daily`` study into ``build/daily/``. From a clean
-clone with an empty cache, pinned to three cores while other runs shared the machine, it took 61 min
+``make run`` builds ``.venv``, runs the shipped ``daily`` study into ``build/daily/`` and signs its two
+libraries off with ``signoff run signoff/mocorr-daily.toml``. From a clean clone with an empty cache,
+pinned to three cores while other runs shared the machine, the study of its first two cells took 61 min
 (run ``daily-20261220-98ea49``): install 1 min, the simulate stage 11 min, fitting 34 min (32 responses,
-five methods each) and the study stage 14 min, with 8417 ngspice runs in all. A rerun of an unchanged study reuses every run and fit.
+five methods each) and the study stage 14 min, with 8417 ngspice runs in all. For the five sequential
+cells of this release and the changed clock deck, the simulate stage of run ``daily-20261221-71d24b`` ran
+7316 new runs in 19 min on six cores, after a stopped run had cached part of them, and fitting took
+5.5 min, and their pin capacitance
+in every state took most of the 513 s of the write stage of run ``daily-20261221-972f4a``. A rerun of an
+unchanged study reuses every run and fit.
 
 ``make test`` runs the unit tests, the ``ci`` study into ``build/ci/``, its accuracy check, ``signoff run
 signoff/mocorr.toml`` and the comparison of the project's simulator with signoff's. Every study builds
