@@ -560,5 +560,5 @@ Review of the judging groups and the CI budget
      - 32 edge points and 700 training points for ``gate_arc`` tables, from a learning curve judged on
        ``spread`` to ``spread-3`` and the new draw ``spread-9``; ``spread-8`` stays unseen in the
        ``daily`` study.
-     - Runs ``curve-slgcp-20261221-a8fad8`` and ``daily-20261221-304d2b`` (worst 2.22 % over every group,
+     - Runs ``curve-slgcp-20261221-a8fad8`` and ``daily-20261221-d8d76a`` (worst 2.22 % over every group,
        1.43 % on ``spread-8``).

@@ -635,10 +635,10 @@ checkout with a relative build folder and every fit reused (run ``daily-20261221
 ``reports/study-daily-20261221-e03786.md``), which matched the first run's report figure for figure and
 names no folder of this machine.
 
-The ``daily`` study of commit 5675b7c, run ``daily-20261221-304d2b`` (``reports/daily-20261221-304d2b.md``,
-libraries in ``libs/daily-20261221-304d2b/``), wrote all seven built cells at both conditions, and
-``signoff/mocorr-daily.toml`` signed them off (``reports/signoff-daily-20261221-304d2b.md``: liberty 50 of
-50, logic 18 of 18, arcs 268 of 268, kit median error 3.12 % at ``typ_1p20V_25C``). It trains 300 Latin
+The ``daily`` study of commit 995eb59, run ``daily-20261221-d8d76a`` (``reports/daily-20261221-d8d76a.md``,
+libraries in ``libs/daily-20261221-d8d76a/``), wrote all seven built cells at both conditions, and
+``signoff/mocorr-daily.toml`` signed them off (``reports/signoff-daily-20261221-d8d76a.md``: liberty 50 of
+50, logic 18 of 18, arcs 268 of 268, kit median error 3.03 % at ``typ_1p20V_25C``). It trains 300 Latin
 hypercube points a sequential table and 700 with 32 edge points for the clock gate, each with 16 box
 corners and 48 face points, and judges each table on four spread groups of 200 points and 12 points at
 each condition. The unseen group is ``spread-8``. Each figure is the worst relative error of the chosen
@@ -666,14 +666,14 @@ model.
      - 0.65 % (cell_fall, spread)
      - 0.49 % (cell_fall)
    * - sg13g2_dlhq_1 D to Q
-     - 1.24 % (cell_fall, spread-8)
-     - 1.24 % (cell_fall)
+     - 1.17 % (cell_fall, spread-8)
+     - 1.17 % (cell_fall)
    * - sg13g2_dlhq_1 GATE to Q
      - 2.80 % (cell_rise, spread-8)
      - 2.80 % (cell_rise)
    * - sg13g2_dllrq_1 D to Q
-     - 1.82 % (cell_rise, spread-3)
-     - 0.78 % (cell_rise)
+     - 1.92 % (cell_rise, spread-3)
+     - 0.76 % (cell_rise)
    * - sg13g2_dllrq_1 GATE_N to Q
      - 1.39 % (cell_fall, spread-8)
      - 1.39 % (cell_fall)
