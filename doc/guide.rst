@@ -111,7 +111,8 @@ written file.
      - D to Q and GATE_N to Q (``falling_edge``)
      - the same two decks with GATE_N low for open and RESET_B held high
    * - sg13g2_slgcp_1
-     - CLK to GCLK (``positive_unate``) with GATE high and SCE low
+     - CLK to GCLK (``positive_unate``) with GATE high and SCE low; the states with SCE high are not
+       measured yet and stand in ``signoff/pending``
      - ``gate_arc.sp``: GATE held high, so the low phase latches it, then one clock pulse
    * - sg13g2_nand2_1
      - A to Y and B to Y, the other input high (``combinational``, ``negative_unate``)
