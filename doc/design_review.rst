@@ -523,7 +523,8 @@ Review of the judging groups and the CI budget
      - A latch with its enable open stores nothing, so the transparent deck and the clock-gate deck
        start from the operating point with the enable open and the clear and preset inactive. The
        transparent deck moves the data of two instances at once, one rising and one falling, each from
-       its own operating point; the same point then gives 224.17 ps against ``signoff``'s 224.18 ps.
+       its own operating point; the same point then gave 224.17 ps against ``signoff``'s 224.18 ps in run
+       ``ci-20261221-5df702``.
        The enable deck starts open and closes to store its first level. Level checks before each
        measured edge confirm the state.
      - ``tests/test_sequential_decks.py`` (each new deck against a second deck within 0.5 %, the
@@ -562,3 +563,12 @@ Review of the judging groups and the CI budget
        ``daily`` study.
      - Runs ``curve-slgcp-20261221-a8fad8`` and ``daily-20261221-d8d76a`` (worst 2.22 % over every group,
        1.43 % on ``spread-8``).
+   * - DR-57
+     - The CI flow had no latch table, and each new deck kind of the five sequential cells adds a table
+       or two of sequential runs and fits to a run that took 45.5 minutes on two cores.
+     - medium
+     - The ``ci`` study builds, writes and signs off sg13g2_dlhq_1 (its transparent and enable tables at
+       200 training points). The scan and Q-only clock decks, the second latch and the clock-gate deck
+       run in CI in their unit tests against second decks and are built by the ``daily`` study, which
+       ``signoff/mocorr-daily.toml`` signs off. ``.ci/run`` took 48.9 minutes on two cores.
+     - Runs ``ci-20261221-5df702`` and ``daily-20261221-d8d76a``; the budget table of the user guide.

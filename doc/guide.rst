@@ -588,11 +588,12 @@ only when every table is judged.
 Results
 -------
 
-The table below was made by run ``ci-20261220-ed7d2c`` (``reports/ci-20261220-ed7d2c.md``; study ``ci``: 200
-Latin hypercube points for the flip-flop's clock arc and 560 with 32 edge points for each nand2 input, each
+The table below was made by run ``ci-20261221-5df702`` (``reports/ci-20261221-5df702.md``; study ``ci``: 200
+Latin hypercube points for each sequential table and 560 with 32 edge points for each nand2 input, each
 with 16 box corners and 64 face points; four spread groups of 100 points and a group of 12 points at each
 written condition to judge each table) on two cores. Kriging won the cross-validation for every response
-of the written sampler. Each figure is the worst relative error of the chosen model over every judging
+of the written sampler but sg13g2_dlhq_1 GATE to Q fall_transition, which the hybrid won with all its
+weight on Kriging. Each figure is the worst relative error of the chosen model over every judging
 group, and then over the unseen groups ``spread-3`` and ``spread-7`` alone; RBF is reported without a
 verdict.
 
@@ -625,16 +626,23 @@ verdict.
      - 14.21 % (fall_transition)
      - written
 
-Both cells passed every item of signoff's ``arcs`` check at both conditions in that run (74 items), the
-kit median error at ``typ_1p20V_25C`` was 4.3 %, and ``mocorr signoff-compare`` found the project's own
-simulation within 0.35 % of signoff's at 32 points. The ``daily`` study of the same commit, run
-``daily-20261220-e03786`` (``reports/daily-20261220-e03786.md``), passed every arc on every group. Its
-worst figure, 1.99 %, lay on seen groups (A to Y cell_rise on ``spread``, B to Y cell_fall on
-``spread-2``), and on its unseen group ``spread-8`` of 200 points the worst was 1.74 % (CLK to Q_N
-cell_rise). Its study report is that of the study stage run again from the same
-checkout with a relative build folder and every fit reused (run ``daily-20261221-e03786``,
-``reports/study-daily-20261221-e03786.md``), which matched the first run's report figure for figure and
-names no folder of this machine.
+   * - sg13g2_dlhq_1 D to Q
+     - 1.00 % (cell_fall, spread-3)
+     - 1.00 % (cell_fall, spread-3)
+     - 3.86 % (cell_rise)
+     - written
+   * - sg13g2_dlhq_1 GATE to Q
+     - 1.30 % (cell_fall, spread-2)
+     - 1.17 % (cell_fall, spread-3)
+     - 4.94 % (cell_fall)
+     - written
+
+The figures of the first two cells equal those of run ``ci-20261220-ed7d2c`` of the earlier release,
+because their samples gave the same runs. All three cells passed every item of signoff's ``arcs`` check
+at both conditions (110 items), the kit median error at ``typ_1p20V_25C`` was 3.6 %, and ``mocorr
+signoff-compare`` found the project's own simulation within 0.55 % of signoff's at 48 points (sg13g2_dlhq_1
+D to Q rise_transition at 174 ps and 300 fF). The two libraries of the run, with the header that names
+their provenance, left-out arcs and default limits, are in ``libs/ci-20261221-5df702/``.
 
 The ``daily`` study of commit 995eb59, run ``daily-20261221-d8d76a`` (``reports/daily-20261221-d8d76a.md``,
 libraries in ``libs/daily-20261221-d8d76a/``), wrote all seven built cells at both conditions, and
@@ -693,8 +701,10 @@ learning curve of ``reports/curve-slgcp.toml`` (run ``curve-slgcp-20261221-a8fad
 3.5 % bound against 0.86 at 500. The curve was run from a copy of that
 file with ``workers = 4`` on commit 54fa3da.
 
-The two libraries of run ``ci-20261220-ed7d2c``, with the header that names their provenance, left-out
-arcs and default limits, are in ``libs/ci-20261220-ed7d2c/``. The results of the earlier release follow,
+The ``daily`` study of the earlier release, run ``daily-20261220-e03786``
+(``reports/daily-20261220-e03786.md``), passed every arc of the first two cells on every group, and on its
+unseen group ``spread-8`` the worst was 1.74 % (CLK to Q_N cell_rise). The libraries of that release's
+run ``ci-20261220-ed7d2c`` are in ``libs/ci-20261220-ed7d2c/``. The results of the earlier release follow,
 each with its run. Run ``ci-20261220-42867d`` of that release (``reports/ci-20261220-42867d.md``, libraries
 in ``libs/ci-20261220-42867d/``) gave the same figures as run ``ci-20261220-2d9026``.
 
@@ -856,46 +866,51 @@ its libraries off with ``signoff/mocorr-daily.toml``, which includes the same lo
 Budget
 ------
 
-Run ``ci-20261220-ed7d2c`` (``reports/ci-20261220-ed7d2c.md``) ran ``.ci/run`` on a clean clone of commit
-15940b6, pinned to two cores, with an empty ``HOME``, while a ``daily`` study ran on five other cores. The
-clone lay beside ``../shared``, so ``signoff`` ran its ``lock`` check as well. The unit tests run beside the
-``ci`` build, so their time is part of the build's. The last column is run ``ci-20261220-f8d7c0`` of the
-earlier release, on an otherwise idle machine.
+Run ``ci-20261221-5df702`` (``reports/ci-20261221-5df702.md``) ran ``.ci/run`` on a clean clone of commit
+58c2de7, pinned to two cores of an otherwise idle machine, with an empty ``HOME``, beside a copy of
+``../shared``, so ``signoff`` ran its ``lock`` check as well. It adds sg13g2_dlhq_1 to the earlier
+release's run ``ci-20261220-ed7d2c``, which ran pinned to two cores while a ``daily`` study ran on five
+other cores. The unit tests run beside the ``ci`` build, so their time is part of the build's.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
+     - Run ``ci-20261221-5df702``, two cores
      - Run ``ci-20261220-ed7d2c``, two cores
-     - Run ``ci-20261220-f8d7c0``, two cores
    * - install (venv, pip)
+     - 48 s
      - 52 s
-     - 54 s
-   * - unit tests (975 passed, 6 listed misses), beside the build from this release
-     - 659 s, inside the build
-     - 291 s, alone
-   * - runs (2896 samples of the training designs and the judging groups, and the 280-run LOLA-Voronoi
+   * - unit tests, beside the build
+     - 770 s (1127 passed, 6 listed misses)
+     - 659 s (975 passed, 6 listed misses)
+   * - runs (the training designs and judging groups of five tables, and the 280-run LOLA-Voronoi
        design of the sg13g2_dfrbp_1 clock arc)
+     - 1093 s, with the unit tests (the two sg13g2_dlhq_1 tables added 1408 runs)
      - 768 s, with the unit tests
-     - 469 s
-   * - fitting (24 responses, five methods, each over its transform menu, 5-fold choice)
-     - 614 s
-     - 945 s
+   * - fitting (five methods, each over its transform menu, 5-fold choice)
+     - 587 s (32 responses)
+     - 614 s (24 responses)
    * - evaluation and Liberty at two conditions
+     - 44 s
      - 45 s
-     - 41 s
    * - study stage (160 more runs, 32 more fits at the two lower budgets)
+     - 314 s
      - 310 s
-     - 281 s
    * - whole ``mocorr run --study ci``
+     - 2045 s
      - 1745 s
-     - 1742 s, and the tests before it
-   * - ``signoff run`` with four faults, ``mocorr accuracy`` and ``mocorr signoff-compare``
+   * - ``mocorr accuracy``, ``signoff run`` with four faults and ``mocorr signoff-compare``
+     - 838 s, of which the faults took 783 s
      - 930 s, of which the faults took 881 s
-     - about 1410 s, of which the faults took 1356 s
    * - whole ``.ci/run``
+     - 2931 s (48.9 min)
      - 2727 s (45.5 min)
-     - 3501 s (58.4 min)
+
+An earlier run with the first transparent deck, run ``ci-20261221-a7d179``, took 3369 s (56.2 min) on two
+cores while other flow runs kept the other six busy, and failed at ``mocorr signoff-compare`` (design
+review DR-52). The same content costs several minutes more when the machine is shared, so its budget
+is read from the idle run above.
 
 Each lever was measured on its own, and these were kept:
 
@@ -926,8 +941,10 @@ cores at the cost of the method comparison on those tables. The hybrid's fold re
 DR-49) added about 5 s to each 280-point response and about 9 s to each nand2 response. The fourth spread
 group added 100 runs to each table, in the build and in the fault that rebuilds the flop.
 
-The whole run is within 60 minutes on two cores, but not within 30. Processor time is the limit: the two
-cores are busy throughout, and the largest remaining costs are the fault that rebuilds sg13g2_dfrbp_1
-from a doubled output stage (704 flop runs and 8 fits, about 12 minutes of the faults' 15), the flop's
-runs in the build (about 0.7 s of one core each, against 0.08 s for a nand2 run), and the study stage.
+The whole run is within 60 minutes on two cores, with 11 minutes to spare. Processor time is the limit:
+the two cores are busy throughout. The latch added 325 s to the runs step and 300 s to the build, and
+the largest remaining costs are the fault that rebuilds sg13g2_dfrbp_1 from a doubled output stage (704
+flop runs and 8 fits), the sequential runs in the build, and the study stage. The clock gate, the
+scan flop, sg13g2_dfrbpq_2 and sg13g2_dllrq_1 would each add another table or two of sequential runs
+and fits, so they stay in the ``daily`` study, and their decks run in CI in the unit tests.
 A second run of an unchanged study reuses every fit and runs no ngspice.
