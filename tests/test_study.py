@@ -495,16 +495,17 @@ def write_tables(tmp_path, tables, methods=None):
 
 
 def test_shipped_method_and_sampler_settings():
-    print("checking the shipped studies fit every method and compare both samplers")
+    print("checking the shipped studies fit every method, and that daily alone compares both samplers")
     ci, daily = studymod.load("ci"), studymod.load("daily")
     for loaded in (ci, daily):
         assert loaded.methods == ["kriging", "rbf", "mars", "mars-friedman", "hybrid"]
         assert loaded.mars == {"pairs": 9, "least_improvement": 1e-4, "knots": 40}
         assert loaded.written_sampler == "latin-hypercube"
-    assert ci.samplers_of("sg13g2_dfrbp_1.clock_arc.CLK") == ["latin-hypercube", "lola-voronoi"]
+    assert ci.samplers_of("sg13g2_dfrbp_1.clock_arc.CLK") == ["latin-hypercube"]
     assert ci.samplers_of("sg13g2_nand2_1.comb_arc.A") == ["latin-hypercube"]
+    assert daily.samplers_of("sg13g2_dfrbp_1.clock_arc.CLK") == ["latin-hypercube", "lola-voronoi"]
     assert daily.samplers_of("sg13g2_nand2_1.comb_arc.A") == ["latin-hypercube", "lola-voronoi"]
-    assert ci.budgets_of("clock_arc") == [120, 200, 280]
+    assert daily.samplers_of("sg13g2_dlhq_1.transparent_arc.D") == ["latin-hypercube"]
     assert daily.budgets_of("comb_arc") == [264, 532, 1096]
 
 
