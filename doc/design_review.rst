@@ -570,5 +570,11 @@ Review of the judging groups and the CI budget
      - The ``ci`` study builds, writes and signs off sg13g2_dlhq_1 (its transparent and enable tables at
        200 training points). The scan and Q-only clock decks, the second latch and the clock-gate deck
        run in CI in their unit tests against second decks and are built by the ``daily`` study, which
-       ``signoff/mocorr-daily.toml`` signs off. ``.ci/run`` took 48.9 minutes on two cores.
-     - Runs ``ci-20261221-5df702`` and ``daily-20261221-d8d76a``; the budget table of the user guide.
+       ``signoff/mocorr-daily.toml`` signs off. ``.ci/run`` took 48.9 minutes on two cores with the
+       sg13g2_dfrbp_1 LOLA-Voronoi design and the study stage (run ``ci-20261221-5df702``). The same
+       content took 56 minutes while other flow runs shared the machine, and a later run on a slower
+       host (run ``ci-20261221-275ef9``) took 1757 s for its runs against 1093 s and was stopped at 41
+       minutes, still fitting. So the LOLA-Voronoi design and the study stage moved to the ``daily``
+       study; the unit tests still run both on stand-in tables.
+     - Runs ``ci-20261221-5df702``, ``ci-20261221-0e3f1a`` and ``daily-20261221-d8d76a``; the budget table
+       of the user guide.

@@ -444,7 +444,9 @@ Every table gets the Latin hypercube design of the plan stage. A table named in 
 adaptive_tables`` (or every table, with ``"all"``) is designed a second time by LOLA-Voronoi with the same
 number of runs, and both designs are fitted with every method and judged on the same spread groups. The
 sampler named by ``written`` is the one whose chosen models are gated and written; the shipped studies
-write from the Latin hypercube.
+write from the Latin hypercube. The ``daily`` study designs the sg13g2_dfrbp_1 clock arc and both nand2
+tables by LOLA-Voronoi as well; the ``ci`` study designs none, so its flow has no study stage, and the
+unit tests run the adaptive sampler and the study stage on stand-in tables.
 
 LOLA-Voronoi starts from the 16 box corners and ``initial`` Latin hypercube points, and then adds
 ``batch`` points a round until the table's full budget is run. Before each round, every accepted point
@@ -508,8 +510,8 @@ measured at D = 4; the report says so in its own row, and the claim waits for th
 
 The table below was made by run ``daily-20261220-98ea49`` (``reports/study-daily-20261220-98ea49.md``),
 the ``make run`` of the ``daily`` study on all three built tables, each with 600 spread points. The
-``ci`` study compares the samplers on the sg13g2_dfrbp_1 clock arc alone; its run ``ci-20261220-f4e842``
-(``reports/study-ci-20261220-f4e842.md``) gave the figures in brackets.
+``ci`` study of that release compared the samplers on the sg13g2_dfrbp_1 clock arc alone; its run
+``ci-20261220-f4e842`` (``reports/study-ci-20261220-f4e842.md``) gave the figures in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -866,51 +868,65 @@ its libraries off with ``signoff/mocorr-daily.toml``, which includes the same lo
 Budget
 ------
 
-Run ``ci-20261221-5df702`` (``reports/ci-20261221-5df702.md``) ran ``.ci/run`` on a clean clone of commit
-58c2de7, pinned to two cores of an otherwise idle machine, with an empty ``HOME``, beside a copy of
-``../shared``, so ``signoff`` ran its ``lock`` check as well. It adds sg13g2_dlhq_1 to the earlier
-release's run ``ci-20261220-ed7d2c``, which ran pinned to two cores while a ``daily`` study ran on five
-other cores. The unit tests run beside the ``ci`` build, so their time is part of the build's.
+Run ``ci-20261221-0e3f1a`` (``reports/ci-20261221-0e3f1a.md``) ran ``.ci/run`` on a clean clone of commit
+32558e9, pinned to two cores, with an empty ``HOME``, beside a copy of ``../shared``, so ``signoff`` ran its
+``lock`` check as well. Nothing else ran on the machine, but the host ran slower than for run
+``ci-20261221-5df702`` of commit 58c2de7 an hour before, which still built the sg13g2_dfrbp_1 LOLA-Voronoi
+design and ran the study stage: the same simulate stage with 280 runs fewer took 1510 s against 1093 s.
+The last column is run ``ci-20261220-ed7d2c`` of the earlier release, pinned to two cores while a
+``daily`` study ran on five others. The unit tests run beside the ``ci`` build, so their time is part
+of the build's.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - Run ``ci-20261221-5df702``, two cores
-     - Run ``ci-20261220-ed7d2c``, two cores
+     - Run ``ci-20261221-0e3f1a``
+     - Run ``ci-20261221-5df702``
+     - Run ``ci-20261220-ed7d2c``
    * - install (venv, pip)
+     - 66 s
      - 48 s
      - 52 s
-   * - unit tests, beside the build
-     - 770 s (1127 passed, 6 listed misses)
-     - 659 s (975 passed, 6 listed misses)
-   * - runs (the training designs and judging groups of five tables, and the 280-run LOLA-Voronoi
-       design of the sg13g2_dfrbp_1 clock arc)
-     - 1093 s, with the unit tests (the two sg13g2_dlhq_1 tables added 1408 runs)
-     - 768 s, with the unit tests
+   * - unit tests, beside the build (1127 passed and 6 listed misses in this release, 975 and 6 before)
+     - 1217 s
+     - 770 s
+     - 659 s
+   * - runs of the training designs and judging groups, with the unit tests
+     - 1510 s (five tables)
+     - 1093 s (five tables and a 280-run LOLA-Voronoi design)
+     - 768 s (three tables and that design)
    * - fitting (five methods, each over its transform menu, 5-fold choice)
+     - 607 s (24 responses)
      - 587 s (32 responses)
      - 614 s (24 responses)
    * - evaluation and Liberty at two conditions
+     - 50 s
      - 44 s
      - 45 s
-   * - study stage (160 more runs, 32 more fits at the two lower budgets)
+   * - study stage
+     - none
      - 314 s
      - 310 s
    * - whole ``mocorr run --study ci``
+     - 2173 s
      - 2045 s
      - 1745 s
    * - ``mocorr accuracy``, ``signoff run`` with four faults and ``mocorr signoff-compare``
+     - 1195 s, of which the faults took 1121 s
      - 838 s, of which the faults took 783 s
      - 930 s, of which the faults took 881 s
    * - whole ``.ci/run``
+     - 3434 s (57.2 min)
      - 2931 s (48.9 min)
      - 2727 s (45.5 min)
 
 An earlier run with the first transparent deck, run ``ci-20261221-a7d179``, took 3369 s (56.2 min) on two
 cores while other flow runs kept the other six busy, and failed at ``mocorr signoff-compare`` (design
-review DR-52). The same content costs several minutes more when the machine is shared, so its budget
-is read from the idle run above.
+review DR-52). Run ``ci-20261221-275ef9`` of commit 58c2de7 started on the slower host, took 1757 s for
+its runs and was stopped at 41 minutes, still fitting. So the ``ci`` study no longer designs a table by
+LOLA-Voronoi and has no study stage (design review DR-57). The ``daily`` study keeps both, and the unit
+tests run the adaptive sampler and the study stage on stand-in tables.
 
 Each lever was measured on its own, and these were kept:
 
@@ -941,10 +957,11 @@ cores at the cost of the method comparison on those tables. The hybrid's fold re
 DR-49) added about 5 s to each 280-point response and about 9 s to each nand2 response. The fourth spread
 group added 100 runs to each table, in the build and in the fault that rebuilds the flop.
 
-The whole run is within 60 minutes on two cores, with 11 minutes to spare. Processor time is the limit:
-the two cores are busy throughout. The latch added 325 s to the runs step and 300 s to the build, and
-the largest remaining costs are the fault that rebuilds sg13g2_dfrbp_1 from a doubled output stage (704
-flop runs and 8 fits), the sequential runs in the build, and the study stage. The clock gate, the
+The whole run is within 60 minutes on two cores. Processor time is the limit: the two cores are busy
+throughout, and the host's speed moved the same work by more than a third within an hour. The latch added
+325 s to the runs step and 300 s to the build of run ``ci-20261221-5df702``, and the largest remaining
+costs are the fault that rebuilds sg13g2_dfrbp_1 from a doubled output stage (704 flop runs and 8 fits)
+and the sequential runs in the build. The clock gate, the
 scan flop, sg13g2_dfrbpq_2 and sg13g2_dllrq_1 would each add another table or two of sequential runs
 and fits, so they stay in the ``daily`` study, and their decks run in CI in the unit tests.
 A second run of an unchanged study reuses every fit and runs no ngspice.

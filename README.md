@@ -9,7 +9,7 @@ You need the machine's ngspice, OpenSTA (`sta`), Yosys, the kit under `$PDK_ROOT
 | command | what it does |
 |---|---|
 | `make run` | creates `.venv`, installs the package, runs the shipped `daily` study and signs its libraries off with `signoff run signoff/mocorr-daily.toml`; from a clean clone on three cores the study of the first two cells took 61 min (run daily-20261220-98ea49, 8417 ngspice runs, while other runs shared the machine), and for this release the simulate stage of run daily-20261221-71d24b ran 7316 new runs of the five sequential cells and the changed clock deck in 19 min on six cores, after a stopped run had cached part of them, and the fit stage took 5.5 min |
-| `make test` | installs the same, runs the unit tests beside the build of the `ci` study, checks its accuracy against `signoff/pending` and runs `signoff run signoff/mocorr.toml`; `.ci/run` took 48.9 min on two cores (run ci-20261221-5df702) |
+| `make test` | installs the same, runs the unit tests beside the build of the `ci` study, checks its accuracy against `signoff/pending` and runs `signoff run signoff/mocorr.toml`; `.ci/run` took 57.2 min on two cores of a slowed host (run ci-20261221-0e3f1a), and 48.9 min an hour before with the LOLA-Voronoi design and study stage that it no longer runs (run ci-20261221-5df702) |
 
 Ctrl-C or SIGTERM stops any `mocorr` command with one line and no worker left behind. The cache keeps every finished ngspice run, so a rerun starts where the stopped one ended.
 
