@@ -180,6 +180,55 @@ ngspice alone and about the same in a batch. Without the tight tolerances the sa
 fastest corner's output slews by 1.3 to 1.6 %. For comparison, a global 1 ps step limit over a fixed
 32 ns window took 12.4 s for the fastest-corner sample while other runs shared the machine.
 
+The clock-arc deck loads every output of a flip-flop with the table load, as the bench of ``signoff``
+does, so the tables of Q in a two-output flip-flop (sg13g2_dfrbp_1, sg13g2_sdfbbp_1) hold for Q_N loaded
+alike. Liberty indexes a table by the load on its own pin only, so if you leave Q_N open, CLK to Q runs
+slower than its table says. The project's own deck, run with and without Q_N's load at tt, gave these
+shifts of CLK to Q with Q_N open:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell, at 50 ps, 1.2 V and 25 C
+     - 1 fF
+     - 5 fF
+     - 23.4 fF
+     - 100 fF
+   * - sg13g2_dfrbp_1 cell_rise
+     - +1.15 %
+     - +3.37 % (201.61 to 208.41 ps)
+     - +3.87 %
+     - +2.30 %
+   * - sg13g2_dfrbp_1 cell_fall
+     - +0.78 %
+     - +2.12 %
+     - +2.43 %
+     - +1.49 %
+   * - sg13g2_sdfbbp_1 cell_rise, SCE low
+     - +0.61 %
+     - +2.10 %
+     - +2.79 %
+     - +1.93 %
+   * - sg13g2_sdfbbp_1 cell_fall, SCE low
+     - +0.50 %
+     - +1.55 %
+     - +1.98 %
+     - +1.40 %
+
+The Q slews move by up to -3.5 % (0.68 ps) at 1 fF and by less than 1.2 % from 5 fF on, and Q_N's delays
+move by at most 0.1 % when Q is left open instead. Every written library that holds such a cell states
+the condition and the 5 fF figure in its header comment. The test ``tests/test_output_load.py`` runs the
+project's deck and a second deck (two sg13g2_dfrbp_1 instances on the same sources, one with Q_N open) at
+50 ps, 5 fF, 1.2 V and 25 C: both give +3.37 % on cell_rise and +2.12 % on cell_fall, and the test fails
+when they differ by more than 0.5 percentage points or the header figure does. The paths step will
+measure what an open Q_N does to a whole path.
+
+The D to Q tables of a latch are measured from the settled state, with D held long enough for every
+internal node to reach its operating point. A fall soon after a rise is faster, because the node between
+the data pull-down and the transfer device has not charged fully: 0.89 % faster 10 ns after the rise and
+0.07 % faster after 3 us for sg13g2_dlhq_1 at 251.7 ps, 3.8 fF, 1.2 V and 25 C. The test
+``tests/test_latch_fall_history.py`` measures both instances in one deck against the project's deck.
+
 Sampling and fitting
 --------------------
 
@@ -244,10 +293,22 @@ The search starts from the first entry of every menu, tries each entry of one ax
 at their best so far, keeps the lowest score (the earlier entry on a tie), and goes on to the next axis
 in the order extra axis, delay scale, load, slew and supply; a delay response tries at most 10 candidates
 and a slew 9. Each candidate is a Kriging fit with one optimizer start, stopped once the likelihood
-changes by less than 1e-5 of itself between iterations, and its folds reuse that fit's kernel. The winner
-is fitted again to scipy's default tolerance from the candidate's optimum, with no random restarts,
-because three restarts never moved that optimum on the eight nand2 responses at 880 points and took 37
-to 56 % of each Kriging fit (design review DR-50). Every nand2 delay took a load shift: a plain logarithm
+changes by less than 1e-5 of itself between iterations, and its folds reuse that fit's kernel.
+
+Kriging searches the extra axis and the delay scale on every training point, and then the load, slew
+and supply shifts on a seeded subset of 200 training points, starting from that choice. The three
+candidates with the lowest subset scores are scored again on every training point, each with its subset
+kernel held (one factorisation a fold), and the lowest of those scores wins. A subset kernel that is
+singular on every point, as a noise term at its floor can be, gets a one-start fit of its own instead.
+The winner is fitted once more on every point from its subset kernel, with one optimizer start at the
+search tolerance and no random restarts. A table of 200 points or fewer is searched in full, and RBF and
+MARS always are, because they fit in well under a second a candidate. A full search fits the winner
+again to scipy's default tolerance from its candidate's optimum, with no random restarts, because three
+restarts never moved that optimum on the eight nand2 responses at 880 points and took 37 to 56 % of each
+Kriging fit (design review DR-50). Set ``[search] mode = "full"`` in a study to search every candidate on
+every point, as before this release, so that you can compare the two; ``points`` and ``carried`` set the
+subset size and the number of candidates scored again. The search is part of every fit's key, so
+changing it refits. Every nand2 delay took a load shift: a plain logarithm
 of the load bends the delay sharply below a few fF, where the output node's own capacitance dominates.
 
 Methods
@@ -770,6 +831,17 @@ with the remaining error in the write log and the report. Inside a cell the erro
 along the slew axis and a part along the load axis, and only the larger part, past half the limit,
 takes the blame, so a bend in slew alone never adds load points. sg13g2_nand2_1 needs 19 to 27 points
 an axis; the sizes of every written table are in the report of each condition.
+
+Every input of a written cell is measured in every state of the other inputs at the condition being
+written, each state one short transient of the ``pin_cap`` deck whose figure is the charge that the pin's
+source delivers over each edge divided by the swing. The other inputs are parameters of the deck, so
+the states of a cell go into batch decks of up to 20 and run on the same worker pool as the other runs,
+and each accepted state is cached. A new condition therefore costs the judging points of that condition
+(12 runs a table) and one capacitance run for each input and state (4 for sg13g2_nand2_1, 192 for
+sg13g2_sdfbbp_1, 248 for the seven cells of the ``daily`` study). The 248 runs took 76 s on two workers
+of a busy eight-core machine, against 220 s when they ran one after another. A state whose run still
+fails after it is rerun alone stops the cell with the reason from the ngspice log, and no capacitance is
+written for it.
 
 Each written library has a report beside it (``build/STUDY/lib/CONDITION.md``) that names the run, the
 verdict of every arc at that condition with the worst figure of each judging group, the cells left out

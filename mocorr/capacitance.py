@@ -1,6 +1,7 @@
 # Input pin capacitance by state
 
 import itertools
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -135,9 +136,22 @@ def check_states(cell, pin, states):
     return others
 
 
-def measure_states(kit, cache, build, cell, pin, process, vdd, temp, states, slew_ps=100.0, workers=1):
-    """Charge over swing of the pin in each given state, one pin_cap run per state."""
-    others = check_states(cell, pin, states)
+def side_sources(others):
+    """Sources of the other inputs at parameter levels, so that one deck can hold several states."""
+    if not others:
+        return "* none"
+    return "\n".join([".param " + " ".join(f"level_{name}=0" for name in others)] +
+                     [f"V{name} {name} 0 {{level_{name}}}" for name in others])
+
+
+def batch_size(count, workers):
+    """Samples a batch deck, at most the runner's batch size and few enough to give every worker a deck."""
+    return max(1, min(runner.BATCH_SIZE, math.ceil(count / max(workers, 1))))
+
+
+def measure_pins(kit, cache, build, cell, pin_states, process, vdd, temp, slew_ps=100.0, workers=1):
+    """Charge over swing of each pin in each of its given states, the runs of every pin on one pool."""
+    others = {pin: check_states(cell, pin, states) for pin, states in pin_states.items()}
     build = Path(build)
     netlist = build / "netlists" / f"{cell.name}.sp"
     if not netlist.is_file():
@@ -145,35 +159,76 @@ def measure_states(kit, cache, build, cell, pin, process, vdd, temp, states, sle
     outputs = [p.name for p in cell.skeleton.pins if p.direction == "output"]
     loads = "\n".join(f"C{name} {name} 0 {OUTPUT_LOAD}" for name in outputs)
 
-    # build one job per state, numbered by its place in the list; the sources follow the cell's pin
-    # order whatever the order of the state's keys, so that the cache key does not change with it
-    jobs = []
-    for index, state in enumerate(states):
-        sides = "\n".join(f"V{name} {name} 0 {{vdd}}" if state[name] else f"V{name} {name} 0 0"
-                          for name in others) or "* none"
-        sample = decks.pin_cap_sample(index, vdd, temp, pin, slew_ps)
-        job = runner.Job("pin_cap", {"corner": process, "cell": cell.name, "ports": " ".join(cell.ports),
-                                     "input": pin, "sides": sides, "loads": loads}, netlist, [sample])
-        folder = build / "runs" / process / f"{cell.name}.pin_cap.{pin}.{index}"
-        jobs.append((job, folder))
+    # build one job per pin with a sample per state; the side sources follow the cell's pin order
+    # whatever the order of the state's keys, so that the cache key does not change with it
+    jobs = {}
+    for pin, states in pin_states.items():
+        samples = []
+        for index, state in enumerate(states):
+            sample = decks.pin_cap_sample(index, vdd, temp, pin, slew_ps)
 
-    # run the states, each job on one worker
-    outcomes = Parallel(n_jobs=workers, backend="loky")(
-        delayed(runner.run_job)(job, folder, kit, cache, 1) for job, folder in jobs)
+            # a high side takes the sample's supply value, which alterparam prints to the same six digits
+            sample.params.update({f"level_{name}": vdd if state[name] else 0.0 for name in others[pin]})
+            samples.append(sample)
+        jobs[pin] = runner.Job("pin_cap", {"corner": process, "cell": cell.name, "ports": " ".join(cell.ports),
+                                           "input": pin, "sides": side_sources(others[pin]), "loads": loads},
+                               netlist, samples)
 
-    rows = []
-    for index, (state, (values, failures)) in enumerate(zip(states, outcomes)):
-        where = f"{cell.name} pin {pin} at {vdd:g} V, {temp:g} C, {process}, {state_text(state)}"
-        if failures or index not in values:
-            reason = f"{failures[0].reason}\n{failures[0].log_tail}".strip() if failures else "no result"
-            raise CapacitanceError(f"{where}: capacitance run failed: {reason}")
-        rise = -values[index][f"{pin}.rise_charge"] / vdd * 1e15
-        fall = values[index][f"{pin}.fall_charge"] / vdd * 1e15
-        if rise <= 0 or fall <= 0:
-            raise CapacitanceError(f"{where}: charge over swing is not positive (rise {rise:.6g} fF, "
-                                   f"fall {fall:.6g} fF)")
-        rows.append(Row({name: state[name] for name in others}, rise, fall))
-    return rows
+    # look every sample up in the cache
+    values, keys, missing = {}, {}, {}
+    for pin, job in jobs.items():
+        for sample in job.samples:
+            key = cache.key(job, sample)
+            hit = cache.get(key)
+            if hit is None:
+                keys[pin, sample.index] = key
+                missing.setdefault(pin, []).append(sample)
+            else:
+                values[pin, sample.index] = hit
+
+    # split each pin's missing samples into batch decks
+    size = batch_size(sum(len(samples) for samples in missing.values()), workers)
+    batches = []
+    for pin, samples in missing.items():
+        for number, start in enumerate(range(0, len(samples), size)):
+            folder = build / "runs" / process / f"{cell.name}.pin_cap.{pin}" / f"batch-{number:03d}"
+            batches.append((pin, samples[start:start + size], folder))
+
+    # run the batches on the pool, which reruns each rejected sample alone once
+    failures = {}
+    if batches:
+        runs = Parallel(n_jobs=workers, backend="loky", return_as="generator")(
+            delayed(runner.run_batch)(jobs[pin], samples, folder, kit) for pin, samples, folder in batches)
+        for (pin, _, _), (accepted, failed) in zip(batches, runs):
+            for index, result in accepted.items():
+                cache.put(keys[pin, index], result)
+                values[pin, index] = result
+            for failure in failed:
+                failures[pin, failure.index] = failure
+
+    # read charge over swing, refusing a failed run
+    measured = {}
+    for pin, states in pin_states.items():
+        rows = []
+        for index, state in enumerate(states):
+            where = f"{cell.name} pin {pin} at {vdd:g} V, {temp:g} C, {process}, {state_text(state)}"
+            if (pin, index) not in values:
+                failure = failures.get((pin, index))
+                reason = f"{failure.reason}\n{failure.log_tail}".strip() if failure else "no result"
+                raise CapacitanceError(f"{where}: capacitance run failed: {reason}")
+            rise = -values[pin, index][f"{pin}.rise_charge"] / vdd * 1e15
+            fall = values[pin, index][f"{pin}.fall_charge"] / vdd * 1e15
+            if rise <= 0 or fall <= 0:
+                raise CapacitanceError(f"{where}: charge over swing is not positive (rise {rise:.6g} fF, "
+                                       f"fall {fall:.6g} fF)")
+            rows.append(Row({name: state[name] for name in others[pin]}, rise, fall))
+        measured[pin] = rows
+    return measured
+
+
+def measure_states(kit, cache, build, cell, pin, process, vdd, temp, states, slew_ps=100.0, workers=1):
+    """Charge over swing of one pin in each given state."""
+    return measure_pins(kit, cache, build, cell, {pin: states}, process, vdd, temp, slew_ps, workers)[pin]
 
 
 def spread(values):

@@ -33,6 +33,10 @@ ISO_DATE_PATTERN = re.compile(r"^[0-9]{4}-[0-9]{2}-[0-9]{2}$")
 MARK_HARMS = {'"': "end its Liberty string", "*/": "end the comment block",
               "\\": "escape the closing quote of its Liberty string"}
 
+# CLK to Q cell_rise of sg13g2_dfrbp_1 with Q_N unloaded, in % over both outputs loaded, at 50 ps, 5 fF,
+# 1.2 V and 25 C, as measured by tests/test_output_load.py
+OPEN_OUTPUT_SHIFT_PCT = 3.4
+
 
 @dataclass
 class Table:
@@ -849,6 +853,14 @@ def _cell_lines(cell, written, header):
     return lines
 
 
+def _drives_both_states(cell):
+    """A flip-flop with an output of its state and one of the inverted state."""
+    if cell.ff is None:
+        return False
+    functions = {(pin.function or "").replace('"', "").strip() for pin in cell.pins if pin.direction == "output"}
+    return all(name in functions for name in cell.ff["names"])
+
+
 def write_library(path, header, condition, cells, comment_lines, provenance):
     _check_provenance(provenance)
     if header.delay_model != "table_lookup":
@@ -864,6 +876,12 @@ def write_library(path, header, condition, cells, comment_lines, provenance):
     # Comment block
     notes = [f"{item.name.capitalize()}: {getattr(provenance, item.name)}" for item in fields(Provenance)]
     notes += list(comment_lines)
+    loaded = [cell.name for cell in cells if _drives_both_states(cell)]
+    if loaded:
+        notes.append(f"Every output of {', '.join(loaded)} carried the table load during characterisation, so "
+                     f"each output's tables assume the other output loaded alike.")
+        notes.append(f"With Q_N unloaded, CLK to Q cell_rise of sg13g2_dfrbp_1 is {OPEN_OUTPUT_SHIFT_PCT:g} % "
+                     f"larger at 50 ps, 5 fF, 1.2 V and 25 C.")
     if condition.extrapolated:
         notes.append(f"The temperature of {condition.temp:g} C lies outside the characterised range of "
                      f"{WRITTEN_TEMP[0]:g} C to {WRITTEN_TEMP[1]:g} C and no accuracy figure is claimed.")

@@ -1,7 +1,8 @@
 # Multivariate adaptive regression splines
 
 import numpy as np
-from threadpoolctl import threadpool_limits
+
+from .blas import one_thread
 
 PENALTIES = ("dimension", "friedman")
 
@@ -271,7 +272,7 @@ class MARS:
         dimension = X.shape[1]
 
         # Keep BLAS on one thread, because threads gave these small products no speed at a thousand points
-        with threadpool_limits(limits=1, user_api="blas"):
+        with one_thread():
             if self._fixed is not None:
                 basis = list(self._fixed[0])
                 self.forward_terms = [_text(term) for term in basis]

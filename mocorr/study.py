@@ -12,12 +12,12 @@ from pathlib import Path
 
 from .kit import CORNERS
 from .sampling import OPTIMIZATIONS
-from .transforms import DEFAULT_MENU, HYBRID_MEMBERS, MenuError, check_menu
+from .transforms import DEFAULT_MENU, HYBRID_MEMBERS, SEARCH_DEFAULTS, MenuError, check_menu, search_settings
 from .space import QUIET, WRITTEN_TEMP, WRITTEN_VDD
 from .surrogates import MARS_DEFAULTS
 
 KEYS = {"name", "seed", "processes", "cells", "methods", "workers", "quiet", "condition", "transforms", "mars",
-        "sampling", "curve"}
+        "sampling", "curve", "search"}
 QUIET_KEYS = {"train", "faces", "edges", "spread", "spread_groups", "optimization", "seen"}
 DECK_KINDS = ("clock_arc", "comb_arc", "transparent_arc", "enable_arc", "gate_arc")
 CONDITION_KEYS = {"name", "process", "vdd", "temp"}
@@ -84,6 +84,7 @@ class Study:
     seen: list = field(default_factory=list)
     written_only: bool = False
     edges: dict = field(default_factory=dict)
+    search: dict = None
 
     def train_count(self, kind):
         """Latin hypercube points of a table of one deck kind, before corners and faces."""
@@ -94,7 +95,7 @@ class Study:
     @property
     def fit_settings(self):
         """Settings of the methods that a fit depends on, beside the seed and the menu."""
-        return {"mars": dict(self.mars or MARS_DEFAULTS)}
+        return {"mars": dict(self.mars or MARS_DEFAULTS), "search": dict(self.search or SEARCH_DEFAULTS)}
 
     @property
     def written_sampler(self):
@@ -270,6 +271,7 @@ def load(name_or_path):
                   methods, int(data.get("workers", 0)), train, faces, quiet["spread"],
                   conditions, text, path, spread_groups, menu, optimization, mars, sampling)
     study.edges = edges
+    study.search = check_search(data.get("search", {}), where)
     study.budgets = check_budgets(data.get("curve", {}), study, where)
     study.seen = check_seen(quiet.get("seen", []), study, where)
 
@@ -380,6 +382,16 @@ def check_mars(table, where):
         raise StudyError(f"{where}: [mars] least_improvement must be a number from 0 to below 1, got {least!r}")
     mars["least_improvement"] = float(least)
     return mars
+
+
+def check_search(table, where):
+    """Mode, subset size and carried candidates of the Kriging menu search."""
+    if not isinstance(table, dict):
+        raise StudyError(f"{where}: [search] must be a table")
+    try:
+        return search_settings({"search": table})
+    except MenuError as error:
+        raise StudyError(f"{where}: [search]: {error}") from None
 
 
 def check_sampling(table, where):

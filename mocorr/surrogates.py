@@ -13,8 +13,8 @@ from sklearn.exceptions import ConvergenceWarning
 from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
 from sklearn.model_selection import KFold
-from threadpoolctl import threadpool_limits
 
+from .blas import one_thread
 from .evaluate import WRITE_ABS_PS, WRITE_REL, bound_ratio
 from .hybrid import Hybrid
 from .mars import MARS
@@ -75,7 +75,7 @@ class Kriging:
         # Silence the optimizer's convergence warnings, because clean simulations drive the noise term
         # to its floor. Keep BLAS on one thread, because threads made 176-point fits three times slower
         # on a loaded machine.
-        with warnings.catch_warnings(), threadpool_limits(limits=1, user_api="blas"):
+        with warnings.catch_warnings(), one_thread():
             warnings.simplefilter("ignore", ConvergenceWarning)
             self.regressor.fit(X_unit, y)
         return self

@@ -3,6 +3,8 @@
 import time
 from dataclasses import replace
 
+import numpy as np
+
 from .space import Transform
 from .surrogates import HybridModel, ResponseModel, _checked_inputs, choose_method
 
@@ -38,8 +40,38 @@ SEARCH_TOLERANCE = 1e-5
 REFIT_RESTARTS = 0
 
 
+# Menu search of Kriging: candidates on a seeded subset of this many training points, and the best
+# carried ones scored again on every point with their subset kernels; "full" fits and scores every
+# candidate on every point. A 140-point subset chose a transform that missed the write bound on the
+# sg13g2_nand2_1 A-Y cell_rise (3.91 %), so 200 is used.
+SEARCH_DEFAULTS = {"mode": "subset", "points": 200, "carried": 3}
+SEARCH_MODES = ("subset", "full")
+
+# Methods whose menu search may run on a subset; Kriging took 594 s of the 668 s of the nand2 fitting work
+SUBSET_METHODS = ("kriging",)
+
+# Axes that the subset search still searches on every point. On a 200-point subset the sg13g2_nand2_1 A-Y
+# cell_rise took the 20 ps delay scale, whose best candidate scored 0.45 on every point against 0.235 at
+# 100 ps, and missed the write bound at 3.91 %.
+EVERY_POINT_AXES = ("slew_load_axis", "delay_scale_ps")
+
+
 class MenuError(ValueError):
     pass
+
+
+def search_settings(settings):
+    """The menu search of a study's method settings, the defaults where it names none."""
+    search = {**SEARCH_DEFAULTS, **((settings or {}).get("search") or {})}
+    if set(search) != set(SEARCH_DEFAULTS):
+        raise MenuError(f"the menu search may set only {', '.join(SEARCH_DEFAULTS)}")
+    if search["mode"] not in SEARCH_MODES:
+        raise MenuError(f"the menu search mode must be {' or '.join(SEARCH_MODES)}, got {search['mode']!r}")
+    for key in ("points", "carried"):
+        value = search[key]
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise MenuError(f"the menu search's {key} must be a positive whole number, got {value!r}")
+    return search
 
 
 def check_menu(menu):
@@ -88,24 +120,90 @@ def choose_transform(X, y, kind, method, menu, folds=5, seed=0, settings=None):
     Each candidate is fitted with one optimizer start at a loose stopping tolerance, and its folds reuse
     that fit's kernel. The search starts from the first entry of every menu, tries each entry of one
     axis with the others held at their best so far, keeps the lowest score (the earlier entry on a
-    tie) and moves on.
-    Returns the chosen transform, its one-start model and the scores of every candidate tried, in order.
+    tie) and moves on. Under the subset search Kriging searches the extra axis and the delay scale on
+    every point and the shifts on a seeded subset of the training points, and its best few candidates
+    are scored again on every point with their subset kernels held.
+    Returns the chosen transform, its model on every point (a one-start fit, or the subset kernel held)
+    and the candidates tried, in order, each as (transform, score, worst, points).
     """
     X, y = _checked_inputs(X, y)
     menu = check_menu(menu)
     if method in NO_EXTRA_AXIS:
         menu["slew_load_axis"] = OPTIONAL_MENU["slew_load_axis"]
+    search = search_settings(settings)
+    if not searches_subset(method, len(y), settings):
+        best, models, tried = _coordinate_search(X, y, kind, method, menu, folds, seed, settings)
+        return best, models[best], [(transform, *scores, len(y)) for transform, scores in tried.items()]
+
+    # search the extra axis and the delay scale on every point
+    first = {key: (values if key in EVERY_POINT_AXES else values[:1]) for key, values in menu.items()}
+    start, _, tried = _coordinate_search(X, y, kind, method, first, folds, seed, settings)
+    record = [(transform, *scores, len(y)) for transform, scores in tried.items()]
+
+    # search the shifts on a seeded subset, from that choice
+    rows = np.sort(np.random.default_rng(seed).choice(len(y), size=search["points"], replace=False))
+    shifts = {key: ((getattr(start, key),) if key in EVERY_POINT_AXES else values) for key, values in menu.items()}
+    _, models, tried = _coordinate_search(X[rows], y[rows], kind, method, shifts, folds, seed, settings,
+                                          keep=search["carried"])
+    record += [(transform, *scores, len(rows)) for transform, scores in tried.items()]
+
+    # score the leading candidates on every point with their subset kernels
+    carried = sorted(models, key=lambda transform: tried[transform][0])
+    best, best_score, best_model = None, np.inf, None
+    for transform in carried:
+        candidate = _on_every_point(X, y, kind, method, transform, seed, settings, models[transform])
+        score, worst = _cv_score(X, y, kind, method, candidate, folds, seed)
+        record.append((transform, score, worst, len(y)))
+        if score < best_score:
+            best, best_score, best_model = transform, score, candidate
+    return best, best_model, record
+
+
+def searches_subset(method, count, settings):
+    """Whether a method's menu is searched on a subset of a table of count training points."""
+    search = search_settings(settings)
+    return method in SUBSET_METHODS and search["mode"] == "subset" and count > search["points"]
+
+
+def _candidate(X, y, kind, method, transform, seed, settings):
+    """A one-start fit at the search tolerance."""
+    model = ResponseModel(method, kind, seed=seed, transform=transform, restarts=0, tolerance=SEARCH_TOLERANCE,
+                          settings=settings)
+    return model.fit(X, y)
+
+
+def _on_every_point(X, y, kind, method, transform, seed, settings, subset_model):
+    """A subset candidate's kernel on every point, one factorisation and no search.
+
+    Where that kernel is singular on every point, as a noise term at its floor can be once the points
+    lie closer than in the subset, the candidate gets a one-start fit of its own instead.
+    """
+    try:
+        return subset_model.refit_frozen(X, y)
+    except np.linalg.LinAlgError:
+        return _candidate(X, y, kind, method, transform, seed, settings)
+
+
+def _cv_score(X, y, kind, method, candidate, folds, seed):
+    choice = choose_method(X, y, kind, None, methods=(method,), folds=folds, seed=seed, fitted={method: candidate})
+    return choice.scores[method], choice.worst[method]
+
+
+def _coordinate_search(X, y, kind, method, menu, folds, seed, settings, keep=1):
+    """One axis at a time from the first entries; the scores of every candidate tried and the models of the
+    keep best."""
     keys = [key for key in SEARCH_ORDER if kind == "delay" or key != "delay_scale_ps"]
     tried, models = {}, {}
 
     def score(transform):
         if transform not in tried:
-            candidate = ResponseModel(method, kind, seed=seed, transform=transform, restarts=0,
-                                      tolerance=SEARCH_TOLERANCE, settings=settings).fit(X, y)
-            choice = choose_method(X, y, kind, None, methods=(method,), folds=folds, seed=seed,
-                                   fitted={method: candidate})
-            tried[transform] = (choice.scores[method], choice.worst[method])
+            candidate = _candidate(X, y, kind, method, transform, seed, settings)
+            tried[transform] = _cv_score(X, y, kind, method, candidate, folds, seed)
             models[transform] = candidate
+
+            # keep only the leading models, by score and then by the order tried
+            for dropped in sorted(models, key=lambda key: tried[key][0])[keep:]:
+                del models[dropped]
         return tried[transform][0]
 
     best = Transform(**{key: values[0] for key, values in menu.items()})
@@ -116,12 +214,7 @@ def choose_transform(X, y, kind, method, menu, folds=5, seed=0, settings=None):
             trial_score = score(trial)
             if trial_score < best_score:
                 best, best_score = trial, trial_score
-
-            # keep only the leading candidate's model
-            for transform in list(models):
-                if transform != best:
-                    del models[transform]
-    return best, models[best], [(transform, scores[0], scores[1]) for transform, scores in tried.items()]
+    return best, models, tried
 
 
 def fit_with_menu(X, y, kind, methods, menu, seed=0, folds=5, restarts=REFIT_RESTARTS, settings=None):
@@ -138,17 +231,20 @@ def fit_with_menu(X, y, kind, methods, menu, seed=0, folds=5, restarts=REFIT_RES
                                                    settings=settings)
         searched = time.perf_counter()
 
-        # refit Kriging from its one-start optimum to the default tolerance; the others have no optimizer
+        # Refit Kriging on every point from its search kernel, to the default tolerance after a full search
+        # and to the search tolerance after a subset search, whose refit starts from a kernel of fewer
+        # points and took longer than the search itself. The others have no optimizer.
         if method == "kriging":
+            tolerance = SEARCH_TOLERANCE if searches_subset(method, len(y), settings) else None
             models[method] = ResponseModel(method, kind, seed=seed, transform=transform, restarts=restarts,
-                                           settings=settings).fit(X, y, start=first)
+                                           tolerance=tolerance, settings=settings).fit(X, y, start=first)
         else:
             models[method] = first
         record[method] = {
             "transform": transform.as_dict(),
             "describe": models[method].describe(),
-            "candidates": [{"transform": candidate.as_dict(), "score": score, "worst": worst}
-                           for candidate, score, worst in tried],
+            "candidates": [{"transform": candidate.as_dict(), "score": score, "worst": worst, "points": points}
+                           for candidate, score, worst, points in tried],
             "search_s": round(searched - start, 3),
             "refit_s": round(time.perf_counter() - searched, 3),
         }

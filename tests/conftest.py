@@ -13,7 +13,7 @@ import support
 
 SEEN = ["spread"]
 
-# Every method and both samplers on the A table, with two spread groups of which one is seen
+# Every method and both samplers on the one table of sg13g2_inv_1, with two spread groups of which one is seen
 STUDY = support.every_method_study("claims", spread_groups=2, seen=SEEN)
 
 

@@ -97,15 +97,15 @@ def bent(job, samples, folder, kit):
     return accepted, failures
 
 
-def stand_in_study(name, train, spread, spread_groups=1, seen=()):
-    """A study of sg13g2_nand2_1 with RBF alone and one transform, for the stand-in simulator. spread_groups is a
-    count or a list of group names."""
+def stand_in_study(name, train, spread, spread_groups=1, seen=(), cell="sg13g2_nand2_1"):
+    """A study of one cell, sg13g2_nand2_1 unless told, with RBF alone and one transform, for the stand-in
+    simulator. spread_groups is a count or a list of group names."""
     seen_line = f"seen = {json.dumps(list(seen))}\n" if seen else ""
     return f"""\
 name = "{name}"
 seed = 11
 processes = ["tt"]
-cells = ["sg13g2_nand2_1"]
+cells = ["{cell}"]
 methods = ["rbf"]
 workers = 1
 
@@ -130,25 +130,30 @@ temp = 25
 
 
 def every_method_study(name, spread_groups=1, seen=()):
-    """The stand-in study with every method, both samplers on the A table and two lower budgets; TOML lets
-    the tables follow its conditions."""
-    return stand_in_study(name, 40, 12, spread_groups, seen).replace(
+    """The stand-in study with every method, both samplers and two lower budgets on the one table of
+    sg13g2_inv_1; TOML lets the tables follow its conditions."""
+    return stand_in_study(name, 40, 12, spread_groups, seen, cell="sg13g2_inv_1").replace(
         'methods = ["rbf"]', 'methods = ["kriging", "rbf", "mars", "mars-friedman", "hybrid"]') + """
 [mars]
 pairs = 3
-""" + BOTH_SAMPLERS
+""" + both_samplers("sg13g2_inv_1.comb_arc.A")
 
 
-# Both samplers on the stand-in study's A table, with two lower budgets of its learning curve
-BOTH_SAMPLERS = """
+def both_samplers(table):
+    """Both samplers on one table of the stand-in study, with two lower budgets of its learning curve."""
+    return f"""
 [sampling]
-adaptive_tables = ["sg13g2_nand2_1.comb_arc.A"]
+adaptive_tables = ["{table}"]
 initial = 16
 batch = 8
 
 [curve]
-budgets = { comb_arc = [44, 52] }
+budgets = {{ comb_arc = [44, 52] }}
 """
+
+
+# Both samplers on the A table of the stand-in study's sg13g2_nand2_1
+BOTH_SAMPLERS = both_samplers("sg13g2_nand2_1.comb_arc.A")
 
 
 class PlanError(ValueError):

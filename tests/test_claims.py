@@ -312,11 +312,11 @@ def test_study_stage_on_stand_in(study_run, monkeypatch, capsys):
     assert study_run.status == 0
 
     # check the adaptive design has the full budget in run order
-    with (build / "claims" / "results" / "tt" / "sg13g2_nand2_1.comb_arc.A.lola-voronoi.csv").open() as handle:
+    with (build / "claims" / "results" / "tt" / "sg13g2_inv_1.comb_arc.A.lola-voronoi.csv").open() as handle:
         design = list(csv.DictReader(handle))
     assert [int(row["index"]) for row in design] == list(range(64))
     assert {row["round"] for row in design} == {"0", "1", "2", "3", "4"}
-    assert "sg13g2_nand2_1.comb_arc.A lola-voronoi: round 4" in output
+    assert "sg13g2_inv_1.comb_arc.A lola-voronoi: round 4" in output
 
     # check the report covers every method under both samplers at three budgets
     report = next(reports.glob("study-claims-*.md")).read_text()
@@ -325,7 +325,7 @@ def test_study_stage_on_stand_in(study_run, monkeypatch, capsys):
     for method in ("kriging", "rbf", "mars", "mars-friedman", "hybrid"):
         for sampler in ("latin-hypercube", "lola-voronoi"):
             assert f"| {method} | {sampler} |" in report
-    assert "| sg13g2_nand2_1/A-Y.cell_rise | sampler | 44 runs | 52 runs | 64 runs |" in report
+    assert "| sg13g2_inv_1/A-Y.cell_rise | sampler | 44 runs | 52 runs | 64 runs |" in report
     assert ("judged on the unseen spread group `spread-2` (12 points a table, pooled), which no fit, no adaptive "
             "step and no choice saw. The seen group `spread` served a decision and is left out of the "
             "claims.") in report
@@ -338,8 +338,8 @@ def test_study_stage_on_stand_in(study_run, monkeypatch, capsys):
     assert {row["held"] for row in curve} == {"12"}
     with capsys.disabled():
         print("recomputing a saving, a least method and the kriging weights from the study's files")
-        check_saving_from_curve(curve, report, "sg13g2_nand2_1/A-Y.cell_rise")
-        check_least_from_curve(curve, report, "sg13g2_nand2_1/A-Y.cell_fall", "lola-voronoi")
+        check_saving_from_curve(curve, report, "sg13g2_inv_1/A-Y.cell_rise")
+        check_least_from_curve(curve, report, "sg13g2_inv_1/A-Y.cell_fall", "lola-voronoi")
         check_weights_from_records(build / "claims", report)
 
     # check the bounds, the high-dimension row, the weights and the fit times
@@ -347,7 +347,7 @@ def test_study_stage_on_stand_in(study_run, monkeypatch, capsys):
                      r"within the lowest budget\. LOLA-Voronoi is better on \d of 4\.", report)
     assert "| \"MARS, in general, outperforms RBF and KG in high-d problems\" (Observation 6) | not measured" in report
     assert "over the 24 hybrid fits of the run" in report
-    assert "| method | sg13g2_nand2_1.comb_arc.A (8 fits) |" in report
+    assert "| method | sg13g2_inv_1.comb_arc.A (8 fits) |" in report
     for method in ("kriging", "rbf", "mars", "mars-friedman", "hybrid", "all methods"):
         assert re.search(rf"^\| {method} \| \d+\.\d / \d+\.\d s \|$", report, re.MULTILINE)
 
@@ -420,8 +420,8 @@ def check_least_from_curve(curve, report, response, sampler):
 
 def check_weights_from_records(build, report):
     """Median and least kriging weight over the hybrid fits of table A, read from their choice.json."""
-    paths = sorted(build.glob("models/*/tt/sg13g2_nand2_1.comb_arc.A/*.choice.json")) + \
-        sorted(build.glob("study/models/*/tt/sg13g2_nand2_1.comb_arc.A/*.choice.json"))
+    paths = sorted(build.glob("models/*/tt/sg13g2_inv_1.comb_arc.A/*.choice.json")) + \
+        sorted(build.glob("study/models/*/tt/sg13g2_inv_1.comb_arc.A/*.choice.json"))
     weights = [json.loads(path.read_text())["methods"]["hybrid"]["weights"]["kriging"] for path in paths]
     print(f"  kriging weights of {len(weights)} hybrid fits: median {np.median(weights):.3f}, least {min(weights):.3f}")
     assert len(weights) == 24

@@ -83,6 +83,15 @@ def test_fit_key_covers_the_python_version(monkeypatch):
     assert fit_stage.fit_key(X, y, ["rbf"], 1, {}, "delay") != before
 
 
+def test_fit_key_covers_the_menu_search():
+    print("checking that the full and the subset menu search give other fit keys")
+    X, y = np.arange(12.0).reshape(6, 2), np.arange(6.0)
+    keys = {mode: fit_stage.fit_key(X, y, ["kriging"], 1, {}, "delay",
+                                    {"search": {"mode": mode, "points": 250, "carried": 3}})
+            for mode in ("subset", "full")}
+    assert keys["subset"] != keys["full"]
+
+
 def test_fit_key_refuses_a_missing_module(tmp_path):
     print("checking a copy that lacks a fitting module can't give a key")
     copy = tmp_path / "mocorr"

@@ -23,17 +23,26 @@ def held_out_in_fits(fits, plan):
         raise AssertionError("no fit was seen, so no training rows can be checked")
     held = [(table, index, group) for table, index, group, _ in plan if group != "train"]
     tree = cKDTree(Space().to_unit([point for _, _, group, point in plan if group != "train"]))
-    found = []
-    for label, rows in fits:
-        distances, nearest = tree.query(Space().to_unit(rows), distance_upper_bound=SAME_ROW)
-        for position in sorted(set(nearest[np.isfinite(distances)].tolist())):
-            found.append((label, *held[position]))
-    return found
+
+    # query the rows of every fit at once, each row tagged with the fit that holds it
+    owners = np.repeat(np.arange(len(fits)), [len(rows) for _, rows in fits])
+    stacked = np.vstack([rows for _, rows in fits])
+    distances, nearest = tree.query(Space().to_unit(stacked), distance_upper_bound=SAME_ROW)
+    matched = np.isfinite(distances)
+    pairs = sorted(set(zip(owners[matched].tolist(), nearest[matched].tolist())))
+    return [(fits[owner][0], *held[position]) for owner, position in pairs]
+
+
+def distinct_rows(rows):
+    """Rows without exact repeats, because the fits of a study share most of their rows."""
+    rows = np.ascontiguousarray(rows, dtype=float)
+    keys = rows.view(np.dtype((np.void, rows.itemsize * rows.shape[1]))).ravel()
+    return np.unique(keys).view(float).reshape(-1, rows.shape[1])
 
 
 def train_rows_unseen(fits, plan):
     """Training plan rows (table, index) that no fit saw."""
-    seen = cKDTree(Space().to_unit(np.vstack([rows for _, rows in fits])))
+    seen = cKDTree(Space().to_unit(distinct_rows(np.vstack([rows for _, rows in fits]))))
     unseen = []
     for table, index, group, point in plan:
         if group != "train":
@@ -110,6 +119,14 @@ def test_row_match_limit():
         found = held_out_in_fits([("RBF", moved)], plan)
         print(f"  moved by {shift:g}: {len(found)} reported")
         assert len(found) == expected
+
+
+def test_distinct_rows():
+    print("checking a repeated row is kept once and a row one step of round-off away is kept apart")
+    row = [50.0, 10.0, 1.2, 25.0]
+    near = [50.0, 10.0, 1.2, float(np.nextafter(25.0, 26.0))]
+    found = distinct_rows(np.array([row, near, row, row]))
+    assert sorted(map(tuple, found.tolist())) == [tuple(row), tuple(near)]
 
 
 def test_no_fit_fails():

@@ -12,8 +12,8 @@ from liberty.parser import parse_liberty
 
 from mocorr import kitlib
 from mocorr.liberty import (
-    CellSpec, Condition, PinSpec, Provenance, RefinementMiss, Table, TimingArc, bilinear, refine_table,
-    write_library,
+    OPEN_OUTPUT_SHIFT_PCT, CellSpec, Condition, PinSpec, Provenance, RefinementMiss, Table, TimingArc, bilinear,
+    refine_table, write_library,
 )
 from support import KIT_LOAD, KIT_SLEW, check_off_grid, ratio_to_limit
 
@@ -439,6 +439,38 @@ def test_extrapolated_condition_is_noted(tmp_path):
     assert "130 C lies outside the characterised range of -40 C to 125 C" in comment
     assert "no accuracy figure is claimed" in comment
     assert parse_liberty(text).args[0] == "mocorr_hot_1p20V_130C"
+
+
+def two_output_flop():
+    flop = demo_cells()[0]
+    clock_arc = flop.pins[0].timing[0]
+    flop.name = "demo_flop_qn"
+    flop.pins.insert(1, PinSpec("Q_N", "output", function="IQN", max_capacitance_ff=300.0, timing=[
+        dataclasses.replace(clock_arc, tables=[table(group, 1.1) for group in GROUP_OFFSETS])]))
+    return flop
+
+
+@pytest.mark.parametrize("with_inverted", [True, False])
+def test_output_load_note(tmp_path, with_inverted):
+    cells = demo_cells() + ([two_output_flop()] if with_inverted else [])
+    path = tmp_path / "out.lib"
+    print(f"writing {', '.join(cell.name for cell in cells)}")
+    write_library(path, kit_header(), TYPICAL, cells, ["Run: output load test"], PROVENANCE)
+    text = path.read_text()
+    comment = text.split("*/")[0]
+    notes = [line for line in comment.splitlines() if "table load" in line or "Q_N unloaded" in line]
+    for note in notes:
+        print(f"  {note.strip()}")
+
+    # name only the flop that drives Q_N
+    if with_inverted:
+        assert notes == [" Every output of demo_flop_qn carried the table load during characterisation, so each "
+                         "output's tables assume the other output loaded alike.",
+                         f" With Q_N unloaded, CLK to Q cell_rise of sg13g2_dfrbp_1 is {OPEN_OUTPUT_SHIFT_PCT:g} % "
+                         "larger at 50 ps, 5 fF, 1.2 V and 25 C."]
+        assert group_of(group_of(parse_liberty(text), "cell", "demo_flop_qn"), "pin", "Q_N")
+    else:
+        assert notes == []
 
 
 def break_nan(cells):

@@ -50,9 +50,9 @@ SEQUENTIAL = ["sg13g2_dfrbpq_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dll
 
 
 @pytest.mark.parametrize("name, train, faces, spread, groups, unseen, cells", [
-    ("ci", {"clock_arc": 200, "comb_arc": 560, "transparent_arc": 200, "enable_arc": 200}, 64, 100,
+    ("ci", {"clock_arc": 200, "comb_arc": 560}, 64, 100,
      ["spread", "spread-2", "spread-3", "spread-7"], ["spread-3", "spread-7"],
-     ["sg13g2_dfrbp_1", "sg13g2_nand2_1", "sg13g2_dlhq_1"]),
+     ["sg13g2_dfrbp_1", "sg13g2_nand2_1"]),
     ("daily", {"clock_arc": 300, "comb_arc": 1000, "transparent_arc": 300, "enable_arc": 300, "gate_arc": 700},
      48, 200, ["spread", "spread-2", "spread-3", "spread-8"], ["spread-8"],
      ["sg13g2_dfrbp_1", "sg13g2_nand2_1"] + SEQUENTIAL),
@@ -536,6 +536,24 @@ def test_mars_settings_at_their_limits(tmp_path, table, fails):
     else:
         key, value = table.split(" = ")
         assert studymod.load(path).mars[key] == pytest.approx(float(value))
+
+
+@pytest.mark.parametrize("table, expected", [
+    ("", {"mode": "subset", "points": 200, "carried": 3}),
+    ('mode = "full"', {"mode": "full", "points": 200, "carried": 3}),
+    ("points = 1\ncarried = 1", {"mode": "subset", "points": 1, "carried": 1}),
+    ('mode = "nokit"', None), ("points = 0", None), ("carried = 0", None), ("carried = 1.5", None),
+    ("subset = 200", None),
+])
+def test_search_settings_of_a_study(tmp_path, table, expected):
+    print(f"checking [search] {table!r} {'fails' if expected is None else 'loads'}")
+    path = write_tables(tmp_path, f"[search]\n{table}\n")
+    if expected is None:
+        with pytest.raises(StudyError, match=r"\[search\]"):
+            studymod.load(path)
+        return
+    loaded = studymod.load(path)
+    assert loaded.search == expected and loaded.fit_settings["search"] == expected
 
 
 CURVE = "[curve]\nbudgets = {{ comb_arc = {budgets} }}\n"

@@ -6,10 +6,10 @@ from scipy.stats import qmc
 
 from mocorr.space import Space, Transform, response_forward, response_inverse
 from mocorr.surrogates import ResponseModel
-from mocorr import surrogates
+from mocorr import surrogates, transforms
 from mocorr.surrogates import bounded_descent
 from mocorr.transforms import (DEFAULT_MENU, REFIT_RESTARTS, SEARCH_TOLERANCE, MenuError, check_menu, choose_transform,
-                               fit_with_menu, menu_size)
+                               fit_with_menu, menu_size, search_settings)
 
 POINTS = 80
 
@@ -38,7 +38,7 @@ def test_known_load_shift_is_chosen(loads):
     print(f"a response that is a plane in log(load + 4 fF), load menu {loads}")
     points = design(POINTS, seed=3)
     chosen, _, tried = choose_transform(points, shifted_slew(points), "slew", "rbf", menu(load_shift_ff=loads))
-    for transform, score, worst in tried:
+    for transform, score, worst, _ in tried:
         print(f"  load shift {transform.load_shift_ff:g} fF: CV score {score:.4f}, worst {worst:.3f}")
     assert chosen.load_shift_ff == 4.0
     assert len(tried) == len(loads)
@@ -50,7 +50,7 @@ def test_search_goes_one_axis_at_a_time():
     _, _, tried = choose_transform(points, shifted_slew(points), "slew", "rbf",
                                    menu(load_shift_ff=[0, 4], slew_shift_ps=[0, 20], supply_shift_v=[0.45, 0.6],
                                         delay_scale_ps=[20, 100]))
-    order = [(t.load_shift_ff, t.slew_shift_ps, t.supply_shift_v) for t, _, _ in tried]
+    order = [(t.load_shift_ff, t.slew_shift_ps, t.supply_shift_v) for t, *_ in tried]
     print(f"  tried {order}")
 
     # a slew has no delay scale, so three axes of two entries give four candidates
@@ -237,11 +237,125 @@ def test_kinked_slew_takes_the_axis():
     points = design(POINTS, seed=3)
     chosen, _, tried = choose_transform(points, kinked_slew(points), "slew", "kriging",
                                         menu(slew_load_axis=[0, 1]))
-    for transform, score, worst in tried:
+    for transform, score, worst, _ in tried:
         print(f"  slew_load_axis {transform.slew_load_axis:g}: CV score {score:.4f}, worst {worst:.3f}")
-    scores = {transform.slew_load_axis: score for transform, score, _ in tried}
+    scores = {transform.slew_load_axis: score for transform, score, *_ in tried}
     assert chosen.slew_load_axis == 1 and scores[1] < scores[0]
 
     # RBF never takes the axis, because its linear tail would be singular
     chosen, _, tried = choose_transform(points, kinked_slew(points), "slew", "rbf", menu(slew_load_axis=[0, 1]))
     assert chosen.slew_load_axis == 0 and len(tried) == 1
+
+
+# Subset search of the Kriging menu
+
+def subset_settings(points, carried, mode="subset"):
+    return {"search": {"mode": mode, "points": points, "carried": carried}}
+
+
+def test_subset_search_finds_the_known_shift():
+    print("the subset search of Kriging picks the one load shift that makes a slew a plane, and scores its "
+          "carried candidates on every point")
+    points = design(160, seed=6)
+    loads = [0, 2, 4, 8]
+    chosen, model, tried = choose_transform(points, shifted_slew(points), "slew", "kriging",
+                                            menu(load_shift_ff=loads), settings=subset_settings(60, 2))
+    for transform, score, worst, count in tried:
+        print(f"  load shift {transform.load_shift_ff:g} fF on {count} points: CV score {score:.4f}")
+    assert chosen.load_shift_ff == 4.0 and model.transform == chosen
+    assert [count for *_, count in tried] == [160] + [60] * len(loads) + [160] * 2
+    carried = [transform.load_shift_ff for transform, *_, count in tried[-2:]]
+    assert 4.0 in carried and len(set(carried)) == 2
+
+
+def test_delay_scale_and_axis_are_searched_on_every_point():
+    print("the subset search tries the extra axis and the delay scale on every point, and the shifts on the "
+          "subset from their choice")
+    points = design(120, seed=6)
+    values = shifted_slew(points)
+    chosen, _, tried = choose_transform(points, values, "delay", "kriging",
+                                        menu(slew_load_axis=[0, 1], delay_scale_ps=[20, 100], load_shift_ff=[0, 4]),
+                                        settings=subset_settings(50, 1))
+    for transform, score, worst, count in tried:
+        print(f"  axis {transform.slew_load_axis:g}, scale {transform.delay_scale_ps:g} ps, load shift "
+              f"{transform.load_shift_ff:g} fF on {count} points: CV score {score:.4f}")
+    first = [(t.slew_load_axis, t.delay_scale_ps, t.load_shift_ff) for t, *_ in tried[:3]]
+    axis = first[2][0]
+    assert [count for *_, count in tried] == [120, 120, 120, 50, 50, 120]
+    assert first == [(0, 20, 0), (1, 20, 0), (axis, 100, 0)]
+
+    # the subset candidates keep the axis and the scale chosen on every point
+    subset = [transform for transform, *_, count in tried if count == 50]
+    assert {(t.slew_load_axis, t.delay_scale_ps) for t in subset} == {(chosen.slew_load_axis, chosen.delay_scale_ps)}
+
+
+def test_full_search_stays_available():
+    print("the full search scores every candidate on every point, and a table no larger than the subset is "
+          "searched in full")
+    points = design(90, seed=6)
+    values = shifted_slew(points)
+    for settings in (subset_settings(60, 2, mode="full"), subset_settings(90, 2), subset_settings(120, 2)):
+        chosen, _, tried = choose_transform(points, values, "slew", "kriging", menu(load_shift_ff=[0, 4]),
+                                            settings=settings)
+        print(f"  {settings['search']}: {[(t.load_shift_ff, count) for t, *_, count in tried]}")
+        assert [count for *_, count in tried] == [90, 90] and chosen.load_shift_ff == 4.0
+
+    # RBF is searched in full under the subset setting too
+    _, _, tried = choose_transform(points, values, "slew", "rbf", menu(load_shift_ff=[0, 4]),
+                                   settings=subset_settings(60, 2))
+    assert [count for *_, count in tried] == [90, 90]
+
+
+def test_subset_winner_is_fitted_on_every_point():
+    print("after a subset search the Kriging winner is fitted once on every point at the search tolerance; "
+          "after a full search at the default tolerance")
+    points = design(90, seed=6)
+    values = shifted_slew(points)
+    for settings, tolerance in ((subset_settings(60, 2), SEARCH_TOLERANCE),
+                                (subset_settings(60, 2, mode="full"), None)):
+        models, _, record = fit_with_menu(points, values, "slew", ["kriging"], menu(load_shift_ff=[0, 4]),
+                                          settings=settings)
+        model = models["kriging"]
+        print(f"  {settings['search']['mode']}: tolerance {model.tolerance}, "
+              f"{len(model.model.regressor.X_train_)} training points, chose {record['kriging']['describe']}")
+        assert model.tolerance == tolerance and model.model.tolerance == tolerance
+        assert len(model.model.regressor.X_train_) == 90 and model.transform.load_shift_ff == 4.0
+
+
+@pytest.mark.parametrize("order", [(2.0, 1.0), (1.0, 2.0)])
+def test_carried_winner_is_the_least_full_score(monkeypatch, order):
+    print(f"of two carried candidates the one with the lower full-data score wins, scores {order}")
+    points = design(80, seed=6)
+    values = shifted_slew(points)
+    real = transforms._cv_score
+
+    # give the two full-data scores in the order of the case, and the subset scores as they come
+    def scored(X, y, kind, method, candidate, folds, seed):
+        score, worst = real(X, y, kind, method, candidate, folds, seed)
+        if len(y) == len(values):
+            return order[0] if candidate.transform.load_shift_ff == 0.0 else order[1], worst
+        return score, worst
+    monkeypatch.setattr(transforms, "_cv_score", scored)
+    chosen, _, tried = choose_transform(points, values, "slew", "kriging", menu(load_shift_ff=[0, 4]),
+                                        settings=subset_settings(40, 2))
+    expected = 4.0 if order[0] > order[1] else 0.0
+    print(f"  chose load shift {chosen.load_shift_ff:g} fF")
+    assert chosen.load_shift_ff == expected
+
+
+@pytest.mark.parametrize("search, message", [
+    ({"mode": "fast"}, "subset or full"),
+    ({"points": 0}, "points must be a positive"),
+    ({"points": True}, "points must be a positive"),
+    ({"carried": 0}, "carried must be a positive"),
+    ({"carried": 2.5}, "carried must be a positive"),
+    ({"subset": 200}, "may set only"),
+    ({"points": 1, "carried": 1}, None),
+])
+def test_search_settings_limits(search, message):
+    print(f"menu search settings {search}")
+    if message is None:
+        assert search_settings({"search": search})["points"] == 1
+        return
+    with pytest.raises(MenuError, match=message):
+        search_settings({"search": search})

@@ -15,7 +15,7 @@ from ..transforms import fit_with_menu
 
 # Modules whose source alters a fit, relative to the package, and the libraries that compute it
 FIT_SOURCES = ("stages/fit.py", "transforms.py", "surrogates.py", "hybrid.py", "mars.py", "space.py",
-               "evaluate.py")
+               "evaluate.py", "blas.py")
 FIT_LIBRARIES = ("numpy", "scipy", "scikit-learn", "joblib")
 PACKAGE = Path(__file__).resolve().parent.parent
 

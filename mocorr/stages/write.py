@@ -2,6 +2,7 @@
 
 import datetime
 import json
+import math
 from importlib import metadata
 from pathlib import Path
 
@@ -75,10 +76,13 @@ def liberty_at(flow, cells, condition):
     judged = {}
     for cell in cells:
         for table in cell.tables:
+            # spread the dozen points of a table over every worker, because one batch would hold them all
             plan = [(index, group, point) for index, point in enumerate(points)]
+            workers = flow.study.worker_count
             results, failures = run_plan(flow, condition.process, cell, table, plan,
                                          flow.build / "runs" / condition.process / f"{table.name}.{condition.name}",
-                                         f"{table.name} at {condition.name}", flow.study.worker_count)
+                                         f"{table.name} at {condition.name}", workers,
+                                         batch_size=max(1, math.ceil(len(plan) / workers)))
             rows = [{"group": group, **dict(zip(INPUTS, map(str, point))),
                      **{key: str(value) for key, value in results[index].items()}}
                     for index, _, point in plan if index in results]
@@ -207,7 +211,7 @@ def cell_library(flow, cell, condition, verdict_at, index_1, index_2, library):
     library["fits"].update(fits)
 
     # measure input capacitance at this condition, in the states where each pin acts
-    measured, tables = pin_capacitance(flow, cell, condition, flow.cache())
+    measured, tables = pin_capacitance(flow, cell, condition, flow.cache(), flow.study.worker_count)
     library["capacitance"] += tables
     return content.cell_spec(cell, timings, measured, flow.space.axes[1].high), ""
 
@@ -219,23 +223,26 @@ def greatest(predictions):
     return np.max(np.vstack([np.asarray(values, float).ravel() for values in predictions]), axis=0)
 
 
-def pin_capacitance(flow, cell, condition, cache):
+def pin_capacitance(flow, cell, condition, cache, workers=1):
     """Charge over swing of every input in every state of the others, summed up over the acting states."""
-    result, tables = {}, []
+    states = {pin: capacitance.every_state(capacitance.other_inputs(cell, pin)) for pin in cell.inputs}
+    acting = {pin: capacitance.acting_states(cell, pin) for pin in cell.inputs}
+
+    # run every pin's states on one pool
+    try:
+        measured = capacitance.measure_pins(flow.kit, cache, flow.build, cell, states, condition.process,
+                                            condition.vdd, condition.temp, CAP_SLEW_PS, workers)
+        summaries = {pin: capacitance.summarise(measured[pin], acting[pin]) for pin in cell.inputs}
+    except capacitance.CapacitanceError as error:
+        raise FlowError(str(error)) from None
+
+    tables = []
     for pin in cell.inputs:
-        states = capacitance.every_state(capacitance.other_inputs(cell, pin))
-        acting = capacitance.acting_states(cell, pin)
-        try:
-            rows = capacitance.measure_states(flow.kit, cache, flow.build, cell, pin, condition.process,
-                                              condition.vdd, condition.temp, states, CAP_SLEW_PS)
-            summary = capacitance.summarise(rows, acting)
-        except capacitance.CapacitanceError as error:
-            raise FlowError(str(error)) from None
-        result[pin] = summary
-        tables.append(capacitance.state_table(cell.name, pin, rows, acting))
+        summary = summaries[pin]
+        tables.append(capacitance.state_table(cell.name, pin, measured[pin], acting[pin]))
         flow.say(f"  {condition.name} {cell.name} {pin}: rise {summary.rise:.4g} fF, fall {summary.fall:.4g} fF "
-                 f"over {len(acting)} of {len(states)} states")
-    return result, tables
+                 f"over {len(acting[pin])} of {len(states[pin])} states")
+    return summaries, tables
 
 
 def write_condition(flow, condition, library, judged_by):

@@ -61,6 +61,7 @@ A study is a TOML file. The package ships `ci` (for continuous integration) and 
 | `[mars]` | `pairs` of hinges the forward pass may add (1 to 9), its `least_improvement` of the residual, and `knots` tried on each input |
 | `[sampling]` | `written`, the sampler whose fits are gated and written (`latin-hypercube`, or `lola-voronoi` with every table adaptive); `adaptive_tables`, the tables that LOLA-Voronoi designs again with the same number of runs (a list of names such as `sg13g2_dfrbp_1.clock_arc.CLK`, or `"all"`); `initial` Latin hypercube points after the 16 box corners, `batch` runs between two scorings and `monte_carlo` Voronoi candidates a design point |
 | `[curve]` | `budgets` by deck kind, two or more run counts below the full design, at which the study stage fits again |
+| `[search]` | the Kriging menu search: `mode` (`subset`, the default, searches on a seeded subset of `points` training points, 200, and scores the `carried` best candidates, 3, again on every point; `full` fits and scores every candidate on every point) |
 | `[transforms]` | menus of `slew_shift_ps`, `load_shift_ff`, `supply_shift_v` and `delay_scale_ps`, and optionally `slew_load_axis` (`[0, 1]` lets the search add the slew-less-load axis); the search starts from the first entry of each |
 | `[[condition]]` | a written condition: name, process, supply and temperature |
 
