@@ -32,9 +32,12 @@ test: $(STAMP)
 	$(BIN)/mocorr signoff-compare --study ci
 
 # Run the unit tests on one core while the CI build takes the others. Both print unbuffered, and sed
-# passes on whole marked lines, so the two streams interleave by line as they run.
+# passes on whole marked lines, so the two streams interleave by line as they run. The tests hold BLAS
+# and OpenMP to one thread, because idle BLAS threads spin while the build's workers hold the cores, and
+# the tests then took 1084 s beside the build against 415 s alone.
 unit-tests: $(STAMP)
-	PYTHONUNBUFFERED=1 $(BIN)/pytest -q -s tests 2>&1 | sed -u 's/^/tests| /'
+	PYTHONUNBUFFERED=1 OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 MKL_NUM_THREADS=1 $(BIN)/pytest -q -s tests 2>&1 \
+		| sed -u 's/^/tests| /'
 
 ci-build: $(STAMP)
 	PYTHONUNBUFFERED=1 $(BIN)/mocorr run --study ci 2>&1 | sed -u 's/^/build| /'

@@ -578,3 +578,131 @@ Review of the judging groups and the CI budget
        study; the unit tests still run both on stand-in tables.
      - Runs ``ci-20261221-5df702``, ``ci-20261221-0e3f1a`` and ``daily-20261221-d8d76a``; the budget table
        of the user guide.
+
+Review of the revision after the fourth step
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-58
+     - The clock-arc deck loads Q and Q_N with the same table load, and Liberty indexes a table by its own
+       pin's load only. An independent deck found CLK to Q of sg13g2_dfrbp_1 3.3 % slower with Q_N
+       unloaded (208.3 ps against 201.5 ps at 50 ps, 5 fF, 1.2 V and 25 C) and of sg13g2_sdfbbp_1 about
+       1.2 % slower on average.
+     - medium
+     - The condition is kept (DR-59) and stated in the user guide (section Decks and step control) and in
+       the header comment of every written library that holds a two-output flip-flop. The project's deck
+       gave +3.37 % (201.61 to 208.41 ps) at that point, +1.15 to +3.87 % over 1 to 100 fF for
+       sg13g2_dfrbp_1 cell_rise and +0.61 to +2.79 % for sg13g2_sdfbbp_1, so the architecture's 1.5 to
+       2.5 % at larger loads is low at 23.4 fF. The paths step is to measure the effect on a path whose
+       Q_N is open.
+     - ``tests/test_output_load.py`` (the project's deck and a second deck agree on the shift within 0.5
+       percentage points, +3.37 % and +2.12 % from both); ``tests/test_liberty.py`` (the header note);
+       ``scope:paths`` in ``signoff/pending`` for the path effect.
+   * - DR-59
+     - Loading each output alone would part the tables from ``signoff``'s bench, whose ngspice agreed with
+       the written tables within 0.3 % with both outputs loaded, and a missed delay cannot be pending.
+     - high
+     - Every output carries the table load, as in ``signoff``'s bench.
+     - ``tests/test_output_load.py`` (the rendered deck loads both Q and Q_N); ``signoff`` arcs and
+       ``mocorr signoff-compare`` in CI.
+   * - DR-60
+     - The CI forecast was 12 minutes low, and a rule that admits parts while room is left would have
+       pushed out Yosys mapping and the paths, which the specification names for CI.
+     - high
+     - CI time goes first to the checks the specification names, then the droop sample, then ss and ff,
+       then constraints. sg13g2_dlhq_1 left the CI flow, its decks stay in the unit tests against second
+       decks, and the Kriging menu search runs on a subset (DR-68). The budget table of the user guide
+       gives the measured two-core run and the forecast of every part to come.
+     - Run ``ci-20261221-5ce647``: 37.5 minutes on two cores, not the 30 that the step asked for; the
+       budget table and forecast of the user guide.
+   * - DR-61
+     - One droop placement cannot serve Q and Q_N, whose edges lie 0.4 apart on the offset axis over the
+       load range.
+     - medium
+     - The droop family models the clock-to-Q delay and slew, placed from Q's delay; Q_N is not modelled
+       under droop.
+     - Not built yet: ``scope:droop-family`` in ``signoff/pending``.
+   * - DR-62
+     - A droop budget whose points joined the quiet table would move the written quiet model with a
+       setting of the droop family.
+     - medium
+     - A droop budget up to the quiet count takes a seeded subset of the quiet training points; a larger
+       one's points get a quiet run for the placement only and never join the quiet fit.
+     - Not built yet: ``scope:droop-family`` in ``signoff/pending``.
+   * - DR-63
+     - The daily estimates were low by hours: droop transients at 0.48 s against the measured 0.8 s,
+       constraints at 35 minutes against about 60, and the quiet runs of three corners not totalled.
+     - medium
+     - The daily table of the architecture is totalled from the same rates as CI, and the README gives the
+       measured time of ``make run``.
+     - Run ``daily-20261221-7fb89c`` (``make run`` in 1187 s on six cores after its runs were cached); the
+       README.
+   * - DR-64
+     - The spread groups do not judge the table corners at new conditions: ``mocorr liberty`` on the
+       ``ci`` fits of run ``ci-20261221-55b446`` left sg13g2_nand2_1 out at two of nine random conditions
+       (B-Y cell_fall 4.76 % at 2507 ps, 1 fF, 1.18 V and -29 C; A-Y cell_rise 5.53 % at 1.601 V and
+       -18.3 C), while three new spread groups of 300 points found no response past 2.6 %.
+     - high
+     - Not built yet: an unseen corner group for every table and training points on the grid's corner
+       lines (build step 4b). Both conditions stand in ``signoff/pending`` with their figures.
+     - ``scope:corner-group``, ``scope:any-condition:tt_1p18V_m29C`` and
+       ``scope:any-condition:tt_1p601V_m18p3C`` in ``signoff/pending``.
+   * - DR-65
+     - A corner group of one condition's points cannot see the DR-64 miss.
+     - high
+     - Not built yet: the corner group holds the condition-group points of ten drawn conditions, about 120
+       a table, and the learning curve of step 4b is judged on it.
+     - ``scope:corner-group`` in ``signoff/pending``.
+   * - DR-66
+     - The pass rule named only two judging groups, so a check built from it would only report the corner
+       group.
+     - medium
+     - Not built yet: an arc passes in every judging group of its table, the corner group included.
+     - ``scope:corner-group`` in ``signoff/pending``.
+   * - DR-67
+     - The review's independent deck found the written D to Q cell_fall of sg13g2_dlhq_1 0.9 to 1.0 %
+       slower than its own runs, and of sg13g2_dllrq_1 0.6 to 0.8 % slower, with cell_rise within 0.1 %.
+     - low
+     - Not reproduced, and recorded. The project's deck starts from the settled operating point, and its
+       fall agrees with a one-instance deck from the operating point within 0.004 % and with
+       ``signoff``'s simulation within 0.01 %. A fall that follows a rise approaches that figure from
+       below (-0.89 % 10 ns after the rise, -0.07 % after 3 us, sg13g2_dlhq_1 at 251.7 ps, 3.8 fF, 1.2 V
+       and 25 C), because the node between the data pull-down and the transfer device has not charged
+       fully. Every history tried (a preceding rise, a gate write, a closed and reopened gate) moves the
+       fall by -1.4 to +0.22 %, and looser step or tolerance settings move both edges together, so none
+       gives a fall 0.9 % slower with the rise unchanged. The review's deck is needed to close the item.
+     - ``tests/test_latch_fall_history.py`` (the settled instance within 0.05 % of the project's deck,
+       the history instance -0.89 ± 0.10 %).
+   * - DR-68
+     - The Kriging menu search fitted ten candidates on every training point, about 70 s of work for a
+       sg13g2_nand2_1 response at 672 points, and the fault builds repeated it.
+     - medium
+     - Kriging searches the extra axis and the delay scale on every point and the shifts on a seeded
+       subset of 200 points, scores its three best candidates again on every point with their subset
+       kernels, and fits only the winner on every point, at the search tolerance. A search on the subset
+       alone took the 20 ps delay scale for the sg13g2_nand2_1 A-Y cell_rise, whose best candidate scored
+       0.45 on every point against 0.235 at 100 ps, and missed the write bound at 3.91 %, so those two
+       axes stay on every point. One BLAS-thread limit is set up once, not at every fit.
+       ``[search] mode = "full"`` keeps the old search.
+     - ``tests/test_transforms.py`` (the known shift is chosen, the carried winner is the least full-data
+       score in both orders, the full search and small tables score every candidate on every point);
+       ``tests/test_blas.py``; the lever table of the user guide (section Budget); runs
+       ``ci-20261221-5ce647`` and ``daily-20261221-7fb89c``, and ``search:worst-error-change`` in
+       ``signoff/pending`` for the rise of the B-Y cell_rise and the median.
+   * - DR-69
+     - ``mocorr liberty`` ran the 248 capacitance runs of the daily cells one after another, and each
+       table's dozen condition points in one batch on one worker, so a new condition took 320 to 440 s
+       on six cores.
+     - medium
+     - The capacitance decks take the other inputs as parameters and run in batch decks, the states of
+       every cell that passes on one pool, and the condition points of every table on one pool.
+     - ``tests/test_capacitance_pool.py``, ``tests/test_runner.py`` (several jobs on one pool); a new
+       condition in 78 to 84 s on six cores on the fits of run ``daily-20261221-7fb89c``.

@@ -651,70 +651,59 @@ only when every table is judged.
 Results
 -------
 
-The table below was made by run ``ci-20261221-5df702`` (``reports/ci-20261221-5df702.md``; study ``ci``: 200
-Latin hypercube points for each sequential table and 560 with 32 edge points for each nand2 input, each
-with 16 box corners and 64 face points; four spread groups of 100 points and a group of 12 points at each
-written condition to judge each table) on two cores. Kriging won the cross-validation for every response
-of the written sampler but sg13g2_dlhq_1 GATE to Q fall_transition, which the hybrid won with all its
-weight on Kriging. Each figure is the worst relative error of the chosen model over every judging
-group, and then over the unseen groups ``spread-3`` and ``spread-7`` alone; RBF is reported without a
-verdict.
+The table below was made by run ``ci-20261221-5ce647`` (``reports/ci-20261221-5ce647.md``; study ``ci``:
+200 Latin hypercube points for the flip-flop's clock table and 560 with 32 edge points for each nand2
+input, each with 16 box corners and 64 face points; four spread groups of 100 points and a group of 12
+points at each written condition to judge each table) on two cores. Kriging won the cross-validation
+for every response but sg13g2_dfrbp_1 CLK to Q cell_rise, which the hybrid won with nearly all its weight
+on Kriging. Each figure is the worst relative error of the chosen model over every judging group, and
+then over the unseen groups ``spread-3`` and ``spread-7`` alone; RBF is reported without a verdict.
 
 .. list-table::
    :header-rows: 1
 
    * - Arc
-     - Kriging worst, every group
-     - Kriging worst, unseen groups
-     - RBF worst (reported)
+     - Chosen worst, every group
+     - Chosen worst, unseen groups
      - Verdict
    * - sg13g2_dfrbp_1 CLK to Q
-     - 1.59 % (cell_fall, spread-2)
-     - 1.18 % (rise_transition, spread-3)
-     - 3.55 % (cell_fall)
+     - 1.63 % (cell_fall, spread-2)
+     - 1.34 % (rise_transition, spread-3)
      - written
    * - sg13g2_dfrbp_1 CLK to Q_N
-     - 2.42 % (fall_transition, spread-3)
-     - 2.42 % (fall_transition, spread-3)
-     - 5.08 % (fall_transition)
+     - 2.45 % (fall_transition, spread-3)
+     - 2.45 % (fall_transition, spread-3)
      - written
    * - sg13g2_nand2_1 A to Y
-     - 2.57 % (cell_rise, spread-3)
-     - 2.57 % (cell_rise, spread-3)
-     - 9.87 % (rise_transition)
+     - 1.94 % (fall_transition, spread)
+     - 1.89 % (cell_rise, spread-3)
      - written
    * - sg13g2_nand2_1 B to Y
-     - 1.99 % (fall_transition, spread)
+     - 2.15 % (cell_rise, spread)
      - 1.11 % (fall_transition, spread-7)
-     - 14.21 % (fall_transition)
      - written
 
-   * - sg13g2_dlhq_1 D to Q
-     - 1.00 % (cell_fall, spread-3)
-     - 1.00 % (cell_fall, spread-3)
-     - 3.86 % (cell_rise)
-     - written
-   * - sg13g2_dlhq_1 GATE to Q
-     - 1.30 % (cell_fall, spread-2)
-     - 1.17 % (cell_fall, spread-3)
-     - 4.94 % (cell_fall)
-     - written
+Both cells passed every item of signoff's ``arcs`` check at both conditions (74 items), the kit median
+error at ``typ_1p20V_25C`` was within the locked bound, the four planted faults were caught, and ``mocorr
+signoff-compare`` found the project's own simulation within 0.41 % of signoff's at 32 points. The two
+libraries of the run are in ``libs/ci-20261221-5ce647/``. Against the search of the previous release on
+the same rows (run ``ci-20261221-55b446``), the worst figures of the 16 responses moved by a median of
++0.055 percentage points, and only sg13g2_nand2_1 B-Y cell_rise rose by more than 0.5 points, from 0.64 %
+to 2.15 % on ``spread``, because the 200-point subset chose no load shift where every point chose 4 fF.
+That rise, and the small positive median over both studies, stand in ``signoff/pending``
+(``search:worst-error-change``). ``mocorr liberty`` on these fits still leaves sg13g2_nand2_1 out at the two
+conditions of the review (``scope:any-condition`` rows), which the corner group of the next step is to
+repair.
 
-The figures of the first two cells equal those of run ``ci-20261220-ed7d2c`` of the earlier release,
-because their samples gave the same runs. All three cells passed every item of signoff's ``arcs`` check
-at both conditions (110 items), the kit median error at ``typ_1p20V_25C`` was 3.6 %, and ``mocorr
-signoff-compare`` found the project's own simulation within 0.55 % of signoff's at 48 points (sg13g2_dlhq_1
-D to Q rise_transition at 174 ps and 300 fF). The two libraries of the run, with the header that names
-their provenance, left-out arcs and default limits, are in ``libs/ci-20261221-5df702/``.
-
-The ``daily`` study of commit 995eb59, run ``daily-20261221-d8d76a`` (``reports/daily-20261221-d8d76a.md``,
-libraries in ``libs/daily-20261221-d8d76a/``), wrote all seven built cells at both conditions, and
-``signoff/mocorr-daily.toml`` signed them off (``reports/signoff-daily-20261221-d8d76a.md``: liberty 50 of
-50, logic 18 of 18, arcs 268 of 268, kit median error 3.03 % at ``typ_1p20V_25C``). It trains 300 Latin
-hypercube points a sequential table and 700 with 32 edge points for the clock gate, each with 16 box
-corners and 48 face points, and judges each table on four spread groups of 200 points and 12 points at
-each condition. The unseen group is ``spread-8``. Each figure is the worst relative error of the chosen
-model.
+The ``daily`` study of commit aec9706, run ``daily-20261221-7fb89c`` (``reports/daily-20261221-7fb89c.md``,
+libraries in ``libs/daily-20261221-7fb89c/``), wrote all seven built cells at both conditions, and
+``signoff/mocorr-daily.toml`` signed them off (``reports/signoff-daily-20261221-7fb89c.md``: lock 1 of 1,
+liberty 50 of 50, logic 18 of 18, arcs 268 of 268, kit median error 3.05 % at ``typ_1p20V_25C``). It
+trains 300 Latin hypercube points a sequential table, 700 with 32 edge points for the clock gate and
+1000 with 32 edge points for each nand2 input, each with 16 box corners and 48 face points, and judges
+each table on four spread groups of 200 points and 12 points at each condition. The unseen group is
+``spread-8``. Each figure is the worst relative error of the chosen model; the last column is the same
+figure of run ``daily-20261221-d8d76a``, whose fits used the search of the previous release.
 
 .. list-table::
    :header-rows: 1
@@ -722,36 +711,66 @@ model.
    * - Cell and measured arc
      - Worst, every group
      - Worst, unseen ``spread-8``
+     - Worst, every group, run ``daily-20261221-d8d76a``
+   * - sg13g2_dfrbp_1 CLK to Q
+     - 1.57 % (cell_fall, spread-8)
+     - 1.57 % (cell_fall)
+     - 1.56 %
+   * - sg13g2_dfrbp_1 CLK to Q_N
+     - 1.72 % (cell_rise, spread-2)
+     - 1.69 % (cell_rise)
+     - 1.74 %
+   * - sg13g2_nand2_1 A to Y
+     - 2.19 % (cell_rise, spread)
+     - 1.11 % (rise_transition)
+     - 1.99 %
+   * - sg13g2_nand2_1 B to Y
+     - 1.62 % (fall_transition, spread-8)
+     - 1.62 % (fall_transition)
+     - 1.99 %
    * - sg13g2_dfrbpq_2 CLK to Q
-     - 1.20 % (rise_transition, 1.13 V and 47 C)
-     - 0.74 % (cell_fall)
+     - 1.53 % (rise_transition, a condition group)
+     - 0.73 % (cell_fall)
+     - 1.20 %
    * - sg13g2_sdfbbp_1 CLK to Q, SCE low
-     - 1.04 % (cell_rise, spread-2)
+     - 1.05 % (cell_rise, spread-2)
      - 0.59 % (cell_rise)
+     - 1.04 %
    * - sg13g2_sdfbbp_1 CLK to Q_N, SCE low
-     - 1.22 % (cell_fall, spread-2)
+     - 1.27 % (cell_fall, spread-2)
      - 0.51 % (cell_rise)
+     - 1.22 %
    * - sg13g2_sdfbbp_1 CLK to Q, SCE high
-     - 0.60 % (cell_rise, spread)
-     - 0.50 % (cell_rise)
+     - 0.59 % (cell_rise, spread)
+     - 0.46 % (cell_fall)
+     - 0.60 %
    * - sg13g2_sdfbbp_1 CLK to Q_N, SCE high
-     - 0.65 % (cell_fall, spread)
-     - 0.49 % (cell_fall)
+     - 0.73 % (cell_fall, spread)
+     - 0.50 % (cell_fall)
+     - 0.65 %
    * - sg13g2_dlhq_1 D to Q
-     - 1.17 % (cell_fall, spread-8)
-     - 1.17 % (cell_fall)
+     - 1.07 % (cell_fall, spread-8)
+     - 1.07 % (cell_fall)
+     - 1.17 %
    * - sg13g2_dlhq_1 GATE to Q
-     - 2.80 % (cell_rise, spread-8)
-     - 2.80 % (cell_rise)
+     - 3.11 % (cell_rise, spread-8)
+     - 3.11 % (cell_rise)
+     - 2.80 %
    * - sg13g2_dllrq_1 D to Q
-     - 1.92 % (cell_rise, spread-3)
-     - 0.76 % (cell_rise)
+     - 2.06 % (cell_rise, spread-3)
+     - 0.79 % (cell_rise)
+     - 1.92 %
    * - sg13g2_dllrq_1 GATE_N to Q
-     - 1.39 % (cell_fall, spread-8)
-     - 1.39 % (cell_fall)
+     - 1.40 % (cell_rise, spread-8)
+     - 1.40 % (cell_rise)
+     - 1.39 %
    * - sg13g2_slgcp_1 CLK to GCLK
-     - 2.22 % (fall_transition, spread)
-     - 1.43 % (cell_rise)
+     - 2.34 % (rise_transition, spread-3)
+     - 1.48 % (cell_rise)
+     - 2.22 %
+
+Over the 56 responses of the ``daily`` tables no verdict changed and no worst figure rose by more than 0.5
+percentage points; sg13g2_dlhq_1 GATE to Q cell_rise and cell_fall rose the most, by 0.31 and 0.35 points.
 
 The two SCE states of sg13g2_sdfbbp_1 give nearly the same clock-to-output figures, because the scan
 multiplexer lies ahead of the master latch. With 300 points and no edge points the clock gate missed
@@ -838,10 +857,13 @@ source delivers over each edge divided by the swing. The other inputs are parame
 the states of a cell go into batch decks of up to 20 and run on the same worker pool as the other runs,
 and each accepted state is cached. A new condition therefore costs the judging points of that condition
 (12 runs a table) and one capacitance run for each input and state (4 for sg13g2_nand2_1, 192 for
-sg13g2_sdfbbp_1, 248 for the seven cells of the ``daily`` study). The 248 runs took 76 s on two workers
-of a busy eight-core machine, against 220 s when they ran one after another. A state whose run still
-fails after it is rerun alone stops the cell with the reason from the ngspice log, and no capacitance is
-written for it.
+sg13g2_sdfbbp_1, 248 for the seven cells of the ``daily`` study). The capacitance states of every cell
+that passes at the condition run on one pool, and so do the condition points of every table, because a
+table's dozen points fill one batch deck. On six cores a new condition of the seven ``daily`` cells took
+77.5 s at 0.93 V and 88 C and 83.5 s at 1.46 V and 60 C (380 new runs each, fits of run
+``daily-20261221-7fb89c``), against 320 to 440 s when the capacitance runs went one after another. A state
+whose run still fails after it is rerun alone stops the cell with the reason from the ngspice log, and no
+capacitance is written for it.
 
 Each written library has a report beside it (``build/STUDY/lib/CONDITION.md``) that names the run, the
 verdict of every arc at that condition with the worst figure of each judging group, the cells left out
@@ -911,9 +933,10 @@ written sampler's part of it (``--written-only``), because the library comes fro
 Only ``SIGNOFF PASS`` is signed off. While ``signoff/pending`` holds a row, the best verdict is
 ``SIGNOFF OPEN``.
 
-The CI flow builds, writes and signs off three of the five deck kinds, and the other two run in CI only
-in their unit tests against a second deck. The ``daily`` study builds every table, and ``make run`` signs
-its libraries off with ``signoff/mocorr-daily.toml``, which includes the same locked limits.
+The CI flow builds, writes and signs off two of the five deck kinds, and the other three run in CI only
+in their unit tests against a second deck. The ``daily`` study builds every table, sg13g2_dlhq_1's
+included, and ``make run`` signs its libraries off with ``signoff/mocorr-daily.toml``, which includes the
+same locked limits.
 
 .. list-table::
    :header-rows: 1
@@ -928,10 +951,10 @@ its libraries off with ``signoff/mocorr-daily.toml``, which includes the same lo
      - sg13g2_nand2_1
      - none
    * - ``transparent_arc.sp``
-     - sg13g2_dlhq_1
-     - sg13g2_dlhq_1
+     - none
+     - sg13g2_dlhq_1, and its fall after a rise (``tests/test_latch_fall_history.py``)
    * - ``enable_arc.sp``
-     - sg13g2_dlhq_1
+     - none
      - sg13g2_dllrq_1
    * - ``gate_arc.sp``
      - none
@@ -940,100 +963,179 @@ its libraries off with ``signoff/mocorr-daily.toml``, which includes the same lo
 Budget
 ------
 
-Run ``ci-20261221-0e3f1a`` (``reports/ci-20261221-0e3f1a.md``) ran ``.ci/run`` on a clean clone of commit
-32558e9, pinned to two cores, with an empty ``HOME``, beside a copy of ``../shared``, so ``signoff`` ran its
-``lock`` check as well. Nothing else ran on the machine, but the host ran slower than for run
-``ci-20261221-5df702`` of commit 58c2de7 an hour before, which still built the sg13g2_dfrbp_1 LOLA-Voronoi
-design and ran the study stage: the same simulate stage with 280 runs fewer took 1510 s against 1093 s.
-The last column is run ``ci-20261220-ed7d2c`` of the earlier release, pinned to two cores while a
-``daily`` study ran on five others. The unit tests run beside the ``ci`` build, so their time is part
-of the build's.
+Run ``ci-20261221-5ce647`` (``reports/ci-20261221-5ce647.md``) ran ``.ci/run`` on a clean clone of commit
+aec9706, pinned to two cores with ``taskset``, with an empty ``HOME``, beside a copy of ``../shared``, while a
+``daily`` study ran on the six other cores. It took 2252 s (37.5 minutes), 10.4 minutes less than run
+``ci-20261221-55b446`` of the review of the previous release, and 7.5 minutes more than the 30 that this
+release aimed at. The unit tests run beside the ``ci`` build, so their time is part of the build's.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - Run ``ci-20261221-0e3f1a``
-     - Run ``ci-20261221-5df702``
-     - Run ``ci-20261220-ed7d2c``
+     - Run ``ci-20261221-5ce647``
+     - Run ``ci-20261221-55b446`` (review)
    * - install (venv, pip)
-     - 66 s
-     - 48 s
-     - 52 s
-   * - unit tests, beside the build (1127 passed and 6 listed misses in this release, 975 and 6 before)
-     - 1217 s
-     - 770 s
-     - 659 s
+     - 65 s
+     - 72 s
+   * - unit tests, beside the build
+     - 1084 s (1195 passed, 6 listed misses); 415 s alone on an idle core
+     - 971 s; 449 s alone
    * - runs of the training designs and judging groups, with the unit tests
-     - 1510 s (five tables)
-     - 1093 s (five tables and a 280-run LOLA-Voronoi design)
-     - 768 s (three tables and that design)
-   * - fitting (five methods, each over its transform menu, 5-fold choice)
-     - 607 s (24 responses)
-     - 587 s (32 responses)
-     - 614 s (24 responses)
+     - 946 s (sg13g2_dfrbp_1 704, sg13g2_nand2_1 2 x 1096)
+     - 1292 s (and sg13g2_dlhq_1 2 x 704)
+   * - fitting (five methods over the menus)
+     - 330 s, 16 responses, 511 s of work
+     - 622 s, 24 responses, 1032 s of work
    * - evaluation and Liberty at two conditions
-     - 50 s
-     - 44 s
-     - 45 s
-   * - study stage
-     - none
-     - 314 s
-     - 310 s
-   * - whole ``mocorr run --study ci``
-     - 2173 s
-     - 2045 s
-     - 1745 s
-   * - ``mocorr accuracy``, ``signoff run`` with four faults and ``mocorr signoff-compare``
-     - 1195 s, of which the faults took 1121 s
-     - 838 s, of which the faults took 783 s
-     - 930 s, of which the faults took 881 s
+     - 32 s
+     - 49 s
+   * - ``mocorr accuracy``, ``signoff run`` with four faults, ``mocorr signoff-compare``
+     - 870 s, of which the faults took 807 s
+     - about 820 s, of which the faults took 764 s
    * - whole ``.ci/run``
-     - 3434 s (57.2 min)
-     - 2931 s (48.9 min)
-     - 2727 s (45.5 min)
+     - 2252 s (37.5 min)
+     - 2874 s (47.9 min)
 
-An earlier run with the first transparent deck, run ``ci-20261221-a7d179``, took 3369 s (56.2 min) on two
-cores while other flow runs kept the other six busy, and failed at ``mocorr signoff-compare`` (design
-review DR-52). Run ``ci-20261221-275ef9`` of commit 58c2de7 started on the slower host, took 1757 s for
-its runs and was stopped at 41 minutes, still fitting. So the ``ci`` study no longer designs a table by
-LOLA-Voronoi and has no study stage (design review DR-57). The ``daily`` study keeps both, and the unit
-tests run the adaptive sampler and the study stage on stand-in tables.
-
-Each lever was measured on its own, and these were kept:
+The levers of this release were each measured on their own:
 
 .. list-table::
    :header-rows: 1
 
    * - Lever
      - Measured
-   * - the nand2 count of 560 with 32 edge points and the extra axis (see Learning curve), 672 runs a
-       table against 880
-     - the eight nand2 fits took 668 s of work in run ``ci-20261220-ed7d2c`` against 1522 s in run
-       ``ci-20261220-f8d7c0``, together with the next lever
-   * - no random restarts in the Kriging refit
-     - 37 to 56 % less time for each nand2 Kriging fit at 880 points, the same figures (design review
-       DR-50)
-   * - fault builds from the written sampler alone
-     - the supply fault refitted 8 responses in 271 s of work against 16 in 869 s, the output-stage fault
-       8 in 175 s against 16 in 484 s and no LOLA-Voronoi runs, and the faults took 881 s against 1356 s
-   * - unit tests beside the build
-     - the second core no longer idles while the tests run
-   * - one stand-in study for two test files
-     - 217 s of processor time for the two files against 380 s
+   * - sg13g2_dlhq_1 out of the CI flow
+     - 1408 latch runs and 8 fits fewer; its transparent and enable decks run in the unit tests against
+       second decks, and the ``daily`` study builds and signs it off
+   * - the Kriging menu search on a subset (below)
+     - the 16 fits took 511 s of work against 1034 s for the search of the previous release on the same
+       rows (commit fa0f5e7, two workers on a loaded machine). Kriging took 371 s against 866 s (43 %),
+       its eight nand2 responses 292 s against 754 s (39 %) and its eight flop responses 79 s against 112
+       s (70 %), so the search is not yet at a third of its former work
+   * - one BLAS-thread limit set up once
+     - the stand-in study of the unit tests took 78 s alone on one core, against 200 s; ``threadpool_limits``
+       scanned the loaded libraries at every fit, about 5 ms, thousands of times a response
+   * - the stand-in study on one table (sg13g2_inv_1) instead of two
+     - 24 fits instead of 28; every assertion keeps its figures
+   * - condition points and capacitance runs on the worker pool
+     - a new condition of the seven ``daily`` cells in 78 to 84 s on six cores (see Liberty), against 320
+       to 440 s
 
-Fitting every method only on the tables that the study stage compares, and on the others only Kriging,
-was measured and not kept: on the nand2 tables of run ``ci-20261220-ed7d2c`` Kriging took 594 s of the 668
-s of recorded fitting work, and the written choice takes Kriging, so it would save about 75 s on two
-cores at the cost of the method comparison on those tables. The hybrid's fold refits (design review
-DR-49) added about 5 s to each 280-point response and about 9 s to each nand2 response. The fourth spread
-group added 100 runs to each table, in the build and in the fault that rebuilds the flop.
+The faults take 36 % of the run. The fault that doubles the output stage reruns the 704 runs of the
+sg13g2_dfrbp_1 clock table (496 s on two cores, because the longer devices lengthen every transient) and
+refits its eight responses (88 s), and the supply fault refits them (158 s). Both repeat fits of the
+280-point flop table, where the subset search saves little. The unit tests took 2.6 times their time
+alone while they ran beside the build, because idle BLAS threads of the test process spun on the two
+busy cores; they now run with one BLAS and OpenMP thread (``make unit-tests``), which was not yet so in
+this run.
 
-The whole run is within 60 minutes on two cores. Processor time is the limit: the two cores are busy
-throughout, and the host's speed moved the same work by more than a third within an hour. The latch added
-325 s to the runs step and 300 s to the build of run ``ci-20261221-5df702``, and the largest remaining
-costs are the fault that rebuilds sg13g2_dfrbp_1 from a doubled output stage (704 flop runs and 8 fits)
-and the sequential runs in the build. The clock gate, the
-scan flop, sg13g2_dfrbpq_2 and sg13g2_dllrq_1 would each add another table or two of sequential runs
-and fits, so they stay in the ``daily`` study, and their decks run in CI in the unit tests.
-A second run of an unchanged study reuses every fit and runs no ngspice.
+The forecast below adds every part that the specification still names for CI, in the order in which CI
+time goes to them, from the rates of this run: a flip-flop clock-arc sample 0.8 s on one core, a
+combinational sample 0.08 s, a 672-point combinational response 45 s of fitting work and a 280-point
+flip-flop response 19 s, a fault that refits the flop's eight responses 200 s of work. Each part counts
+its runs, its fits and the fault builds that repeat them, on two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Runs, fits and fault builds
+     - Two-core minutes
+     - Total
+   * - today's content
+     - measured
+     - 37.5
+     - 37.5
+   * - sg13g2_inv_1, for mapping and paths
+     - 1096 runs (88 s), four responses (180 s)
+     - 2.5
+     - 40
+   * - Yosys mapping and ten paths at one off-grid condition with SPEF and SDF
+     - about 50 runs of the condition's group and capacitance, 20 path transients of 3 s, OpenSTA and Yosys
+     - 1.5
+     - 41.5
+   * - droop family of the sg13g2_dfrbp_1 clock-to-Q responses, 320 points and two groups
+     - 520 drooped transients (420 s), four six-input responses (160 s), refitted in the supply fault
+       (160 s)
+     - 6
+     - 47.5
+   * - ss and ff: sg13g2_nand2_1 written at each, both tables
+     - 4 x 1096 runs (about 400 s), 16 responses (720 s), sign-off of four libraries
+     - 10
+     - 57.5
+   * - constraints of sg13g2_dfrbp_1 at one written condition
+     - 108 points by bisection, about 6 rounds (650 s), run again in the fault that changes the netlist
+     - 11
+     - 68.5
+   * - leakage and internal power of the CI cells
+     - about 20 leakage runs; internal power from the existing runs
+     - 0.5
+     - 69
+
+The first three parts fit within 55 minutes, so inv_1, mapping, the paths and the droop sample enter the
+CI flow as they are built. ss and ff and the constraints do not fit beside them: the ``daily`` study
+builds, gates and signs them off, and CI runs their decks in the unit tests, the clock and combinational
+decks at the ``mos_ss`` and ``mos_ff`` sections against their second decks and the constraint deck against
+a second deck at one point. The largest costs left to cut are the two fault builds of the flop table and
+the flop's runs in the build.
+
+Kriging menu search
+~~~~~~~~~~~~~~~~~~~
+
+Each lever below was measured on its own by a probe that ran the Kriging search and the winner's refit
+of one response in one process on one thread, on the training rows of the ``ci`` tables of run
+``ci-20261221-55b446``, and judged the written model on that run's six judging groups. Work is processor
+seconds, summed over the four responses of the sg13g2_nand2_1 A table (672 points), while other runs
+shared the machine. The probe is a scratch script outside the package; ``[search] mode = "full"``
+reproduces the full search in the flow. The rows above the line ran with the thread limit that scanned
+the BLAS libraries at every fit, and the rows below it without, so those are a few percent lower for
+that reason alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Work, four A responses
+     - Worst over every group (cell_fall, cell_rise, fall_transition, rise_transition)
+   * - full search (the search before this release)
+     - 283 s
+     - 1.50, 1.97, 2.45, 1.57 %
+   * - each candidate started from the leading candidate's kernel
+     - 241 s
+     - 1.50, 1.90, 2.45, 1.39 %
+   * - three folds for the candidates
+     - 307 s
+     - 1.27, 1.97, 2.45, 1.57 %
+   * - likelihood score with the Jacobian of the response transform, no folds
+     - 296 s
+     - 0.99, 3.22, 2.03, 1.39 %
+   * - search on a 250-point subset, only the winner fitted on every point
+     - 100 s
+     - 1.36, 1.88, 1.87, 1.39 %
+   * - search on a 250-point subset, three candidates fitted and scored on every point
+     - 147 s
+     - 1.00, 1.92, 2.45, 1.39 %
+   * - search on a 140-point subset, three candidates scored on every point with their subset kernels
+     - 73 s
+     - 1.36, 3.91, 1.87, 1.39 %
+   * - the same on a 200-point subset
+     - 86 s
+     - 1.00, 1.87, 2.03, 1.39 %
+   * - extra axis and delay scale on every point, shifts on a 200-point subset, three candidates scored
+       on every point with their subset kernels, the winner refitted to the default tolerance
+     - 130 s
+     - 1.61, 1.87, 2.03, 1.39 %
+   * - the same with the winner fitted at the search tolerance (the default of this release)
+     - 111 s
+     - 1.61, 1.92, 2.03, 1.39 %
+
+Starting from the leading candidate's kernel did not shorten the optimizer's path, and the folds cost
+little once a candidate's kernel is held, so neither lever pays. The likelihood score saves only the
+folds and took a transform that left the A-Y cell_rise at 3.22 %. A search on the subset alone was the
+cheapest, but it chooses the delay scale on too few points: in the flow the 200-point subset search
+took the 20 ps scale for the A-Y cell_rise and missed the write bound at 3.91 % (run
+``ci-20261221-101573``, not kept). The default of this release searches the extra axis and the delay
+scale on every point and only the shifts on the subset. On the B table it took 109 s against 342 s for
+the full search, with the worst errors 0.77, 0.79, 1.46 and 1.16 % against 0.81, 0.79, 2.25 and 1.15 %.
+On the 280-point sg13g2_dfrbp_1 clock table the subset saves little: 87 s against 136 s for the eight
+responses, with every worst error within 0.35 percentage points of the full search's.

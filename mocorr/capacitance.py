@@ -1,13 +1,10 @@
 # Input pin capacitance by state
 
 import itertools
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
-
-from joblib import Parallel, delayed
 
 from . import catalogue, decks, runner
 
@@ -144,16 +141,10 @@ def side_sources(others):
                      [f"V{name} {name} 0 {{level_{name}}}" for name in others])
 
 
-def batch_size(count, workers):
-    """Samples a batch deck, at most the runner's batch size and few enough to give every worker a deck."""
-    return max(1, min(runner.BATCH_SIZE, math.ceil(count / max(workers, 1))))
-
-
-def measure_pins(kit, cache, build, cell, pin_states, process, vdd, temp, slew_ps=100.0, workers=1):
-    """Charge over swing of each pin in each of its given states, the runs of every pin on one pool."""
+def pin_jobs(build, cell, pin_states, process, vdd, temp, slew_ps=100.0):
+    """One pin_cap job for each pin, with a sample for each of its given states, and the others by pin."""
     others = {pin: check_states(cell, pin, states) for pin, states in pin_states.items()}
-    build = Path(build)
-    netlist = build / "netlists" / f"{cell.name}.sp"
+    netlist = Path(build) / "netlists" / f"{cell.name}.sp"
     if not netlist.is_file():
         raise CapacitanceError(f"no cell netlist {netlist}; prepare it before measuring")
     outputs = [p.name for p in cell.skeleton.pins if p.direction == "output"]
@@ -173,38 +164,35 @@ def measure_pins(kit, cache, build, cell, pin_states, process, vdd, temp, slew_p
         jobs[pin] = runner.Job("pin_cap", {"corner": process, "cell": cell.name, "ports": " ".join(cell.ports),
                                            "input": pin, "sides": side_sources(others[pin]), "loads": loads},
                                netlist, samples)
+    return jobs, others
 
-    # look every sample up in the cache
-    values, keys, missing = {}, {}, {}
-    for pin, job in jobs.items():
-        for sample in job.samples:
-            key = cache.key(job, sample)
-            hit = cache.get(key)
-            if hit is None:
-                keys[pin, sample.index] = key
-                missing.setdefault(pin, []).append(sample)
-            else:
-                values[pin, sample.index] = hit
 
-    # split each pin's missing samples into batch decks
-    size = batch_size(sum(len(samples) for samples in missing.values()), workers)
-    batches = []
-    for pin, samples in missing.items():
-        for number, start in enumerate(range(0, len(samples), size)):
-            folder = build / "runs" / process / f"{cell.name}.pin_cap.{pin}" / f"batch-{number:03d}"
-            batches.append((pin, samples[start:start + size], folder))
+def warm(kit, cache, build, cell_states, process, vdd, temp, slew_ps=100.0, workers=1):
+    """Run the capacitance samples of several cells that the cache lacks on one pool, so that no worker idles
+    while a small cell is measured. A sample that fails is left out of the cache, and measure_pins runs it
+    again and reports it."""
+    jobs = []
+    for cell, pin_states in cell_states:
+        by_pin, _ = pin_jobs(build, cell, pin_states, process, vdd, temp, slew_ps)
+        jobs += [(job, Path(build) / "runs" / process / f"{cell.name}.pin_cap.{pin}")
+                 for pin, job in by_pin.items()]
+    progress = runner.print_progress(f"capacitance at {vdd:g} V, {temp:g} C")
+    outcomes = runner.run_jobs(jobs, kit, cache, workers, progress)
+    return sum(len(failures) for _, failures in outcomes)
 
-    # run the batches on the pool, which reruns each rejected sample alone once
-    failures = {}
-    if batches:
-        runs = Parallel(n_jobs=workers, backend="loky", return_as="generator")(
-            delayed(runner.run_batch)(jobs[pin], samples, folder, kit) for pin, samples, folder in batches)
-        for (pin, _, _), (accepted, failed) in zip(batches, runs):
-            for index, result in accepted.items():
-                cache.put(keys[pin, index], result)
-                values[pin, index] = result
-            for failure in failed:
-                failures[pin, failure.index] = failure
+
+def measure_pins(kit, cache, build, cell, pin_states, process, vdd, temp, slew_ps=100.0, workers=1):
+    """Charge over swing of each pin in each of its given states, the runs of every pin on one pool."""
+    build = Path(build)
+    jobs, others = pin_jobs(build, cell, pin_states, process, vdd, temp, slew_ps)
+
+    # run every pin's missing states on the pool, which reruns each rejected sample alone once
+    pins = list(jobs)
+    outcomes = runner.run_jobs([(jobs[pin], build / "runs" / process / f"{cell.name}.pin_cap.{pin}")
+                                for pin in pins], kit, cache, workers)
+    values = {(pin, index): result for pin, (results, _) in zip(pins, outcomes)
+              for index, result in results.items()}
+    failures = {(pin, failure.index): failure for pin, (_, failed) in zip(pins, outcomes) for failure in failed}
 
     # read charge over swing, refusing a failed run
     measured = {}

@@ -2,6 +2,7 @@
 
 import hashlib
 import json
+import math
 import os
 import shutil
 import signal
@@ -160,6 +161,49 @@ def run_job(job, folder, kit, cache, workers=1, progress=None, batch_size=BATCH_
             if progress:
                 progress(done, len(missing))
     return results, failures
+
+
+def batch_size(count, workers, largest=BATCH_SIZE):
+    """Samples a batch deck, at most largest and few enough to give every worker a deck."""
+    return max(1, min(largest, math.ceil(count / max(workers, 1))))
+
+
+def run_jobs(jobs, kit, cache, workers=1, progress=None):
+    """Run the samples that the cache lacks of several (job, folder) pairs on one pool, in batches that
+    give every worker a deck; values and failures of each job, in order."""
+    outcomes, missing, keys = [], [], {}
+    for number, (job, _) in enumerate(jobs):
+        results, lacking = {}, []
+        for sample in job.samples:
+            key = cache.key(job, sample)
+            hit = cache.get(key)
+            if hit is None:
+                keys[number, sample.index] = key
+                lacking.append(sample)
+            else:
+                results[sample.index] = hit
+        outcomes.append((results, []))
+        missing.append(lacking)
+
+    # split every job's missing samples into batches of one size
+    size = batch_size(sum(len(lacking) for lacking in missing), workers)
+    batches = [(number, lacking[start:start + size], Path(jobs[number][1]) / f"batch-{start // size:03d}")
+               for number, lacking in enumerate(missing) for start in range(0, len(lacking), size)]
+    total, done = sum(len(lacking) for lacking in missing), 0
+    if progress and not batches:
+        progress(0, 0)
+    if batches:
+        runs = Parallel(n_jobs=workers, backend="loky", return_as="generator")(
+            delayed(run_batch)(jobs[number][0], samples, folder, kit) for number, samples, folder in batches)
+        for (number, _, _), (accepted, failed) in zip(batches, runs):
+            for index, values in accepted.items():
+                cache.put(keys[number, index], values)
+                outcomes[number][0][index] = values
+            outcomes[number][1].extend(failed)
+            done += len(accepted) + len(failed)
+            if progress:
+                progress(done, total)
+    return outcomes
 
 
 def read_processes():

@@ -1,7 +1,7 @@
 # One BLAS thread for small fits
 
 import scipy.linalg  # noqa: F401, loads scipy's BLAS before the controller scans
-from threadpoolctl import threadpool_info
+from threadpoolctl import threadpool_info, threadpool_limits
 
 from mocorr import blas
 
@@ -11,14 +11,16 @@ def blas_threads():
 
 
 def test_one_thread_holds_every_blas_and_restores_it():
-    before = blas_threads()
-    print(f"checking one BLAS thread inside the context, {len(before)} BLAS libraries loaded: {before}")
-    assert before
-    with blas.one_thread():
-        inside = blas_threads()
-    print(f"  inside {inside}, after {blas_threads()}")
-    assert set(inside) == set(before) and set(inside.values()) == {1}
-    assert blas_threads() == before
+    # start from two threads, so that the check can fail where the environment already sets one
+    with threadpool_limits(limits=2, user_api="blas"):
+        before = blas_threads()
+        print(f"checking one BLAS thread inside the context, {len(before)} BLAS libraries loaded: {before}")
+        assert before and set(before.values()) == {2}
+        with blas.one_thread():
+            inside = blas_threads()
+        print(f"  inside {inside}, after {blas_threads()}")
+        assert set(inside) == set(before) and set(inside.values()) == {1}
+        assert blas_threads() == before
 
 
 def test_one_thread_scans_once(monkeypatch):

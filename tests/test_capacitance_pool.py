@@ -10,7 +10,8 @@ import pytest
 
 from mocorr import catalogue, decks, runner
 from mocorr import kit as kitmod
-from mocorr.capacitance import CapacitanceError, batch_size, every_state, measure_pins
+from mocorr.capacitance import CapacitanceError, every_state, measure_pins
+from mocorr.runner import batch_size
 
 CASES = Path(__file__).parent / "cases"
 PAIR = CASES / "check_cap_pair.sp"

@@ -164,3 +164,51 @@ def test_batch_size_of_a_job(first_run, tmp_path, monkeypatch, size, batches):
     cache = runner.Cache(tmp_path / "cache", "batch-digest")
     runner.run_job(first_run["job"], tmp_path / "runs", first_run["kit"], cache, workers=1, batch_size=size)
     assert seen == batches
+
+
+# Several jobs on one pool
+
+class DictCache:
+    """A cache in memory, keyed by job kind and sample index."""
+
+    def __init__(self, held=()):
+        self.held = {key: {"delay": 1.0} for key in held}
+        self.put_keys = []
+
+    def key(self, job, sample):
+        return f"{job.kind}:{sample.index}"
+
+    def get(self, key):
+        return self.held.get(key)
+
+    def put(self, key, values):
+        self.put_keys.append(key)
+        self.held[key] = values
+
+
+def test_run_jobs_keeps_each_job_apart(monkeypatch, tmp_path):
+    print("checking that jobs on one pool get their own values, failures and batch folders, and that cached "
+          "samples do not run")
+    batches = []
+
+    # accept every sample but index 2 of the second job
+    def fake_batch(job, samples, folder, kit):
+        batches.append((job.kind, [sample.index for sample in samples], Path(folder).relative_to(tmp_path)))
+        accepted = {sample.index: {"delay": float(sample.index)} for sample in samples
+                    if not (job.kind == "second" and sample.index == 2)}
+        failed = [runner.Failure(2, "stand-in failure", "")] if job.kind == "second" and 2 in \
+            [sample.index for sample in samples] else []
+        return accepted, failed
+    monkeypatch.setattr(runner, "run_batch", fake_batch)
+    first = runner.Job("first", {}, Path("a.sp"), [decks.SampleDeck(index, {}, 25.0, 1000.0, 1.0) for index in range(3)])
+    second = runner.Job("second", {}, Path("b.sp"), [decks.SampleDeck(index, {}, 25.0, 1000.0, 1.0) for index in range(4)])
+    cache = DictCache(held=["first:0"])
+    seen = []
+    outcomes = runner.run_jobs([(first, tmp_path / "one"), (second, tmp_path / "two")], None, cache, 1,
+                               lambda done, total: seen.append((done, total)))
+    print(f"  batches {batches}, progress {seen}")
+    assert batches == [("first", [1, 2], Path("one/batch-000")), ("second", [0, 1, 2, 3], Path("two/batch-000"))]
+    assert outcomes[0] == ({0: {"delay": 1.0}, 1: {"delay": 1.0}, 2: {"delay": 2.0}}, [])
+    assert set(outcomes[1][0]) == {0, 1, 3} and [failure.index for failure in outcomes[1][1]] == [2]
+    assert "second:2" not in cache.put_keys and len(cache.put_keys) == 5
+    assert seen[-1] == (6, 6)

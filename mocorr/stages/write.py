@@ -2,20 +2,19 @@
 
 import datetime
 import json
-import math
 from importlib import metadata
 from pathlib import Path
 
 import numpy as np
 
-from .. import capacitance, content, evaluate, kitlib, liberty
+from .. import capacitance, content, evaluate, kitlib, liberty, runner
 from ..records import INPUTS, TABLE_GROUPS, FlowError, condition_record, load_model, read_choice, read_record
 from ..space import WRITTEN_TEMP
 from ..verdicts import (arc_word_at, blame_text, group_summary, groups_text, judged_at, read_verdicts,
                         response_figures, spread_of)
 from .evaluate import judge_group
 from .plan import DELAY_TEMPLATE, condition_points
-from .simulate import run_plan
+from .simulate import job, samples
 
 CAP_SLEW_PS = 100.0
 WRITE_STAGE = "write stage"
@@ -74,30 +73,30 @@ def liberty_at(flow, cells, condition):
     group = f"condition:{condition.name}"
     points = condition_points(flow, condition)
     judged = {}
-    for cell in cells:
-        for table in cell.tables:
-            # spread the dozen points of a table over every worker, because one batch would hold them all
-            plan = [(index, group, point) for index, point in enumerate(points)]
-            workers = flow.study.worker_count
-            results, failures = run_plan(flow, condition.process, cell, table, plan,
-                                         flow.build / "runs" / condition.process / f"{table.name}.{condition.name}",
-                                         f"{table.name} at {condition.name}", workers,
-                                         batch_size=max(1, math.ceil(len(plan) / workers)))
-            rows = [{"group": group, **dict(zip(INPUTS, map(str, point))),
-                     **{key: str(value) for key, value in results[index].items()}}
-                    for index, _, point in plan if index in results]
-            failed = [{"group": group} for _ in failures]
-            for failure in failures:
-                flow.say(f"  {table.name} sample {failure.index} failed: {failure.reason}")
-            folder = flow.model_folder(condition.process, table.name)
-            for arc in table.arcs:
-                verdicts = []
-                for response in [f"{arc.key}.{name}" for name in TABLE_GROUPS]:
-                    winner = read_choice(folder, response)["winner"]
-                    model = load_model(folder / f"{response}.{winner}.joblib")
-                    verdict, _ = judge_group(model, cell.name, response, winner, group, rows, failed, table.name)
-                    verdicts.append(verdict)
-                judged[(cell.name, arc.key)] = verdicts
+
+    # run the dozen points of every table on one pool, because a table's points fill one batch deck
+    plan = [(index, group, point) for index, point in enumerate(points)]
+    tables = [(cell, table) for cell in cells for table in cell.tables]
+    outcomes = runner.run_jobs([(job(flow, condition.process, cell, table, samples(table, plan)),
+                                 flow.build / "runs" / condition.process / f"{table.name}.{condition.name}")
+                                for cell, table in tables], flow.kit, flow.cache(), flow.study.worker_count,
+                               runner.print_progress(f"judging points at {condition.name}"))
+    for (cell, table), (results, failures) in zip(tables, outcomes):
+        rows = [{"group": group, **dict(zip(INPUTS, map(str, point))),
+                 **{key: str(value) for key, value in results[index].items()}}
+                for index, _, point in plan if index in results]
+        failed = [{"group": group} for _ in failures]
+        for failure in failures:
+            flow.say(f"  {table.name} sample {failure.index} failed: {failure.reason}")
+        folder = flow.model_folder(condition.process, table.name)
+        for arc in table.arcs:
+            verdicts = []
+            for response in [f"{arc.key}.{name}" for name in TABLE_GROUPS]:
+                winner = read_choice(folder, response)["winner"]
+                model = load_model(folder / f"{response}.{winner}.joblib")
+                verdict, _ = judge_group(model, cell.name, response, winner, group, rows, failed, table.name)
+                verdicts.append(verdict)
+            judged[(cell.name, arc.key)] = verdicts
 
     def state_verdict(cell_name, key):
         entry = summary["arcs"].get(f"accuracy:{cell_name}/{key}/{condition.process}")
@@ -159,6 +158,15 @@ def condition_library(flow, cells, condition, verdict_at):
     index_1, index_2 = kitlib.grid(header, DELAY_TEMPLATE)
     library = {"header": header, "specs": [], "left_out": [], "arcs": [], "tables": [], "capacitance": [],
                "fits": {}, "unbuilt": []}
+
+    # run the capacitance states of every cell that passes here on one pool
+    passing = [cell for cell in cells
+               if all(verdict_at(cell.name, arc)[0] == "pass" for arc in content.written_arcs(cell))]
+    try:
+        capacitance.warm(flow.kit, flow.cache(), flow.build, [(cell, pin_states(cell)) for cell in passing],
+                         condition.process, condition.vdd, condition.temp, CAP_SLEW_PS, flow.study.worker_count)
+    except capacitance.CapacitanceError as error:
+        raise FlowError(str(error)) from None
     for cell in cells:
         spec, reason = cell_library(flow, cell, condition, verdict_at, index_1, index_2, library)
         if spec is None:
@@ -223,9 +231,14 @@ def greatest(predictions):
     return np.max(np.vstack([np.asarray(values, float).ravel() for values in predictions]), axis=0)
 
 
+def pin_states(cell):
+    """Every state of the other inputs, for each input of a cell."""
+    return {pin: capacitance.every_state(capacitance.other_inputs(cell, pin)) for pin in cell.inputs}
+
+
 def pin_capacitance(flow, cell, condition, cache, workers=1):
     """Charge over swing of every input in every state of the others, summed up over the acting states."""
-    states = {pin: capacitance.every_state(capacitance.other_inputs(cell, pin)) for pin in cell.inputs}
+    states = pin_states(cell)
     acting = {pin: capacitance.acting_states(cell, pin) for pin in cell.inputs}
 
     # run every pin's states on one pool

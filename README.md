@@ -8,8 +8,8 @@ You need the machine's ngspice, OpenSTA (`sta`), Yosys, the kit under `$PDK_ROOT
 
 | command | what it does |
 |---|---|
-| `make run` | creates `.venv`, installs the package, runs the shipped `daily` study and signs its libraries off with `signoff run signoff/mocorr-daily.toml`; from a clean clone on three cores the study of the first two cells took 61 min (run daily-20261220-98ea49, 8417 ngspice runs, while other runs shared the machine), and for this release the simulate stage of run daily-20261221-71d24b ran 7316 new runs of the five sequential cells and the changed clock deck in 19 min on six cores, after a stopped run had cached part of them, and the fit stage took 5.5 min |
-| `make test` | installs the same, runs the unit tests beside the build of the `ci` study, checks its accuracy against `signoff/pending` and runs `signoff run signoff/mocorr.toml`; `.ci/run` took 57.2 min on two cores of a slowed host (run ci-20261221-0e3f1a), and 48.9 min an hour before with the LOLA-Voronoi design and study stage that it no longer runs (run ci-20261221-5df702) |
+| `make run` | creates `.venv`, installs the package, runs the shipped `daily` study and signs its libraries off with `signoff run signoff/mocorr-daily.toml`; on six cores it took 1187 s (run daily-20261221-7fb89c: fitting 571 s, Liberty at both conditions 129 s, study stage 346 s, sign-off about 60 s, SIGNOFF PASS) after the ngspice runs of the seven cells were in the cache, and those 17,456 runs took 2462 s on five cores and 1957 s on two more beside them |
+| `make test` | installs the same, runs the unit tests beside the build of the `ci` study, checks its accuracy against `signoff/pending` and runs `signoff run signoff/mocorr.toml`; `.ci/run` took 2252 s (37.5 min) on a clean clone pinned to two cores with an empty `HOME` (run ci-20261221-5ce647) |
 
 Ctrl-C or SIGTERM stops any `mocorr` command with one line and no worker left behind. The cache keeps every finished ngspice run, so a rerun starts where the stopped one ended.
 
@@ -33,7 +33,7 @@ Every study builds under a folder of its own name, `build/STUDY/`, so `ci`, `dai
 
 | command | what it does |
 |---|---|
-| `mocorr liberty --vdd V --temp T` | runs the judging points of that condition (12 a table) and the pin-capacitance runs of every input in every state of the other inputs (4 for sg13g2_nand2_1), all cached, writes `lib/NAME.lib` with the arcs that pass there and its report, and prints how many new ngspice runs it took; `--process`, `--name`, `--study` and `--build` as for the stages, and without `--study` it uses the `daily` study |
+| `mocorr liberty --vdd V --temp T` | runs the judging points of that condition (12 a table) and the pin-capacitance runs of every input in every state of the other inputs (4 for sg13g2_nand2_1), all cached and all on the worker pool (380 runs and 78 to 84 s on six cores for the seven `daily` cells), writes `lib/NAME.lib` with the arcs that pass there and its report, and prints how many new ngspice runs it took; `--process`, `--name`, `--study` and `--build` as for the stages, and without `--study` it uses the `daily` study |
 | `mocorr curve --budgets N N N` | fits every response at three or more training budgets and judges each on the study's judging groups, marked seen or unseen; writes `curve/report.md` |
 
 Each stage is a module of `mocorr/stages/`, and `mocorr/flow.py` holds only the build context (study, kit, run identity, the paths of the build folder) and the order of the stages, so a new deck kind, family or corner lands in the stage it changes.
