@@ -16,15 +16,14 @@ Running a study
 ---------------
 
 ``make run`` builds ``.venv``, runs the shipped ``daily`` study into ``build/daily/`` and signs its two
-libraries off with ``signoff run signoff/mocorr-daily.toml``. From a clean clone with an empty cache,
-pinned to three cores while other runs shared the machine, the study of its first two cells took 61 min
-(run ``daily-20261220-98ea49``): install 1 min, the simulate stage 11 min, fitting 34 min (32 responses,
-five methods each) and the study stage 14 min, with 8417 ngspice runs in all. For the five sequential
-cells of this release and the changed clock deck, the simulate stage of run ``daily-20261221-71d24b`` ran
-7316 new runs in 19 min on six cores, after a stopped run had cached part of them, and fitting took
-5.5 min, and their pin capacitance
-in every state took most of the 513 s of the write stage of run ``daily-20261221-972f4a``. A rerun of an
-unchanged study reuses every run and fit.
+libraries off with ``signoff run signoff/mocorr-daily.toml``. For this release the 17,456 ngspice runs of
+the seven cells took 2462 s on five cores beside 1957 s on two more, and ``make run`` then took 1187 s
+on six cores with those runs in the cache (run ``daily-20261221-7fb89c``): fitting 571 s (72 responses,
+five methods each), Liberty at both conditions 129 s, the study stage 346 s and ``signoff`` about 60 s,
+ending with ``SIGNOFF PASS``. Its 1945 new runs were the capacitance runs of the write stage, whose cache
+keys changed in this release, and the study stage's adaptive designs at the lower budgets. A rerun of an unchanged study
+reuses every run and fit: the next ``make run``, after a change of the write stage alone, took 215 s (run
+``daily-20261221-23a95e``) and wrote the same tables.
 
 ``make test`` runs the unit tests, the ``ci`` study into ``build/ci/``, its accuracy check, ``signoff run
 signoff/mocorr.toml`` and the comparison of the project's simulator with signoff's. Every study builds
@@ -966,8 +965,8 @@ Budget
 Run ``ci-20261221-5ce647`` (``reports/ci-20261221-5ce647.md``) ran ``.ci/run`` on a clean clone of commit
 aec9706, pinned to two cores with ``taskset``, with an empty ``HOME``, beside a copy of ``../shared``, while a
 ``daily`` study ran on the six other cores. It took 2252 s (37.5 minutes), 10.4 minutes less than run
-``ci-20261221-55b446`` of the review of the previous release, and 7.5 minutes more than the 30 that this
-release aimed at. The unit tests run beside the ``ci`` build, so their time is part of the build's.
+``ci-20261221-55b446`` of the review of the previous release, which leaves 22.5 of the 60 minutes for the
+parts still to come. The unit tests run beside the ``ci`` build, so their time is part of the build's.
 
 .. list-table::
    :header-rows: 1

@@ -13,7 +13,7 @@ You need the machine's ngspice, OpenSTA (`sta`), Yosys, the kit under `$PDK_ROOT
 
 Ctrl-C or SIGTERM stops any `mocorr` command with one line and no worker left behind. The cache keeps every finished ngspice run, so a rerun starts where the stopped one ended.
 
-`.ci/run` calls `make test` and prints `signoff/pending`. The unit tests and the `ci` build print side by side, their lines marked `tests|` and `build|`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+`.ci/run` calls `make test` and prints `signoff/pending`. The unit tests run at a lower priority beside the `ci` build and its checks, and the two print side by side, their lines marked `tests|` and `build|`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
 ## The flow
 
