@@ -685,7 +685,8 @@ then over the unseen groups ``spread-3`` and ``spread-7`` alone; RBF is reported
 Both cells passed every item of signoff's ``arcs`` check at both conditions (74 items), the kit median
 error at ``typ_1p20V_25C`` was within the locked bound, the four planted faults were caught, and ``mocorr
 signoff-compare`` found the project's own simulation within 0.41 % of signoff's at 32 points. The two
-libraries of the run are in ``libs/ci-20261221-5ce647/``. Against the search of the previous release on
+libraries of the run are in ``libs/ci-20261221-5ce647/``. Runs ``ci-20261221-0c227e`` and
+``ci-20261221-faa3cb`` of the later commits gave the same chosen models and figures. Against the search of the previous release on
 the same rows (run ``ci-20261221-55b446``), the worst figures of the 16 responses moved by a median of
 +0.055 percentage points, and only sg13g2_nand2_1 B-Y cell_rise rose by more than 0.5 points, from 0.64 %
 to 2.15 % on ``spread``, because the 200-point subset chose no load shift where every point chose 4 fF.
@@ -962,39 +963,57 @@ same locked limits.
 Budget
 ------
 
-Run ``ci-20261221-5ce647`` (``reports/ci-20261221-5ce647.md``) ran ``.ci/run`` on a clean clone of commit
-aec9706, pinned to two cores with ``taskset``, with an empty ``HOME``, beside a copy of ``../shared``, while a
-``daily`` study ran on the six other cores. It took 2252 s (37.5 minutes), 10.4 minutes less than run
-``ci-20261221-55b446`` of the review of the previous release, which leaves 22.5 of the 60 minutes for the
-parts still to come. The unit tests run beside the ``ci`` build, so their time is part of the build's.
+Run ``ci-20261221-faa3cb`` ran ``.ci/run`` on a clean clone of commit 6946e40, pinned to two cores with
+``taskset``, with an empty ``HOME``, beside a copy of ``../shared``, while the six other cores idled. It took
+1993 s (33.2 minutes), 14.7 minutes less than run ``ci-20261221-55b446`` of the review of the previous
+release, which leaves 26.8 of the 60 minutes for the parts still to come. Its chosen models and figures
+are those of run ``ci-20261221-5ce647`` (``reports/ci-20261221-5ce647.md``), whose commit aec9706 fitted the
+same way; that run still had the unit tests at full priority and with every BLAS thread beside the build,
+while a ``daily`` study ran on the other six cores. Run ``ci-20261221-0c227e`` (commit a769006) had the unit
+tests on one BLAS thread beside the build at full priority and took 1989 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
+     - Run ``ci-20261221-faa3cb``
      - Run ``ci-20261221-5ce647``
      - Run ``ci-20261221-55b446`` (review)
    * - install (venv, pip)
+     - 60 s
      - 65 s
      - 72 s
-   * - unit tests, beside the build
-     - 1084 s (1195 passed, 6 listed misses); 415 s alone on an idle core
-     - 971 s; 449 s alone
-   * - runs of the training designs and judging groups, with the unit tests
-     - 946 s (sg13g2_dfrbp_1 704, sg13g2_nand2_1 2 x 1096)
+   * - unit tests (1196 passed and 6 listed misses; 444 s alone on an idle core)
+     - 1927 s at a lower priority beside the build and its checks
+     - 1084 s beside the build
+     - 971 s beside the build; 449 s alone
+   * - runs of the training designs and judging groups (sg13g2_dfrbp_1 704, sg13g2_nand2_1 2 x 1096)
+     - 654 s
+     - 946 s
      - 1292 s (and sg13g2_dlhq_1 2 x 704)
    * - fitting (five methods over the menus)
+     - 276 s, 16 responses, 426 s of work
      - 330 s, 16 responses, 511 s of work
      - 622 s, 24 responses, 1032 s of work
    * - evaluation and Liberty at two conditions
+     - 30 s
      - 32 s
      - 49 s
+   * - whole ``mocorr run --study ci``
+     - 972 s
+     - 1317 s
+     - about 2000 s
    * - ``mocorr accuracy``, ``signoff run`` with four faults, ``mocorr signoff-compare``
+     - about 840 s, of which the faults took 741 s
      - 870 s, of which the faults took 807 s
      - about 820 s, of which the faults took 764 s
    * - whole ``.ci/run``
+     - 1993 s (33.2 min)
      - 2252 s (37.5 min)
      - 2874 s (47.9 min)
+
+In run ``ci-20261221-faa3cb`` the build and its checks ended about 100 s before the unit tests, which
+had waited at the lower priority; the two arrangements of the tests gave the same whole.
 
 The levers of this release were each measured on their own:
 
@@ -1020,13 +1039,13 @@ The levers of this release were each measured on their own:
      - a new condition of the seven ``daily`` cells in 78 to 84 s on six cores (see Liberty), against 320
        to 440 s
 
-The faults take 36 % of the run. The fault that doubles the output stage reruns the 704 runs of the
-sg13g2_dfrbp_1 clock table (496 s on two cores, because the longer devices lengthen every transient) and
-refits its eight responses (88 s), and the supply fault refits them (158 s). Both repeat fits of the
-280-point flop table, where the subset search saves little. The unit tests took 2.6 times their time
-alone while they ran beside the build, because idle BLAS threads of the test process spun on the two
-busy cores; they now run with one BLAS and OpenMP thread (``make unit-tests``), which was not yet so in
-this run.
+The faults take more than a third of the run. The fault that doubles the output stage reruns the 704
+runs of the sg13g2_dfrbp_1 clock table (496 s on two cores in run ``ci-20261221-5ce647``, because the longer
+devices lengthen every transient) and refits its eight responses (88 s), and the supply fault refits them
+(158 s). Both repeat fits of the 280-point flop table, where the subset search saves little. In run
+``ci-20261221-5ce647`` the unit tests took 2.6 times their time alone beside the build, because idle BLAS
+threads of the test process spun on the two busy cores, so they run with one BLAS and OpenMP thread
+(``make unit-tests``).
 
 The forecast below adds every part that the specification still names for CI, in the order in which CI
 time goes to them, from the rates of this run: a flip-flop clock-arc sample 0.8 s on one core, a
@@ -1043,40 +1062,42 @@ its runs, its fits and the fault builds that repeat them, on two cores.
      - Total
    * - today's content
      - measured
-     - 37.5
-     - 37.5
+     - 33.2
+     - 33.2
    * - sg13g2_inv_1, for mapping and paths
      - 1096 runs (88 s), four responses (180 s)
      - 2.5
-     - 40
+     - 35.7
    * - Yosys mapping and ten paths at one off-grid condition with SPEF and SDF
      - about 50 runs of the condition's group and capacitance, 20 path transients of 3 s, OpenSTA and Yosys
      - 1.5
-     - 41.5
+     - 37.2
    * - droop family of the sg13g2_dfrbp_1 clock-to-Q responses, 320 points and two groups
      - 520 drooped transients (420 s), four six-input responses (160 s), refitted in the supply fault
        (160 s)
      - 6
-     - 47.5
+     - 43.2
    * - ss and ff: sg13g2_nand2_1 written at each, both tables
      - 4 x 1096 runs (about 400 s), 16 responses (720 s), sign-off of four libraries
      - 10
-     - 57.5
+     - 53.2
    * - constraints of sg13g2_dfrbp_1 at one written condition
      - 108 points by bisection, about 6 rounds (650 s), run again in the fault that changes the netlist
      - 11
-     - 68.5
+     - 64.2
    * - leakage and internal power of the CI cells
      - about 20 leakage runs; internal power from the existing runs
      - 0.5
-     - 69
+     - 64.7
 
-The first three parts fit within 55 minutes, so inv_1, mapping, the paths and the droop sample enter the
-CI flow as they are built. ss and ff and the constraints do not fit beside them: the ``daily`` study
-builds, gates and signs them off, and CI runs their decks in the unit tests, the clock and combinational
-decks at the ``mos_ss`` and ``mos_ff`` sections against their second decks and the constraint deck against
-a second deck at one point. The largest costs left to cut are the two fault builds of the flop table and
-the flop's runs in the build.
+The parts up to ss and ff fit within 55 minutes by this forecast, 53.2 with 1.8 minutes to spare, so
+inv_1, mapping, the paths and the droop sample enter the CI flow as they are built, and ss and ff enter
+only if the measured whole after the droop sample leaves that room. The constraints do not fit: the
+``daily`` study builds, gates and signs them off, and CI runs the constraint deck in the unit tests
+against a second deck at one point, as it runs the clock and combinational decks at the ``mos_ss`` and
+``mos_ff`` sections should ss and ff stay out. Leakage and internal power (0.5 minutes) fit beside ss and
+ff. The largest costs left to cut are the two fault builds of the flop table and the flop's runs in the
+build.
 
 Kriging menu search
 ~~~~~~~~~~~~~~~~~~~
