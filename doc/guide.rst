@@ -901,7 +901,7 @@ of the simulator.
 Sign-off and planted faults
 ---------------------------
 
-``signoff/mocorr.toml`` includes the locked ``signoff/mocorr.limits.toml``, names the three cells of the
+``signoff/mocorr.toml`` includes the locked ``signoff/mocorr.limits.toml``, names the two cells of the
 ``ci`` study and both written conditions, and lists four planted faults. Each fault is a patch in ``tests/faults/`` applied to a
 copy of the project and its build. A fault's build redoes only what its patch changes, and only the
 written sampler's part of it (``--written-only``), because the library comes from that alone.

@@ -9,11 +9,11 @@ You need the machine's ngspice, OpenSTA (`sta`), Yosys, the kit under `$PDK_ROOT
 | command | what it does |
 |---|---|
 | `make run` | creates `.venv`, installs the package, runs the shipped `daily` study and signs its libraries off with `signoff run signoff/mocorr-daily.toml`; on six cores it took 1187 s (run daily-20261221-7fb89c: fitting 571 s, Liberty at both conditions 129 s, study stage 346 s, sign-off about 60 s, SIGNOFF PASS) after the ngspice runs of the seven cells were in the cache, and those 17,456 runs took 2462 s on five cores and 1957 s on two more beside them |
-| `make test` | installs the same, runs the unit tests at a lower priority beside the build of the `ci` study and its checks, checks its accuracy against `signoff/pending` and runs `signoff run signoff/mocorr.toml`; `.ci/run` took 1993 s (33.2 min) on a clean clone pinned to two cores with an empty `HOME` (run ci-20261221-faa3cb) |
+| `make test` | installs the same, runs the unit tests beside the build of the `ci` study, checks its accuracy against `signoff/pending` and runs `signoff run signoff/mocorr.toml`; `.ci/run` took 1993 s (33.2 min) on a clean clone pinned to two cores with an empty `HOME` (run ci-20261221-faa3cb) |
 
 Ctrl-C or SIGTERM stops any `mocorr` command with one line and no worker left behind. The cache keeps every finished ngspice run, so a rerun starts where the stopped one ended.
 
-`.ci/run` calls `make test` and prints `signoff/pending`. The unit tests run at a lower priority beside the `ci` build and its checks, and the two print side by side, their lines marked `tests|` and `build|`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
+`.ci/run` calls `make test` and prints `signoff/pending`. The unit tests and the `ci` build print side by side, their lines marked `tests|` and `build|`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 
 ## The flow
 
