@@ -621,7 +621,7 @@ Review of the revision after the fourth step
        then constraints. sg13g2_dlhq_1 left the CI flow, its decks stay in the unit tests against second
        decks, and the Kriging menu search runs on a subset (DR-68). The budget table of the user guide
        gives the measured two-core run and the forecast of every part to come.
-     - Run ``ci-20261221-faa3cb``: 33.2 minutes on two cores; the budget table and forecast of the user
+     - Run ``ci-20261221-0aa118``: 31.7 minutes on two cores; the budget table and forecast of the user
        guide.
    * - DR-61
      - One droop placement cannot serve Q and Q_N, whose edges lie 0.4 apart on the offset axis over the

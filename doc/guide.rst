@@ -963,57 +963,69 @@ same locked limits.
 Budget
 ------
 
-Run ``ci-20261221-faa3cb`` ran ``.ci/run`` on a clean clone of commit 6946e40, pinned to two cores with
-``taskset``, with an empty ``HOME``, beside a copy of ``../shared``, while the six other cores idled. It took
-1993 s (33.2 minutes), 14.7 minutes less than run ``ci-20261221-55b446`` of the review of the previous
-release, which leaves 26.8 of the 60 minutes for the parts still to come. Its chosen models and figures
-are those of run ``ci-20261221-5ce647`` (``reports/ci-20261221-5ce647.md``), whose commit aec9706 fitted the
-same way; that run still had the unit tests at full priority and with every BLAS thread beside the build,
-while a ``daily`` study ran on the other six cores. Run ``ci-20261221-0c227e`` (commit a769006) had the unit
-tests on one BLAS thread beside the build at full priority and took 1989 s.
+Run ``ci-20261221-0aa118`` ran ``.ci/run`` on a clean clone of commit 90590da, pinned to two cores with
+``taskset``, with an empty ``HOME``, beside a read-only copy of ``../shared``, while the six other cores
+idled. It took 1901 s (31.7 minutes), 16.2 minutes less than run ``ci-20261221-55b446`` of the review of
+the previous release, which leaves 28.3 of the 60 minutes for the parts still to come. The unit tests run beside the
+``ci`` build, so their time is part of the build's. Every run of this release chose the same models with
+the same figures as run ``ci-20261221-5ce647`` (``reports/ci-20261221-5ce647.md``).
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - Run ``ci-20261221-faa3cb``
+     - Run ``ci-20261221-0aa118``
+     - Run ``ci-20261221-0c227e``
      - Run ``ci-20261221-5ce647``
      - Run ``ci-20261221-55b446`` (review)
    * - install (venv, pip)
-     - 60 s
+     - 76 s
+     - 59 s
      - 65 s
      - 72 s
-   * - unit tests (1196 passed and 6 listed misses; 444 s alone on an idle core)
-     - 1927 s at a lower priority beside the build and its checks
-     - 1084 s beside the build
-     - 971 s beside the build; 449 s alone
+   * - unit tests beside the build (1196 passed and 6 listed misses; 444 s alone on an idle core)
+     - 995 s
+     - 796 s
+     - 1084 s, every BLAS thread
+     - 971 s; 449 s alone
    * - runs of the training designs and judging groups (sg13g2_dfrbp_1 704, sg13g2_nand2_1 2 x 1096)
-     - 654 s
+     - 832 s
+     - 700 s
      - 946 s
      - 1292 s (and sg13g2_dlhq_1 2 x 704)
    * - fitting (five methods over the menus)
-     - 276 s, 16 responses, 426 s of work
+     - 303 s, 16 responses, 480 s of work
+     - 284 s, 16 responses, 438 s of work
      - 330 s, 16 responses, 511 s of work
      - 622 s, 24 responses, 1032 s of work
    * - evaluation and Liberty at two conditions
-     - 30 s
+     - 29 s
+     - 28 s
      - 32 s
      - 49 s
    * - whole ``mocorr run --study ci``
-     - 972 s
+     - 1175 s
+     - 1017 s
      - 1317 s
      - about 2000 s
    * - ``mocorr accuracy``, ``signoff run`` with four faults, ``mocorr signoff-compare``
-     - about 840 s, of which the faults took 741 s
+     - 650 s, of which the faults took 599 s
+     - 913 s, of which the faults took 858 s
      - 870 s, of which the faults took 807 s
      - about 820 s, of which the faults took 764 s
    * - whole ``.ci/run``
-     - 1993 s (33.2 min)
+     - 1901 s (31.7 min)
+     - 1989 s (33.2 min)
      - 2252 s (37.5 min)
      - 2874 s (47.9 min)
 
-In run ``ci-20261221-faa3cb`` the build and its checks ended about 100 s before the unit tests, which
-had waited at the lower priority; the two arrangements of the tests gave the same whole.
+Run ``ci-20261221-5ce647`` had the unit tests on every BLAS thread, while a ``daily`` study ran on the other
+six cores, and run ``ci-20261221-0c227e`` while a ``daily`` study ran there for part of the time. Runs
+``ci-20261221-faa3cb`` and ``ci-20261221-f5cbf8`` ran the unit tests at a lower priority beside the build
+and its checks. They took 1993 s and 2204 s, and in both the tests waited for the cores into the sign-off
+and ended after it, with one core idle, so the tests went back to the build's priority. The faults took
+741 s in one and 964 s in the other for the same work, so the host's speed alone moves the whole by
+minutes.
 
 The levers of this release were each measured on their own:
 
@@ -1062,38 +1074,38 @@ its runs, its fits and the fault builds that repeat them, on two cores.
      - Total
    * - today's content
      - measured
-     - 33.2
-     - 33.2
+     - 31.7
+     - 31.7
    * - sg13g2_inv_1, for mapping and paths
      - 1096 runs (88 s), four responses (180 s)
      - 2.5
-     - 35.7
+     - 34.2
    * - Yosys mapping and ten paths at one off-grid condition with SPEF and SDF
      - about 50 runs of the condition's group and capacitance, 20 path transients of 3 s, OpenSTA and Yosys
      - 1.5
-     - 37.2
+     - 35.7
    * - droop family of the sg13g2_dfrbp_1 clock-to-Q responses, 320 points and two groups
      - 520 drooped transients (420 s), four six-input responses (160 s), refitted in the supply fault
        (160 s)
      - 6
-     - 43.2
+     - 41.7
    * - ss and ff: sg13g2_nand2_1 written at each, both tables
      - 4 x 1096 runs (about 400 s), 16 responses (720 s), sign-off of four libraries
      - 10
-     - 53.2
+     - 51.7
    * - constraints of sg13g2_dfrbp_1 at one written condition
      - 108 points by bisection, about 6 rounds (650 s), run again in the fault that changes the netlist
      - 11
-     - 64.2
+     - 62.7
    * - leakage and internal power of the CI cells
      - about 20 leakage runs; internal power from the existing runs
      - 0.5
-     - 64.7
+     - 63.2
 
-The parts up to ss and ff fit within 55 minutes by this forecast, 53.2 with 1.8 minutes to spare, so
+The parts up to ss and ff fit within 55 minutes by this forecast, 51.7 with 3.3 minutes to spare, so
 inv_1, mapping, the paths and the droop sample enter the CI flow as they are built, and ss and ff enter
-only if the measured whole after the droop sample leaves that room. The constraints do not fit: the
-``daily`` study builds, gates and signs them off, and CI runs the constraint deck in the unit tests
+only if the measured whole after the droop sample leaves that room, because the faults alone took 599
+to 964 s in the runs above. The constraints do not fit: the ``daily`` study builds, gates and signs them off, and CI runs the constraint deck in the unit tests
 against a second deck at one point, as it runs the clock and combinational decks at the ``mos_ss`` and
 ``mos_ff`` sections should ss and ff stay out. Leakage and internal power (0.5 minutes) fit beside ss and
 ff. The largest costs left to cut are the two fault builds of the flop table and the flop's runs in the
