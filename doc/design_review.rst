@@ -651,22 +651,37 @@ Review of the revision after the fourth step
        (B-Y cell_fall 4.76 % at 2507 ps, 1 fF, 1.18 V and -29 C; A-Y cell_rise 5.53 % at 1.601 V and
        -18.3 C), while three new spread groups of 300 points found no response past 2.6 %.
      - high
-     - Not built yet: an unseen corner group for every table and training points on the grid's corner
-       lines (build step 4b). Both conditions stand in ``signoff/pending`` with their figures.
-     - ``scope:corner-group``, ``scope:any-condition:tt_1p18V_m29C`` and
-       ``scope:any-condition:tt_1p601V_m18p3C`` in ``signoff/pending``.
+     - Every table is judged on corner groups (``[quiet] corner_groups``): the condition-group points at
+       ten supplies and temperatures drawn inside the written range from each group's own seed. Two
+       corner-line learning curves judged on the first group, ``corner``, set 256 edge points for every
+       combinational table (64 a corner line) and 32 for every clock table; ``corner`` is then seen, and
+       ``corner-2`` is the unseen gate of ``ci`` and ``daily``. ``mocorr liberty`` writes both cells of
+       ``ci`` at both review conditions.
+     - ``tests/test_corner_group.py`` (points exactly on the kit grid's corners, last intervals and
+       corner-cell centres at each drawn condition; another seed draws other conditions; an 8 % bump at
+       one grid corner that only the corner group reaches fails the arc and leaves the cell out, and 3.4
+       and 3.6 % at one corner point pass and miss); ``tests/test_curve.py`` (the corner-line axis);
+       runs ``curve-corners-20261221-2694a4`` and ``curve-corners-flop-20261221-b73f85``; the conditions'
+       reports of the ``ci`` run named in the user guide, section Results.
    * - DR-65
      - A corner group of one condition's points cannot see the DR-64 miss.
      - high
-     - Not built yet: the corner group holds the condition-group points of ten drawn conditions, about 120
-       a table, and the learning curve of step 4b is judged on it.
-     - ``scope:corner-group`` in ``signoff/pending``.
+     - A corner group holds the points of ten drawn conditions, 120 a table, and the corner-line curves are
+       judged on it. Its runs are counted in the budget table of the user guide.
+     - ``tests/test_corner_group.py`` (120 points, ten distinct conditions inside the written range);
+       the first corner group found the B-Y misses of the ``ci`` fits of run ``ci-20261221-5ce647`` (5.59 %
+       and 4.48 % at 2507.4 ps and 1 fF, run ``ci-20261221-8ba6e0``) while every spread group stayed under
+       2.2 %.
    * - DR-66
      - The pass rule named only two judging groups, so a check built from it would only report the corner
        group.
      - medium
-     - Not built yet: an arc passes in every judging group of its table, the corner group included.
-     - ``scope:corner-group`` in ``signoff/pending``.
+     - An arc passes when it passes every spread group, every corner group and, where a library is
+       written, that condition's own group. The write stage, ``mocorr liberty`` and ``mocorr accuracy``
+       read the spread and corner verdicts together, and refuse verdicts that lack a corner group.
+     - ``tests/test_corner_group.py`` (an arc without a corner verdict is refused; a corner miss fails the
+       arc at every condition); ``tests/test_accuracy_check.py`` (a ``mocorr liberty`` library whose corner
+       group misses now is a problem).
    * - DR-67
      - The review's independent deck found the written D to Q cell_fall of sg13g2_dlhq_1 0.9 to 1.0 %
        slower than its own runs, and of sg13g2_dllrq_1 0.6 to 0.8 % slower, with cell_rise within 0.1 %.

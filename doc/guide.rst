@@ -59,7 +59,7 @@ Once a study is fitted, you can write Liberty at a supply and temperature of you
 The command runs that condition's own judging points (the table corners, last-interval midpoints and
 corner-cell centres of every table, 12 runs a table) and the pin-capacitance runs of every input in every
 state of the other inputs (4 for sg13g2_nand2_1, 12 for sg13g2_dfrbp_1), all cached, writes only the arcs that pass there and in
-every spread group of the study, and prints how many new ngspice runs it took. The library lands in
+every spread and corner group of the study, and prints how many new ngspice runs it took. The library lands in
 ``build/ci/lib/tt_1p55V_m20C.lib`` beside a short report ``build/ci/lib/tt_1p55V_m20C.md``, and the
 study's written list ``build/ci/lib/written.json`` records it with its verdicts, so ``mocorr accuracy``
 checks it as well. ``--name`` sets
@@ -259,24 +259,45 @@ The training design of each table holds the 16 corners of the box, a Latin hyper
 four faces where slew or load sits at an end of its range, because table edges are written there. A
 study may add points on the four edges where slew and load both sit at an end of their range
 (``[quiet] edges``, a number of fours, for every deck kind or by deck kind), with supply and temperature
-from a Latin hypercube of their own on each edge. The ``ci`` and ``daily`` studies put 32 on the edges of
-each combinational table, because the slow-input corner (slowest slew into the lightest load) is where
-sg13g2_nand2_1's delays and slews bend most and where a Latin hypercube leaves the fewest points. The
+from a Latin hypercube of their own on each edge. Slew and load span the kit's index grid, so these edges
+are the corner lines of every written table: the four table corners at every supply and temperature. The
+``ci`` and ``daily`` studies put 256 on the edges of each combinational table, 64 on each corner line,
+because the slow-input corner (slowest slew into the lightest load) is where sg13g2_nand2_1's delays and
+slews bend most and where a Latin hypercube leaves the fewest points; the count comes from the
+corner-line learning curve below. The clock-gate table has 32, and the other sequential tables none,
+because none of them missed on a corner group (see Learning curve). The
 Latin hypercube is drawn with scipy's ``random-cd`` optimization, which lowers its centred discrepancy and
 leaves fewer holes in the box. The number of Latin hypercube points is set for each deck kind: the
 ``ci`` study draws 200 for the flip-flop's clock arc and 560 for each input of sg13g2_nand2_1 (see the
 learning curve below).
 
-Judging points are drawn in groups: spread groups of uniform points over the box (100 each in ``ci``),
-each from a seed of its own that its name sets, and one group at each written condition (the four table
-corners, the midpoints of the last intervals along the edges, and the centres of the four corner cells).
-``[quiet] spread_groups`` is a count (``spread``, ``spread-2`` and on) or a list of names, so that a new
-group with a new seed can be added without drawing the ones between. A group that served a decision,
-such as the choice of a training count, is listed in ``[quiet] seen``. Seen groups still gate every fit,
-but only unseen groups are held out in the full sense, and reports mark each group seen or unseen. A
-study whose spread groups are all seen is refused when it loads: add a new group. The ``ci`` study judges
-``spread``, ``spread-2``, ``spread-3`` and ``spread-7``, of which ``spread-3`` and ``spread-7`` are unseen,
-and the ``daily`` study judges ``spread`` to ``spread-3`` (seen) and ``spread-8`` (unseen).
+Judging points are drawn in groups of three kinds:
+
+- spread groups of uniform points over the box (100 each in ``ci``, 200 in ``daily``), each from a seed
+  of its own that its name sets;
+- corner groups: the points of a condition group at each of ten supplies and temperatures drawn
+  uniformly inside the written range (0.80 V to 1.65 V, -40 C to 125 C), 120 points a table, each group
+  drawing its conditions from a seed of its own for each table;
+- one condition group at each written condition: the four table corners, the midpoints of the last
+  intervals along the edges, and the centres of the four corner cells of the kit grid.
+
+Uniform spread points rarely fall at the corners of the slew and load grid, where a condition group's
+points lie and where STA reads a table for the slowest and fastest nets. A corner group judges those
+points at conditions that no library was written for, so that ``mocorr liberty`` at a new condition
+reads a table that was judged where it matters. One condition's dozen points are too few for that: the
+misses that sent sg13g2_nand2_1 out at two of nine drawn conditions were 2 of 216 points (see
+Learning curve).
+
+``[quiet] spread_groups`` is a count (``spread``, ``spread-2`` and on) or a list of names, and
+``[quiet] corner_groups`` a list of names (``corner``, ``corner-2`` and on; ``corner`` when the study
+names none), so that a new group with a new seed can be added without drawing the ones between. A
+group that served a decision, such as the choice of a training count, is listed in ``[quiet] seen``.
+Seen groups still gate every fit, but only unseen groups are held out in the full sense, and reports
+mark each group seen or unseen. A study whose spread groups or whose corner groups are all seen is
+refused when it loads: add a new group. The ``ci`` study judges ``spread``, ``spread-2``, ``spread-3``
+and ``spread-7``, of which ``spread-3`` and ``spread-7`` are unseen, and ``corner`` (seen) and
+``corner-2`` (unseen). The ``daily`` study judges ``spread`` to ``spread-3`` (seen), ``spread-8``
+(unseen), ``corner`` (seen) and ``corner-2`` (unseen).
 
 Delays are fitted as ``asinh(d / s)``, which is logarithmic for large delays and passes through zero,
 and slews as logarithms. The shifts a, c and v and the delay scale s (20 or 100 ps) are chosen for each
@@ -497,6 +518,141 @@ the fitting scale. The menus alone did not suffice at 280 points, as the table s
 Both spread groups and both condition groups of these curves served a choice of the count, so the ``ci``
 study lists them as seen.
 
+Corner-line points
+~~~~~~~~~~~~~~~~~~
+
+``mocorr curve --axis edges --budgets N N N`` varies the corner-line (edge) points of the tables
+instead, from none, and keeps the study's Latin hypercube. Two such curves set the edge counts of this
+release. Both are judged on the study's spread groups, on a new spread group ``spread-10`` and on the
+first corner group ``corner``, which had found the misses; both leave out the groups that ``ci`` and
+``daily`` keep unseen (``spread-3``, ``spread-7``, ``spread-8`` and ``corner-2``). ``corner`` and
+``spread-10`` served these choices, so ``daily`` lists ``corner`` as seen and ``ci`` leaves it out. Each
+figure is the worst relative error in % of the chosen model over every group and, after the slash, on
+``corner`` alone; * marks a figure outside the 3.5 % or 1.5 ps needed to write it.
+
+Run ``curve-corners-20261221-2694a4`` (``reports/curve-corners-20261221-2694a4.md``) of the study
+``reports/curve-corners.toml``: the ``ci`` study's nand2 tables, 560 Latin hypercube points, 16 box
+corners and 64 face points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nand2 response
+     - 32 edge points (672 in all)
+     - 64 (704)
+     - 128 (768)
+     - 256 (896)
+   * - A to Y cell_rise
+     - 1.51 / 1.05
+     - 2.50 / 1.11
+     - 3.06 / 0.60
+     - 1.50 / 0.56
+   * - A to Y rise_transition
+     - 1.66 / 1.36
+     - 1.41 / 1.07
+     - 1.42 / 0.67
+     - 1.49 / 0.79
+   * - A to Y cell_fall
+     - 1.74 / 0.93
+     - 0.73 / 0.60
+     - 1.14 / 0.89
+     - 1.09 / 0.65
+   * - A to Y fall_transition
+     - 1.52 / 1.15
+     - 2.55 / 1.16
+     - 1.58 / 0.54
+     - 2.49 / 0.58
+   * - B to Y cell_rise
+     - 5.59* / 5.59*
+     - 1.39 / 1.39
+     - 0.69 / 0.69
+     - 0.77 / 0.33
+   * - B to Y rise_transition
+     - 1.16 / 0.94
+     - 1.16 / 0.65
+     - 1.18 / 0.35
+     - 1.06 / 0.37
+   * - B to Y cell_fall
+     - 4.48* / 4.48*
+     - 2.56 / 2.56
+     - 1.66 / 1.66
+     - 1.06 / 0.89
+   * - B to Y fall_transition
+     - 1.98 / 1.88
+     - 1.99 / 1.54
+     - 1.93 / 1.32
+     - 2.27 / 1.08
+
+At 32 edge points, the count of the previous release, B to Y missed on ``corner`` alone, at the slow-slew,
+small-load corner (2507.4 ps, 1 fF) at high supply: cell_rise 5.59 % at 1.584 V and 37.2 C, while every
+spread group stayed under 2.2 %. The corner-group worst of B to Y halves or better with each doubling of
+the edge points. 256 is the only count of the curve at which every response stays under 2.5 % on every
+group; at 128, A to Y cell_rise came to 3.06 % on ``spread-2`` with another supply shift (0.6 V), a
+noisy figure of the kind noted above. The ``ci`` and ``daily`` studies therefore put 256 edge points on
+each combinational table, 64 on each corner line, which costs 224 nand2 runs a table (about 18 s on one
+core) and fits of 896 points instead of 672.
+
+Run ``curve-corners-flop-20261221-b73f85`` (``reports/curve-corners-flop-20261221-b73f85.md``) of the
+study ``reports/curve-corners-flop.toml``: the ``daily`` study's sg13g2_dfrbp_1 clock table, 300 Latin
+hypercube points, 16 box corners and 48 face points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sg13g2_dfrbp_1 response
+     - no edge points (364 in all)
+     - 32 (396)
+     - 64 (428)
+     - 128 (492)
+   * - CLK to Q cell_rise
+     - 2.26 / 2.26
+     - 0.89 / 0.89
+     - 1.26 / 1.26
+     - 0.62 / 0.26
+   * - CLK to Q rise_transition
+     - 0.89 / 0.89
+     - 0.71 / 0.58
+     - 0.98 / 0.50
+     - 0.77 / 0.55
+   * - CLK to Q cell_fall
+     - 2.70 / 2.70
+     - 0.93 / 0.93
+     - 1.51 / 1.51
+     - 0.84 / 0.36
+   * - CLK to Q fall_transition
+     - 0.38 / 0.35
+     - 0.38 / 0.26
+     - 0.40 / 0.26
+     - 0.36 / 0.21
+   * - CLK to Q_N cell_rise
+     - 3.48 / 3.48
+     - 1.12 / 1.12
+     - 1.71 / 1.71
+     - 0.88 / 0.42
+   * - CLK to Q_N rise_transition
+     - 1.22 / 1.22
+     - 0.89 / 1.25
+     - 0.59 / 0.34
+     - 0.65 / 0.92
+   * - CLK to Q_N cell_fall
+     - 3.21 / 3.21
+     - 0.99 / 0.96
+     - 1.44 / 1.29
+     - 1.01 / 0.27
+   * - CLK to Q_N fall_transition
+     - 1.66 / 1.66
+     - 1.06 / 0.65
+     - 0.96 / 0.51
+     - 0.87 / 0.45
+
+Without edge points the flop's clock table passed ``corner``, but CLK to Q_N cell_rise came to 3.48 %, at
+the same slow-slew, small-load corner at 1.641 V and 18 C, 0.99 of the write bound. 32 edge points bring
+every response under 1.3 % on ``corner``, for 32 flop runs a table (about 26 s on one core), so the
+``ci`` and ``daily`` studies put 32 edge points on every clock table, 8 on each corner line. The first
+corner group found no other deck kind near its bound: on the ``daily`` fits of run
+``daily-20261221-9e9fc2`` (before these counts) the latch, enable and clock-gate tables came to at most
+1.91 % on ``corner``, so their designs are unchanged.
+
 Samplers
 --------
 
@@ -612,8 +768,8 @@ Accuracy
 --------
 
 A judging point meets the specification when its error is at most 5 % or 2 ps, whichever is larger. A
-response is written at a condition only when every point of every spread group, seen or unseen, and of that
-condition's own group lies within 3.5 % or 1.5 ps, because the table adds interpolation error (0.5 %) and
+response is written at a condition only when every point of every spread group and every corner group,
+seen or unseen, and of that condition's own group lies within 3.5 % or 1.5 ps, because the table adds interpolation error (0.5 %) and
 signoff's simulation may differ from the project's (1 %). An arc is written only when all four of its
 tables pass, and a cell only when all of its built arcs do. ``mocorr accuracy`` fails when a miss has no
 row in ``signoff/pending``, when a listed arc has passed, or when a cell is written at a condition where

@@ -74,7 +74,7 @@ def stopped(stop, number, where, cache):
 def accuracy_check(flow, pending_path):
     """Compare the run's misses with the pending list; return the problems."""
     from .stages.write import LIBERTY_COMMAND, changed_fits, read_written
-    from .verdicts import arc_passes_at, read_verdicts, spread_of
+    from .verdicts import arc_passes_at, read_verdicts, table_groups_of
     summary = read_verdicts(flow.evaluate_folder / "verdicts.json")
     misses = {key: arc["worst"] for key, arc in summary["arcs"].items() if not arc["passes"]}
     for key, arc in summary["arcs"].items():
@@ -97,11 +97,11 @@ def accuracy_check(flow, pending_path):
             if entry["written_by"] != LIBERTY_COMMAND:
                 passes = arc_passes_at(arc, condition)
             else:
-                # a requested condition was judged when written; its spread groups must still pass
+                # a requested condition was judged when written; its spread and corner groups must still pass
                 # a measured state of an arc taken over several states is recorded under its own name
                 name = f"{arc['cell']}/{arc['arc']}"
                 recorded = entry.get("states", {}).get(name, entry["arcs"].get(name, {})).get("verdict")
-                passes = recorded == "pass" and all(group["passes"] for group in spread_of(arc).values())
+                passes = recorded == "pass" and all(group["passes"] for group in table_groups_of(arc).values())
             if not passes:
                 written.append(f"{key} is written into {entry['library']} but does not pass at {condition} "
                                f"({arc['worst']})")
@@ -190,7 +190,10 @@ def main(argv=None):
     request.add_argument("--build", default="build", help=BUILD_HELP)
     request.add_argument("--cells", nargs="+", help="only these cells of the study")
     curve = commands.add_parser("curve", help="learning curve of training budgets on the study's judging groups")
-    curve.add_argument("--budgets", type=int, nargs="+", required=True, help="Latin hypercube points a table")
+    curve.add_argument("--budgets", type=int, nargs="+", required=True,
+                       help="Latin hypercube points a table, or corner-line points with --axis edges")
+    curve.add_argument("--axis", choices=("train", "edges"), default="train",
+                       help="vary the Latin hypercube count (train) or the corner-line count (edges)")
     curve.add_argument("--kinds", nargs="+", help="only tables of these deck kinds (clock_arc, comb_arc, "
                                                   "transparent_arc, enable_arc, gate_arc)")
     curve.add_argument("--study", default="daily", help=STUDY_HELP)
@@ -232,7 +235,7 @@ def main(argv=None):
         if arguments.command == "curve":
             from .curve import learning_curve, write_curve
             start = time.time()
-            records = learning_curve(flow, cells, arguments.budgets, arguments.kinds)
+            records = learning_curve(flow, cells, arguments.budgets, arguments.kinds, arguments.axis)
             report = write_curve(records, flow.build / "curve", flow.identity, study.name)
             print(f"mocorr: curve done in {time.time() - start:.1f} s, {flow.new_runs} new ngspice runs, "
                   f"report {report}")

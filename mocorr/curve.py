@@ -18,12 +18,13 @@ class CurveError(ValueError):
     pass
 
 
-def check_budgets(budgets):
+def check_budgets(budgets, least=1):
+    """Three or more distinct whole budgets of at least `least`, smallest first."""
     budgets = list(budgets)
     if len(budgets) < 3:
         raise CurveError(f"a learning curve needs at least three budgets, got {budgets}")
-    if any(isinstance(budget, bool) or not isinstance(budget, int) or budget < 1 for budget in budgets):
-        raise CurveError(f"budgets must be positive whole numbers, got {budgets}")
+    if any(isinstance(budget, bool) or not isinstance(budget, int) or budget < least for budget in budgets):
+        raise CurveError(f"budgets must be whole numbers of at least {least}, got {budgets}")
     if len(set(budgets)) != len(budgets):
         raise CurveError(f"a budget is listed twice in {budgets}")
     return sorted(budgets)
@@ -46,9 +47,20 @@ def fit_and_judge(response, kind, X, y, held, methods, menu, seed, settings=None
     return rows
 
 
-def learning_curve(flow, cells, budgets, kinds=None):
-    """Fit every response of the chosen tables at each budget and judge it on the study's judging groups."""
-    budgets = check_budgets(budgets)
+# Counts that a learning curve may vary: the Latin hypercube points, or the corner-line (edge) points
+AXES = ("train", "edges")
+
+
+def learning_curve(flow, cells, budgets, kinds=None, axis="train"):
+    """Fit every response of the chosen tables at each budget and judge it on the study's judging groups.
+    A budget counts Latin hypercube points, or corner-line points beside the study's hypercube when the axis
+    is edges."""
+    if axis not in AXES:
+        raise CurveError(f"a learning curve varies {' or '.join(AXES)}, not {axis!r}")
+    # let a corner-line curve start from none
+    budgets = check_budgets(budgets, 0 if axis == "edges" else 1)
+    if axis == "edges" and any(budget % 4 for budget in budgets):
+        raise CurveError(f"corner-line points come in fours, one for each slew and load corner, got {budgets}")
     study = flow.study
     tasks, statuses = [], {}
     for process in study.processes:
@@ -67,7 +79,11 @@ def learning_curve(flow, cells, budgets, kinds=None):
                     raise CurveError(f"{table.name} has no judging rows; run the study's simulate stage first")
                 statuses.update({group: study.group_status(group) for group in held_rows})
                 for budget in budgets:
-                    runs = hypercube_runs(flow, process, cell, table, budget, f"curve-{budget}")
+                    if axis == "edges":
+                        runs = hypercube_runs(flow, process, cell, table, study.train_count(table.kind),
+                                              f"curve-edges-{budget}", edges=budget)
+                    else:
+                        runs = hypercube_runs(flow, process, cell, table, budget, f"curve-{budget}")
                     X = np.array([point for point, _ in runs])
                     for response in responses(table):
                         y = np.array([values[response] for _, values in runs])
@@ -87,7 +103,7 @@ def learning_curve(flow, cells, budgets, kinds=None):
     records = []
     for (process, cell_name, table, budget, points, response, *_), rows in zip(tasks, done):
         for row in rows:
-            row.update({"process": process, "cell": cell_name, "table": table, "budget": budget,
+            row.update({"process": process, "cell": cell_name, "table": table, "axis": axis, "budget": budget,
                         "points": points, "response": f"{cell_name}/{response}", "status": statuses[row["group"]]})
             records.append(row)
         chosen = [row for row in rows if row["chosen"]]
@@ -101,7 +117,7 @@ def write_curve(records, folder, identity, study_name):
     folder.mkdir(parents=True, exist_ok=True)
     if not records:
         raise CurveError("no learning-curve records to write")
-    columns = ["process", "cell", "table", "budget", "points", "response", "method", "chosen", "group", "status",
+    columns = ["process", "cell", "table", "axis", "budget", "points", "response", "method", "chosen", "group", "status",
                "worst_pct", "mean_pct", "worst_ratio", "verdict", "transform", "seconds"]
     with (folder / "curve.csv").open("w", newline="") as handle:
         writer = csv.DictWriter(handle, columns)
@@ -124,13 +140,24 @@ def group_statuses(records):
     return found
 
 
+def varied(records):
+    """Which count the budgets of the records vary, in words."""
+    axes = {row.get("axis", "train") for row in records}
+    if len(axes) != 1 or not axes <= set(AXES):
+        raise CurveError(f"learning-curve records vary {sorted(map(str, axes))}, not one of {', '.join(AXES)}")
+    if axes == {"edges"}:
+        return ("the budgets vary the corner-line points (edges, on the four slew and load corners of the grid), "
+                "the other counts being the study's")
+    return "the budgets vary the Latin hypercube points, the other counts being the study's"
+
+
 def curve_report(records, identity, study_name):
     statuses = group_statuses(records)
     groups = group_order(statuses)
     lines = [f"# Learning curve of run {identity}", "",
              f"Generated by `mocorr curve` (mocorr/curve.py) from study `{study_name}`. Each row is one "
              f"response at one training budget (Latin hypercube points plus the 16 box corners, the face "
-             f"points and the edge points that the study sets), fitted by the method and transforms that cross-validation on its training points "
+             f"points and the edge points that the study sets); {varied(records)}. It is fitted by the method and transforms that cross-validation on its training points "
              f"chose. Each cell gives the worst and, in brackets, the mean relative error on one judging "
              f"group; a figure marked * is outside the write bound of 3.5 % or 1.5 ps. A group marked seen "
              f"served a decision, such as a training count, and only the groups marked unseen are held out.", "",

@@ -5,6 +5,11 @@ import hashlib
 import numpy as np
 from scipy.stats import qmc
 
+from .space import WRITTEN_TEMP, WRITTEN_VDD
+
+# Conditions of a corner group, each judged on a condition group's points
+CORNER_CONDITIONS = 10
+
 
 def table_seed(study_seed, table, purpose):
     """Seed of one table's design, so that adding a table changes no other."""
@@ -104,3 +109,16 @@ def condition_design(index_1, index_2, vdd, temp):
         (first_s, first_l), (first_s, last_l), (last_s, first_l), (last_s, last_l),
     ]
     return np.array([(slew, load, vdd, temp) for slew, load in points])
+
+
+def corner_conditions(seed, count=CORNER_CONDITIONS):
+    """Supplies and temperatures drawn uniformly inside the written range from a corner group's own seed."""
+    rng = np.random.default_rng(seed)
+    vdd = rng.uniform(WRITTEN_VDD[0], WRITTEN_VDD[1], count)
+    temp = rng.uniform(WRITTEN_TEMP[0], WRITTEN_TEMP[1], count)
+    return list(zip(vdd.tolist(), temp.tolist()))
+
+
+def corner_design(grids, seed, count=CORNER_CONDITIONS):
+    """A condition group's points at each drawn condition; grids gives the kit grid of a condition."""
+    return np.vstack([condition_design(*grids(vdd, temp), vdd, temp) for vdd, temp in corner_conditions(seed, count)])

@@ -18,7 +18,7 @@ from .surrogates import MARS_DEFAULTS
 
 KEYS = {"name", "seed", "processes", "cells", "methods", "workers", "quiet", "condition", "transforms", "mars",
         "sampling", "curve", "search"}
-QUIET_KEYS = {"train", "faces", "edges", "spread", "spread_groups", "optimization", "seen"}
+QUIET_KEYS = {"train", "faces", "edges", "spread", "spread_groups", "corner_groups", "optimization", "seen"}
 DECK_KINDS = ("clock_arc", "comb_arc", "transparent_arc", "enable_arc", "gate_arc")
 CONDITION_KEYS = {"name", "process", "vdd", "temp"}
 
@@ -38,6 +38,10 @@ RESERVED_NAMES = {"cache", "signoff"}
 
 # Spread groups: spread, then spread-N for a whole N of at least 2
 SPREAD_NAME = re.compile(r"^spread(-([2-9]|[1-9][0-9]+))?$")
+
+# Corner groups: corner, then corner-N; a study that names none gets the first
+CORNER_NAME = re.compile(r"^corner(-([2-9]|[1-9][0-9]+))?$")
+DEFAULT_CORNER_GROUPS = ["corner"]
 SEEN, UNSEEN = "seen", "unseen"
 
 
@@ -85,6 +89,7 @@ class Study:
     written_only: bool = False
     edges: dict = field(default_factory=dict)
     search: dict = None
+    corner_groups: list = field(default_factory=lambda: list(DEFAULT_CORNER_GROUPS))
 
     def train_count(self, kind):
         """Latin hypercube points of a table of one deck kind, before corners and faces."""
@@ -134,6 +139,16 @@ class Study:
         return ["spread"] + [f"spread-{number}" for number in range(2, self.spread_groups + 1)]
 
     @property
+    def corner_names(self):
+        """Names of the corner groups in study order, each drawing its conditions from its own seed."""
+        return list(self.corner_groups)
+
+    @property
+    def table_groups(self):
+        """Judging groups of every table at any condition: the spread groups, then the corner groups."""
+        return self.spread_names + self.corner_names
+
+    @property
     def condition_groups(self):
         return [f"condition:{condition.name}" for condition in self.conditions]
 
@@ -144,7 +159,7 @@ class Study:
 
     def group_status(self, name):
         """Status of a judging group: seen when it served a decision, unseen otherwise."""
-        if name not in self.spread_names and name not in self.condition_groups:
+        if name not in self.table_groups and name not in self.condition_groups:
             raise StudyError(f"study {self.name} has no judging group {name!r}")
         return SEEN if name in self.seen else UNSEEN
 
@@ -220,10 +235,10 @@ def load(name_or_path):
                          f"or digit, and not {' or '.join(sorted(RESERVED_NAMES))}, because the study builds "
                          f"under a folder of that name")
     quiet = data["quiet"]
-    required = QUIET_KEYS - {"spread_groups", "optimization", "seen", "edges"}
+    required = QUIET_KEYS - {"spread_groups", "corner_groups", "optimization", "seen", "edges"}
     if set(quiet) - QUIET_KEYS or required - set(quiet):
-        raise StudyError(f"{where}: [quiet] needs {sorted(required)} and may set edges, spread_groups, optimization "
-                         f"and seen")
+        raise StudyError(f"{where}: [quiet] needs {sorted(required)} and may set edges, spread_groups, "
+                         f"corner_groups, optimization and seen")
     optimization = quiet.get("optimization", "none")
     if optimization not in OPTIMIZATIONS:
         raise StudyError(f"{where}: [quiet] optimization {optimization!r} is not one of {', '.join(OPTIMIZATIONS)}")
@@ -251,6 +266,7 @@ def load(name_or_path):
     else:
         train = {kind: train for kind in DECK_KINDS}
     spread_groups = check_spread_groups(quiet.get("spread_groups", 1), where)
+    corner_groups = check_corner_groups(quiet.get("corner_groups", DEFAULT_CORNER_GROUPS), where)
     for count in list(train.values()) + [quiet["spread"]]:
         if isinstance(count, bool) or not isinstance(count, int) or count < 1:
             raise StudyError(f"{where}: sample counts must be positive whole numbers")
@@ -271,6 +287,7 @@ def load(name_or_path):
                   methods, int(data.get("workers", 0)), train, faces, quiet["spread"],
                   conditions, text, path, spread_groups, menu, optimization, mars, sampling)
     study.edges = edges
+    study.corner_groups = corner_groups
     study.search = check_search(data.get("search", {}), where)
     study.budgets = check_budgets(data.get("curve", {}), study, where)
     study.seen = check_seen(quiet.get("seen", []), study, where)
@@ -319,9 +336,23 @@ def check_spread_groups(value, where):
     return list(value)
 
 
+def check_corner_groups(value, where):
+    """A list of corner group names, each drawing its conditions from a seed of its own."""
+    if not isinstance(value, list) or not value:
+        raise StudyError(f"{where}: [quiet] corner_groups must be a non-empty list of group names, got {value!r}; "
+                         f"every table is judged on a corner group")
+    for name in value:
+        if not isinstance(name, str) or not CORNER_NAME.match(name):
+            raise StudyError(f"{where}: [quiet] corner group {name!r} must be corner or corner-N, N a whole "
+                             f"number of at least 2")
+    if len(set(value)) != len(value):
+        raise StudyError(f"{where}: [quiet] a corner group is listed twice in {value}")
+    return list(value)
+
+
 def check_seen(value, study, where):
-    """Judging groups that served a decision; at least one spread group must stay unseen."""
-    known = study.spread_names + study.condition_groups
+    """Judging groups that served a decision; at least one spread and one corner group must stay unseen."""
+    known = study.table_groups + study.condition_groups
     if not isinstance(value, list) or not all(isinstance(name, str) for name in value):
         raise StudyError(f"{where}: [quiet] seen must be a list of judging group names")
     unknown = [name for name in value if name not in known]
@@ -334,6 +365,11 @@ def check_seen(value, study, where):
         numbers = [int(name.split("-")[1]) if "-" in name else 1 for name in study.spread_names]
         raise StudyError(f"{where}: [quiet] every spread group is seen; at least one spread group must stay "
                          f"unseen, so add a new group with a seed of its own, such as spread-{max(numbers) + 1}, "
+                         f"and leave it out of seen")
+    if set(study.corner_names) <= set(value):
+        numbers = [int(name.split("-")[1]) if "-" in name else 1 for name in study.corner_names]
+        raise StudyError(f"{where}: [quiet] every corner group is seen; at least one corner group must stay "
+                         f"unseen, so add a new group with a seed of its own, such as corner-{max(numbers) + 1}, "
                          f"and leave it out of seen")
     return list(value)
 

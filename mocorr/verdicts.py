@@ -80,7 +80,8 @@ def arc_summary(cell_name, label, process, verdicts, statuses=None):
 
 
 def group_order(names):
-    return sorted(names, key=lambda name: (not name.startswith("spread"), name))
+    """Spread groups first, then corner groups, then the rest, each by name."""
+    return sorted(names, key=lambda name: (not name.startswith("spread"), not name.startswith("corner"), name))
 
 
 def checked_status(status, name):
@@ -137,26 +138,33 @@ def blame_text(responses, groups):
     return "; ".join(blamed)
 
 
-def spread_of(arc):
-    """The spread groups of an arc, which decide it at every condition."""
+def is_table_group(name):
+    """A spread or corner group, which judges a table at every condition."""
+    return name.split("-")[0] in ("spread", "corner")
+
+
+def table_groups_of(arc):
+    """The spread and corner groups of an arc, which decide it at every condition."""
     groups = arc.get("groups")
-    spread = {name: entry for name, entry in (groups if isinstance(groups, dict) else {}).items()
-              if name == "spread" or name.startswith("spread-")}
-    if not spread:
-        raise FlowError(f"{arc.get('cell')} {arc.get('arc')} has no spread verdict")
-    return spread
+    found = {name: entry for name, entry in (groups if isinstance(groups, dict) else {}).items()
+             if is_table_group(name)}
+    for kind in ("spread", "corner"):
+        if not any(name.split("-")[0] == kind for name in found):
+            raise FlowError(f"{arc.get('cell')} {arc.get('arc')} has no {kind} verdict; run the evaluate stage "
+                            f"again")
+    return found
 
 
 def judged_at(arc, condition):
-    """The spread groups and the condition's own group of an arc, which decide it there."""
+    """The spread and corner groups and the condition's own group of an arc, which decide it there."""
     groups = arc.get("groups")
     if not isinstance(groups, dict) or f"condition:{condition}" not in groups:
         raise FlowError(f"{arc.get('cell')} {arc.get('arc')} was not judged at {condition}")
-    return {**spread_of(arc), f"condition:{condition}": groups[f"condition:{condition}"]}
+    return {**table_groups_of(arc), f"condition:{condition}": groups[f"condition:{condition}"]}
 
 
 def arc_passes_at(arc, condition):
-    """An arc passes at a condition when every spread group and that condition's group pass."""
+    """An arc passes at a condition when every spread and corner group and that condition's group pass."""
     return all(entry["passes"] for entry in judged_at(arc, condition).values())
 
 

@@ -14,12 +14,13 @@ MISSING = "accuracy:sg13g2_nand2_1/B-Y/tt"
 
 
 def arc(cell, label, passes, worst, cool=None):
-    # judge the arc on one spread group and at two conditions; cool sets the 1.2 V verdict alone
+    # judge the arc on one spread group, one corner group and at two conditions; cool sets the 1.2 V verdict alone
     cool = passes if cool is None else cool
 
     def word(passes):
         return "pass" if passes else "miss"
     groups = {"spread": {"passes": passes or cool, "verdict": word(passes or cool), "worst": worst},
+              "corner": {"passes": passes or cool, "verdict": word(passes or cool), "worst": worst},
               "condition:typ_1p20V_25C": {"passes": cool, "verdict": word(cool), "worst": worst},
               "condition:typ_1p13V_47C": {"passes": passes, "verdict": word(passes), "worst": worst}}
     responses = {f"{label}.cell_rise": {name: {"verdict": group["verdict"], "figure": worst}
@@ -103,13 +104,16 @@ def test_written_where_it_passes(tmp_path, condition, problems):
         assert found[0].startswith(f"{MISSING} is written into {condition}.lib but does not pass")
 
 
-@pytest.mark.parametrize("verdict, spread, problems", [("pass", True, 0), ("miss", True, 1), ("pass", False, 1)])
-def test_requested_library(tmp_path, verdict, spread, problems):
-    print(f"a library of mocorr liberty recorded as {verdict}, spread groups {'pass' if spread else 'miss'} now")
+@pytest.mark.parametrize("verdict, spread, corner, problems", [
+    ("pass", True, True, 0), ("miss", True, True, 1), ("pass", False, True, 1), ("pass", True, False, 1)])
+def test_requested_library(tmp_path, verdict, spread, corner, problems):
+    print(f"a library of mocorr liberty recorded as {verdict}, spread groups {'pass' if spread else 'miss'} and "
+          f"corner groups {'pass' if corner else 'miss'} now")
     folder = tmp_path / "build" / "evaluate"
     folder.mkdir(parents=True)
     entry = arc("sg13g2_nand2_1", "A-Y", True, "worst 1.20 % (0.80 ps)")
     entry["groups"]["spread"]["passes"] = spread
+    entry["groups"]["corner"]["passes"] = corner
     summary = {"identity": "ci-20260102-000000", "arcs": {PASSING: entry}}
     (folder / "verdicts.json").write_text(json.dumps(summary, indent=2))
     flow = Flow(load("ci"), tmp_path / "build")

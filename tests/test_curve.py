@@ -12,8 +12,8 @@ STUDY = stand_in_study("curve", 24, 8)
 @pytest.mark.parametrize("budgets, message", [
     ([100, 200], "at least three budgets"),
     ([100, 200, 200], "listed twice"),
-    ([100, 0, 300], "positive whole numbers"),
-    ([100, 200.5, 300], "positive whole numbers"),
+    ([100, 0, 300], "whole numbers of at least 1"),
+    ([100, 200.5, 300], "whole numbers of at least 1"),
 ])
 def test_bad_budgets(budgets, message):
     print(f"checking budgets {budgets} fail")
@@ -97,4 +97,50 @@ def test_curve_on_stand_in(tmp_path, monkeypatch, capsys):
     rows = [line for line in report.splitlines() if line.startswith("| sg13g2_nand2_1/")]
     assert len(rows) == 3 * 8
     assert {line.split(" | ")[1] for line in rows} == {"36", "42", "48"}
-    assert "| spread (unseen) | condition:typ_1p20V_25C (unseen) |" in report
+    assert "| spread (unseen) | corner (unseen) | condition:typ_1p20V_25C (unseen) |" in report
+
+
+def test_edge_curve_on_stand_in(tmp_path, monkeypatch, capsys):
+    study = tmp_path / "curve.toml"
+    study.write_text(STUDY)
+    build = tmp_path / "build"
+    monkeypatch.setattr(runner, "run_batch", stand_in)
+    assert cli.main(["run", "--study", str(study), "--build", str(build)]) == 0
+
+    # vary the corner-line points beside the study's 24 hypercube points, 16 box corners and 8 face points
+    assert cli.main(["curve", "--study", str(study), "--build", str(build), "--axis", "edges",
+                     "--budgets", "0", "8", "16"]) == 0
+    report = (build / "curve" / "curve" / "report.md").read_text()
+    with capsys.disabled():
+        print("checking a learning curve of three corner-line counts on the stand-in simulator")
+    rows = [line for line in report.splitlines() if line.startswith("| sg13g2_nand2_1/")]
+    assert len(rows) == 3 * 8
+    assert {line.split(" | ")[1] for line in rows} == {"48", "56", "64"}
+    assert "the budgets vary the corner-line points" in report
+
+
+@pytest.mark.parametrize("axis, budgets, message", [
+    ("edges", ["4", "6", "8"], "come in fours"),
+    ("edges", ["-4", "4", "8"], "whole numbers of at least 0"),
+    ("faces", ["4", "8", "12"], "invalid choice"),
+])
+def test_bad_edge_curve(tmp_path, axis, budgets, message, capsys):
+    print(f"checking a curve on axis {axis} with budgets {budgets} fails before any run")
+    study = tmp_path / "curve.toml"
+    study.write_text(STUDY)
+    if axis == "faces":
+        with pytest.raises(SystemExit):
+            cli.main(["curve", "--study", str(study), "--axis", axis, "--budgets", *budgets])
+        assert message in capsys.readouterr().err
+        return
+    assert cli.main(["curve", "--study", str(study), "--build", str(tmp_path / "build"), "--axis", axis,
+                     "--budgets", *budgets]) != 0
+    assert message in capsys.readouterr().err
+
+
+def test_records_of_two_axes_are_refused():
+    print("checking a report refuses records that mix the two curve axes")
+    records = [dict(record(280, "spread", 4.0, 1.14), axis="train"), dict(record(296, "spread", 3.4, 0.97),
+                                                                           axis="edges")]
+    with pytest.raises(CurveError, match="not one of"):
+        curve_report(records, "curve-20260102-000000", "curve")

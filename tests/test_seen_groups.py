@@ -41,8 +41,8 @@ def test_list_form_keeps_the_points_of_each_group(tmp_path):
     counted = plan_points(tmp_path, 3, tmp_path / "counted")
     listed = plan_points(tmp_path, ["spread", "spread-2", "spread-7"], tmp_path / "listed")
     print(f"  count form {sorted(counted)}, list form {sorted(listed)}")
-    assert sorted(counted) == ["condition:typ_1p20V_25C", "spread", "spread-2", "spread-3", "train"]
-    assert sorted(listed) == ["condition:typ_1p20V_25C", "spread", "spread-2", "spread-7", "train"]
+    assert sorted(counted) == ["condition:typ_1p20V_25C", "corner", "spread", "spread-2", "spread-3", "train"]
+    assert sorted(listed) == ["condition:typ_1p20V_25C", "corner", "spread", "spread-2", "spread-7", "train"]
     for group in ("train", "spread", "spread-2", "condition:typ_1p20V_25C"):
         assert listed[group] == counted[group], group
     assert len(listed["spread-7"]) == len(counted["spread-3"]) == 8
@@ -62,34 +62,36 @@ def report_lines(flow):  # noqa: F811
 
 
 def test_report_of_the_shipped_ci_study(flow):  # noqa: F811
-    print("checking the ci report marks spread and spread-2 seen, spread-3 and spread-7 unseen and the conditions seen")
+    print("checking the ci report marks spread and spread-2 seen, spread-3, spread-7 and corner-2 unseen and the "
+          "conditions seen")
     lines = report_lines(flow)
     print(f"  {header(lines)}")
     assert header(lines) == ("| response | method | sampler | transform | spread (seen) | spread-2 (seen) | "
-                             "spread-3 (unseen) | spread-7 (unseen) | condition (seen) | failed | verdict |")
+                             "spread-3 (unseen) | spread-7 (unseen) | corner-2 (unseen) | condition (seen) | "
+                             "failed | verdict |")
     opening = lines[2]
     print(f"  {opening}")
-    assert ("The seen groups `spread`, `spread-2`, `condition:typ_1p20V_25C` and `condition:typ_1p13V_47C` served a "
-            "decision, such as a training count, a transform menu or a repair, and still gate every fit. Only the "
-            "unseen groups `spread-3` and `spread-7` are held out. A response passes only when it passes every group, seen and "
-            "unseen.") in opening
+    assert ("The seen groups `spread`, `spread-2`, `condition:typ_1p20V_25C` and `condition:typ_1p13V_47C` "
+            "served a decision, such as a training count, a transform menu or a repair, and still gate every fit. "
+            "Only the unseen groups `spread-3`, `spread-7` and `corner-2` are held out. A response passes only when it "
+            "passes every group, seen and unseen.") in opening
     assert opening.count("held out") == 1 and "no fit saw" not in opening
 
 
 @pytest.mark.parametrize("seen, condition, held", [
     (["condition:typ_1p20V_25C"], "mixed",
-     "`spread`, `spread-2`, `spread-3`, `spread-7` and `condition:typ_1p13V_47C` are"),
+     "`spread`, `spread-2`, `spread-3`, `spread-7`, `corner-2` and `condition:typ_1p13V_47C` are"),
     (["condition:typ_1p13V_47C"], "mixed",
-     "`spread`, `spread-2`, `spread-3`, `spread-7` and `condition:typ_1p20V_25C` are"),
+     "`spread`, `spread-2`, `spread-3`, `spread-7`, `corner-2` and `condition:typ_1p20V_25C` are"),
     (["condition:typ_1p13V_47C", "condition:typ_1p20V_25C"], "seen",
-     "`spread`, `spread-2`, `spread-3` and `spread-7` are"),
+     "`spread`, `spread-2`, `spread-3`, `spread-7` and `corner-2` are"),
     ([], "unseen", None),
 ])
 def test_report_condition_column(flow, seen, condition, held):  # noqa: F811
     print(f"checking the condition column reads {condition} with seen = {seen}")
     flow.study.seen = list(seen)
     lines = report_lines(flow)
-    assert (f"| spread (unseen) | spread-2 (unseen) | spread-3 (unseen) | spread-7 (unseen) | "
+    assert (f"| spread (unseen) | spread-2 (unseen) | spread-3 (unseen) | spread-7 (unseen) | corner-2 (unseen) | "
             f"condition ({condition}) |") in header(lines)
     if held is None:
         assert "No judging group served a decision, so every group is unseen and held out." in lines[2]
@@ -100,8 +102,10 @@ def test_report_condition_column(flow, seen, condition, held):  # noqa: F811
 def test_report_with_no_unseen_group(flow):  # noqa: F811
     print("checking a report whose every group is seen calls none held out")
     flow.study.spread_groups = 2
+    flow.study.corner_groups = ["corner"]
+    flow.study.seen = flow.study.seen + ["corner"]
     lines = report_lines(flow)
-    assert "| spread (seen) | spread-2 (seen) | condition (seen) |" in header(lines)
+    assert "| spread (seen) | spread-2 (seen) | corner (seen) | condition (seen) |" in header(lines)
     assert "No group is unseen, so none is held out." in lines[2]
 
 
@@ -239,13 +243,15 @@ def test_stand_in_run_records_the_status(tmp_path, monkeypatch, capsys):
 
     # check the verdicts, the report header and the library report
     summary = json.loads((folder / "evaluate" / "verdicts.json").read_text())
-    assert summary["groups"] == {"spread": "seen", "spread-3": "unseen", "condition:typ_1p20V_25C": "seen"}
+    assert summary["groups"] == {"spread": "seen", "spread-3": "unseen", "corner": "unseen",
+                                 "condition:typ_1p20V_25C": "seen"}
     for entry in summary["arcs"].values():
         assert {name: group["status"] for name, group in entry["groups"].items()} == summary["groups"]
     report = (folder / "evaluate" / "report.md").read_text()
-    assert "| spread (seen) | spread-3 (unseen) | condition (seen) | failed | verdict |" in report
-    assert "Only the unseen group `spread-3` is held out." in report
+    assert "| spread (seen) | spread-3 (unseen) | corner (unseen) | condition (seen) | failed | verdict |" in report
+    assert "Only the unseen groups `spread-3` and `corner` are held out." in report
     library = (folder / "lib" / "typ_1p20V_25C.md").read_text()
     with capsys.disabled():
         print("\n".join(f"  {line}" for line in library.splitlines() if "(seen)" in line)[:600])
     assert "spread (seen) pass" in library and "spread-3 (unseen) pass" in library
+    assert "corner (unseen) pass" in library

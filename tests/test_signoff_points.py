@@ -277,7 +277,8 @@ def inverter_arc(flow, passes):
     word = "pass" if passes else "fail"
     groups = {"spread": {"passes": passes, "verdict": word,
                          "worst": "worst 6.10 % (2.40 ps) on sg13g2_inv_1/A-Y.cell_rise spread"},
-              "spread-2": {"passes": True, "verdict": "pass", "worst": "worst 1.10 % (0.40 ps)"}}
+              "spread-2": {"passes": True, "verdict": "pass", "worst": "worst 1.10 % (0.40 ps)"},
+              "corner": {"passes": True, "verdict": "pass", "worst": "worst 1.30 % (0.50 ps)"}}
     for condition in flow.study.conditions:
         groups[f"condition:{condition.name}"] = {"passes": True, "verdict": "pass", "worst": "worst 0.50 % (0.20 ps)"}
     responses = {"A-Y.cell_rise": {name: {"verdict": group["verdict"], "figure": "6.10 % (2.40 ps)"}
@@ -357,15 +358,17 @@ def test_report_table(flow):
     verdicts = [
         judge(rise, "kriging", "spread", [101.0, 200.0], [100.0, 200.0]),
         judge(rise, "kriging", cool, [300.0, 50.0], [300.0, 49.5]),
+        judge(rise, "kriging", "corner", [102.0, 200.0], [100.0, 200.0]),
         judge(rise, "rbf", "spread", [110.0, 200.0], [100.0, 200.0]),
         judge(fall, "rbf", "spread", [100.0, 204.0], [100.0, 200.0]),
         judge(fall, "rbf", cool, [100.0, 90.0], [100.0, 100.0]),
         judge(fall, "kriging", cool, [100.0, 100.0], [100.0, 100.0], failed=1),
         judge(slew, "kriging", "spread", [104.0, 60.0], [100.0, 60.0]),
     ]
-    chosen = [verdicts[0], verdicts[1], verdicts[3], verdicts[4], verdicts[6]]
+    chosen = [verdicts[0], verdicts[1], verdicts[2], verdicts[4], verdicts[5], verdicts[7]]
     clock = {"passes": False, "verdict": "fail", "worst": "worst 10.00 % (10.00 ps)", "cell": CELL, "arc": "CLK-Q",
              "process": "tt", "groups": {"spread": {"passes": True, "verdict": "pass", "worst": "-"},
+                                         "corner": {"passes": True, "verdict": "pass", "worst": "-"},
                                          cool: {"passes": False, "verdict": "fail", "worst": "-"}},
              "conditions": ["typ_1p20V_25C"]}
     nand = {"passes": True, "verdict": "pass", "worst": "worst 1.00 % (1.00 ps)", "cell": "sg13g2_nand2_1",
@@ -375,17 +378,18 @@ def test_report_table(flow):
                "conditions": {"typ_1p20V_25C": {}}}
     transforms = {(rise, "kriging", "latin-hypercube"): "log(load + 4 fF)"}
     flow.study.spread_groups = 2
+    flow.study.corner_groups = ["corner"]
     lines = evaluate_stage.report(flow, verdicts, chosen, summary, transforms).splitlines()
     for line in lines:
         if line.startswith("| sg13g2") or line.startswith("| arc"):
             print(f"  {line}")
     lhs = "latin-hypercube"
-    assert (f"| {rise} | kriging (chosen) | {lhs} | log(load + 4 fF) | 1.00 % (1.00 ps) | - | 1.01 % (0.50 ps) | 0 | "
-            f"pass |") in lines
-    assert f"| {rise} | rbf (reported) | {lhs} | - | 10.00 % (10.00 ps) | - | - | 0 | - |" in lines
-    assert f"| {fall} | rbf (chosen) | {lhs} | - | 2.00 % (4.00 ps) | - | 10.00 % (10.00 ps) | 0 | fail |" in lines
-    assert f"| {fall} | kriging (reported) | {lhs} | - | - | - | 0.00 % (0.00 ps) | 1 | - |" in lines
-    assert f"| {slew} | kriging (chosen) | {lhs} | - | 4.00 % (4.00 ps) | - | - | 0 | miss |" in lines
+    assert (f"| {rise} | kriging (chosen) | {lhs} | log(load + 4 fF) | 1.00 % (1.00 ps) | - | 2.00 % (2.00 ps) | "
+            f"1.01 % (0.50 ps) | 0 | pass |") in lines
+    assert f"| {rise} | rbf (reported) | {lhs} | - | 10.00 % (10.00 ps) | - | - | - | 0 | - |" in lines
+    assert f"| {fall} | rbf (chosen) | {lhs} | - | 2.00 % (4.00 ps) | - | - | 10.00 % (10.00 ps) | 0 | fail |" in lines
+    assert f"| {fall} | kriging (reported) | {lhs} | - | - | - | - | 0.00 % (0.00 ps) | 1 | - |" in lines
+    assert f"| {slew} | kriging (chosen) | {lhs} | - | 4.00 % (4.00 ps) | - | - | - | 0 | miss |" in lines
     assert "| arc | process | verdict | at typ_1p20V_25C | worst of the chosen method |" in lines
     assert f"| {CELL} CLK-Q | tt | fail | fail | worst 10.00 % (10.00 ps) |" in lines
     assert "| sg13g2_nand2_1 A-Y | tt | pass | - | worst 1.00 % (1.00 ps) |" in lines

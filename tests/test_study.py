@@ -49,21 +49,23 @@ def write(tmp_path, train="20", spread="10", process="tt", vdd="1.2", temp="25",
 SEQUENTIAL = ["sg13g2_dfrbpq_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1"]
 
 
-@pytest.mark.parametrize("name, train, faces, spread, groups, unseen, cells", [
+@pytest.mark.parametrize("name, train, faces, spread, groups, unseen, corners, cells", [
     ("ci", {"clock_arc": 200, "comb_arc": 560}, 64, 100,
-     ["spread", "spread-2", "spread-3", "spread-7"], ["spread-3", "spread-7"],
+     ["spread", "spread-2", "spread-3", "spread-7"], ["spread-3", "spread-7"], ["corner-2"],
      ["sg13g2_dfrbp_1", "sg13g2_nand2_1"]),
     ("daily", {"clock_arc": 300, "comb_arc": 1000, "transparent_arc": 300, "enable_arc": 300, "gate_arc": 700},
-     48, 200, ["spread", "spread-2", "spread-3", "spread-8"], ["spread-8"],
+     48, 200, ["spread", "spread-2", "spread-3", "spread-8"], ["spread-8"], ["corner", "corner-2"],
      ["sg13g2_dfrbp_1", "sg13g2_nand2_1"] + SEQUENTIAL),
 ])
-def test_shipped_studies(name, train, faces, spread, groups, unseen, cells):
+def test_shipped_studies(name, train, faces, spread, groups, unseen, corners, cells):
     print(f"loading the shipped study {name}")
     loaded = studymod.load(name)
     assert loaded.name == name
     assert (loaded.train, loaded.faces, loaded.spread) == (train, faces, spread)
-    assert loaded.edges == ({"comb_arc": 32, "gate_arc": 32} if name == "daily" else {"comb_arc": 32})
+    assert loaded.edges == ({"clock_arc": 32, "comb_arc": 256, "gate_arc": 32} if name == "daily"
+                            else {"clock_arc": 32, "comb_arc": 256})
     assert loaded.spread_names == groups and loaded.unseen_spread == unseen
+    assert loaded.corner_names == corners and loaded.group_status("corner-2") == "unseen"
     assert loaded.menu == DEFAULT_MENU
     assert loaded.optimization == "random-cd"
     assert loaded.processes == ["tt"]
@@ -506,7 +508,7 @@ def test_shipped_method_and_sampler_settings():
     assert daily.samplers_of("sg13g2_dfrbp_1.clock_arc.CLK") == ["latin-hypercube", "lola-voronoi"]
     assert daily.samplers_of("sg13g2_nand2_1.comb_arc.A") == ["latin-hypercube", "lola-voronoi"]
     assert daily.samplers_of("sg13g2_dlhq_1.transparent_arc.D") == ["latin-hypercube"]
-    assert daily.budgets_of("comb_arc") == [264, 532, 1096]
+    assert daily.budgets_of("comb_arc") == [330, 660, 1320]
 
 
 @pytest.mark.parametrize("methods, message", [

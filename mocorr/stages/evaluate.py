@@ -6,6 +6,7 @@ import shutil
 import numpy as np
 
 from .. import evaluate as judging
+from .. import sampling
 from ..records import INPUTS, TABLE_GROUPS, FlowError, condition_record, load_model, read_choice, read_results
 from ..study import LATIN_HYPERCUBE, LOLA_VORONOI, SEEN, UNSEEN
 from ..verdicts import arc_summary, arc_word_at, column_status, names_text
@@ -24,7 +25,7 @@ def evaluate(flow, cells):
     for condition in study.conditions:
         summary["conditions"][condition.name] = condition_record(condition)
     for process in study.processes:
-        groups = study.spread_names + [f"condition:{condition.name}" for condition in study.conditions
+        groups = study.table_groups + [f"condition:{condition.name}" for condition in study.conditions
                                        if condition.process == process]
         summary["groups"].update({group: study.group_status(group) for group in groups})
         for cell in cells:
@@ -80,7 +81,7 @@ def judge_group(model, cell_name, response, method, group, rows, failures, table
 
 def status_text(study):
     """Which judging groups served a decision and which are held out."""
-    groups = study.spread_names + study.condition_groups
+    groups = study.table_groups + study.condition_groups
     seen = [name for name in groups if study.group_status(name) == SEEN]
     unseen = [name for name in groups if study.group_status(name) == UNSEEN]
     if not seen:
@@ -97,13 +98,14 @@ def report(flow, verdicts, chosen, summary, transforms):
     study = flow.study
     chosen_keys = {(verdict.response, verdict.method, verdict.sampler) for verdict in chosen}
     spread_names = study.spread_names
+    table_groups = study.table_groups
     table = {}
     for verdict in verdicts:
         entry = table.setdefault((verdict.response, verdict.method, verdict.sampler), {})
         entry[verdict.group] = verdict
 
     # head each group column with its status
-    headers = [f"{name} ({study.group_status(name)})" for name in spread_names]
+    headers = [f"{name} ({study.group_status(name)})" for name in table_groups]
     condition = "condition"
     if study.condition_groups:
         condition += f" ({column_status({name: study.group_status(name) for name in study.condition_groups})})"
@@ -112,8 +114,13 @@ def report(flow, verdicts, chosen, summary, transforms):
              f"Each figure is the worst relative error over the points of one judging group and, in "
              f"brackets, the largest error in ps, which may lie at another point. The spread groups "
              f"{names_text(spread_names)} hold {study.spread} uniform points over the box each, drawn from "
-             f"seeds of their own. The condition column is the worst over the table corners, "
-             f"last-interval midpoints and corner-cell centres of every written condition. "
+             f"seeds of their own. The corner {names_text(study.corner_names, 'group')} "
+             f"{'holds' if len(study.corner_names) == 1 else 'hold'} the table corners, last-interval "
+             f"midpoints and corner-cell centres of the kit grid at each of {sampling.CORNER_CONDITIONS} "
+             f"supplies and temperatures drawn uniformly inside the written range from "
+             f"{'a seed' if len(study.corner_names) == 1 else 'seeds'} of "
+             f"{'its' if len(study.corner_names) == 1 else 'their'} own for each table. The condition "
+             f"column is the worst over the same points of every written condition. "
              f"{status_text(study)} A response passes only when it passes every group, seen and unseen. The method "
              f"marked chosen won 5-fold cross-validation on the training points of the written sampler "
              f"({study.written_sampler}), each method over its own transform menu, and is the one "
@@ -122,14 +129,14 @@ def report(flow, verdicts, chosen, summary, transforms):
              f"section Accuracy.", "",
              "| response | method | sampler | transform | " + " | ".join(headers) +
              f" | {condition} | failed | verdict |",
-             "|---|---|---|---|" + "---|" * len(spread_names) + "---|---|---|"]
+             "|---|---|---|---|" + "---|" * len(table_groups) + "---|---|---|"]
     for (response, method, sampler), groups in table.items():
         mark = "chosen" if (response, method, sampler) in chosen_keys else "reported"
         verdict = "-"
         if mark == "chosen":
             verdict = judging.combined_word(group.label for group in groups.values())
         cells = []
-        for name in spread_names:
+        for name in table_groups:
             group = groups.get(name)
             cells.append(f"{group.worst_rel * 100:.2f} % ({group.worst_abs_ps:.2f} ps)" if group else "-")
         conditions = [group for name, group in groups.items() if name.startswith("condition:")]

@@ -1,6 +1,7 @@
-# Plan stage: training, spread and condition designs
+# Plan stage: training, spread, corner and condition designs
 
 import csv
+import functools
 
 from .. import kitlib, sampling
 from ..records import INPUTS, replacing
@@ -10,8 +11,19 @@ DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 
 def grid(flow, condition):
     """The kit's delay index grid at a condition, in ps and fF."""
-    header = kitlib.read_header(flow.kit.liberty_for(condition.process, condition.vdd, condition.temp))
-    return kitlib.grid(header, DELAY_TEMPLATE)
+    return kit_grid(flow.kit.liberty_for(condition.process, condition.vdd, condition.temp))
+
+
+@functools.lru_cache(maxsize=None)
+def kit_grid(path):
+    # read each kit Liberty once, because the corner groups ask for its grid at many conditions
+    slews, loads = kitlib.grid(kitlib.read_header(path), DELAY_TEMPLATE)
+    return tuple(slews), tuple(loads)
+
+
+def corner_points(flow, process, seed):
+    """A corner group of one table: a condition group's points at each condition drawn from the seed."""
+    return sampling.corner_design(lambda vdd, temp: kit_grid(flow.kit.liberty_for(process, vdd, temp)), seed)
 
 
 def condition_points(flow, condition):
@@ -38,6 +50,10 @@ def write_plan(flow, process, table):
     for group in study.spread_names:
         spread = sampling.spread_design(flow.space, study.spread, sampling.table_seed(study.seed, name, group))
         rows += [(group, point) for point in spread]
+
+    # draw the conditions of each corner group from its own seed, and put a condition group's points at each
+    for group in study.corner_names:
+        rows += [(group, point) for point in corner_points(flow, process, sampling.table_seed(study.seed, name, group))]
 
     # judge every written condition, an extrapolated one too, on its own points
     for condition in study.conditions:

@@ -114,13 +114,14 @@ def write_adaptive(flow, process, table, taken, rounds, failures, names):
     check_failure_share(f"{table.name} {LOLA_VORONOI}", "train", len(failures), len(taken))
 
 
-def hypercube_runs(flow, process, cell, table, count, label):
+def hypercube_runs(flow, process, cell, table, count, label, edges=None):
     """Accepted runs of a Latin hypercube of `count` points from the table's own seed, with corners, faces and
-    edges."""
+    edges, the study's edge count unless another is given."""
     study = flow.study
     design = sampling.training_design(flow.space, count,
                                       sampling.table_seed(study.seed, f"{process}/{table.name}", "train"),
-                                      study.faces, study.optimization, study.edge_count(table.kind))
+                                      study.faces, study.optimization,
+                                      study.edge_count(table.kind) if edges is None else edges)
     plan = [(index, "train", point) for index, point in enumerate(design)]
     results, failures = run_plan(flow, process, cell, table, plan,
                                  flow.build / "runs" / process / f"{table.name}.{label}", f"{table.name} {label}",

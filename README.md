@@ -34,7 +34,7 @@ Every study builds under a folder of its own name, `build/STUDY/`, so `ci`, `dai
 | command | what it does |
 |---|---|
 | `mocorr liberty --vdd V --temp T` | runs the judging points of that condition (12 a table) and the pin-capacitance runs of every input in every state of the other inputs (4 for sg13g2_nand2_1), all cached and all on the worker pool (380 runs and 78 to 84 s on six cores for the seven `daily` cells), writes `lib/NAME.lib` with the arcs that pass there and its report, and prints how many new ngspice runs it took; `--process`, `--name`, `--study` and `--build` as for the stages, and without `--study` it uses the `daily` study |
-| `mocorr curve --budgets N N N` | fits every response at three or more training budgets and judges each on the study's judging groups, marked seen or unseen; writes `curve/report.md` |
+| `mocorr curve --budgets N N N` | fits every response at three or more training budgets and judges each on the study's judging groups, marked seen or unseen; writes `curve/report.md`. With `--axis edges` the budgets are corner-line (edge) points, from 0, beside the study's Latin hypercube |
 
 Each stage is a module of `mocorr/stages/`, and `mocorr/flow.py` holds only the build context (study, kit, run identity, the paths of the build folder) and the order of the stages, so a new deck kind, family or corner lands in the stage it changes.
 
@@ -57,7 +57,7 @@ A study is a TOML file. The package ships `ci` (for continuous integration) and 
 | `cells` | kit cell names; an unknown name stops the run |
 | `methods` | surrogate methods among `kriging`, `rbf`, `mars` (GCV with C = D), `mars-friedman` (Friedman's penalty) and `hybrid` (weights over kriging, rbf and mars, which must be listed too); the one with the lowest cross-validation score on training points is gated and written |
 | `workers` | parallel ngspice runs and fits (0: one for each core, or `MOCORR_WORKERS`) |
-| `[quiet]` | `train` (one count, or one for each deck kind such as `{ clock_arc = 200, comb_arc = 600 }`, of the kinds `clock_arc`, `comb_arc`, `transparent_arc`, `enable_arc` and `gate_arc`; the 16 corners of the box and `faces` points are added), `edges` (points on the four slew-load edges, a number of fours, for every deck kind or by kind), `optimization` of the Latin hypercube (`none` or `random-cd`), `spread` judging points a group and `spread_groups` (a count, or a list of names such as `["spread", "spread-2", "spread-7"]`), each group from the seed of its name, and `seen`, the spread and `condition:NAME` groups that served a decision; a study whose spread groups are all seen is refused |
+| `[quiet]` | `train` (one count, or one for each deck kind such as `{ clock_arc = 200, comb_arc = 600 }`, of the kinds `clock_arc`, `comb_arc`, `transparent_arc`, `enable_arc` and `gate_arc`; the 16 corners of the box and `faces` points are added), `edges` (points on the four slew-load edges, a number of fours, for every deck kind or by kind), `optimization` of the Latin hypercube (`none` or `random-cd`), `spread` judging points a group and `spread_groups` (a count, or a list of names such as `["spread", "spread-2", "spread-7"]`), each group from the seed of its name, `corner_groups` (a list of names such as `["corner", "corner-2"]`, `["corner"]` when left out), each the condition-group points at ten supplies and temperatures drawn from the seed of its name, and `seen`, the spread, corner and `condition:NAME` groups that served a decision; a study whose spread groups or corner groups are all seen is refused |
 | `[mars]` | `pairs` of hinges the forward pass may add (1 to 9), its `least_improvement` of the residual, and `knots` tried on each input |
 | `[sampling]` | `written`, the sampler whose fits are gated and written (`latin-hypercube`, or `lola-voronoi` with every table adaptive); `adaptive_tables`, the tables that LOLA-Voronoi designs again with the same number of runs (a list of names such as `sg13g2_dfrbp_1.clock_arc.CLK`, or `"all"`); `initial` Latin hypercube points after the 16 box corners, `batch` runs between two scorings and `monte_carlo` Voronoi candidates a design point |
 | `[curve]` | `budgets` by deck kind, two or more run counts below the full design, at which the study stage fits again |
@@ -67,4 +67,4 @@ A study is a TOML file. The package ships `ci` (for continuous integration) and 
 
 ## Accuracy
 
-A judging point is within the specification when its error is at most 5 % of the simulated value or 2 ps, whichever is larger. A response is written at a condition only when every judging point of every spread group, seen or unseen, and of that condition's own group (table corners and last intervals) is within 3.5 % or 1.5 ps. Only unseen groups are called held out. A cell is written only when every built arc passes. The verdict words `pass`, `miss` and `fail` are defined in the Mocorr user guide, section Accuracy. A cell or arc that misses is left out of the Liberty and must stand in `signoff/pending` as `accuracy:CELL/ARC/PROCESS` with its measured error, or `mocorr accuracy` fails. No stage writes a condition whose own judging group was not run and judged.
+A judging point is within the specification when its error is at most 5 % of the simulated value or 2 ps, whichever is larger. A response is written at a condition only when every judging point of every spread group and every corner group (table corners and last intervals at ten drawn conditions), seen or unseen, and of that condition's own group (the same points at that condition) is within 3.5 % or 1.5 ps. Only unseen groups are called held out. A cell is written only when every built arc passes. The verdict words `pass`, `miss` and `fail` are defined in the Mocorr user guide, section Accuracy. A cell or arc that misses is left out of the Liberty and must stand in `signoff/pending` as `accuracy:CELL/ARC/PROCESS` with its measured error, or `mocorr accuracy` fails. No stage writes a condition whose own judging group was not run and judged.
