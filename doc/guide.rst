@@ -806,13 +806,14 @@ only when every table is judged.
 Results
 -------
 
-The table below was made by run ``ci-20261221-5ce647`` (``reports/ci-20261221-5ce647.md``; study ``ci``:
-200 Latin hypercube points for the flip-flop's clock table and 560 with 32 edge points for each nand2
-input, each with 16 box corners and 64 face points; four spread groups of 100 points and a group of 12
-points at each written condition to judge each table) on two cores. Kriging won the cross-validation
-for every response but sg13g2_dfrbp_1 CLK to Q cell_rise, which the hybrid won with nearly all its weight
-on Kriging. Each figure is the worst relative error of the chosen model over every judging group, and
-then over the unseen groups ``spread-3`` and ``spread-7`` alone; RBF is reported without a verdict.
+The table below was made by run ``ci-20261221-5d924a`` (``reports/ci-20261221-5d924a.md``; study
+``ci`` at commit 06b99ab: 200 Latin hypercube points with 32 edge points for the flip-flop's clock table
+and 560 with 256 edge points for each nand2 input, each with 16 box corners and 64 face points; four
+spread groups of 100 points, the corner group ``corner-2`` of 120 points and a group of 12 points at each
+written condition to judge each table). Kriging won the cross-validation for every response but
+sg13g2_dfrbp_1 CLK to Q_N rise_transition, which the hybrid won with 0.99 of its weight on Kriging. Each
+figure is the worst relative error of the chosen model over every judging group, then over the unseen
+groups ``spread-3``, ``spread-7`` and ``corner-2``, and then on ``corner-2`` alone.
 
 .. list-table::
    :header-rows: 1
@@ -820,36 +821,59 @@ then over the unseen groups ``spread-3`` and ``spread-7`` alone; RBF is reported
    * - Arc
      - Chosen worst, every group
      - Chosen worst, unseen groups
+     - Chosen worst, ``corner-2``
      - Verdict
    * - sg13g2_dfrbp_1 CLK to Q
-     - 1.63 % (cell_fall, spread-2)
-     - 1.34 % (rise_transition, spread-3)
+     - 1.11 % (cell_fall, spread-2)
+     - 0.99 % (rise_transition, spread-3)
+     - 0.98 % (rise_transition)
      - written
    * - sg13g2_dfrbp_1 CLK to Q_N
-     - 2.45 % (fall_transition, spread-3)
-     - 2.45 % (fall_transition, spread-3)
+     - 1.44 % (fall_transition, corner-2)
+     - 1.44 % (fall_transition, corner-2)
+     - 1.44 % (fall_transition)
      - written
    * - sg13g2_nand2_1 A to Y
-     - 1.94 % (fall_transition, spread)
-     - 1.89 % (cell_rise, spread-3)
+     - 1.92 % (fall_transition, spread-7)
+     - 1.92 % (fall_transition, spread-7)
+     - 0.90 % (rise_transition)
      - written
    * - sg13g2_nand2_1 B to Y
-     - 2.15 % (cell_rise, spread)
-     - 1.11 % (fall_transition, spread-7)
+     - 2.27 % (fall_transition, spread)
+     - 1.27 % (rise_transition, spread-3)
+     - 1.19 % (cell_fall)
      - written
 
-Both cells passed every item of signoff's ``arcs`` check at both conditions (74 items), the kit median
-error at ``typ_1p20V_25C`` was within the locked bound, the four planted faults were caught, and ``mocorr
-signoff-compare`` found the project's own simulation within 0.41 % of signoff's at 32 points. The two
-libraries of the run are in ``libs/ci-20261221-5ce647/``. Runs ``ci-20261221-0c227e`` and
-``ci-20261221-faa3cb`` of the later commits gave the same chosen models and figures. Against the search of the previous release on
-the same rows (run ``ci-20261221-55b446``), the worst figures of the 16 responses moved by a median of
-+0.055 percentage points, and only sg13g2_nand2_1 B-Y cell_rise rose by more than 0.5 points, from 0.64 %
-to 2.15 % on ``spread``, because the 200-point subset chose no load shift where every point chose 4 fF.
-That rise, and the small positive median over both studies, stand in ``signoff/pending``
-(``search:worst-error-change``). ``mocorr liberty`` on these fits still leaves sg13g2_nand2_1 out at the two
-conditions of the review (``scope:any-condition`` rows), which the corner group of the next step is to
-repair.
+On the same fits, ``mocorr liberty`` wrote both cells at the two conditions of the review, where the fits
+of run ``ci-20261221-5ce647`` had left sg13g2_nand2_1 out (``reports/ci-20261221-5d924a-tt_1p18V_m29C.md``
+and ``reports/ci-20261221-5d924a-tt_1p601V_m18p3C.md``, libraries in ``libs/ci-20261221-5d924a/``). The
+worst figure of each arc on the condition's own 12 points a table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - 1.18 V, -29 C
+     - 1.601 V, -18.3 C
+   * - sg13g2_dfrbp_1 CLK to Q
+     - 1.30 % (rise_transition)
+     - 0.49 % (cell_fall)
+   * - sg13g2_dfrbp_1 CLK to Q_N
+     - 1.68 % (fall_transition)
+     - 0.37 % (cell_rise)
+   * - sg13g2_nand2_1 A to Y
+     - 1.14 % (cell_rise)
+     - 1.90 % (fall_transition)
+   * - sg13g2_nand2_1 B to Y
+     - 0.92 % (fall_transition)
+     - 0.77 % (cell_fall)
+
+Before this release, the fits of run ``ci-20261221-5ce647`` (32 edge points on the nand2 tables and none
+on the clock table) missed there with B to Y cell_fall 5.94 % at 2507.4 ps and 1 fF (1.18 V, -29 C) and A
+to Y cell_rise 4.42 % at 1885.2 ps and 1 fF (1.601 V, -18.3 C). Judged on the first corner group (run
+``ci-20261221-8ba6e0``, ``reports/ci-20261221-8ba6e0.md``), the same fits missed B to Y cell_rise at
+5.59 % and cell_fall at 4.48 %, both at 2507.4 ps, 1 fF, 1.584 V and 37.2 C, while no spread group went
+past 2.2 %. No other condition was drawn to test the repair; the two above are the review's.
 
 The ``daily`` study of commit aec9706, run ``daily-20261221-7fb89c`` (``reports/daily-20261221-7fb89c.md``,
 libraries in ``libs/daily-20261221-7fb89c/``), wrote all seven built cells at both conditions, and

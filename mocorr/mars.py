@@ -18,6 +18,12 @@ RESIDUAL_FLOOR = 1e-20
 # Scores equal within this relative difference count as a tie, won by the model with fewer terms
 TIE = 1e-9
 
+# Least number of points on which a basis column is nonzero, after Friedman's end-span rule (about 10 points
+# for five inputs at alpha 0.05). A column nonzero on fewer points takes a coefficient set by those few
+# alone: on a 205-point fold of the sg13g2_dlhq_1 GATE-Q cell_fall table, a frozen refit gave columns on 1
+# and 5 points coefficients of 3e7 and 3e5, and the fold's prediction overflowed the delay scale.
+MIN_SUPPORT = 10
+
 
 class MarsError(ValueError):
     pass
@@ -183,6 +189,10 @@ class _Input:
         P = np.column_stack([columns[index] for index in self.parents])
         g = (P * residual[:, None]).T @ self.hinges
         g1, g2 = g[:, :size], g[:, size:]
+
+        # count the points on which each candidate column is nonzero
+        support = (P != 0).astype(float).T @ (self.hinges != 0).astype(float)
+        upper_wide, lower_wide = support[:, :size] >= MIN_SUPPORT, support[:, size:] >= MIN_SUPPORT
         raw = np.array(self.raw)
         upper_raw, lower_raw = raw[:, :size], raw[:, size:]
         projected = np.array(self.projected)
@@ -193,8 +203,8 @@ class _Input:
         G12 = -np.array(self.cross)
 
         # Score pairs, and single columns where a pair is dependent
-        upper_valid = (G11 > INDEPENDENCE * upper_raw) & (upper_raw > 0)
-        lower_valid = (G22 > INDEPENDENCE * lower_raw) & (lower_raw > 0)
+        upper_valid = (G11 > INDEPENDENCE * upper_raw) & (upper_raw > 0) & upper_wide
+        lower_valid = (G22 > INDEPENDENCE * lower_raw) & (lower_raw > 0) & lower_wide
         determinant = G11 * G22 - G12**2
         resolution = G11 * lower_raw + G22 * upper_raw
         pair_valid = upper_valid & lower_valid & (determinant > INDEPENDENCE * resolution)
@@ -285,9 +295,12 @@ class MARS:
                 self.forward_terms = [_text(term) for term in forward]
                 self.pruned = [_text(term) for term in removed]
 
-        # Solve the coefficients
+        # Solve the coefficients of the columns nonzero on enough points; a frozen basis on other points may
+        # have columns that are not, and those keep a coefficient of zero
         columns = _basis(X, basis)
-        coefficients = np.linalg.lstsq(columns, y, rcond=None)[0]
+        wide = np.count_nonzero(columns, axis=0) >= min(MIN_SUPPORT, X.shape[0])
+        coefficients = np.zeros(len(basis))
+        coefficients[wide] = np.linalg.lstsq(columns[:, wide], y, rcond=None)[0]
         self.basis = basis
         self.dimension = dimension
         self.terms = [_text(term) for term in basis]

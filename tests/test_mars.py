@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy.stats import qmc
 
-from mocorr.mars import MARS, PENALTIES, MarsError, candidate_knots, complexity, gcv
+from mocorr.mars import MARS, MIN_SUPPORT, PENALTIES, MarsError, _basis, candidate_knots, complexity, gcv
 
 
 def unit_points(count, dimension, seed):
@@ -86,7 +86,8 @@ def test_hinge_alone_first_knot():
 
 
 def reference_forward(X, y, pairs, knots):
-    """RSS history and terms of a greedy forward pass by one least-squares solve per candidate."""
+    """RSS history and terms of a greedy forward pass by one least-squares solve per candidate, each candidate
+    holding the columns of its pair that are nonzero on at least MIN_SUPPORT points."""
 
     def column(term):
         values = np.ones(X.shape[0])
@@ -108,7 +109,10 @@ def reference_forward(X, y, pairs, knots):
                 if parent and parent[0][0] == variable:
                     continue
                 for knot in candidate_knots(X[:, variable], knots):
-                    pair = [parent + ((variable, knot, 1),), parent + ((variable, knot, -1),)]
+                    pair = [term for term in (parent + ((variable, knot, 1),), parent + ((variable, knot, -1),))
+                            if np.count_nonzero(column(term)) >= MIN_SUPPORT]
+                    if not pair:
+                        continue
                     value = rss(terms + pair)
                     if best is None or value < best[0]:
                         best = (value, pair)
@@ -311,6 +315,38 @@ def test_frozen_refit():
         original.frozen().fit(other_points[:, :3], function(other_points))
     with pytest.raises(RuntimeError):
         MARS().frozen()
+
+
+def test_every_column_has_support():
+    print(f"checking that no fitted column is nonzero on fewer than {MIN_SUPPORT} training points")
+    X = unit_points(120, 4, seed=5)
+    y = np.sinh(3.0 * X[:, 0]) + 4.0 * np.maximum(0.0, 0.03 - X[:, 2]) * 50.0 + X[:, 1] * X[:, 3]
+    model = MARS().fit(X, y)
+    counts = np.count_nonzero(_basis(X, model.basis), axis=0)
+    print(f"  {len(model.basis)} terms, least support {counts.min()} points")
+    assert counts.min() >= MIN_SUPPORT
+
+
+@pytest.mark.parametrize("inside, kept", [(MIN_SUPPORT - 1, False), (MIN_SUPPORT, True)])
+def test_frozen_refit_drops_thin_columns(inside, kept):
+    print(f"checking a frozen refit on points of which {inside} lie under a column: coefficient kept {kept}")
+    X = unit_points(300, 2, seed=8)
+    X[:40, 0] = np.linspace(0.0, 0.09, 40)
+    y = 2.0 * np.maximum(0.0, 0.1 - X[:, 0]) + X[:, 1]
+    model = MARS(max_pairs=2).fit(X, y)
+    thin = [index for index, term in enumerate(model.basis) if len(term) == 1 and term[0][::2] == (0, -1)]
+    assert thin, model.terms
+
+    # refit on a subset that keeps only `inside` points under the lower hinge
+    knot = model.basis[thin[0]][0][1]
+    under = np.flatnonzero(X[:, 0] < knot)
+    rows = np.concatenate([under[:inside], np.flatnonzero(X[:, 0] >= knot)])
+    refit = model.frozen().fit(X[rows], y[rows] + np.random.default_rng(1).normal(0.0, 1e-3, rows.size))
+    coefficient = refit.coefficients[thin[0]]
+    print(f"  knot {knot:.4f}, {under.size} points under it in the fit, coefficient {coefficient:.3g} after the refit")
+    assert bool(coefficient != 0.0) is kept
+    assert np.all(np.isfinite(refit.predict(X)))
+    assert np.abs(refit.predict(X) - y).max() < (0.25 if kept else 0.5)
 
 
 def test_garbled_input_fails():

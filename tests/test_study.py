@@ -54,7 +54,7 @@ SEQUENTIAL = ["sg13g2_dfrbpq_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dll
      ["spread", "spread-2", "spread-3", "spread-7"], ["spread-3", "spread-7"], ["corner-2"],
      ["sg13g2_dfrbp_1", "sg13g2_nand2_1"]),
     ("daily", {"clock_arc": 300, "comb_arc": 1000, "transparent_arc": 300, "enable_arc": 300, "gate_arc": 700},
-     48, 200, ["spread", "spread-2", "spread-3", "spread-8"], ["spread-8"], ["corner", "corner-2"],
+     48, 200, ["spread", "spread-2", "spread-3", "spread-8"], ["spread-8"], ["corner", "corner-2", "corner-3"],
      ["sg13g2_dfrbp_1", "sg13g2_nand2_1"] + SEQUENTIAL),
 ])
 def test_shipped_studies(name, train, faces, spread, groups, unseen, corners, cells):
@@ -62,10 +62,10 @@ def test_shipped_studies(name, train, faces, spread, groups, unseen, corners, ce
     loaded = studymod.load(name)
     assert loaded.name == name
     assert (loaded.train, loaded.faces, loaded.spread) == (train, faces, spread)
-    assert loaded.edges == ({"clock_arc": 32, "comb_arc": 256, "gate_arc": 32} if name == "daily"
+    assert loaded.edges == ({"clock_arc": 32, "comb_arc": 256, "enable_arc": 64, "gate_arc": 32} if name == "daily"
                             else {"clock_arc": 32, "comb_arc": 256})
     assert loaded.spread_names == groups and loaded.unseen_spread == unseen
-    assert loaded.corner_names == corners and loaded.group_status("corner-2") == "unseen"
+    assert loaded.corner_names == corners and loaded.group_status(corners[-1]) == "unseen"
     assert loaded.menu == DEFAULT_MENU
     assert loaded.optimization == "random-cd"
     assert loaded.processes == ["tt"]
