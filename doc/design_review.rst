@@ -721,3 +721,38 @@ Review of the revision after the fourth step
        every cell that passes on one pool, and the condition points of every table on one pool.
      - ``tests/test_capacitance_pool.py``, ``tests/test_runner.py`` (several jobs on one pool); a new
        condition in 78 to 84 s on six cores on the fits of run ``daily-20261221-7fb89c``.
+
+Findings of the corner-group step
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-70
+     - A MARS basis kept columns that were nonzero on a handful of points. A frozen refit inside the
+       hybrid's splits of the sg13g2_dlhq_1 GATE-Q cell_fall table with 64 edge points gave columns on 1
+       and 5 of 205 points coefficients of 3e7 and 3e5, its prediction overflowed the delay scale, and
+       the learning curve stopped with an error.
+     - high
+     - Every column must be nonzero on at least 10 of its fitting points (Friedman's end-span rule):
+       the forward pass offers no hinge or product that is not, and a frozen refit gives such a column a
+       coefficient of zero. Every MARS fit and every hybrid is fitted again.
+     - ``tests/test_mars.py`` (no fitted column under 10 points; a frozen refit with 9 points under a
+       column drops it and with 10 keeps it; the forward pass against direct solves under the same
+       rule); run ``curve-corners-latch-20261221-f15fe3``.
+   * - DR-71
+     - The unseen ``corner-2`` group of the ``daily`` study found GATE to Q of sg13g2_dlhq_1 missing at
+       the slow-slew, small-load corner (cell_fall 4.21 %, cell_rise 3.71 % at 1.641 V and 85.7 C, run
+       ``daily-20261221-20ae47``), after the first corner group had shown it at 1.10 %, so one corner
+       group of 120 points let the latch through.
+     - high
+     - 64 edge points on every latch enable table, from a learning curve judged on ``corner-2``; the
+       ``daily`` study marks ``corner-2`` seen and gates on the new ``corner-3``.
+     - Run ``curve-corners-latch-20261221-f15fe3``; the ``daily`` run named in the user guide, section
+       Results.

@@ -16,13 +16,14 @@ Running a study
 ---------------
 
 ``make run`` builds ``.venv``, runs the shipped ``daily`` study into ``build/daily/`` and signs its two
-libraries off with ``signoff run signoff/mocorr-daily.toml``. For this release the 17,456 ngspice runs of
-the seven cells took 2462 s on five cores beside 1957 s on two more, and ``make run`` then took 1187 s
-on six cores with those runs in the cache (run ``daily-20261221-7fb89c``): fitting 571 s (72 responses,
-five methods each), Liberty at both conditions 129 s, the study stage 346 s and ``signoff`` about 60 s,
-ending with ``SIGNOFF PASS``. Its 1945 new runs were the capacitance runs of the write stage, whose cache
-keys changed in this release, and the study stage's adaptive designs at the lower budgets. A rerun of an unchanged study
-reuses every run and fit: the next ``make run``, after a change of the write stage alone, took 215 s (run
+libraries off with ``signoff run signoff/mocorr-daily.toml``. The 17,456 ngspice runs of the seven cells
+of the previous release took 2462 s on five cores beside 1957 s on two more, and the corner groups and
+edge points of this release added 3,817 (960, 1,536 and 1,321 new runs in three simulate stages, the
+last being ``corner-3``). With all but the last 1,321 in the cache, ``make run`` took 1269 s on six cores (run
+``daily-20261221-5308c1``): those runs 204 s, fitting 678 s (72 responses, five methods each, all fitted
+again because MARS changed), Liberty at both conditions 39 s, the study stage 253 s and ``signoff`` about
+110 s, ending with ``SIGNOFF PASS``. A rerun of an unchanged study reuses every run and fit: a ``make
+run`` of the previous release after a change of the write stage alone took 215 s (run
 ``daily-20261221-23a95e``) and wrote the same tables.
 
 ``make test`` runs the unit tests, the ``ci`` study into ``build/ci/``, its accuracy check, ``signoff run
@@ -264,8 +265,9 @@ are the corner lines of every written table: the four table corners at every sup
 ``ci`` and ``daily`` studies put 256 on the edges of each combinational table, 64 on each corner line,
 because the slow-input corner (slowest slew into the lightest load) is where sg13g2_nand2_1's delays and
 slews bend most and where a Latin hypercube leaves the fewest points; the count comes from the
-corner-line learning curve below. The clock-gate table has 32, and the other sequential tables none,
-because none of them missed on a corner group (see Learning curve). The
+corner-line learning curves below, which also set 32 for every clock table and 64 for every latch
+enable table. The clock-gate table keeps its 32, and the latch data tables take none, because they did
+not come near the bound on a corner group. The
 Latin hypercube is drawn with scipy's ``random-cd`` optimization, which lowers its centred discrepancy and
 leaves fewer holes in the box. The number of Latin hypercube points is set for each deck kind: the
 ``ci`` study draws 200 for the flip-flop's clock arc and 560 for each input of sg13g2_nand2_1 (see the
@@ -295,9 +297,10 @@ group that served a decision, such as the choice of a training count, is listed 
 Seen groups still gate every fit, but only unseen groups are held out in the full sense, and reports
 mark each group seen or unseen. A study whose spread groups or whose corner groups are all seen is
 refused when it loads: add a new group. The ``ci`` study judges ``spread``, ``spread-2``, ``spread-3``
-and ``spread-7``, of which ``spread-3`` and ``spread-7`` are unseen, and ``corner`` (seen) and
-``corner-2`` (unseen). The ``daily`` study judges ``spread`` to ``spread-3`` (seen), ``spread-8``
-(unseen), ``corner`` (seen) and ``corner-2`` (unseen).
+and ``spread-7``, of which ``spread-3`` and ``spread-7`` are unseen, and ``corner-2`` (unseen);
+``corner`` served the curves below and is no group of ``ci``. The ``daily`` study judges ``spread`` to
+``spread-3`` (seen), ``spread-8`` (unseen), ``corner`` and ``corner-2`` (seen) and ``corner-3``
+(unseen).
 
 Delays are fitted as ``asinh(d / s)``, which is logarithmic for large delays and passes through zero,
 and slews as logarithms. The shifts a, c and v and the delay scale s (20 or 100 ps) are chosen for each
@@ -382,6 +385,12 @@ when the best pair lowers the residual by less than ``least_improvement`` of its
 then removes one term at a time, the one whose loss raises the residual least, and keeps the model of
 the lowest GCV = (1/N) Σ(y - ŷ)² / (1 - C/N)². With C = D the penalty does not change with the number
 of terms, so only a term that adds nothing is dropped; Friedman's C(M) prunes terms that add too little.
+Every column of the model must be nonzero on at least 10 of the points it is fitted on, after
+Friedman's end-span rule: the forward pass does not offer a hinge or a product that is not, and a refit
+of a kept basis on other points (the hybrid's splits) gives such a column a coefficient of zero. Without
+the rule, a split of the sg13g2_dlhq_1 GATE to Q cell_fall table with 64 edge points refitted columns
+that held 1 and 5 of its 205 points with coefficients of 3e7 and 3e5, and its prediction overflowed the
+delay scale, which stopped the fit.
 MARS is cheap beside Kriging: in run ``daily-20261220-98ea49`` (``reports/study-daily-20261220-98ea49.md``,
 section Fit time at the full budget) a sg13g2_nand2_1 response of 1064 points took a median 3.1 s for
 MARS over its transform menu and folds, and 339 s for Kriging.
@@ -651,7 +660,54 @@ every response under 1.3 % on ``corner``, for 32 flop runs a table (about 26 s o
 ``ci`` and ``daily`` studies put 32 edge points on every clock table, 8 on each corner line. The first
 corner group found no other deck kind near its bound: on the ``daily`` fits of run
 ``daily-20261221-9e9fc2`` (before these counts) the latch, enable and clock-gate tables came to at most
-1.91 % on ``corner``, so their designs are unchanged.
+1.91 % on ``corner``.
+
+The second corner group, ``corner-2``, then the unseen gate of the ``daily`` study, found one more: in
+run ``daily-20261221-20ae47`` (``reports/daily-20261221-20ae47.md``) GATE to Q of sg13g2_dlhq_1 missed
+with cell_fall 4.21 % and cell_rise 3.71 %, at the same slow-slew, small-load corner at 1.641 V and 85.7
+C, and the write stage left the latch out. Run ``curve-corners-latch-20261221-f15fe3``
+(``reports/curve-corners-latch-20261221-f15fe3.md``) of the study ``reports/curve-corners-latch.toml``
+varied the edge points of both latch enable tables (300 Latin hypercube points, 16 box corners and 48 face
+points), judged on the ``daily`` groups before ``spread-8``, on ``spread-10``, ``corner`` and ``corner-2``.
+The figures are the worst on ``corner-2``, where the miss lay; no other group came nearer its bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - response
+     - no edge points (364 in all)
+     - 32 (396)
+     - 64 (428)
+     - 128 (492)
+   * - sg13g2_dlhq_1 GATE to Q cell_rise
+     - 3.71*
+     - 2.91
+     - 2.36
+     - 2.27
+   * - sg13g2_dlhq_1 GATE to Q cell_fall
+     - 4.21*
+     - 3.32
+     - 2.47
+     - 2.30
+   * - sg13g2_dllrq_1 GATE_N to Q cell_rise
+     - 0.93
+     - 0.51
+     - 0.70
+     - 0.28
+   * - sg13g2_dllrq_1 GATE_N to Q cell_fall
+     - 0.98
+     - 0.58
+     - 0.66
+     - 0.31
+
+The slews of both tables stayed under 0.9 % at every count. The ``daily`` study puts 64 edge points on
+every enable table, 16 on each corner line: 32 passes only 0.18 points inside the write bound, and 128
+gains 0.17 points on 64 for 64 more latch runs a table. ``corner-2`` served this choice, so ``daily``
+lists it as seen and judges every table on a new unseen group, ``corner-3``. The latch data tables and
+the clock-gate table stayed at most 1.84 % on ``corner-2``, and their designs are unchanged. In short,
+the tables that take corner-line points are: every combinational table (256), every clock table (32),
+every latch enable table (64) and the clock-gate table (32, from the earlier curve); the latch data
+tables take none.
 
 Samplers
 --------
@@ -875,82 +931,91 @@ to Y cell_rise 4.42 % at 1885.2 ps and 1 fF (1.601 V, -18.3 C). Judged on the fi
 5.59 % and cell_fall at 4.48 %, both at 2507.4 ps, 1 fF, 1.584 V and 37.2 C, while no spread group went
 past 2.2 %. No other condition was drawn to test the repair; the two above are the review's.
 
-The ``daily`` study of commit aec9706, run ``daily-20261221-7fb89c`` (``reports/daily-20261221-7fb89c.md``,
-libraries in ``libs/daily-20261221-7fb89c/``), wrote all seven built cells at both conditions, and
-``signoff/mocorr-daily.toml`` signed them off (``reports/signoff-daily-20261221-7fb89c.md``: lock 1 of 1,
+The ``daily`` study of commit db17031, run ``daily-20261221-5308c1`` (``reports/daily-20261221-5308c1.md``,
+libraries in ``libs/daily-20261221-5308c1/``), wrote all seven built cells at both conditions, and
+``signoff/mocorr-daily.toml`` signed them off (``reports/signoff-daily-20261221-5308c1.md``: lock 1 of 1,
 liberty 50 of 50, logic 18 of 18, arcs 268 of 268, kit median error 3.05 % at ``typ_1p20V_25C``). It
-trains 300 Latin hypercube points a sequential table, 700 with 32 edge points for the clock gate and
-1000 with 32 edge points for each nand2 input, each with 16 box corners and 48 face points, and judges
-each table on four spread groups of 200 points and 12 points at each condition. The unseen group is
-``spread-8``. Each figure is the worst relative error of the chosen model; the last column is the same
-figure of run ``daily-20261221-d8d76a``, whose fits used the search of the previous release.
+trains 300 Latin hypercube points a sequential table with 32 edge points for every clock table and 64
+for every latch enable table, 700 with 32 edge points for the clock gate and 1000 with 256 edge points
+for each nand2 input, each with 16 box corners and 48 face points, and judges each table on four spread
+groups of 200 points, three corner groups of 120 and 12 points at each condition. The unseen groups are
+``spread-8`` and ``corner-3``. Each figure is the worst relative error of the chosen model; the last column
+is the worst figure of run ``daily-20261221-7fb89c`` of the previous release, which had fewer edge points
+and no corner group.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell and measured arc
      - Worst, every group
-     - Worst, unseen ``spread-8``
-     - Worst, every group, run ``daily-20261221-d8d76a``
+     - Worst, unseen ``spread-8`` and ``corner-3``
+     - Worst, every group, run ``daily-20261221-7fb89c``
    * - sg13g2_dfrbp_1 CLK to Q
-     - 1.57 % (cell_fall, spread-8)
-     - 1.57 % (cell_fall)
-     - 1.56 %
+     - 0.93 % (cell_fall, corner)
+     - 0.74 % (cell_fall, spread-8)
+     - 1.57 %
    * - sg13g2_dfrbp_1 CLK to Q_N
-     - 1.72 % (cell_rise, spread-2)
-     - 1.69 % (cell_rise)
-     - 1.74 %
+     - 1.25 % (rise_transition, corner)
+     - 1.23 % (rise_transition, spread-8)
+     - 1.72 %
    * - sg13g2_nand2_1 A to Y
-     - 2.19 % (cell_rise, spread)
-     - 1.11 % (rise_transition)
-     - 1.99 %
+     - 1.49 % (cell_rise, spread)
+     - 0.86 % (cell_rise, corner-3)
+     - 2.19 %
    * - sg13g2_nand2_1 B to Y
-     - 1.62 % (fall_transition, spread-8)
-     - 1.62 % (fall_transition)
-     - 1.99 %
+     - 1.32 % (rise_transition, spread)
+     - 1.24 % (fall_transition, spread-8)
+     - 1.62 %
    * - sg13g2_dfrbpq_2 CLK to Q
-     - 1.53 % (rise_transition, a condition group)
-     - 0.73 % (cell_fall)
-     - 1.20 %
+     - 1.01 % (cell_fall, corner)
+     - 0.88 % (cell_fall, spread-8)
+     - 1.53 %
    * - sg13g2_sdfbbp_1 CLK to Q, SCE low
-     - 1.05 % (cell_rise, spread-2)
-     - 0.59 % (cell_rise)
-     - 1.04 %
+     - 0.61 % (cell_rise, corner-3)
+     - 0.61 % (cell_rise, corner-3)
+     - 1.05 %
    * - sg13g2_sdfbbp_1 CLK to Q_N, SCE low
-     - 1.27 % (cell_fall, spread-2)
-     - 0.51 % (cell_rise)
-     - 1.22 %
+     - 0.64 % (cell_fall, corner-3)
+     - 0.64 % (cell_fall, corner-3)
+     - 1.27 %
    * - sg13g2_sdfbbp_1 CLK to Q, SCE high
-     - 0.59 % (cell_rise, spread)
-     - 0.46 % (cell_fall)
-     - 0.60 %
+     - 1.24 % (cell_fall, corner)
+     - 0.57 % (cell_fall, corner-3)
+     - 0.59 %
    * - sg13g2_sdfbbp_1 CLK to Q_N, SCE high
-     - 0.73 % (cell_fall, spread)
-     - 0.50 % (cell_fall)
-     - 0.65 %
+     - 1.20 % (cell_fall, corner)
+     - 0.64 % (cell_fall, corner-3)
+     - 0.73 %
    * - sg13g2_dlhq_1 D to Q
+     - 1.56 % (cell_rise, corner)
      - 1.07 % (cell_fall, spread-8)
-     - 1.07 % (cell_fall)
-     - 1.17 %
+     - 1.07 %
    * - sg13g2_dlhq_1 GATE to Q
-     - 3.11 % (cell_rise, spread-8)
-     - 3.11 % (cell_rise)
-     - 2.80 %
+     - 2.90 % (cell_rise, spread-8)
+     - 2.90 % (cell_rise, spread-8)
+     - 3.11 %
    * - sg13g2_dllrq_1 D to Q
-     - 2.06 % (cell_rise, spread-3)
-     - 0.79 % (cell_rise)
-     - 1.92 %
+     - 2.08 % (cell_rise, corner-3)
+     - 2.08 % (cell_rise, corner-3)
+     - 2.06 %
    * - sg13g2_dllrq_1 GATE_N to Q
-     - 1.40 % (cell_rise, spread-8)
-     - 1.40 % (cell_rise)
-     - 1.39 %
+     - 1.19 % (cell_fall, spread-8)
+     - 1.19 % (cell_fall, spread-8)
+     - 1.40 %
    * - sg13g2_slgcp_1 CLK to GCLK
-     - 2.34 % (rise_transition, spread-3)
-     - 1.48 % (cell_rise)
-     - 2.22 %
+     - 2.90 % (rise_transition, spread-3)
+     - 1.48 % (cell_rise, spread-8)
+     - 2.34 %
 
-Over the 56 responses of the ``daily`` tables no verdict changed and no worst figure rose by more than 0.5
-percentage points; sg13g2_dlhq_1 GATE to Q cell_rise and cell_fall rose the most, by 0.31 and 0.35 points.
+Every arc passes every group, the corner groups included. The worst figure fell for nine of the eleven arcs whose
+tables took edge points (sg13g2_dfrbp_1 CLK to Q from 1.57 % to 0.93 %), and rose where the corner groups
+judge points that no group judged before (sg13g2_sdfbbp_1 CLK to Q with SCE high from 0.59 % to 1.24 %
+and sg13g2_dlhq_1 D to Q from 1.07 % to 1.56 %, both on ``corner``, and sg13g2_dllrq_1 D to Q from
+2.06 % to 2.08 % on ``corner-3``) or the hybrid now takes MARS with a small weight (sg13g2_slgcp_1 CLK to GCLK rise_transition
+from 2.34 % to 2.90 % on the seen ``spread-3``, the hybrid with 0.04 on MARS where Kriging won before). The whole ``make run`` took 1269 s on six cores after the runs of the training designs
+were in the cache: 1321 new runs (the corner group ``corner-3``; the latch edge points were cached by their learning
+curve), every fit
+again because MARS changed (678 s, 72 responses), the study stage 253 s and ``signoff`` about 110 s.
 
 The two SCE states of sg13g2_sdfbbp_1 give nearly the same clock-to-output figures, because the scan
 multiplexer lies ahead of the master latch. With 300 points and no edge points the clock gate missed

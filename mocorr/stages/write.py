@@ -11,7 +11,7 @@ from .. import capacitance, content, evaluate, kitlib, liberty, runner
 from ..records import INPUTS, TABLE_GROUPS, FlowError, condition_record, load_model, read_choice, read_record
 from ..space import WRITTEN_TEMP
 from ..verdicts import (arc_word_at, blame_text, group_summary, groups_text, is_table_group, judged_at,
-                        read_verdicts, response_figures, table_groups_of)
+                        names_text, read_verdicts, response_figures, table_groups_of)
 from .evaluate import judge_group
 from .plan import DELAY_TEMPLATE, condition_points
 from .simulate import job, samples
@@ -41,7 +41,7 @@ def write(flow, cells):
 
     # write the libraries and their reports, then the list
     written = renewed_written(flow)
-    judged_by = f"the evaluate stage of run {summary.get('identity', '?')}"
+    judged_by = f"the evaluate stage of run {summary.get('identity', '?')} on {table_groups_text(flow.study)}"
     try:
         for condition, library in results:
             if write_condition(flow, condition, library, judged_by):
@@ -114,8 +114,9 @@ def liberty_at(flow, cells, condition):
     library = condition_library(flow, cells, condition, sources_verdict(state_verdict))
     library["states"] = {f"{cell_name}/{key}": dict(zip(("verdict", "figure"), state_verdict(cell_name, key)))
                          for cell_name, key in judged}
-    judged_by = (f"mocorr liberty on {len(points)} points a table at this condition and the spread and "
-                 f"corner groups of run {summary.get('identity', '?')}, {flow.new_runs - before} new ngspice runs")
+    judged_by = (f"mocorr liberty on {len(points)} points a table at this condition and "
+                 f"{table_groups_text(flow.study)} of run {summary.get('identity', '?')}, "
+                 f"{flow.new_runs - before} new ngspice runs")
     wrote = write_condition(flow, condition, library, judged_by)
     if wrote:
         written[condition.name] = written_entry(flow, condition, library, LIBERTY_COMMAND)
@@ -124,6 +125,12 @@ def liberty_at(flow, cells, condition):
     save_written(flow, written)
     flow.say(f"  {condition.name}: {flow.new_runs - before} new ngspice runs")
     return wrote
+
+
+def table_groups_text(study):
+    """The spread and corner groups that judge every table, in words."""
+    return (f"the spread {names_text(study.spread_names, 'group')} and the corner "
+            f"{names_text(study.corner_names, 'group')}")
 
 
 def sources_verdict(state_verdict):
