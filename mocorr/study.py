@@ -327,13 +327,7 @@ def check_spread_groups(value, where):
                          f"names, got {value!r}")
     if not value:
         raise StudyError(f"{where}: [quiet] spread_groups is an empty list; name at least one group")
-    for name in value:
-        if not isinstance(name, str) or not SPREAD_NAME.match(name):
-            raise StudyError(f"{where}: [quiet] spread group {name!r} must be spread or spread-N, N a whole "
-                             f"number of at least 2")
-    if len(set(value)) != len(value):
-        raise StudyError(f"{where}: [quiet] a spread group is listed twice in {value}")
-    return list(value)
+    return checked_names(value, "spread", SPREAD_NAME, where)
 
 
 def check_corner_groups(value, where):
@@ -341,12 +335,17 @@ def check_corner_groups(value, where):
     if not isinstance(value, list) or not value:
         raise StudyError(f"{where}: [quiet] corner_groups must be a non-empty list of group names, got {value!r}; "
                          f"every table is judged on a corner group")
+    return checked_names(value, "corner", CORNER_NAME, where)
+
+
+def checked_names(value, kind, pattern, where):
+    """Group names of one kind, each KIND or KIND-N, none twice."""
     for name in value:
-        if not isinstance(name, str) or not CORNER_NAME.match(name):
-            raise StudyError(f"{where}: [quiet] corner group {name!r} must be corner or corner-N, N a whole "
+        if not isinstance(name, str) or not pattern.match(name):
+            raise StudyError(f"{where}: [quiet] {kind} group {name!r} must be {kind} or {kind}-N, N a whole "
                              f"number of at least 2")
     if len(set(value)) != len(value):
-        raise StudyError(f"{where}: [quiet] a corner group is listed twice in {value}")
+        raise StudyError(f"{where}: [quiet] a {kind} group is listed twice in {value}")
     return list(value)
 
 
@@ -361,16 +360,13 @@ def check_seen(value, study, where):
                          f"known: {', '.join(known)}")
     if len(set(value)) != len(value):
         raise StudyError(f"{where}: [quiet] a group is listed twice in seen {value}")
-    if set(study.spread_names) <= set(value):
-        numbers = [int(name.split("-")[1]) if "-" in name else 1 for name in study.spread_names]
-        raise StudyError(f"{where}: [quiet] every spread group is seen; at least one spread group must stay "
-                         f"unseen, so add a new group with a seed of its own, such as spread-{max(numbers) + 1}, "
-                         f"and leave it out of seen")
-    if set(study.corner_names) <= set(value):
-        numbers = [int(name.split("-")[1]) if "-" in name else 1 for name in study.corner_names]
-        raise StudyError(f"{where}: [quiet] every corner group is seen; at least one corner group must stay "
-                         f"unseen, so add a new group with a seed of its own, such as corner-{max(numbers) + 1}, "
-                         f"and leave it out of seen")
+    # keep one spread group and one corner group unseen
+    for kind, names in (("spread", study.spread_names), ("corner", study.corner_names)):
+        if set(names) <= set(value):
+            numbers = [int(name.split("-")[1]) if "-" in name else 1 for name in names]
+            raise StudyError(f"{where}: [quiet] every {kind} group is seen; at least one {kind} group must stay "
+                             f"unseen, so add a new group with a seed of its own, such as {kind}-{max(numbers) + 1}, "
+                             f"and leave it out of seen")
     return list(value)
 
 
