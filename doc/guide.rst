@@ -862,12 +862,12 @@ only when every table is judged.
 Results
 -------
 
-The table below was made by run ``ci-20261221-5d924a`` (``reports/ci-20261221-5d924a.md``; study
-``ci`` at commit 06b99ab: 200 Latin hypercube points with 32 edge points for the flip-flop's clock table
+The table below was made by run ``ci-20261221-5c4c9d`` (``reports/ci-20261221-5c4c9d.md``; study
+``ci`` at commit 32ca0a9: 200 Latin hypercube points with 32 edge points for the flip-flop's clock table
 and 560 with 256 edge points for each nand2 input, each with 16 box corners and 64 face points; four
 spread groups of 100 points, the corner group ``corner-2`` of 120 points and a group of 12 points at each
 written condition to judge each table). Kriging won the cross-validation for every response but
-sg13g2_dfrbp_1 CLK to Q_N rise_transition, which the hybrid won with 0.99 of its weight on Kriging. Each
+sg13g2_dfrbp_1 CLK to Q cell_fall, which the hybrid won with nearly all its weight on Kriging. Each
 figure is the worst relative error of the chosen model over every judging group, then over the unseen
 groups ``spread-3``, ``spread-7`` and ``corner-2``, and then on ``corner-2`` alone.
 
@@ -880,7 +880,7 @@ groups ``spread-3``, ``spread-7`` and ``corner-2``, and then on ``corner-2`` alo
      - Chosen worst, ``corner-2``
      - Verdict
    * - sg13g2_dfrbp_1 CLK to Q
-     - 1.11 % (cell_fall, spread-2)
+     - 1.19 % (cell_fall, spread-2)
      - 0.99 % (rise_transition, spread-3)
      - 0.98 % (rise_transition)
      - written
@@ -901,8 +901,8 @@ groups ``spread-3``, ``spread-7`` and ``corner-2``, and then on ``corner-2`` alo
      - written
 
 On the same fits, ``mocorr liberty`` wrote both cells at the two conditions of the review, where the fits
-of run ``ci-20261221-5ce647`` had left sg13g2_nand2_1 out (``reports/ci-20261221-5d924a-tt_1p18V_m29C.md``
-and ``reports/ci-20261221-5d924a-tt_1p601V_m18p3C.md``, libraries in ``libs/ci-20261221-5d924a/``). The
+of run ``ci-20261221-5ce647`` had left sg13g2_nand2_1 out (``reports/ci-20261221-5c4c9d-tt_1p18V_m29C.md``
+and ``reports/ci-20261221-5c4c9d-tt_1p601V_m18p3C.md``, libraries in ``libs/ci-20261221-5c4c9d/``). The
 worst figure of each arc on the condition's own 12 points a table:
 
 .. list-table::
@@ -913,7 +913,7 @@ worst figure of each arc on the condition's own 12 points a table:
      - 1.601 V, -18.3 C
    * - sg13g2_dfrbp_1 CLK to Q
      - 1.30 % (rise_transition)
-     - 0.49 % (cell_fall)
+     - 0.50 % (cell_fall)
    * - sg13g2_dfrbp_1 CLK to Q_N
      - 1.68 % (fall_transition)
      - 0.37 % (cell_rise)
@@ -930,6 +930,13 @@ to Y cell_rise 4.42 % at 1885.2 ps and 1 fF (1.601 V, -18.3 C). Judged on the fi
 ``ci-20261221-8ba6e0``, ``reports/ci-20261221-8ba6e0.md``), the same fits missed B to Y cell_rise at
 5.59 % and cell_fall at 4.48 %, both at 2507.4 ps, 1 fF, 1.584 V and 37.2 C, while no spread group went
 past 2.2 %. No other condition was drawn to test the repair; the two above are the review's.
+
+In ``.ci/run`` (run ``ci-20261221-5c4c9d`` on a clean clone, see Budget) both cells passed every item of
+signoff's ``arcs`` check at both written conditions (74 items), the kit median error at
+``typ_1p20V_25C`` was within the locked bound, the four planted faults were caught, and ``mocorr
+signoff-compare`` found the project's own simulation within 0.49 % of signoff's at 32 points. The row
+``search:worst-error-change`` of ``signoff/pending`` still stands for the cheaper Kriging search of the
+previous release, measured on the fits before this release's edge points.
 
 The ``daily`` study of commit db17031, run ``daily-20261221-5308c1`` (``reports/daily-20261221-5308c1.md``,
 libraries in ``libs/daily-20261221-5308c1/``), wrote all seven built cells at both conditions, and
@@ -1208,71 +1215,74 @@ same locked limits.
 Budget
 ------
 
-Run ``ci-20261221-0aa118`` ran ``.ci/run`` on a clean clone of commit 90590da, pinned to two cores with
+Run ``ci-20261221-5c4c9d`` ran ``.ci/run`` on a clean clone of commit 32ca0a9, pinned to two cores with
 ``taskset``, with an empty ``HOME``, beside a read-only copy of ``../shared``, while the six other cores
-idled. It took 1901 s (31.7 minutes), 16.2 minutes less than run ``ci-20261221-55b446`` of the review of
-the previous release, which leaves 28.3 of the 60 minutes for the parts still to come. The unit tests run beside the
-``ci`` build, so their time is part of the build's. Every run of this release chose the same models with
-the same figures as run ``ci-20261221-5ce647`` (``reports/ci-20261221-5ce647.md``).
+idled. It took 2101 s (35.0 minutes), 3.3 minutes more than run ``ci-20261221-0aa118`` of the previous
+release, which leaves 25 of the 60 minutes for the parts still to come. The unit tests run beside the
+``ci`` build, so their time is part of the build's. The two runs before it shared the machine: run
+``ci-20261221-b3d578`` (commit db17031) with a ``daily`` run for its first 20 minutes, and run
+``ci-20261221-5d924a`` (commit 06b99ab, before the MARS support rule) with learning curves. All three
+gave ``SIGNOFF PASS``.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - Run ``ci-20261221-0aa118``
-     - Run ``ci-20261221-0c227e``
-     - Run ``ci-20261221-5ce647``
-     - Run ``ci-20261221-55b446`` (review)
+     - Run ``ci-20261221-5c4c9d``
+     - Run ``ci-20261221-b3d578``
+     - Run ``ci-20261221-5d924a``
+     - Run ``ci-20261221-0aa118`` (previous release)
    * - install (venv, pip)
-     - 76 s
+     - 55 s
+     - 46 s
      - 59 s
-     - 65 s
-     - 72 s
-   * - unit tests beside the build (1196 passed and 6 listed misses; 444 s alone on an idle core)
+     - 76 s
+   * - unit tests beside the build (1223 passed and 6 listed misses; 1196 passed before)
+     - 860 s
+     - 772 s
+     - 709 s
      - 995 s
-     - 796 s
-     - 1084 s, every BLAS thread
-     - 971 s; 449 s alone
-   * - runs of the training designs and judging groups (sg13g2_dfrbp_1 704, sg13g2_nand2_1 2 x 1096)
+   * - runs of the training designs and judging groups: sg13g2_dfrbp_1 856 (312 training, 400 spread,
+       120 in ``corner-2``, 24 at the conditions) and sg13g2_nand2_1 2 x 1440 (896, 400, 120, 24);
+       before, 704 and 2 x 1096
+     - 870 s
+     - 880 s
+     - 784 s
      - 832 s
-     - 700 s
-     - 946 s
-     - 1292 s (and sg13g2_dlhq_1 2 x 704)
-   * - fitting (five methods over the menus)
-     - 303 s, 16 responses, 480 s of work
-     - 284 s, 16 responses, 438 s of work
-     - 330 s, 16 responses, 511 s of work
-     - 622 s, 24 responses, 1032 s of work
+   * - fitting (five methods over the menus, 16 responses)
+     - 322 s, 520 s of work
+     - 385 s, 610 s of work
+     - 347 s, 562 s of work
+     - 303 s, 480 s of work
    * - evaluation and Liberty at two conditions
-     - 29 s
+     - 30 s
+     - 35 s
      - 28 s
-     - 32 s
-     - 49 s
+     - 29 s
    * - whole ``mocorr run --study ci``
+     - 1229 s
+     - 1306 s
+     - 1166 s
      - 1175 s
-     - 1017 s
-     - 1317 s
-     - about 2000 s
    * - ``mocorr accuracy``, ``signoff run`` with four faults, ``mocorr signoff-compare``
+     - 817 s, of which the faults took 769 s
+     - 889 s, of which the faults took 839 s
+     - 785 s, of which the faults took 741 s
      - 650 s, of which the faults took 599 s
-     - 913 s, of which the faults took 858 s
-     - 870 s, of which the faults took 807 s
-     - about 820 s, of which the faults took 764 s
    * - whole ``.ci/run``
+     - 2101 s (35.0 min)
+     - 2241 s (37.4 min)
+     - 2010 s (33.5 min)
      - 1901 s (31.7 min)
-     - 1989 s (33.2 min)
-     - 2252 s (37.5 min)
-     - 2874 s (47.9 min)
 
-Run ``ci-20261221-5ce647`` had the unit tests on every BLAS thread, while a ``daily`` study ran on the other
-six cores, and run ``ci-20261221-0c227e`` while a ``daily`` study ran there for part of the time. Runs
-``ci-20261221-faa3cb`` and ``ci-20261221-f5cbf8`` ran the unit tests at a lower priority beside the build
-and its checks. They took 1993 s and 2204 s, and in both the tests waited for the cores into the sign-off
-and ended after it, with one core idle, so the tests went back to the build's priority. The faults took
-741 s in one and 964 s in the other for the same work, so the host's speed alone moves the whole by
-minutes.
+The corner group and the corner-line points of this release cost, at the rates below: 120 flop runs and
+2 x 120 nand2 runs of ``corner-2`` (115 s on one core), 32 flop and 2 x 224 nand2 edge points (62 s), the
+same flop runs again in the fault that doubles the output stage (about 190 s, its transients being
+longer), and nand2 fits of 896 points instead of 672 (the 16 fits took 520 s of work against 480 s). On
+two cores that is about 3.5 minutes, and the measured whole rose by 3.3. The first corner group, ``corner``, served the learning curves and is no group of ``ci``;
+keeping it would cost another 1.5 minutes.
 
-The levers of this release were each measured on their own:
+The levers of the previous release were each measured on their own:
 
 .. list-table::
    :header-rows: 1
@@ -1296,19 +1306,19 @@ The levers of this release were each measured on their own:
      - a new condition of the seven ``daily`` cells in 78 to 84 s on six cores (see Liberty), against 320
        to 440 s
 
-The faults take more than a third of the run. The fault that doubles the output stage reruns the 704
-runs of the sg13g2_dfrbp_1 clock table (496 s on two cores in run ``ci-20261221-5ce647``, because the longer
-devices lengthen every transient) and refits its eight responses (88 s), and the supply fault refits them
-(158 s). Both repeat fits of the 280-point flop table, where the subset search saves little. In run
-``ci-20261221-5ce647`` the unit tests took 2.6 times their time alone beside the build, because idle BLAS
-threads of the test process spun on the two busy cores, so they run with one BLAS and OpenMP thread
-(``make unit-tests``).
+The faults take more than a third of the run. The fault that doubles the output stage reruns the 856
+runs of the sg13g2_dfrbp_1 clock table and refits its eight responses, and the supply fault refits them.
+Both repeat fits of the 312-point flop table, where the subset search saves little. The unit tests run
+with one BLAS and OpenMP thread (``make unit-tests``), because idle BLAS threads of the test process spun
+on the two busy cores in run ``ci-20261221-5ce647`` of the previous release.
 
 The forecast below adds every part that the specification still names for CI, in the order in which CI
-time goes to them, from the rates of this run: a flip-flop clock-arc sample 0.8 s on one core, a
-combinational sample 0.08 s, a 672-point combinational response 45 s of fitting work and a 280-point
-flip-flop response 19 s, a fault that refits the flop's eight responses 200 s of work. Each part counts
-its runs, its fits and the fault builds that repeat them, on two cores.
+time goes to them, from the rates of run ``ci-20261221-5c4c9d``: a flip-flop clock-arc sample 0.8 s on one
+core, a combinational sample 0.08 s, an 896-point combinational response about 55 s of fitting work and
+a 312-point flip-flop response about 10 s, a fault that refits the flop's eight responses about 200 s
+of work. A combinational table now has 1440 runs: 896 training points (256 of them on the corner
+lines), four spread groups and a corner group. Each part counts its runs, its fits and the fault builds
+that repeat them, on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -1319,42 +1329,42 @@ its runs, its fits and the fault builds that repeat them, on two cores.
      - Total
    * - today's content
      - measured
-     - 31.7
-     - 31.7
+     - 35.0
+     - 35.0
    * - sg13g2_inv_1, for mapping and paths
-     - 1096 runs (88 s), four responses (180 s)
-     - 2.5
-     - 34.2
+     - 1440 runs (115 s), four responses (220 s)
+     - 3
+     - 38.0
    * - Yosys mapping and ten paths at one off-grid condition with SPEF and SDF
      - about 50 runs of the condition's group and capacitance, 20 path transients of 3 s, OpenSTA and Yosys
      - 1.5
-     - 35.7
+     - 39.5
    * - droop family of the sg13g2_dfrbp_1 clock-to-Q responses, 320 points and two groups
      - 520 drooped transients (420 s), four six-input responses (160 s), refitted in the supply fault
        (160 s)
      - 6
-     - 41.7
+     - 45.5
    * - ss and ff: sg13g2_nand2_1 written at each, both tables
-     - 4 x 1096 runs (about 400 s), 16 responses (720 s), sign-off of four libraries
-     - 10
-     - 51.7
+     - 4 x 1440 runs (about 460 s), 16 responses (880 s), sign-off of four libraries
+     - 12
+     - 57.5
    * - constraints of sg13g2_dfrbp_1 at one written condition
      - 108 points by bisection, about 6 rounds (650 s), run again in the fault that changes the netlist
      - 11
-     - 62.7
+     - 68.5
    * - leakage and internal power of the CI cells
      - about 20 leakage runs; internal power from the existing runs
      - 0.5
-     - 63.2
+     - 69.0
 
-The parts up to ss and ff fit within 55 minutes by this forecast, 51.7 with 3.3 minutes to spare, so
-inv_1, mapping, the paths and the droop sample enter the CI flow as they are built, and ss and ff enter
-only if the measured whole after the droop sample leaves that room, because the faults alone took 599
-to 964 s in the runs above. The constraints do not fit: the ``daily`` study builds, gates and signs them off, and CI runs the constraint deck in the unit tests
-against a second deck at one point, as it runs the clock and combinational decks at the ``mos_ss`` and
-``mos_ff`` sections should ss and ff stay out. Leakage and internal power (0.5 minutes) fit beside ss and
-ff. The largest costs left to cut are the two fault builds of the flop table and the flop's runs in the
-build.
+By this forecast the parts up to the droop sample fit within 55 minutes, 45.5 with 9.5 to spare, and ss
+and ff do not: with their tables at 1440 runs and 896-point fits they would bring CI to about 57.5
+minutes. They enter the CI flow only if the measured whole after the droop sample leaves that room;
+otherwise CI runs the clock and combinational decks at the ``mos_ss`` and ``mos_ff`` sections in the unit
+tests against second decks, and the ``daily`` study builds, gates and signs them off. The constraints do
+not fit either, and are run in CI by the constraint deck's unit tests against a second deck at one point.
+Leakage and internal power (0.5 minutes) fit. The faults alone took 599 to 839 s in the runs above, so
+the host's speed moves the whole by minutes.
 
 Kriging menu search
 ~~~~~~~~~~~~~~~~~~~
