@@ -1221,8 +1221,12 @@ idled. It took 2101 s (35.0 minutes), 3.3 minutes more than run ``ci-20261221-0a
 release, which leaves 25 of the 60 minutes for the parts still to come. The unit tests run beside the
 ``ci`` build, so their time is part of the build's. The two runs before it shared the machine: run
 ``ci-20261221-b3d578`` (commit db17031) with a ``daily`` run for its first 20 minutes, and run
-``ci-20261221-5d924a`` (commit 06b99ab, before the MARS support rule) with learning curves. All three
-gave ``SIGNOFF PASS``.
+``ci-20261221-5d924a`` (commit 06b99ab, before the MARS support rule) with learning curves. A check on
+commit 40213b9, which changed only documents, reports and libraries after commit 32ca0a9, ran pinned and
+alone like the first, as run ``ci-20261221-4db440``, and took 2643 s (44.1 minutes): install 68 s, unit tests
+1101 s beside runs of 1100 s and fitting of 415 s, and faults of 953 s. Every step of the same work took
+25 to 30 % longer than in run ``ci-20261221-5c4c9d``, so the host's speed alone moved the whole by 9
+minutes. All four gave ``SIGNOFF PASS``.
 
 .. list-table::
    :header-rows: 1
@@ -1363,8 +1367,9 @@ minutes. They enter the CI flow only if the measured whole after the droop sampl
 otherwise CI runs the clock and combinational decks at the ``mos_ss`` and ``mos_ff`` sections in the unit
 tests against second decks, and the ``daily`` study builds, gates and signs them off. The constraints do
 not fit either, and are run in CI by the constraint deck's unit tests against a second deck at one point.
-Leakage and internal power (0.5 minutes) fit. The faults alone took 599 to 839 s in the runs above, so
-the host's speed moves the whole by minutes.
+Leakage and internal power (0.5 minutes) fit. The faults alone took 599 to 953 s in the runs above, and
+the same content took 35.0 and 44.1 minutes in two pinned runs on an otherwise idle machine, so a part
+enters the CI flow only with room for the slower host.
 
 Kriging menu search
 ~~~~~~~~~~~~~~~~~~~
