@@ -3,6 +3,7 @@
 import csv
 import json
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,7 @@ from matplotlib.figure import Figure
 from matplotlib.ticker import NullFormatter, ScalarFormatter
 
 from . import evaluate
+from .droop_curve import curve_applies, measure, pool_unseen
 from .records import INPUTS, load_model, read_results, response_kind, responses, training_rows
 from .stages.fit import fit_tasks
 from .stages.simulate import hypercube_runs
@@ -130,14 +132,45 @@ def pooled_record(model, held_X, truth):
 
 
 def study_stage(flow, cells, reports=Path("reports")):
-    """Fit every method under both samplers at each budget of the compared tables and write the claims."""
-    study = flow.study
+    """Fit every method under both samplers at each budget of the compared tables and of the droop curve, and
+    write the claims."""
     tables = compared_tables(flow, cells)
-    if not tables:
-        raise ClaimsError("no table of the selected cells is designed by both samplers; set [sampling] "
-                          "adaptive_tables")
+    droop_applies = curve_applies(flow.study, cells) is not None
+    if not tables and not droop_applies:
+        raise ClaimsError("no table of the selected cells is designed by both samplers, and the study's [droop] "
+                          "curve is on none of them; set [sampling] adaptive_tables or [droop] curve")
     folder = flow.build / "study"
     folder.mkdir(parents=True, exist_ok=True)
+    quiet = quiet_study(flow, tables, folder) if tables else None
+    droop = droop_study(flow, cells) if droop_applies else None
+    return write_study(flow, quiet, droop, folder, reports)
+
+
+@dataclass
+class QuietStudy:
+    """Records of the compared quiet tables, with their point errors, hybrid weights and fit seconds."""
+    records: list
+    point_errors: dict
+    responses: list
+    weights: dict
+    seconds: dict
+
+
+@dataclass
+class DroopStudy:
+    """Records of the droop curve pooled over its unseen groups, and the point errors at its full budget."""
+    records: list
+    groups: list
+    point_errors: dict
+    responses: list
+    budgets: list
+    unseen: list
+    seen: list
+    tables: list
+
+
+def quiet_study(flow, tables, folder):
+    study = flow.study
     tasks, judged = [], []
     for process, cell, table in tables:
         rows, _ = read_results(flow, process, table.name)
@@ -183,8 +216,30 @@ def study_stage(flow, cells, reports=Path("reports")):
     # read the hybrid weights and fit times that the fits recorded
     weights = hybrid_weights(fits) if "hybrid" in study.methods else None
     seconds = fit_seconds(fits, study.methods)
-    return write_study(flow, records, point_errors, folder, reports, [name for name, _ in compared], weights,
-                       seconds)
+    return QuietStudy(records, point_errors, [name for name, _ in compared], weights, seconds)
+
+
+def droop_study(flow, cells):
+    """The droop family's curve under both samplers, pooled over its unseen droop groups."""
+    study = flow.study
+    groups, errors = measure(flow, cells, study.droop["curve"])
+    pooled, unseen, seen = pool_unseen(groups)
+
+    # name each response with its process when the study has several
+    if len(study.processes) > 1:
+        for row in pooled:
+            row["response"] = f"{row['response']} at {row['process']}"
+    responses = list(dict.fromkeys(row["response"] for row in pooled))
+    budgets = sorted({row["budget"] for row in pooled})
+    check_records(pooled, [(response, "droop") for response in responses], study.methods, lambda kind: budgets)
+
+    # pool the unseen groups' point errors at the full budget
+    point_errors = {}
+    for (_, _, method, sampler, budget, group), values in errors.items():
+        if budget == budgets[-1] and group in unseen:
+            point_errors.setdefault((method, sampler), []).extend(np.asarray(values).tolist())
+    tables = sorted({f"{row['table']} at {row['process']}" for row in pooled})
+    return DroopStudy(pooled, groups, point_errors, responses, budgets, unseen, seen, tables)
 
 
 def read_choice(path):
@@ -376,37 +431,49 @@ def curve_png(records, responses, methods, figure, path, title):
     return Path(path)
 
 
-def write_study(flow, records, point_errors, folder, reports, responses, weights, seconds):
-    """Tables, figures and the report of the study stage."""
-    study = flow.study
-    methods = list(study.methods)
-    columns = ["process", "cell", "table", "response", "sampler", "budget", "points", "method", "chosen",
-               "worst_pct", "mean_pct", "outside", "held"]
-    with (folder / "curve.csv").open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, columns)
-        writer.writeheader()
-        writer.writerows(records)
-
-    # draw the histograms and curves, refusing a grid with a hole
-    for sampler in SAMPLERS:
-        for method in methods:
-            flow.say(evaluate.histogram_text(np.array(point_errors.get((method, sampler), [])),
-                                             f"held-out relative error at the full budget, {method}, {sampler}"))
-    evaluate.histogram_png({key: np.array(values) for key, values in point_errors.items()}, methods, list(SAMPLERS),
-                           folder / "histogram.png", f"held-out error at the full budget, {flow.identity}")
-    curve_png(records, responses, methods, "worst_pct", folder / "learning-worst.png",
-              f"worst held-out error against runs, {flow.identity}")
-    curve_png(records, responses, methods, "mean_pct", folder / "learning-mean.png",
-              f"mean held-out error against runs, {flow.identity}")
-    text = study_report(flow, records, responses, methods, folder, weights, seconds)
+def write_study(flow, quiet, droop, folder, reports):
+    """Tables, figures and the report of the study stage, for the quiet tables and the droop curve that ran."""
+    methods = list(flow.study.methods)
+    figures = []
+    if quiet is not None:
+        figures += draw_part(flow, quiet.records, quiet.point_errors, quiet.responses, methods, folder, "",
+                             "held-out")
+    if droop is not None:
+        figures += draw_part(flow, droop.records, droop.point_errors, droop.responses, methods, folder, "droop-",
+                             "droop family, unseen droop groups pooled,")
+        write_records(droop.groups, folder / "droop-groups.csv")
+    text = study_report(flow, quiet, droop, methods, folder)
     (folder / "report.md").write_text(text)
     reports = Path(reports)
     reports.mkdir(parents=True, exist_ok=True)
     target = reports / f"study-{flow.identity}.md"
     target.write_text(text)
-    flow.say(f"  study report {target}, figures {folder / 'learning-worst.png'}, {folder / 'learning-mean.png'} "
-             f"and {folder / 'histogram.png'}")
+    flow.say(f"  study report {target}, figures {', '.join(map(str, figures))}")
     return target
+
+
+def write_records(records, path):
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, list(records[0]))
+        writer.writeheader()
+        writer.writerows(records)
+
+
+def draw_part(flow, records, point_errors, responses, methods, folder, prefix, what):
+    """The records as CSV, the histograms at the full budget and the learning curves of one part of the study."""
+    write_records(records, folder / f"{prefix}curve.csv")
+
+    # draw the histograms and curves, refusing a grid with a hole
+    for sampler in SAMPLERS:
+        for method in methods:
+            flow.say(evaluate.histogram_text(np.array(point_errors.get((method, sampler), [])),
+                                             f"{what} relative error at the full budget, {method}, {sampler}"))
+    paths = [folder / f"{prefix}{name}.png" for name in ("histogram", "learning-worst", "learning-mean")]
+    evaluate.histogram_png({key: np.array(values) for key, values in point_errors.items()}, methods, list(SAMPLERS),
+                           paths[0], f"{what} error at the full budget, {flow.identity}")
+    curve_png(records, responses, methods, "worst_pct", paths[1], f"worst {what} error against runs, {flow.identity}")
+    curve_png(records, responses, methods, "mean_pct", paths[2], f"mean {what} error against runs, {flow.identity}")
+    return paths
 
 
 def percent(value):
@@ -450,38 +517,74 @@ def lower_error_text(records, responses):
             f"{len(values)}.")
 
 
-def claims_lines(records, responses, methods):
-    """The claims of the study, each with what this run measured."""
-    chosen = savings(records, responses)
-    found = [(entry[3], entry[4]) for entry in chosen.values()]
-    better = sum(1 for share, _ in found if share > 0)
-    lines = ["## Claims", "",
-             "| claim of the study | measured in this run |", "|---|---|",
-             f"| adaptive sampling needs up to 64 % fewer runs than a Latin hypercube for the same error "
-             f"(Observation 2) | for the chosen method of each of {len(found)} responses, the share of the full "
-             f"budget that LOLA-Voronoi saves at the worse sampler's full-budget worst error (negative: the Latin "
-             f"hypercube saves) is {share_text(found)}. LOLA-Voronoi is better on {better} of {len(found)}. |",
-             f"| with equal runs, adaptive sampling lowers the worst error by up to 77 % (Observation 1) | "
-             f"{lower_error_text(records, responses)} |"]
-    for sampler in SAMPLERS:
-        wins, mars_ratio, hybrid_ratio = method_claims(records, responses, methods, sampler)
-        win_text = ", ".join(f"{method} {count}" for method, count in wins.items())
-        ratio = "; ".join(f"{name} {ratio_text(values)}" for name, values in mars_ratio.items()) or "MARS not fitted"
-        lines.append(f"| at low dimension Kriging and RBF are up to 1.5 times more accurate than MARS (Observation "
-                     f"4) | {sampler}, full budget, D = 4: least worst error by {win_text} of {len(responses)} "
-                     f"responses; worst error of MARS over the better of Kriging and RBF: {ratio} |")
-        lines.append(f"| the hybrid lowers the worst error up to 3 times (Observation 9, and 1.5 times at low "
-                     f"dimension in Observation 5) | {sampler}: worst error of the hybrid over its best member: "
-                     f"{ratio_text(hybrid_ratio) if hybrid_ratio else 'hybrid not fitted'} |")
-    lines.append("| \"MARS, in general, outperforms RBF and KG in high-d problems\" (Observation 6) | not measured "
-                 "at D = 4. The quiet family has four inputs (slew, load, supply and temperature), and the six-input "
-                 "droop family that would test this claim is not built yet (open item scope:study-claims). |")
+def claims_lines(records, responses, methods, droop=None):
+    """The claims of the study, each with what this run measured: the quiet family's at D = 4 where a quiet table
+    is designed by both samplers, and the droop family's at D = 6 where its curve ran."""
+    lines = ["## Claims", "", "| claim of the study | measured in this run |", "|---|---|"]
+    if responses:
+        lines += sampler_claims(records, responses, "")
+        for sampler in SAMPLERS:
+            wins, mars_ratio, hybrid_ratio = method_claims(records, responses, methods, sampler)
+            lines.append(f"| at low dimension Kriging and RBF are up to 1.5 times more accurate than MARS "
+                         f"(Observation 4) | {sampler}, full budget, D = 4: least worst error by {wins_text(wins)} of "
+                         f"{len(responses)} responses; worst error of MARS over the better of Kriging and RBF: "
+                         f"{mars_text(mars_ratio)} |")
+            lines.append(f"| the hybrid lowers the worst error up to 3 times (Observation 9, and 1.5 times at low "
+                         f"dimension in Observation 5) | {sampler}: worst error of the hybrid over its best member: "
+                         f"{ratio_text(hybrid_ratio) if hybrid_ratio else 'hybrid not fitted'} |")
+    if droop is None:
+        lines.append("| \"MARS, in general, outperforms RBF and KG in high-d problems\" (Observation 6) | not "
+                     "measured at D = 4. The quiet family has four inputs (slew, load, supply and temperature), and "
+                     "the six-input droop family that would test this claim is not built yet (open item "
+                     "scope:study-claims). |")
+        return lines
+    lines.append(f"| \"MARS, in general, outperforms RBF and KG in high-d problems\" (Observation 6) | "
+                 f"{high_dimension_text(droop, methods, records, responses)} |")
+    lines += sampler_claims(droop.records, droop.responses, ", on the droop family at D = 6")
     return lines
 
 
-def savings_lines(records, responses, methods):
+def sampler_claims(records, responses, where):
+    """Rows of the runs saved and the error at equal runs."""
+    chosen = savings(records, responses)
+    found = [(entry[3], entry[4]) for entry in chosen.values()]
+    better = sum(1 for share, _ in found if share > 0)
+    return [f"| adaptive sampling needs up to 64 % fewer runs than a Latin hypercube for the same error "
+            f"(Observation 2{where}) | for the chosen method of each of {len(found)} responses, the share of the "
+            f"full budget that LOLA-Voronoi saves at the worse sampler's full-budget worst error (negative: the "
+            f"Latin hypercube saves) is {share_text(found)}. LOLA-Voronoi is better on {better} of {len(found)}. |",
+            f"| with equal runs, adaptive sampling lowers the worst error by up to 77 % (Observation 1{where}) | "
+            f"{lower_error_text(records, responses)} |"]
+
+
+def wins_text(wins):
+    return ", ".join(f"{method} {count}" for method, count in wins.items())
+
+
+def mars_text(mars_ratio):
+    return "; ".join(f"{name} {ratio_text(values)}" for name, values in mars_ratio.items()) or "MARS not fitted"
+
+
+def high_dimension_text(droop, methods, records, responses):
+    """Wins of each method at D = 6 and MARS's worst error over the better of Kriging and RBF, beside D = 4."""
+    parts = []
+    for sampler in SAMPLERS:
+        wins, mars_ratio, _ = method_claims(droop.records, droop.responses, methods, sampler)
+        quiet = "; D = 4 is not measured in this run"
+        if responses:
+            low = method_claims(records, responses, methods, sampler)[1]
+            quiet = f", against {mars_text(low)} at D = 4 (the rows of Observation 4)"
+        parts.append(f"{sampler}, D = 6: least worst error by {wins_text(wins)} of {len(droop.responses)} "
+                     f"responses; worst error of MARS over the better of Kriging and RBF: {mars_text(mars_ratio)}"
+                     f"{quiet}")
+    return (f"on the droop family of {', '.join(droop.tables)} (six inputs: slew, load, supply, temperature, droop "
+            f"depth and share) at its full budget of {droop.budgets[-1]} runs, pooled over the unseen droop "
+            f"{names_text(droop.unseen, 'group')}. " + ". ".join(parts) + ".")
+
+
+def savings_lines(records, responses, methods, heading="## Runs saved for equal worst error"):
     """Runs saved for each response and, over the responses, for each method."""
-    lines = ["## Runs saved for equal worst error", "",
+    lines = [heading, "",
              "For the chosen method of each sampler, the runs at which the better sampler reaches the worse "
              "one's worst error at the full budget, log-linear between measured budgets, as a share of the full "
              "budget. A saving marked \"at least\" is a bound, because the better sampler was already there at "
@@ -544,39 +647,61 @@ def pooled_text(study, held):
     return text
 
 
-def study_report(flow, records, responses, methods, folder, weights, seconds):
+def study_report(flow, quiet, droop, methods, folder):
     study = flow.study
-    tables = sorted({row["table"] for row in records})
-    held = sorted({row["held"] for row in records})
-    budgets = {table: sorted({row["budget"] for row in records if row["table"] == table}) for table in tables}
-    budget_text = "; ".join(f"{table}: {', '.join(map(str, counts))}" for table, counts in budgets.items())
-    lines = [f"# Samplers and methods of run {flow.identity}", "",
-             f"Generated by `mocorr study` (mocorr/claims.py) from study `{study.name}`. It compares the Latin "
-             f"hypercube with LOLA-Voronoi at equal run counts on {len(tables)} table(s), at the budgets "
-             f"{budget_text} runs (the last is the table's full design). Every method ({', '.join(methods)}) is "
-             f"fitted over its transform menu at every budget and {pooled_text(study, held)} A figure is the "
-             f"worst relative error and, in brackets, the mean. The figures are findings of this run and are "
-             f"never pass marks. The claims quoted are those of the study \"{PAPER}\", Section V.", ""]
-    lines += claims_lines(records, responses, methods)
-    lines += [""] + savings_lines(records, responses, methods)
+    lines = [f"# Samplers and methods of run {flow.identity}", ""]
+    if quiet is not None:
+        records, responses = quiet.records, quiet.responses
+        tables = sorted({row["table"] for row in records})
+        held = sorted({row["held"] for row in records})
+        budgets = {table: sorted({row["budget"] for row in records if row["table"] == table}) for table in tables}
+        budget_text = "; ".join(f"{table}: {', '.join(map(str, counts))}" for table, counts in budgets.items())
+        lines += [f"Generated by `mocorr study` (mocorr/claims.py) from study `{study.name}`. It compares the Latin "
+                  f"hypercube with LOLA-Voronoi at equal run counts on {len(tables)} table(s), at the budgets "
+                  f"{budget_text} runs (the last is the table's full design). Every method ({', '.join(methods)}) is "
+                  f"fitted over its transform menu at every budget and {pooled_text(study, held)} A figure is the "
+                  f"worst relative error and, in brackets, the mean. The figures are findings of this run and are "
+                  f"never pass marks. The claims quoted are those of the study \"{PAPER}\", Section V.", ""]
+    else:
+        records, responses = [], []
+        lines += [f"Generated by `mocorr study` (mocorr/claims.py) from study `{study.name}`. No table of the "
+                  f"selected cells is designed by both samplers, so the quiet family's claims at D = 4 are not "
+                  f"measured in this run, and only the droop family's learning curve is (see the section Droop "
+                  f"family). A figure is the worst relative error and, in brackets, the mean. The figures are "
+                  f"findings of this run and are never pass marks. The claims quoted are those of the study "
+                  f"\"{PAPER}\", Section V.", ""]
+    lines += claims_lines(records, responses, methods, droop)
+    if quiet is not None:
+        lines += [""] + savings_lines(records, responses, methods)
+        lines += ["", "## Methods at the full budget", ""] + full_budget_lines(records, responses, methods)
+        lines += [""] + weights_lines(quiet.weights)
+        lines += [""] + seconds_lines(quiet.seconds, methods)
+        lines += ["", "## Learning curves", "",
+                  f"Worst and (mean) relative error at each budget. The figures are drawn in "
+                  f"`{folder / 'learning-worst.png'}` and `{folder / 'learning-mean.png'}`, and the error bins at "
+                  f"the full budget in `{folder / 'histogram.png'}`. A mark * is the method that cross-validation "
+                  f"on training points chose.", ""]
+        lines += learning_lines(records, responses, methods)
+    if droop is not None:
+        lines += [""] + droop_lines(study, droop, methods, folder)
+    return "\n".join(lines)
 
-    # worst error of every method at the full budget
-    lines += ["", "## Methods at the full budget", "",
-              "| response | sampler | " + " | ".join(methods) + " | least |", "|---|---|" + "---|" * (len(methods) + 1)]
+
+def full_budget_lines(records, responses, methods):
+    """Worst error of every method at the full budget, and the least."""
+    lines = ["| response | sampler | " + " | ".join(methods) + " | least |",
+             "|---|---|" + "---|" * (len(methods) + 1)]
     for response in responses:
         for sampler in SAMPLERS:
             errors = full_errors(records, response, sampler)
             lines.append(f"| {response} | {sampler} | " + " | ".join(f"{errors[method]:.2f} %" for method in methods) +
                          f" | {least_method(errors, methods)} |")
-    lines += [""] + weights_lines(weights)
-    lines += [""] + seconds_lines(seconds, methods)
+    return lines
 
-    # learning curves
-    lines += ["", "## Learning curves", "",
-              f"Worst and (mean) relative error at each budget. The figures are drawn in "
-              f"`{folder / 'learning-worst.png'}` and `{folder / 'learning-mean.png'}`, and the error bins at the "
-              f"full budget in `{folder / 'histogram.png'}`. A mark * is the method that cross-validation on "
-              f"training points chose.", ""]
+
+def learning_lines(records, responses, methods):
+    """Worst and mean error of every method under both samplers at each budget, one table a response."""
+    lines = []
     for response in responses:
         budgets = budgets_of_response(records, response)
         lines += [f"| {response} | sampler | " + " | ".join(f"{budget} runs" for budget in budgets) + " |",
@@ -591,4 +716,38 @@ def study_report(flow, records, responses, methods, folder, weights, seconds):
                     cells.append(f"{row['worst_pct']:.2f}{mark} ({row['mean_pct']:.2f})")
                 lines.append(f"| {method} | {sampler} | " + " | ".join(cells) + " |")
         lines.append("")
-    return "\n".join(lines)
+    return lines
+
+
+def droop_lines(study, droop, methods, folder):
+    """The droop family's section: its groups, its methods at the full budget, runs saved and learning curves."""
+    held = {}
+    for row in droop.groups:
+        held[row["group"]] = row["held"]
+    transients = {}
+    for row in droop.records:
+        transients.setdefault(row["sampler"], {})[row["budget"]] = row["transients"]
+    cost = "; ".join(f"{sampler} " + ", ".join(f"{transients[sampler][budget]} at {budget}"
+                                               for budget in droop.budgets) for sampler in SAMPLERS)
+    pooled = ", ".join(f"`{group}` ({held[group]} points)" for group in droop.unseen)
+    text = (f"The droop family of {', '.join(droop.tables)} has six inputs (D = 6): slew, load, supply, "
+            f"temperature, the droop depth and the dip's onset as a share of the point's own quiet delay. It is "
+            f"fitted at {', '.join(map(str, droop.budgets))} runs under both samplers, every method with the "
+            f"transform that the quiet fit of the same response chose, and judged on the unseen droop "
+            f"{'group' if len(droop.unseen) == 1 else 'groups'} {pooled}, pooled, which no fit and no choice saw.")
+    if droop.seen:
+        text += (f" The seen droop {names_text(droop.seen, 'group')} served a decision and "
+                 f"{'is' if len(droop.seen) == 1 else 'are'} left out of the claims; every group's figures are in "
+                 f"`{folder / 'droop-groups.csv'}`.")
+    text += (f" A run is one point of the design. A Latin hypercube point on a quiet training point costs one "
+             f"drooped transient, and any other point, every LOLA-Voronoi point among them, also costs a quiet "
+             f"transient for the dip's placement, so the designs cost these transients: {cost}. The figures are "
+             f"drawn in `{folder / 'droop-learning-worst.png'}` and `{folder / 'droop-learning-mean.png'}`, and "
+             f"the error bins at the full budget in `{folder / 'droop-histogram.png'}`.")
+    lines = ["## Droop family", "", text, "",
+             "### Methods at the full budget", ""] + full_budget_lines(droop.records, droop.responses, methods)
+    lines += [""] + savings_lines(droop.records, droop.responses, methods, "### Runs saved for equal worst error")
+    lines += ["", "### Learning curves", "",
+              "Worst and (mean) relative error at each budget. A mark * is the method that cross-validation on "
+              "training points chose.", ""]
+    return lines + learning_lines(droop.records, droop.responses, methods)

@@ -83,9 +83,19 @@ def accuracy_check(flow, pending_path):
     for key, arc in summary["arcs"].items():
         if arc["passes"]:
             print(f"  pass {key}: {arc['worst']}")
+
+    # gate the droop family by the same rule; its verdicts decide nothing that is written
+    droop = summary.get("droop", {})
+    for key, entry in droop.items():
+        print(f"  {entry['verdict']} {key}: {entry['worst']}")
+    misses.update({key: entry["worst"] for key, entry in droop.items() if not entry["passes"]})
     rows = pending.read_pending(pending_path)
     rows = [row for row in rows if not row.key.startswith("accuracy:") or row.key in summary["arcs"]
-            or pending.is_gate(row.key)]
+            or row.key in droop or pending.is_gate(row.key)]
+    unjudged = []
+    if flow.study.droop is not None and not summary.get("droop_judged"):
+        unjudged.append("the droop family was not judged, because the evaluate stage ran with --written-only; "
+                        "run it without")
 
     # an arc written at a condition must pass there
     written = []
@@ -112,7 +122,7 @@ def accuracy_check(flow, pending_path):
         if changed:
             written.append(f"{entry['library']} was written from fits that have changed since, {len(changed)} "
                            f"responses such as {changed[0]}; write it again")
-    return pending.compare_misses(misses, rows) + written
+    return pending.compare_misses(misses, rows) + written + unjudged
 
 
 def signoff_compare(flow, cells, report):
@@ -190,8 +200,12 @@ def main(argv=None):
     request.add_argument("--build", default="build", help=BUILD_HELP)
     request.add_argument("--cells", nargs="+", help="only these cells of the study")
     curve = commands.add_parser("curve", help="learning curve of training budgets on the study's judging groups")
-    curve.add_argument("--budgets", type=int, nargs="+", required=True,
-                       help="Latin hypercube points a table, or corner-line points with --axis edges")
+    curve.add_argument("--family", choices=("quiet", "droop"), default="quiet",
+                       help="the quiet family's tables, or the droop family's [droop] curve_table under both "
+                            "samplers (default: quiet)")
+    curve.add_argument("--budgets", type=int, nargs="+",
+                       help="Latin hypercube points a table, or corner-line points with --axis edges; droop runs "
+                            "with --family droop (default there: the study's [droop] curve)")
     curve.add_argument("--axis", choices=("train", "edges"), default="train",
                        help="vary the Latin hypercube count (train) or the corner-line count (edges)")
     curve.add_argument("--kinds", nargs="+", help="only tables of these deck kinds (clock_arc, comb_arc, "
@@ -200,6 +214,10 @@ def main(argv=None):
     curve.add_argument("--build", default="build", help=BUILD_HELP)
     curve.add_argument("--cells", nargs="+", help="only these cells of the study")
     arguments = parser.parse_args(argv)
+    if arguments.command == "curve" and arguments.family == "quiet" and not arguments.budgets:
+        curve.error("the quiet family's curve needs --budgets")
+    if arguments.command == "curve" and arguments.family == "droop" and (arguments.axis != "train" or arguments.kinds):
+        curve.error("--axis and --kinds apply to the quiet family's curve only")
     stop = SignalStop()
     where = f"in mocorr {arguments.command}"
 
@@ -232,6 +250,14 @@ def main(argv=None):
         cells = flow.catalogue()
         if arguments.command == "signoff-compare":
             return signoff_compare(flow, cells, arguments.report)
+        if arguments.command == "curve" and arguments.family == "droop":
+            from .droop_curve import curve_budgets, droop_curve, write_droop_curve
+            start = time.time()
+            records = droop_curve(flow, cells, arguments.budgets or curve_budgets(study))
+            report = write_droop_curve(records, flow.build / "curve" / "droop", flow.identity, study)
+            print(f"mocorr: droop curve done in {time.time() - start:.1f} s, {flow.new_runs} new ngspice runs, "
+                  f"report {report}")
+            return 0
         if arguments.command == "curve":
             from .curve import learning_curve, write_curve
             start = time.time()
@@ -259,8 +285,11 @@ def main(argv=None):
             print(f"mocorr: {stage}")
             if stage == "study":
                 from .claims import compared_tables, study_stage
-                if arguments.command == "run" and not compared_tables(flow, cells):
-                    print("mocorr: study skipped, no selected table is designed by both samplers")
+                from .droop_curve import curve_applies
+                if arguments.command == "run" and not compared_tables(flow, cells) and \
+                        curve_applies(study, cells) is None:
+                    print("mocorr: study skipped, no selected table is designed by both samplers and no [droop] "
+                          "curve is on one")
                     continue
                 reports = flow.build / "reports" if arguments.reports is None else Path(arguments.reports)
                 flow.study_report = study_stage(flow, cells, reports)

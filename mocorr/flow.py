@@ -3,6 +3,7 @@
 from pathlib import Path
 
 from . import catalogue as catalogue_module
+from . import droop
 from . import kit as kitmod
 from . import runner
 from .records import FlowError
@@ -91,12 +92,21 @@ class Flow:
 
     def plan(self, cells):
         plan.plan(self, cells)
+        for process, _, table in droop.tables_of(self.study, cells):
+            droop.write_plan(self, process, table)
 
     def simulate(self, cells):
         simulate.simulate(self, cells)
 
+        # place each droop run from its point's quiet sample, so the quiet tables run first
+        for process, cell, table in droop.tables_of(self.study, cells):
+            droop.simulate_table(self, process, cell, table)
+
     def fit(self, cells):
         fit.fit(self, cells)
+
+        # take each droop fit's transforms from the quiet fit of the same response
+        droop.fit(self, cells)
 
     def evaluate(self, cells):
         return evaluate.evaluate(self, cells)

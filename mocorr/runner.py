@@ -51,6 +51,13 @@ def environment():
 def deck_text(job, samples):
     fields = dict(job.fields)
     fields["netlist"] = job.netlist.name
+
+    # give one supply for the deck, and leave a quiet one to the template's default
+    supplies = {sample.supply for sample in samples}
+    if len(supplies) > 1:
+        raise RunError(f"the samples of one {job.kind} deck carry {len(supplies)} different supplies")
+    if supplies and supplies != {decks.QUIET_SUPPLY}:
+        fields["supply"] = supplies.pop()
     fields["samples"] = "\n\n".join(sample.control() for sample in samples)
     return decks.render(job.kind, fields)
 

@@ -17,7 +17,7 @@ from .space import QUIET, WRITTEN_TEMP, WRITTEN_VDD
 from .surrogates import MARS_DEFAULTS
 
 KEYS = {"name", "seed", "processes", "cells", "methods", "workers", "quiet", "condition", "transforms", "mars",
-        "sampling", "curve", "search"}
+        "sampling", "curve", "search", "droop"}
 QUIET_KEYS = {"train", "faces", "edges", "spread", "spread_groups", "corner_groups", "optimization", "seen"}
 DECK_KINDS = ("clock_arc", "comb_arc", "transparent_arc", "enable_arc", "gate_arc")
 CONDITION_KEYS = {"name", "process", "vdd", "temp"}
@@ -38,6 +38,12 @@ RESERVED_NAMES = {"cache", "signoff"}
 
 # Spread groups: spread, then spread-N for a whole N of at least 2
 SPREAD_NAME = re.compile(r"^spread(-([2-9]|[1-9][0-9]+))?$")
+
+# Droop family: the clock-to-output tables it is built on, its settings and its judging groups, droop then
+# droop-N, each on the points of one spread group
+DROOP_KINDS = ("clock_arc", "enable_arc", "gate_arc")
+DROOP_KEYS = {"train", "groups", "seen", "curve", "curve_table"}
+DROOP_NAME = re.compile(r"^droop(-([2-9]|[1-9][0-9]+))?$")
 
 # Corner groups: corner, then corner-N; a study that names none gets the first
 CORNER_NAME = re.compile(r"^corner(-([2-9]|[1-9][0-9]+))?$")
@@ -90,6 +96,7 @@ class Study:
     edges: dict = field(default_factory=dict)
     search: dict = None
     corner_groups: list = field(default_factory=lambda: list(DEFAULT_CORNER_GROUPS))
+    droop: dict = None
 
     def train_count(self, kind):
         """Latin hypercube points of a table of one deck kind, before corners and faces."""
@@ -156,6 +163,22 @@ class Study:
     def unseen_spread(self):
         """Spread groups that served no decision, the only ones held out."""
         return [name for name in self.spread_names if name not in self.seen]
+
+    def droop_count(self, kind):
+        """Droop training points of a table of one deck kind, or 0 where the study builds no droop family."""
+        if self.droop is None or self.written_only:
+            return 0
+        return self.droop["train"].get(kind, 0)
+
+    @property
+    def droop_groups(self):
+        """Droop judging groups by name, each with the spread group whose points it takes."""
+        return dict(self.droop["groups"]) if self.droop else {}
+
+    def droop_status(self, name):
+        if name not in self.droop_groups:
+            raise StudyError(f"study {self.name} has no droop group {name!r}")
+        return SEEN if name in self.droop["seen"] else UNSEEN
 
     def group_status(self, name):
         """Status of a judging group: seen when it served a decision, unseen otherwise."""
@@ -291,6 +314,7 @@ def load(name_or_path):
     study.search = check_search(data.get("search", {}), where)
     study.budgets = check_budgets(data.get("curve", {}), study, where)
     study.seen = check_seen(quiet.get("seen", []), study, where)
+    study.droop = check_droop(data.get("droop"), study, where)
 
     # give every table that both samplers design a cell of the study and a learning curve
     tables = sampling["adaptive_tables"]
@@ -368,6 +392,60 @@ def check_seen(value, study, where):
                              f"unseen, so add a new group with a seed of its own, such as {kind}-{max(numbers) + 1}, "
                              f"and leave it out of seen")
     return list(value)
+
+
+def check_droop(table, study, where):
+    """Droop training counts by deck kind, its judging groups on spread groups, the seen ones and its curve."""
+    if table is None:
+        return None
+    if not isinstance(table, dict) or set(table) - DROOP_KEYS or not {"train", "groups"} <= set(table):
+        raise StudyError(f"{where}: [droop] needs train and groups and may set seen, curve and curve_table")
+    train = table["train"]
+    if not isinstance(train, dict) or not train or set(train) - set(DROOP_KINDS):
+        raise StudyError(f"{where}: [droop] train is a table of counts by deck kind, of "
+                         f"{', '.join(DROOP_KINDS)}, got {train!r}")
+    for kind, count in train.items():
+        if not whole(count) or count < 32:
+            raise StudyError(f"{where}: [droop] train of {kind} must be a whole number of at least 32, "
+                             f"got {count!r}")
+    groups = table["groups"]
+    if not isinstance(groups, dict) or not groups:
+        raise StudyError(f"{where}: [droop] groups is a table of droop group names, each naming the spread "
+                         f"group whose points it takes, got {groups!r}")
+    for name, spread in groups.items():
+        if not DROOP_NAME.match(name):
+            raise StudyError(f"{where}: [droop] group {name!r} must be droop or droop-N, N a whole number of at "
+                             f"least 2")
+        if spread not in study.spread_names:
+            raise StudyError(f"{where}: [droop] group {name} takes the points of {spread!r}, which is not a spread "
+                             f"group of the study; known: {', '.join(study.spread_names)}")
+    seen = table.get("seen", [])
+    if not isinstance(seen, list) or not all(isinstance(name, str) for name in seen):
+        raise StudyError(f"{where}: [droop] seen must be a list of droop group names")
+    unknown = [name for name in seen if name not in groups]
+    if unknown:
+        raise StudyError(f"{where}: [droop] seen names {unknown}, which are not droop groups; known: "
+                         f"{', '.join(groups)}")
+    if len(set(seen)) != len(seen):
+        raise StudyError(f"{where}: [droop] a group is listed twice in seen {seen}")
+    if set(groups) <= set(seen):
+        raise StudyError(f"{where}: [droop] every droop group is seen; at least one must stay unseen, so add a "
+                         f"new group and leave it out of seen")
+    curve = table.get("curve", [])
+    if not isinstance(curve, list) or (curve and (len(curve) < 2 or not all(whole(count) for count in curve)
+                                                  or curve != sorted(set(curve)) or curve[0] < 32)):
+        raise StudyError(f"{where}: [droop] curve must list rising whole budgets of at least 32 runs, two or more, "
+                         f"got {curve!r}")
+    curve_table = table.get("curve_table")
+    if bool(curve) != bool(curve_table):
+        raise StudyError(f"{where}: [droop] curve and curve_table go together")
+    if curve_table is not None:
+        parts = curve_table.split(".") if isinstance(curve_table, str) else []
+        if len(parts) != 3 or parts[0] not in study.cells or parts[1] not in train:
+            raise StudyError(f"{where}: [droop] curve_table {curve_table!r} is not CELL.KIND.PIN of a cell of the "
+                             f"study, with a droop count for its kind")
+    return {"train": dict(train), "groups": dict(groups), "seen": list(seen), "curve": list(curve),
+            "curve_table": curve_table}
 
 
 def check_edges(edges, where):

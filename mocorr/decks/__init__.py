@@ -1,6 +1,7 @@
 # Deck rendering and result parsing
 
 import math
+import numbers
 import os
 import re
 from dataclasses import dataclass, field
@@ -16,6 +17,32 @@ STEP_EDGE_SHARE = 2.0
 
 # Quiet time between the data edge and the clock edge
 DATA_RAMP_PS = 50.0
+
+# Supply droop: a triangular dip of the DUT rail alone, placed by its onset
+DROOP_DOWN_PS = 100.0
+DROOP_UP_PS = 200.0
+DROOP_DEPTH_LIMIT = 0.10
+
+# Offset range of the box, as a share of the quiet delay, which the droop timeline makes room for
+DROOP_SHARE_LOW = -0.5
+DROOP_SHARE_HIGH = 1.5
+
+# Quiet rail kept between a dip and the next input event or the stop, one dip long
+DROOP_CLEAR_PS = DROOP_DOWN_PS + DROOP_UP_PS
+
+QUIET_SUPPLY = "Vdd VDD 0 {vdd}"
+
+
+def droop_supply():
+    """The rail with two dips, each falling to vdd*(1-depth) and rising back; depth and onsets are parameters."""
+    down = f"{DROOP_DOWN_PS * 1e-12:g}"
+    whole = f"{(DROOP_DOWN_PS + DROOP_UP_PS) * 1e-12:g}"
+    dips = [f"{{tdip{number}}} {{vdd}} {{tdip{number}+{down}}} {{vdd*(1-depth)}} {{tdip{number}+{whole}}} {{vdd}}"
+            for number in (1, 2)]
+    return ".param depth=0 tdip1=1n tdip2=2n\nVdd VDD 0 pwl(0 {vdd} " + "\n+ ".join(dips) + ")"
+
+
+DROOP_SUPPLY = droop_supply()
 
 
 class DeckError(Exception):
@@ -38,6 +65,10 @@ def template(kind):
 def render(kind, fields):
     """Fill the named fields of a template; SPICE parameters in braces are left alone."""
     text = template(kind)
+
+    # give the quiet supply unless the caller gives another
+    if "{supply}" in text and "supply" not in fields:
+        fields = {**fields, "supply": QUIET_SUPPLY}
     for key, value in fields.items():
         marker = "{" + key + "}"
         if marker not in text:
@@ -90,6 +121,8 @@ class SampleDeck:
     measures: list = field(default_factory=list)
     checks: list = field(default_factory=list)
     signed_delays: bool = False
+    supply: str = QUIET_SUPPLY
+    placements: dict = field(default_factory=dict)
 
     def control(self):
         lines = [f"* sample {self.index}", "destroy all", "set num_threads=1"]
@@ -160,31 +193,144 @@ def level_checks(sample, tag, output, levels, vdd):
         sample.checks.append((f"{tag}_{name}", vdd if high else 0.0, vdd))
 
 
-def clock_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, share=STEP_EDGE_SHARE, margin_scale=1.0):
-    """Clear, write a one and then a zero; measure both edges of each output."""
+@dataclass(frozen=True)
+class DroopPoint:
+    """Depth of a dip as a share of the DC supply, its onset after the related edge's 50 % crossing as a share
+    of the quiet delay of the output edge, and the quiet delays of the true output's rising and falling edges
+    from the point's quiet sample."""
+    depth: float
+    share: float
+    rise_ps: float
+    fall_ps: float
+
+    def __post_init__(self):
+        for name in ("depth", "share", "rise_ps", "fall_ps"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+                raise DeckError(f"droop {name} is {value!r}, not a finite number")
+        if not 0.0 <= self.depth <= DROOP_DEPTH_LIMIT:
+            raise DeckError(f"droop depth {self.depth:g} lies outside 0 to {DROOP_DEPTH_LIMIT:g} of the supply")
+        for name in ("rise_ps", "fall_ps"):
+            if getattr(self, name) <= 0:
+                raise DeckError(f"quiet delay {name} is {getattr(self, name):g} ps, not positive")
+
+    def delay(self, number):
+        return (self.rise_ps, self.fall_ps)[number - 1]
+
+
+class DroopRoom:
+    """Bounds that widen the gaps of a droop sample's timeline, so that each dip, at any share of the box,
+    keeps one dip length of quiet rail from the other input events and the stop. With no droop every bound
+    is minus infinity and the quiet timeline stands."""
+
+    def __init__(self, ramp, droop):
+        if droop is not None and not isinstance(droop, DroopPoint):
+            raise DeckError(f"droop {droop!r} is not a DroopPoint")
+        self.ramp, self.droop = ramp, droop
+
+    def dip_end(self, start, number):
+        """Latest end of dip NUMBER when its related edge starts at START."""
+        if self.droop is None:
+            return -math.inf
+        return start + self.ramp / 2 + DROOP_SHARE_HIGH * self.droop.delay(number) + DROOP_DOWN_PS + DROOP_UP_PS
+
+    def event_after(self, start, number):
+        """Earliest next input event, or stop, after the related edge of dip NUMBER starting at START."""
+        return self.dip_end(start, number) + DROOP_CLEAR_PS
+
+    def edge_after(self, quiet_from, number):
+        """Earliest start of the related edge of dip NUMBER when the rail is quiet from QUIET_FROM."""
+        if self.droop is None:
+            return -math.inf
+        lead = max(0.0, -(self.ramp / 2 + DROOP_SHARE_LOW * self.droop.delay(number)))
+        return quiet_from + lead + DROOP_CLEAR_PS
+
+
+def place_droop(sample, droop, ramp, edges, windows):
+    """Place one dip for each edge of the true output and return the onsets (ps), or None with no droop.
+
+    EDGES holds the start (ps) and direction of the related edge of the output's rising and then falling edge,
+    WINDOWS the end of the input event before each dip and the start of the event after it (ps).
+    """
+    if droop is None:
+        return None
+    onsets = [start + ramp / 2 + droop.share * droop.delay(number)
+              for number, (start, _) in enumerate(edges, start=1)]
+    ends = [onset + DROOP_DOWN_PS + DROOP_UP_PS for onset in onsets]
+
+    # refuse a rail whose pwl times would not rise strictly
+    if not onsets[0] > 0:
+        raise DeckError(f"dip 1 at share {droop.share:g} starts at {onsets[0]:.6g} ps, not after 0")
+    if not ends[0] < onsets[1]:
+        raise DeckError(f"dip 1 at share {droop.share:g} ends at {ends[0]:.6g} ps, not before dip 2 starts at "
+                        f"{onsets[1]:.6g} ps")
+
+    # refuse a dip that reaches another input event
+    for number, onset, end, (after, before) in zip((1, 2), onsets, ends, windows):
+        if onset < after:
+            raise DeckError(f"dip {number} at share {droop.share:g} starts at {onset:.6g} ps, before the input "
+                            f"event that ends at {after:.6g} ps")
+        if end > before:
+            raise DeckError(f"dip {number} at share {droop.share:g} ends at {end:.6g} ps, after the input event "
+                            f"or stop at {before:.6g} ps")
+
+    sample.params.update(depth=droop.depth, tdip1=onsets[0] * 1e-12, tdip2=onsets[1] * 1e-12)
+    sample.supply = DROOP_SUPPLY
+    return onsets
+
+
+def measure_droop(sample, droop, vdd, label, related, edges):
+    """Measure each dip's offset from its related edge, for a dip with a depth."""
+    if droop is None or droop.depth == 0:
+        return
+
+    # measure to the rail's crossing of half the depth, half the fall time after the onset
+    rail = vdd * (1 - droop.depth / 2)
+    for number, ((start, rising), group) in enumerate(zip(edges, ("rise", "fall")), start=1):
+        name, response = f"dip{number}", f"{label}.offset_{group}"
+        sample.measures.append(Measure(name, (
+            f"meas tran {name} trig v({related}) val={vdd / 2:.6g} td={start:.6g}p {edge_word(rising)}=1 "
+            f"targ v(VDD) val={rail:.12g} fall={number}"), response))
+        sample.placements[response] = droop.share * droop.delay(number)
+
+
+def quiet_until(onsets, number, at_ps):
+    """A level check time moved to the onset of dip NUMBER when the dip starts earlier."""
+    return at_ps if onsets is None else min(at_ps, onsets[number - 1])
+
+
+def clock_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, share=STEP_EDGE_SHARE, margin_scale=1.0,
+                     droop=None):
+    """Clear, write a one and then a zero; measure both edges of each output. A droop dips the rail once for
+    each edge of the true output."""
     ramp, bound, settle, margin = settle_times(slew_ps, load_ff, vdd)
     margin *= margin_scale
+    room = DroopRoom(ramp, droop)
     t_clear = 200.0
     t_data1 = 500.0
-    t_clock1 = t_data1 + DATA_RAMP_PS + margin
+    t_clock1 = max(t_data1 + DATA_RAMP_PS + margin, room.edge_after(t_data1 + DATA_RAMP_PS, 1))
     t_clock_fall = t_clock1 + settle
-    t_data2 = t_clock_fall + ramp + 200.0
-    t_clock2 = t_data2 + DATA_RAMP_PS + margin
-    stop = t_clock2 + settle
+    t_data2 = max(t_clock_fall + ramp + 200.0, room.event_after(t_clock1, 1))
+    t_clock2 = max(t_data2 + DATA_RAMP_PS + margin, room.edge_after(t_data2 + DATA_RAMP_PS, 2))
+    stop = max(t_clock2 + settle, room.event_after(t_clock2, 2))
     params = {"vdd": vdd, "ramp": ramp * 1e-12, "dramp": DATA_RAMP_PS * 1e-12, "load": load_ff * 1e-15,
               "tclear": t_clear * 1e-12, "tdata1": t_data1 * 1e-12, "tclock1": t_clock1 * 1e-12,
               "tclockfall": t_clock_fall * 1e-12, "tdata2": t_data2 * 1e-12, "tclock2": t_clock2 * 1e-12}
     sample = SampleDeck(index, params, temp, stop, step_limit_ps(slew_ps, load_ff, vdd, share))
     clock = pins["clock"]
+    edges = [(t_clock1, True), (t_clock2, True)]
+    onsets = place_droop(sample, droop, ramp, edges, [(t_data1 + DATA_RAMP_PS, t_data2),
+                                                      (t_data2 + DATA_RAMP_PS, stop)])
     outputs = [(pins["true"], True)] + ([(pins["false"], False)] if pins.get("false") else [])
     for output, first_rising in outputs:
         tag = output.lower()
         edge_pair(sample, tag, f"{clock}-{output}{pins.get('state', '')}", clock, True, output, first_rising,
-                  vdd, [(t_clock1, True), (t_clock2, True)])
+                  vdd, edges)
 
         # check the state held before the second edge and at the end
-        level_checks(sample, tag, output, [("mid", t_clock2, first_rising), ("end", stop - 1.0, not first_rising)],
-                     vdd)
+        level_checks(sample, tag, output, [("mid", quiet_until(onsets, 2, t_clock2), first_rising),
+                                           ("end", stop - 1.0, not first_rising)], vdd)
+    measure_droop(sample, droop, vdd, f"{clock}-{pins['true']}{pins.get('state', '')}", clock, edges)
     return sample
 
 
@@ -213,46 +359,61 @@ def transparent_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, share=STEP_
     return sample
 
 
-def enable_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, share=STEP_EDGE_SHARE, margin_scale=1.0):
-    """Store a zero, set the data while the latch is closed, and measure the output after each opening."""
+def enable_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, share=STEP_EDGE_SHARE, margin_scale=1.0,
+                      droop=None):
+    """Store a zero, set the data while the latch is closed, and measure the output after each opening. A droop
+    dips the rail once for each output edge."""
     ramp, bound, settle, margin = settle_times(slew_ps, load_ff, vdd)
     margin *= margin_scale
+    room = DroopRoom(ramp, droop)
     t_close0 = 500.0
     t_data1 = t_close0 + DATA_RAMP_PS + margin
-    t_open1 = t_data1 + DATA_RAMP_PS + margin
+    t_open1 = max(t_data1 + DATA_RAMP_PS + margin, room.edge_after(t_data1 + DATA_RAMP_PS, 1))
     t_close1 = t_open1 + settle
-    t_data2 = t_close1 + DATA_RAMP_PS + margin
-    t_open2 = t_data2 + DATA_RAMP_PS + margin
-    stop = t_open2 + settle
+    t_data2 = max(t_close1 + DATA_RAMP_PS + margin, room.event_after(t_open1, 1))
+    t_open2 = max(t_data2 + DATA_RAMP_PS + margin, room.edge_after(t_data2 + DATA_RAMP_PS, 2))
+    stop = max(t_open2 + settle, room.event_after(t_open2, 2))
     params = {"vdd": vdd, "ramp": ramp * 1e-12, "dramp": DATA_RAMP_PS * 1e-12, "load": load_ff * 1e-15,
               "tclose0": t_close0 * 1e-12, "tdata1": t_data1 * 1e-12, "topen1": t_open1 * 1e-12,
               "tclose1": t_close1 * 1e-12, "tdata2": t_data2 * 1e-12, "topen2": t_open2 * 1e-12}
     sample = SampleDeck(index, params, temp, stop, step_limit_ps(slew_ps, load_ff, vdd, share))
     enable, output = pins["enable"], pins["output"]
     opening = pins["opening"] == "rise"
-    edge_pair(sample, "q", f"{enable}-{output}{pins.get('state', '')}", enable, opening, output, True, vdd,
-              [(t_open1, opening), (t_open2, opening)])
+    label = f"{enable}-{output}{pins.get('state', '')}"
+    edges = [(t_open1, opening), (t_open2, opening)]
+    onsets = place_droop(sample, droop, ramp, edges, [(t_data1 + DATA_RAMP_PS, t_data2),
+                                                      (t_data2 + DATA_RAMP_PS, stop)])
+    edge_pair(sample, "q", label, enable, opening, output, True, vdd, edges)
 
     # check that the data held off while the latch was closed
-    level_checks(sample, "q", output, [("closed1", t_open1, False), ("closed2", t_open2, True),
+    level_checks(sample, "q", output, [("closed1", quiet_until(onsets, 1, t_open1), False),
+                                       ("closed2", quiet_until(onsets, 2, t_open2), True),
                                        ("end", stop - 1.0, False)], vdd)
+    measure_droop(sample, droop, vdd, label, enable, edges)
     return sample
 
 
-def gate_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, share=STEP_EDGE_SHARE, margin_scale=1.0):
-    """Pass one clock pulse with the enable held high; measure both output edges."""
+def gate_arc_sample(index, slew_ps, load_ff, vdd, temp, pins, share=STEP_EDGE_SHARE, margin_scale=1.0,
+                    droop=None):
+    """Pass one clock pulse with the enable held high; measure both output edges. A droop dips the rail once
+    for each output edge, so the clock stays high until the first dip is over."""
     ramp, bound, settle, margin = settle_times(slew_ps, load_ff, vdd)
-    t_clock1 = 200.0 + margin * margin_scale
-    t_clock_fall = t_clock1 + settle
-    stop = t_clock_fall + settle
+    room = DroopRoom(ramp, droop)
+    t_clock1 = max(200.0 + margin * margin_scale, room.edge_after(0.0, 1))
+    t_clock_fall = max(t_clock1 + settle, room.edge_after(room.dip_end(t_clock1, 1), 2))
+    stop = max(t_clock_fall + settle, room.event_after(t_clock_fall, 2))
     params = {"vdd": vdd, "ramp": ramp * 1e-12, "load": load_ff * 1e-15, "tclock1": t_clock1 * 1e-12,
               "tclockfall": t_clock_fall * 1e-12}
     sample = SampleDeck(index, params, temp, stop, step_limit_ps(slew_ps, load_ff, vdd, share))
     clock, output = pins["clock"], pins["output"]
-    edge_pair(sample, "g", f"{clock}-{output}{pins.get('state', '')}", clock, True, output, True, vdd,
-              [(t_clock1, True), (t_clock_fall, False)])
-    level_checks(sample, "g", output, [("before", t_clock1, False), ("mid", t_clock_fall, True),
+    label = f"{clock}-{output}{pins.get('state', '')}"
+    edges = [(t_clock1, True), (t_clock_fall, False)]
+    onsets = place_droop(sample, droop, ramp, edges, [(0.0, t_clock_fall), (t_clock1 + ramp, stop)])
+    edge_pair(sample, "g", label, clock, True, output, True, vdd, edges)
+    level_checks(sample, "g", output, [("before", quiet_until(onsets, 1, t_clock1), False),
+                                       ("mid", quiet_until(onsets, 2, t_clock_fall), True),
                                        ("end", stop - 1.0, False)], vdd)
+    measure_droop(sample, droop, vdd, label, clock, edges)
     return sample
 
 
@@ -377,8 +538,21 @@ def judge_sample(sample, fields):
             values[measure.response] = value
             continue
         value *= 1e12
+
+        # a dip's offset is signed and counts from the onset, half the fall time before the rail's crossing
+        if measure.response in sample.placements:
+            values[measure.response] = value - DROOP_DOWN_PS / 2
+            continue
         is_delay = ".cell_" in measure.response
         if value <= 0 and not (is_delay and sample.signed_delays):
             return Outcome(sample.index, {}, f"{measure.response} is {value:.6g} ps, zero or negative")
         values[measure.response] = value
+
+    # check each dip against its plan
+    for response, planned in sample.placements.items():
+        if response not in values:
+            return Outcome(sample.index, {}, f"{response} has no placement measurement")
+        if abs(values[response] - planned) > sample.step_ps:
+            return Outcome(sample.index, {}, f"{response} is {values[response]:.6g} ps, more than one step "
+                                             f"({sample.step_ps:.6g} ps) from the planned {planned:.6g} ps")
     return Outcome(sample.index, values)

@@ -6,7 +6,7 @@
 .param tclear=500p tdata1=1n tclock1=4n tclockfall=6n tdata2=7n tclock2=10n
 
 * supplies
-Vdd VDD 0 {vdd}
+{supply}
 Vss VSS 0 0
 
 * clear, write a one on the first rising edge, then a zero on the second

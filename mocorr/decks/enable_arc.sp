@@ -6,7 +6,7 @@
 .param tdata1=2n topen1=4n tclose1=6n tdata2=7n topen2=9n
 
 * supplies
-Vdd VDD 0 {vdd}
+{supply}
 Vss VSS 0 0
 
 * data: high before the first measured opening, low before the second

@@ -5,7 +5,7 @@
 .param vdd=1.2 ramp=100p load=1f tclock1=2n tclockfall=4n
 
 * supplies
-Vdd VDD 0 {vdd}
+{supply}
 Vss VSS 0 0
 
 * one clock pulse at the table slew; the enable is held high, so the low phase latches it

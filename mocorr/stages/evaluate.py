@@ -5,6 +5,7 @@ import shutil
 
 import numpy as np
 
+from .. import droop
 from .. import evaluate as judging
 from .. import sampling
 from ..records import INPUTS, TABLE_GROUPS, FlowError, condition_record, load_model, read_choice, read_results
@@ -54,9 +55,18 @@ def evaluate(flow, cells):
                                                        summary["groups"])
     judging.write_error_table(verdicts, scratch / "errors.csv")
     judging.write_error_table(chosen, scratch / "chosen.csv")
-    (scratch / "report.md").write_text(report(flow, verdicts, chosen, summary, transforms))
+
+    # judge the droop family on its own groups, apart from the quiet verdicts that decide what is written
+    summary["droop"], droop_verdicts, droop_chosen, droop_errors, offsets = droop.evaluate(flow, cells)
+    summary["droop_judged"] = not study.written_only
+    text = report(flow, verdicts, chosen, summary, transforms)
+    text += "\n".join(droop.report_lines(study, summary["droop"], droop_verdicts, droop_chosen, offsets))
+    (scratch / "report.md").write_text(text + ("\n" if summary["droop"] else ""))
     (scratch / "verdicts.json").write_text(json.dumps(summary, indent=2))
     print_histograms(flow, errors, chosen, scratch)
+    if droop_verdicts:
+        judging.write_error_table(droop_verdicts, scratch / "droop-errors.csv")
+        print_droop_histograms(flow, droop_errors, droop_chosen, scratch)
 
     # swap the new folder in
     if folder.exists():
@@ -173,4 +183,15 @@ def print_histograms(flow, errors, chosen, folder):
                                             f"relative error on the judging groups, {method}, {sampler}"))
     judging.histogram_png({key: np.array(values) for key, values in errors.items()}, flow.study.methods,
                           samplers, folder / "histogram.png", f"error on the judging groups, {flow.identity}")
+    flow.say(judging.markdown_table(chosen))
+
+
+def print_droop_histograms(flow, errors, chosen, folder):
+    """Error bins of every droop method, in the terminal and as a PNG file."""
+    for method in flow.study.methods:
+        flow.say(judging.histogram_text(np.array(errors[(method, LATIN_HYPERCUBE)]),
+                                        f"relative error on the droop groups, {method}, {LATIN_HYPERCUBE}"))
+    judging.histogram_png({key: np.array(values) for key, values in errors.items()}, flow.study.methods,
+                          [LATIN_HYPERCUBE], folder / "droop-histogram.png",
+                          f"droop family error on the droop groups, {flow.identity}")
     flow.say(judging.markdown_table(chosen))

@@ -1,0 +1,175 @@
+# Droop family through the stages, with a stand-in simulator
+
+import json
+
+import numpy as np
+import pytest
+
+from mocorr import droop, runner
+from mocorr.flow import Flow, FlowError
+from mocorr.kit import find_kit
+from mocorr.space import Transform
+from mocorr.study import load
+
+STUDY = """\
+name = "droopflow"
+seed = 5
+processes = ["tt"]
+cells = ["sg13g2_dfrbp_1"]
+methods = ["rbf", "mars"]
+workers = 1
+
+[quiet]
+train = { clock_arc = 24 }
+faces = 8
+spread = 12
+spread_groups = ["spread", "spread-2"]
+corner_groups = ["corner"]
+seen = ["spread"]
+
+[mars]
+pairs = 4
+
+[transforms]
+delay_scale_ps = [20]
+load_shift_ff = [0]
+slew_shift_ps = [0]
+supply_shift_v = [0.45]
+
+[[condition]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+"""
+
+DROOP = """
+[droop]
+train = { clock_arc = BUDGET }
+groups = { droop = "spread", droop-2 = "spread-2" }
+seen = ["droop"]
+"""
+
+
+def stand_in_runs(rejected=()):
+    """A stand-in for runner.run_job: smooth responses of the quiet inputs, slower in proportion to the depth
+    of a droop, and a rejection for each placement sample index given."""
+    space = Transform().space()
+
+    def run_job(job, folder, kit, cache, workers=1, progress=None, batch_size=None):
+        accepted, failures = {}, []
+        for sample in job.samples:
+            drooped = "depth" in sample.params
+            if str(folder).endswith("-place") and sample.index in rejected:
+                failures.append(runner.Failure(sample.index, "stand-in rejection", ""))
+                continue
+            slew = sample.params["ramp"] * 1e12 * 0.6
+            unit = space.to_unit([[slew, sample.params["load"] * 1e15, sample.params["vdd"], sample.temp]])[0]
+            delay = 20.0 * np.sinh(2.0 + 0.5 * unit[0] + 0.8 * unit[1] - 0.6 * unit[2] + 0.1 * unit[3])
+            slope = np.exp(3.0 + 0.4 * unit[0] + 0.9 * unit[1] - 0.5 * unit[2])
+            factor = 1.0 + (sample.params["depth"] if drooped else 0.0)
+            values = {}
+            for measure in sample.measures:
+                if not measure.response:
+                    continue
+                base = delay if ".cell_" in measure.response else slope
+                values[measure.response] = base * factor * (1.1 if "fall" in measure.response else 1.0)
+            accepted[sample.index] = values
+        return accepted, failures
+    return run_job
+
+
+def make_flow(tmp_path, budget=None):
+    text = STUDY + (DROOP.replace("BUDGET", str(budget)) if budget else "")
+    path = tmp_path / "droopflow.toml"
+    path.write_text(text)
+    return Flow(load(path), tmp_path / "build", find_kit(), say=lambda text: None,
+                cache_folder=tmp_path / "cache")
+
+
+def build(flow, stages=("plan", "simulate", "fit")):
+    cells = flow.catalogue()
+    for stage in stages:
+        getattr(flow, stage)(cells)
+    return cells
+
+
+def quiet_files(flow):
+    """Bytes of every quiet plan, result and fit record."""
+    paths = [*flow.build.glob("plan/tt/*.csv"), *flow.build.glob("results/tt/*.csv"),
+             *flow.build.glob("models/latin-hypercube/tt/*/*.choice.json")]
+    return {str(path.relative_to(flow.build)): path.read_bytes() for path in paths
+            if f".{droop.FAMILY}." not in path.name}
+
+
+def test_quiet_family_unmoved(tmp_path, monkeypatch):
+    print("the quiet family is the same with and without the droop family, and every quiet fit is reused")
+    monkeypatch.setattr(runner, "run_job", stand_in_runs())
+    quiet = make_flow(tmp_path)
+    build(quiet)
+    before = quiet_files(quiet)
+    print(f"  quiet build: {len(before)} files")
+
+    # build again with a droop budget past the quiet count of 48 (24, 16 corners and 8 faces)
+    drooped = make_flow(tmp_path, budget=64)
+    said = []
+    drooped.say = said.append
+    build(drooped)
+    after = quiet_files(drooped)
+    reused = [line for line in said if "reused, training rows" in line]
+    print(f"  droop build: {len(after)} quiet files, {len(reused)} quiet fits reused")
+    assert after == before
+    assert len(reused) == 8
+    assert (droop.model_folder(drooped, "tt", "sg13g2_dfrbp_1.clock_arc.CLK") / "CLK-Q.cell_rise.choice.json").is_file()
+
+    # find no Q_N response in the droop family
+    rows, _ = droop.read_droop_results(drooped, "tt", "sg13g2_dfrbp_1.clock_arc.CLK")
+    train = [row for row in rows if row["group"] == "train"]
+    print(f"  {len(train)} droop training rows, {sum(row['source'].startswith('place:') for row in train)} placed")
+    assert len(train) == 64 and sum(row["source"].startswith("place:") for row in train) == 64 - 48
+    assert not any(name.startswith("CLK-Q_N") for name in droop.droop_responses(drooped.catalogue()[0].tables[0]))
+
+
+def test_verdicts_and_report(tmp_path, monkeypatch):
+    print("the evaluate stage judges the droop family on its groups and reports it")
+    monkeypatch.setattr(runner, "run_job", stand_in_runs())
+    flow = make_flow(tmp_path, budget=40)
+    build(flow, ("plan", "simulate", "fit", "evaluate"))
+    summary = json.loads((flow.evaluate_folder / "verdicts.json").read_text())
+    key = "accuracy:droop:sg13g2_dfrbp_1/CLK-Q/tt"
+    entry = summary["droop"][key]
+    print(f"  {key}: {entry['verdict']}, {entry['worst']}")
+    assert summary["droop_judged"] is True
+    assert set(entry["groups"]) == {"droop", "droop-2"}
+    assert entry["groups"]["droop"]["status"] == "seen" and entry["groups"]["droop-2"]["status"] == "unseen"
+    assert key not in summary["arcs"]
+    report = (flow.evaluate_folder / "report.md").read_text()
+    assert "## Droop family" in report and "droop-2 (unseen)" in report
+    assert (flow.evaluate_folder / "droop-histogram.png").is_file()
+
+
+def test_rejected_quiet_sample_fails_its_droop_point(tmp_path, monkeypatch):
+    print("a point whose quiet sample was rejected gets no droop run and counts as a failed sample")
+    monkeypatch.setattr(runner, "run_job", stand_in_runs(rejected={0}))
+    flow = make_flow(tmp_path, budget=64)
+    build(flow, ("plan", "simulate"))
+    with droop.failure_path(flow, "tt", "sg13g2_dfrbp_1.clock_arc.CLK").open() as handle:
+        lines = handle.read().splitlines()
+    print(f"  {lines[1]}")
+    assert len(lines) == 2 and "place:0" in lines[1] and "was rejected, so the dip has no placement" in lines[1]
+    rows, _ = droop.read_droop_results(flow, "tt", "sg13g2_dfrbp_1.clock_arc.CLK")
+    assert sum(row["group"] == "train" for row in rows) == 63
+
+    # stop when a second rejection takes the group past 2 %
+    monkeypatch.setattr(runner, "run_job", stand_in_runs(rejected={0, 1}))
+    with pytest.raises(FlowError, match="2 of 64 train samples failed"):
+        flow.simulate(flow.catalogue())
+
+
+def test_droop_fit_needs_the_quiet_fit(tmp_path, monkeypatch):
+    print("a droop fit without the quiet fit of its response is refused")
+    monkeypatch.setattr(runner, "run_job", stand_in_runs())
+    flow = make_flow(tmp_path, budget=40)
+    cells = build(flow, ("plan", "simulate"))
+    with pytest.raises(FlowError, match="no quiet fit"):
+        droop.fit(flow, cells)
