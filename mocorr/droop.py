@@ -390,8 +390,9 @@ def spec_ratio(verdict):
     return abs(verdict.worst_pred - verdict.worst_truth) / bound
 
 
-def arc_key(cell_name, arc, process):
-    return f"accuracy:{FAMILY}:{cell_name}/{arc}/{process}"
+def model_key(cell_name, response, process):
+    """Pending-list key of one droop model, such as accuracy:droop:sg13g2_dfrbp_1/CLK-Q.cell_rise/tt."""
+    return f"accuracy:{FAMILY}:{cell_name}/{response}/{process}"
 
 
 def evaluate(flow, cells):
@@ -430,18 +431,16 @@ def evaluate(flow, cells):
                 values = [float(row[column]) for row in rows if row["group"] == group and column in row]
                 if values:
                     offsets.setdefault((f"{cell.name}/{arc.key}", edge), []).extend(values)
-        groups = {}
-        for verdict in arc_verdicts:
-            groups.setdefault(verdict.group, []).append(verdict)
-        entry = group_verdict(arc_verdicts)
-        entry.update({"cell": cell.name, "arc": arc.key, "process": process,
-                      "groups": {group: {**group_verdict(members), "status": study.droop_status(group)}
-                                 for group, members in groups.items()},
-                      "responses": {verdict.response.split("/")[-1]: {} for verdict in arc_verdicts}})
-        for verdict in arc_verdicts:
-            entry["responses"][verdict.response.split("/")[-1]][verdict.group] = (
-                f"{verdict.worst_rel * 100:.2f} % ({verdict.worst_abs_ps:.2f} ps)")
-        summary[arc_key(cell.name, arc.key, process)] = entry
+
+        # claim each response's model alone, so that a missing slew leaves its delay claimed
+        for response in droop_responses(table):
+            judged = [verdict for verdict in arc_verdicts if verdict.response == f"{cell.name}/{response}"]
+            entry = group_verdict(judged)
+            entry.update({"cell": cell.name, "arc": arc.key, "response": response, "process": process,
+                          "groups": {verdict.group: {**group_verdict([verdict]),
+                                                     "status": study.droop_status(verdict.group)}
+                                     for verdict in judged}})
+            summary[model_key(cell.name, response, process)] = entry
     return summary, verdicts, chosen, errors, offsets
 
 
@@ -474,8 +473,8 @@ def report_lines(study, summary, verdicts, chosen, offsets):
              f"takes the points of one spread group ("
              + ", ".join(f"`{name}` on `{spread}`" for name, spread in study.droop_groups.items()) +
              f"), each with a uniform depth and share from a seed of its own. {status_text(study)} A droop "
-             f"response passes when every point of every droop group lies within 5 % or 2 ps and no sample "
-             f"failed; a droop model that misses is not claimed.", "",
+             f"model is claimed when every point of every droop group lies within 5 % or 2 ps and no sample "
+             f"failed; a model that misses is not claimed and stands in the pending list.", "",
              "| response | method | " + " | ".join(f"{name} ({study.droop_status(name)})" for name in groups) +
              " | failed | verdict |",
              "|---|---|" + "---|" * len(groups) + "---|---|"]
@@ -490,9 +489,10 @@ def report_lines(study, summary, verdicts, chosen, offsets):
         cells = [f"{by_group[name].worst_rel * 100:.2f} % ({by_group[name].worst_abs_ps:.2f} ps)" for name in groups]
         failed = sum(verdict.failed for verdict in by_group.values())
         lines.append(f"| {response} | {method} ({mark}) | " + " | ".join(cells) + f" | {failed} | {word} |")
-    lines += ["", "| droop arc | verdict | worst of the chosen method |", "|---|---|---|"]
+    lines += ["", "| droop model | claimed | worst of the chosen method |", "|---|---|---|"]
     for entry in summary.values():
-        lines.append(f"| {entry['cell']} {entry['arc']} {entry['process']} | {entry['verdict']} | {entry['worst']} |")
+        lines.append(f"| {entry['cell']} {entry['response']} {entry['process']} | "
+                     f"{'yes' if entry['passes'] else 'no'} | {entry['worst']} |")
     if offsets:
         lines += ["", "The dips' measured onsets after the related edge's 50 % crossing, over the droop groups:", "",
                   "| arc | output edge | earliest | latest |", "|---|---|---|---|"]

@@ -37,7 +37,7 @@ def flow(tmp_path):
     summary = {"identity": "ci-20260102-000000", "arcs": {
         PASSING: arc("sg13g2_nand2_1", "A-Y", True, "worst 1.20 % (0.80 ps)"),
         MISSING: arc("sg13g2_nand2_1", "B-Y", False, "worst 7.40 % (4.10 ps)"),
-    }}
+    }, "droop": {}, "droop_judged": True}
     (folder / "verdicts.json").write_text(json.dumps(summary, indent=2))
     return Flow(load("ci"), tmp_path / "build")
 
@@ -93,7 +93,8 @@ def test_written_where_it_passes(tmp_path, condition, problems):
     folder = tmp_path / "build" / "evaluate"
     folder.mkdir(parents=True)
     summary = {"identity": "ci-20260102-000000", "arcs": {
-        MISSING: arc("sg13g2_nand2_1", "B-Y", False, "worst 4.10 % (4.10 ps)", cool=True)}}
+        MISSING: arc("sg13g2_nand2_1", "B-Y", False, "worst 4.10 % (4.10 ps)", cool=True)}, "droop": {},
+        "droop_judged": True}
     (folder / "verdicts.json").write_text(json.dumps(summary, indent=2))
     flow = Flow(load("ci"), tmp_path / "build")
     written(flow, ["sg13g2_nand2_1"], condition)
@@ -114,7 +115,7 @@ def test_requested_library(tmp_path, verdict, spread, corner, problems):
     entry = arc("sg13g2_nand2_1", "A-Y", True, "worst 1.20 % (0.80 ps)")
     entry["groups"]["spread"]["passes"] = spread
     entry["groups"]["corner"]["passes"] = corner
-    summary = {"identity": "ci-20260102-000000", "arcs": {PASSING: entry}}
+    summary = {"identity": "ci-20260102-000000", "arcs": {PASSING: entry}, "droop": {}, "droop_judged": True}
     (folder / "verdicts.json").write_text(json.dumps(summary, indent=2))
     flow = Flow(load("ci"), tmp_path / "build")
     written(flow, ["sg13g2_nand2_1"], "tt_1p55V_m20C", "mocorr liberty", verdict)
@@ -219,7 +220,8 @@ def test_requested_library_of_a_state(tmp_path, state, problems):
     folder = tmp_path / "build" / "evaluate"
     folder.mkdir(parents=True)
     summary = {"identity": "ci-20260102-000000",
-               "arcs": {key: arc("sg13g2_sdfbbp_1", "CLK-Q@SCE=1", True, "worst 0.60 % (18.13 ps)")}}
+               "arcs": {key: arc("sg13g2_sdfbbp_1", "CLK-Q@SCE=1", True, "worst 0.60 % (18.13 ps)")},
+               "droop": {}, "droop_judged": True}
     (folder / "verdicts.json").write_text(json.dumps(summary, indent=2))
     flow = Flow(load("ci"), tmp_path / "build")
 
@@ -235,3 +237,55 @@ def test_requested_library_of_a_state(tmp_path, state, problems):
     found = accuracy_check(flow, pending(tmp_path))
     print(f"  {found}")
     assert len(found) == problems
+
+
+DROOP_MISS = "accuracy:droop:sg13g2_dfrbp_1/CLK-Q.rise_transition/tt"
+DROOP_PASS = "accuracy:droop:sg13g2_dfrbp_1/CLK-Q.cell_rise/tt"
+
+
+def droop_flow(flow, judged=True):
+    # add one claimed and one missing droop model to the verdicts, and a droop family to the study
+    path = flow.evaluate_folder / "verdicts.json"
+    summary = json.loads(path.read_text())
+    summary["droop"] = {DROOP_PASS: {"passes": True, "verdict": "pass", "worst": "worst 4.24 %"},
+                        DROOP_MISS: {"passes": False, "verdict": "fail", "worst": "worst 9.45 %"}}
+    summary["droop_judged"] = judged
+    path.write_text(json.dumps(summary))
+    flow.study.droop = {"train": {"clock_arc": 320}, "groups": {"droop": "spread-3"}, "seen": [], "curve": [],
+                        "curve_table": None}
+    return flow
+
+
+def test_droop_miss_unlisted(flow, tmp_path):
+    print("a droop model that misses without a pending row is a problem")
+    problems = accuracy_check(droop_flow(flow), pending(tmp_path, f"{MISSING}   B input still outside the bound"))
+    print(f"  {problems}")
+    assert len(problems) == 1 and problems[0].startswith(DROOP_MISS) and "has no pending row" in problems[0]
+
+
+def test_droop_miss_listed(flow, tmp_path):
+    print("a listed droop miss is no problem, and a listed droop model that passes is one")
+    rows = [f"{MISSING}   B input still outside the bound", f"{DROOP_MISS}   slew under a droop"]
+    assert accuracy_check(droop_flow(flow), pending(tmp_path, *rows)) == []
+    problems = accuracy_check(flow, pending(tmp_path, *rows, f"{DROOP_PASS}   stale row"))
+    print(f"  {problems}")
+    assert problems == [f"line 4: {DROOP_PASS} is listed, but the arc passes: remove the row"]
+
+
+def test_droop_rows_of_another_study_ignored(flow, tmp_path):
+    print("a droop row of a model this run did not judge is left alone")
+    rows = [f"{MISSING}   B input still outside the bound", f"{DROOP_MISS}   slew under a droop",
+            "accuracy:droop:sg13g2_dlhq_1/GATE-Q.cell_rise/tt   daily only"]
+    assert accuracy_check(droop_flow(flow), pending(tmp_path, *rows)) == []
+
+
+def test_droop_not_judged(flow, tmp_path):
+    print("a study with a droop family whose verdicts lack it fails")
+    rows = [f"{MISSING}   B input still outside the bound", f"{DROOP_MISS}   slew under a droop"]
+    problems = accuracy_check(droop_flow(flow, judged=False), pending(tmp_path, *rows))
+    print(f"  {problems}")
+    assert any("the droop family was not judged" in problem for problem in problems)
+
+    # a study without a droop family needs no judged droop family
+    flow.study.droop = None
+    assert accuracy_check(flow, pending(tmp_path, *rows)) == []

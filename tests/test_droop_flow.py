@@ -136,13 +136,15 @@ def test_verdicts_and_report(tmp_path, monkeypatch):
     flow = make_flow(tmp_path, budget=40)
     build(flow, ("plan", "simulate", "fit", "evaluate"))
     summary = json.loads((flow.evaluate_folder / "verdicts.json").read_text())
-    key = "accuracy:droop:sg13g2_dfrbp_1/CLK-Q/tt"
-    entry = summary["droop"][key]
-    print(f"  {key}: {entry['verdict']}, {entry['worst']}")
+    keys = [f"accuracy:droop:sg13g2_dfrbp_1/CLK-Q.{group}/tt"
+            for group in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
+    assert sorted(summary["droop"]) == sorted(keys)
+    entry = summary["droop"][keys[0]]
+    print(f"  {keys[0]}: {entry['verdict']}, {entry['worst']}")
     assert summary["droop_judged"] is True
     assert set(entry["groups"]) == {"droop", "droop-2"}
     assert entry["groups"]["droop"]["status"] == "seen" and entry["groups"]["droop-2"]["status"] == "unseen"
-    assert key not in summary["arcs"]
+    assert not set(keys) & set(summary["arcs"])
     report = (flow.evaluate_folder / "report.md").read_text()
     assert "## Droop family" in report and "droop-2 (unseen)" in report
     assert (flow.evaluate_folder / "droop-histogram.png").is_file()
