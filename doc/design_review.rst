@@ -310,9 +310,14 @@ Review of the revision after the third step
      - A droop sample's offset needs the quiet delay at its own point, which no quiet run covers, and one
        share cannot serve Q and Q_N.
      - high
-     - The deck runs each droop sample's quiet transient first and places the dip with ``alterparam``;
-       the budgets count two transients a sample.
-     - Not built yet: ``scope:droop-family``.
+     - Each droop point is a quiet point of its table, and its dips are placed with ``alterparam`` from
+       the delays of each output edge that its own quiet sample measured, after the quiet table has run;
+       a point of a budget past the quiet count gets a quiet run for the placement alone. Each drooped
+       sample measures its dips' onsets and is rejected more than one time step from the plan. Q_N is not
+       modelled (DR-61), and the offset is also reported in ps.
+     - ``tests/test_droop_deck.py`` (onsets within 0.0064 ps of the share times the measured quiet delay
+       on the flip-flop, the latch and the clock gate; a plan 0.99 and 1.01 steps off accepted and
+       rejected); ``tests/test_droop_flow.py`` (a rejected quiet sample fails its droop point).
    * - DR-29
      - sg13g2_dllrq_1 has a RESET_B release arc that an assertion-only deck never measures.
      - medium
@@ -629,14 +634,16 @@ Review of the revision after the fourth step
      - medium
      - The droop family models the clock-to-Q delay and slew, placed from Q's delay; Q_N is not modelled
        under droop.
-     - Not built yet: ``scope:droop-family`` in ``signoff/pending``.
+     - ``tests/test_droop_flow.py`` (the droop responses are Q's four; no Q_N response is fitted).
    * - DR-62
      - A droop budget whose points joined the quiet table would move the written quiet model with a
        setting of the droop family.
      - medium
      - A droop budget up to the quiet count takes a seeded subset of the quiet training points; a larger
        one's points get a quiet run for the placement only and never join the quiet fit.
-     - Not built yet: ``scope:droop-family`` in ``signoff/pending``.
+     - ``tests/test_droop_flow.py`` (a build with a droop budget past the quiet count leaves every quiet
+       plan, result and fit record unchanged and reuses every quiet fit); ``tests/test_droop_design.py``
+       (nested subsets, placement points past the quiet count).
    * - DR-63
      - The daily estimates were low by hours: droop transients at 0.48 s against the measured 0.8 s,
        constraints at 35 minutes against about 60, and the quiet runs of three corners not totalled.
@@ -756,3 +763,49 @@ Findings of the corner-group step
        ``daily`` study marks ``corner-2`` seen and gates on the new ``corner-3``.
      - Run ``curve-corners-latch-20261221-f15fe3``; the ``daily`` run named in the user guide, section
        Results.
+
+
+Findings of the droop step
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-72
+     - The quiet timeline of the clock-arc, enable and clock-gate decks has no room for a dip at every
+       share. At the fast corner (18.6 ps, 1 fF, 1.70 V) a second dip at share 1.5 ran past the stop by
+       86 to 183 ps, and on the clock gate the two dips overlapped by about 100 ps.
+     - high
+     - A droop sample widens its own gaps where needed, so that a dip at any share from -0.5 to 1.5 keeps
+       300 ps of quiet rail from the other input events and the stop; quiet samples keep their timeline,
+       and a placement that would still break the order is refused with its reason, for that point alone.
+     - ``tests/test_droop_deck.py`` (the clearances at the box corners, refused placements).
+   * - DR-73
+     - At depth 0 the breakpoints of the flat dips move ngspice's time steps, so a latch's or the clock
+       gate's slew differs from its quiet run by up to 0.286 %; the quiet slews themselves moved by 0.33 %
+       at reltol 1e-5.
+     - low
+     - None in this step: tightening the transient tolerance would rerun every cached sample. The delays
+       agree within 0.030 %.
+     - Listed as ``test:droop-deck:depth-zero-slew``.
+   * - DR-74
+     - No droop budget of the learning curve brought a slew of sg13g2_dfrbp_1 within 5 % (8.9 % and
+       10.1 % at 640 points). The misses lie at small loads, where Q's edge lasts 15 to 70 ps and a dip
+       that starts inside it bends the edge's last part, so the slew changes within a fifth of the share
+       axis. 640 Latin hypercube points also did worse than 320 on cell_fall (5.36 % against 4.27 %).
+     - medium
+     - Models that miss are not claimed and stand in ``signoff/pending`` with their figures; the count is
+       320, where every delay passed the curve's groups.
+     - Run ``curve-droop-20261221-b10cf5``; ``mocorr accuracy`` in CI.
+   * - DR-75
+     - One droop point whose dips could not be placed raised out of the whole simulate stage.
+     - medium
+     - The point is refused with its reason and counts as a failed sample of its group.
+     - ``tests/test_droop_curve.py`` and ``tests/test_droop_flow.py`` (rejected points counted, a second
+       one past 2 % stops the stage).

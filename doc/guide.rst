@@ -820,6 +820,151 @@ fall_transition did under LOLA-Voronoi. Read the savings as a median over respon
 one response.
 
 
+Droop family
+------------
+
+The droop family models the clock-to-output delay and slew of a sequential cell while its own supply
+droops. It has the four quiet inputs and two more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Range
+     - Fitted as
+   * - depth, a share of the DC supply
+     - 0 to 10 %
+     - linear
+   * - share, the dip's onset after the 50 % crossing of the related edge, in units of the point's own
+       quiet delay of the same output edge
+     - -0.5 to 1.5
+     - linear
+
+The dip is a triangle on ``VDD`` of the cell alone, 100 ps down and 200 ps back up, so the rail never
+falls below the 80 % slew threshold. Input sources keep their DC levels, and delays and slews are still
+measured at 50 % and 20 to 80 % of the DC supply. One dip is placed for each measured edge of the true
+output: Q of a flip-flop (rising at the first clock edge, falling at the second), Q of a latch after each
+opening of its enable, and GCLK of the clock gate on both clock edges. Q_N is measured but not modelled,
+because its edge lies 0.78 to 1.18 times Q's delay over the load range and one placement cannot keep
+both overlap regions in one place. Because the share is measured in quiet delays, the region where the
+dip overlaps the output edge stays near share 1 at every slew, load, supply and temperature. The report
+also gives the onsets in ps.
+
+Each droop point is a quiet point of the same table, and its dips are placed from the delays that its own
+quiet sample measured, so the quiet table runs first and a droop point costs one drooped transient. The
+``{supply}`` field of ``clock_arc.sp``, ``enable_arc.sp`` and ``gate_arc.sp`` holds the rail: a quiet deck
+renders byte for byte as before, so the cache keeps every quiet run, and a droop deck gets a ``pwl``
+source whose depth and onsets are set with ``alterparam``. A droop sample also widens its own gaps, where
+needed, so that a dip at any share keeps 300 ps of quiet rail from the other input events and the stop.
+Each drooped sample measures where its dips landed, and a sample whose onset lies more than one time step
+from the planned share times its quiet delay is rejected. A point whose quiet sample was rejected gets no
+droop run and counts as a failed sample of its group.
+
+The ``[droop]`` table of a study turns the family on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - ``train``
+     - droop training points a table, by deck kind (``clock_arc``, ``enable_arc``, ``gate_arc``), at
+       least 32
+   * - ``groups``
+     - droop judging groups, ``droop`` or ``droop-N``, each naming the spread group whose points it takes
+   * - ``seen``
+     - the droop groups that served a decision; at least one must stay unseen
+   * - ``curve``, ``curve_table``
+     - the budgets of the droop learning curve and the table it runs on, for the study stage
+
+A budget up to the quiet training count takes a seeded subset of the quiet training points, nested so that
+a smaller budget is the start of a larger one. Past the quiet count, every quiet training point is taken
+and the rest come from a Latin hypercube of their own, each with a quiet run for the placement alone,
+which never joins the quiet fit. The depths and shares come from a Latin hypercube of their own. A droop
+group takes its spread group's points, already run quiet, with a uniform depth and share from the seed of
+its name. The written quiet model therefore never moves with a setting of the droop family:
+``tests/test_droop_flow.py`` builds a study with and without it and finds every quiet plan, result and fit
+record unchanged and every quiet fit reused. The plan, simulate, fit and evaluate stages build the droop
+family after the quiet one, into ``plan/PROCESS/TABLE.droop.csv``, ``results/PROCESS/TABLE.droop.csv``
+and ``models/droop/``. With ``--written-only`` they leave it out, as the planted faults do.
+
+Every method is fitted on the six inputs with the transform that the quiet fit of the same response chose
+on quiet training points, depth and share added as linear axes. MARS may add 13 hinge pairs (2D + 1 with
+D = 6), and the hybrid scores its splits with C = 6. Cross-validation on the training points chooses the
+method, as for the quiet family. Each response's model is judged on every droop group, seen and unseen, at
+the specification's bound of 5 % or 2 ps, and is claimed only when every point passes and no sample failed.
+A model that is not claimed stands in ``signoff/pending`` as ``accuracy:droop:STUDY:CELL/RESPONSE/PROCESS``
+with its measured error. The key names the study, because the ``ci`` and ``daily`` studies fit the same
+table from designs and groups of their own, so one study's model can pass where the other's misses.
+``mocorr accuracy`` fails when a miss is not listed, when a listed model passes, or when the family was
+not judged. The droop family is never written to Liberty. The evaluate
+report gives it a section of its own, and ``evaluate/droop-histogram.png`` holds its error bins.
+
+The deck is tested against its own physics in ``tests/test_droop_deck.py``, on sg13g2_dfrbp_1 at 100 ps,
+20 fF, 1.2 V and 25 C unless named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Measured
+   * - each dip lies at the share times the measured quiet delay within one time step (flip-flop at
+       shares -0.5, 0.4 and 1.1, latch and clock gate at 0.4)
+     - within 0.0064 ps
+   * - at depth 0 the droop run equals the quiet run (0.05 % for delays, 0.1 % for slews)
+     - delays within 0.030 %; the latch's and the clock gate's slews differ by up to 0.286 % at some
+       shares, because the flat dips' breakpoints move the time steps (listed as
+       ``test:droop-deck:depth-zero-slew``)
+   * - a dip wholly after the output's 50 % crossing (share 1.1, depth 8 %) leaves the delay unchanged
+     - +0.000 % rise, +0.004 % fall
+   * - a deeper dip over the output edge (share 0.4) gives a longer delay
+     - rise 262.50, 276.63 and 292.71 ps, fall 237.08, 246.77 and 258.04 ps at depths 0, 5 and 10 %
+   * - a second deck written by hand (``tests/cases/check_droop_clock.sp``), which runs the quiet
+       transient first and places its own dips, agrees within 0.5 % at depth 8 % and share 0.4
+     - delays within 0.005 %, slews within 0.200 %
+
+Droop learning curve
+~~~~~~~~~~~~~~~~~~~~
+
+The droop training count comes from the learning curve of run ``curve-droop-20261221-b10cf5``
+(``reports/curve-droop-20261221-b10cf5.md``), made with
+
+.. code-block:: sh
+
+   .venv/bin/mocorr curve --family droop --study reports/curve-droop.toml
+
+on the sg13g2_dfrbp_1 clock table of the ``ci`` design at 160, 320 and 640 droop points under both
+samplers, each judged on the droop groups ``droop`` and ``droop-2`` (100 points each), which no choice had
+seen. LOLA-Voronoi's design on the six inputs starts from the 64 box corners and 64 Latin hypercube points,
+and every one of its points runs a quiet transient for its placement, so it costs two transients a point.
+The chosen method's worst error on either group:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Response
+     - Latin hypercube 160 / 320 / 640
+     - LOLA-Voronoi 160 / 320 / 640
+   * - CLK to Q cell_rise
+     - 5.93 / 4.24 / 4.90 %
+     - 7.61 / 4.01 / 2.64 %
+   * - CLK to Q rise_transition
+     - 16.25 / 16.01 / 8.92 %
+     - 21.47 / 17.46 / 9.31 %
+   * - CLK to Q cell_fall
+     - 11.05 / 4.27 / 5.36 %
+     - 9.89 / 4.01 / 2.46 %
+   * - CLK to Q fall_transition
+     - 14.06 / 12.58 / 11.25 %
+     - 17.45 / 15.83 / 10.06 %
+
+The ``ci`` and ``daily`` studies take 320 points, the least budget at which every delay model passed both
+groups. No budget brought a slew within 5 %, and 640 Latin hypercube points did not do better on the
+delays (cell_fall 5.36 % on ``droop-2``), so 640 would double the runs without a model gained. Both groups
+are seen in the later studies. The slew misses lie at small loads, where Q's edge lasts 15 to 70 ps and a
+dip that starts inside it (share 0.2 to 1.0) bends the edge's last part; the worst errors there are 2 to 7
+ps. LOLA-Voronoi at 640 points brought both delays to 2.6 % and under, at twice the transients.
+
 Accuracy
 --------
 

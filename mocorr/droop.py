@@ -390,9 +390,12 @@ def spec_ratio(verdict):
     return abs(verdict.worst_pred - verdict.worst_truth) / bound
 
 
-def model_key(cell_name, response, process):
-    """Pending-list key of one droop model, such as accuracy:droop:sg13g2_dfrbp_1/CLK-Q.cell_rise/tt."""
-    return f"accuracy:{FAMILY}:{cell_name}/{response}/{process}"
+def model_key(study_name, cell_name, response, process):
+    """Pending-list key of one droop model, such as accuracy:droop:ci:sg13g2_dfrbp_1/CLK-Q.cell_rise/tt.
+
+    The key names the study, because the ci and daily studies fit the same table from designs of their own, so
+    one study's model can pass where the other's misses."""
+    return f"accuracy:{FAMILY}:{study_name}:{cell_name}/{response}/{process}"
 
 
 def evaluate(flow, cells):
@@ -440,7 +443,7 @@ def evaluate(flow, cells):
                           "groups": {verdict.group: {**group_verdict([verdict]),
                                                      "status": study.droop_status(verdict.group)}
                                      for verdict in judged}})
-            summary[model_key(cell.name, response, process)] = entry
+            summary[model_key(study.name, cell.name, response, process)] = entry
     return summary, verdicts, chosen, errors, offsets
 
 

@@ -239,8 +239,8 @@ def test_requested_library_of_a_state(tmp_path, state, problems):
     assert len(found) == problems
 
 
-DROOP_MISS = "accuracy:droop:sg13g2_dfrbp_1/CLK-Q.rise_transition/tt"
-DROOP_PASS = "accuracy:droop:sg13g2_dfrbp_1/CLK-Q.cell_rise/tt"
+DROOP_MISS = "accuracy:droop:ci:sg13g2_dfrbp_1/CLK-Q.rise_transition/tt"
+DROOP_PASS = "accuracy:droop:ci:sg13g2_dfrbp_1/CLK-Q.cell_rise/tt"
 
 
 def droop_flow(flow, judged=True):
@@ -275,7 +275,7 @@ def test_droop_miss_listed(flow, tmp_path):
 def test_droop_rows_of_another_study_ignored(flow, tmp_path):
     print("a droop row of a model this run did not judge is left alone")
     rows = [f"{MISSING}   B input still outside the bound", f"{DROOP_MISS}   slew under a droop",
-            "accuracy:droop:sg13g2_dlhq_1/GATE-Q.cell_rise/tt   daily only"]
+            "accuracy:droop:daily:sg13g2_dlhq_1/GATE-Q.cell_rise/tt   daily only"]
     assert accuracy_check(droop_flow(flow), pending(tmp_path, *rows)) == []
 
 

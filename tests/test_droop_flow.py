@@ -136,7 +136,7 @@ def test_verdicts_and_report(tmp_path, monkeypatch):
     flow = make_flow(tmp_path, budget=40)
     build(flow, ("plan", "simulate", "fit", "evaluate"))
     summary = json.loads((flow.evaluate_folder / "verdicts.json").read_text())
-    keys = [f"accuracy:droop:sg13g2_dfrbp_1/CLK-Q.{group}/tt"
+    keys = [f"accuracy:droop:droopflow:sg13g2_dfrbp_1/CLK-Q.{group}/tt"
             for group in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
     assert sorted(summary["droop"]) == sorted(keys)
     entry = summary["droop"][keys[0]]
@@ -175,3 +175,21 @@ def test_droop_fit_needs_the_quiet_fit(tmp_path, monkeypatch):
     cells = build(flow, ("plan", "simulate"))
     with pytest.raises(FlowError, match="no quiet fit"):
         droop.fit(flow, cells)
+
+
+def test_unplaceable_point_refused_alone(tmp_path, monkeypatch):
+    print("a point whose dips can't be placed is refused with its reason, and the others are built")
+    monkeypatch.setattr(runner, "run_job", stand_in_runs())
+    flow = make_flow(tmp_path, budget=40)
+    cells = build(flow, ("plan", "simulate"))
+    table = cells[0].tables[0]
+    design = droop.read_design(droop.plan_path(flow, "tt", table.name))[:3]
+    quiet = droop.quiet_values(flow, "tt", table.name)
+
+    # give the first point a quiet rise delay of zero, which no dip can be placed from
+    first = design[0][2]
+    quiet[first] = {**quiet[first], "CLK-Q.cell_rise": 0.0}
+    built, refused, _ = droop.droop_samples(table, design, quiet)
+    print(f"  built {len(built)}, refused {refused}")
+    assert [sample.index for sample in built] == [index for index, *_ in design[1:]]
+    assert list(refused) == [design[0][0]] and "can't be placed" in refused[design[0][0]]
