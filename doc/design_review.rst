@@ -809,3 +809,13 @@ Findings of the droop step
      - The point is refused with its reason and counts as a failed sample of its group.
      - ``tests/test_droop_curve.py`` and ``tests/test_droop_flow.py`` (rejected points counted, a second
        one past 2 % stops the stage).
+   * - DR-76
+     - The ``daily`` droop groups found delays that the curve's groups had not shown: on sg13g2_dfrbp_1 a
+       dip that starts 0.2 to 0.34 quiet delays before the 50 % crossing of a 2.0 to 2.3 ns clock ramp at
+       1.55 to 1.63 V makes the flop switch 12 to 21 % early, and the model at 320 points missed there by
+       up to 22 %. Only 2 of 32 droop models of the ``ci`` and ``daily`` runs are claimed.
+     - high
+     - None in this step. The models stand in ``signoff/pending`` with their figures and are not claimed;
+       the quiet libraries are unaffected. A droop response that follows such features needs a design
+       that places more points where the dip meets an input or output edge.
+     - Run ``daily-20261221-feecb0``; ``mocorr accuracy --study daily``.

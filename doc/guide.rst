@@ -776,9 +776,12 @@ not need, positive when LOLA-Voronoi is the better one. When the better sampler 
 lowest budget, the saving is a lower bound: the report marks it "at least", and every median says how
 many of its values are such bounds. The method claims compare every method's worst error at the full
 budget, response by response. These figures are findings of the run that made them and never pass
-marks. The paper's high-dimension claim, that MARS outperforms RBF and Kriging with many inputs, is not
-measured at D = 4; the report says so in its own row, and the claim waits for the six-input droop family
-(``scope:study-claims``).
+marks. The paper's high-dimension claim, that MARS outperforms RBF and Kriging with many inputs, is
+measured on the six-input droop family. When the study names a ``[droop] curve``, the stage runs the droop
+learning curve of section Droop family on its ``curve_table`` under both samplers, pools the unseen droop
+groups, and gives the claim at D = 6 beside the D = 4 figures, with the sampler claims on the droop family
+and its own curves and histograms (``droop-curve.csv``, ``droop-learning-worst.png``,
+``droop-histogram.png``).
 
 The table below was made by run ``daily-20261220-98ea49`` (``reports/study-daily-20261220-98ea49.md``),
 the ``make run`` of the ``daily`` study on all three built tables, each with 600 spread points. The
@@ -789,7 +792,7 @@ the ``make run`` of the ``daily`` study on all three built tables, each with 600
    :header-rows: 1
 
    * - Claim of the paper (Section V)
-     - Measured with four inputs
+     - Measured (four inputs unless the row says otherwise)
    * - LOLA-Voronoi needs up to 64 % fewer runs than a Latin hypercube for the same error
      - 28 % fewer runs for the median of 16 responses (from 66 % more to 54 % fewer), and fewer for 12 of
        16 (ci: 20 %, 7 of 8). The 66 % more of sg13g2_dfrbp_1 CLK to Q fall_transition is a bound: the
@@ -810,7 +813,12 @@ the ``make run`` of the ``daily`` study on all three built tables, each with 600
        the weight: 0.97 for the median of the 96 hybrids of the run (all budgets, both samplers), and
        0.69 at the least (ci: 0.97 and 0.75 over 48).
    * - MARS outperforms RBF and Kriging in high-dimensional problems
-     - Not measured: the quiet family has four inputs, and the six-input droop family is not built yet.
+     - Not found on the droop family of sg13g2_dfrbp_1 CLK to Q (run ``daily-20261221-feecb0``,
+       ``reports/study-daily-20261221-feecb0.md``, 640 points, pooled over the unseen ``droop-3`` and
+       ``droop-8``, 400 points): Kriging or the hybrid had the least worst error for all four responses
+       under both samplers. MARS came closer than with four inputs: its worst error was 3.6 times the
+       better of Kriging and RBF for the median response on the Latin hypercube (from 1.16 to 6.05 times)
+       and 3.1 times on LOLA-Voronoi, against 16.4 and 9.4 times at D = 4 in the same run.
 
 MARS here is bounded by 9 hinge pairs (2D + 1), so 19 piecewise-linear terms must follow delays that
 span two decades and bend at slow inputs into light loads. Its mean error on sg13g2_nand2_1 A to Y
@@ -919,8 +927,9 @@ The deck is tested against its own physics in ``tests/test_droop_deck.py``, on s
      - +0.000 % rise, +0.004 % fall
    * - a deeper dip over the output edge (share 0.4) gives a longer delay
      - rise 262.50, 276.63 and 292.71 ps, fall 237.08, 246.77 and 258.04 ps at depths 0, 5 and 10 %
-   * - a second deck written by hand (``tests/cases/check_droop_clock.sp``), which runs the quiet
-       transient first and places its own dips, agrees within 0.5 % at depth 8 % and share 0.4
+   * - a second deck written apart from the templates (``tests/cases/check_droop_clock.sp``), which
+       runs the quiet transient first and places its own dips, agrees within 0.5 % at depth 8 % and
+       share 0.4
      - delays within 0.005 %, slews within 0.200 %
 
 Droop learning curve
@@ -1233,6 +1242,73 @@ at 5.79 % on its second spread group, at 78.8 ps, 1.0 fF, 0.752 V and 95 C, a co
 the written supply range. With 1000 points (run ``daily-20261220-02e2b2``) it passed every group, worst
 3.38 % (A to Y rise_transition). Both studies now add the slew-less-load axis and 32 edge points (see
 Learning curve), and the ``ci`` study draws 560 points.
+
+Droop family results
+~~~~~~~~~~~~~~~~~~~~
+
+At 320 droop points a table, the chosen model of each droop response had these worst errors over every
+droop group, seen and unseen (``ci``: run ``ci-20261221-7dcdce``, groups ``droop`` and ``droop-3`` of 100
+points; ``daily``: run ``daily-20261221-feecb0``, groups ``droop``, ``droop-3`` and ``droop-8`` of 200
+points). A figure marked claimed is within 5 % or 2 ps on every point; every other model stands in
+``signoff/pending`` with its figures on each group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+   * - ``ci`` sg13g2_dfrbp_1 CLK to Q
+     - 4.24 %, claimed
+     - 5.10 %
+     - 11.27 %
+     - 9.61 %
+   * - sg13g2_dfrbp_1 CLK to Q
+     - 22.01 %
+     - 17.40 %
+     - 18.19 %
+     - 22.14 %
+   * - sg13g2_dfrbpq_2 CLK to Q
+     - 6.89 %
+     - 7.96 %
+     - 17.95 %
+     - 17.96 %
+   * - sg13g2_sdfbbp_1 CLK to Q, SCE low
+     - 8.06 %
+     - 4.31 %, claimed
+     - 14.61 %
+     - 13.16 %
+   * - sg13g2_sdfbbp_1 CLK to Q, SCE high
+     - 5.69 %
+     - 8.29 %
+     - 15.91 %
+     - 16.24 %
+   * - sg13g2_dlhq_1 GATE to Q
+     - 6.01 %
+     - 6.08 %
+     - 26.32 %
+     - 25.14 %
+   * - sg13g2_dllrq_1 GATE_N to Q
+     - 8.99 %
+     - 8.19 %
+     - 15.93 %
+     - 21.23 %
+   * - sg13g2_slgcp_1 CLK to GCLK
+     - 5.96 %
+     - 9.23 %
+     - 19.76 %
+     - 26.06 %
+
+Two models of 32 are claimed. The ``daily`` groups, twice the size of the curve's, found what the curve
+did not: on sg13g2_dfrbp_1 the four worst delays lie at clock slews of 2.0 to 2.3 ns and supplies of 1.55
+to 1.63 V with the dip starting 0.2 to 0.34 quiet delays before the clock's 50 % crossing. A dip there
+lowers the switching threshold of the clock input while its slow ramp is still rising, so the flop
+switches early, and the delay falls 12 to 21 % below the quiet one (200.7 against 255 ps at the worst
+point), a change that the fits at 320 points did not follow. The slews miss at small loads, as the curve
+showed (section Droop learning curve). These droop models are findings, not claims, and the quiet
+libraries are written as before.
 
 Liberty
 -------

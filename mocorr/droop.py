@@ -12,7 +12,7 @@ from joblib import Parallel, delayed
 
 from . import decks, runner, sampling
 from . import evaluate as judging
-from .records import (INPUTS, TABLE_GROUPS, FlowError, read_plan, read_results, replacing, response_kind)
+from .records import INPUTS, TABLE_GROUPS, FlowError, read_plan, read_results, replacing, response_kind
 from .space import Axis, Space, Transform
 from .stages.fit import fit_key
 from .study import DROOP_KINDS, LATIN_HYPERCUBE, SEEN

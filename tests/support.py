@@ -235,3 +235,39 @@ class FitSpy:
             finally:
                 self.spaces.pop()
         return fit
+
+
+class DroopStandIn:
+    """A stand-in for runner.run_job: smooth responses of the quiet inputs, with a bump that grows with the
+    depth of a droop, and a log of the sample indices of each run folder."""
+
+    def __init__(self, rejected=()):
+        self.space = Transform().space()
+        self.jobs = []
+        self.rejected = set(rejected)
+
+    def __call__(self, job, folder, kit, cache, workers=1, progress=None, batch_size=None):
+        accepted, failures = {}, []
+        self.jobs.append((Path(folder).name, [(sample.index, "depth" in sample.params) for sample in job.samples]))
+        for sample in job.samples:
+            if Path(folder).name.endswith("-place") and sample.index in self.rejected:
+                failures.append(runner.Failure(sample.index, "stand-in rejection", ""))
+                continue
+            slew = sample.params["ramp"] * 1e12 * 0.6
+            unit = self.space.to_unit([[slew, sample.params["load"] * 1e15, sample.params["vdd"], sample.temp]])[0]
+            delay = 20.0 * np.sinh(2.0 + 0.5 * unit[0] + 0.8 * unit[1] - 0.6 * unit[2] + 0.1 * unit[3])
+            slope = np.exp(3.0 + 0.4 * unit[0] + 0.9 * unit[1] - 0.5 * unit[2])
+            depth = sample.params.get("depth", 0.0)
+            bump = 1.0 + 0.8 * depth + 20.0 * depth ** 2
+            values = {}
+            for measure_ in sample.measures:
+                if not measure_.response:
+                    continue
+                base = delay if ".cell_" in measure_.response else slope
+                values[measure_.response] = base * bump * (1.1 if "fall" in measure_.response else 1.0)
+            accepted[sample.index] = values
+        return accepted, failures
+
+    def folders(self, name):
+        """Sample indices of every job in one run folder, and whether each was drooped."""
+        return [pair for folder, pairs in self.jobs if folder == name for pair in pairs]

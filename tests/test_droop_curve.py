@@ -5,10 +5,8 @@ import csv
 import json
 import math
 import re
-from pathlib import Path
 from types import SimpleNamespace
 
-import numpy as np
 import pytest
 
 from mocorr import cli, droop, runner
@@ -18,8 +16,9 @@ from mocorr.droop_curve import (check_budgets, check_records, curve_applies, cur
                                 lola_runs, measure, pool_unseen)
 from mocorr.flow import Flow, FlowError
 from mocorr.kit import find_kit
-from mocorr.space import Transform
 from mocorr.study import load
+
+from support import DroopStandIn
 
 TABLE = "sg13g2_dfrbp_1.clock_arc.CLK"
 METHODS = ["rbf", "mars"]
@@ -72,42 +71,6 @@ temp = 25
 CURVE = f'curve = {BUDGETS}\ncurve_table = "{TABLE}"\n'
 
 
-class StandIn:
-    """A stand-in for runner.run_job: smooth responses of the quiet inputs, with a bump that grows with the
-    depth of a droop, and a log of the sample indices of each run folder."""
-
-    def __init__(self, rejected=()):
-        self.space = Transform().space()
-        self.jobs = []
-        self.rejected = set(rejected)
-
-    def __call__(self, job, folder, kit, cache, workers=1, progress=None, batch_size=None):
-        accepted, failures = {}, []
-        self.jobs.append((Path(folder).name, [(sample.index, "depth" in sample.params) for sample in job.samples]))
-        for sample in job.samples:
-            if Path(folder).name.endswith("-place") and sample.index in self.rejected:
-                failures.append(runner.Failure(sample.index, "stand-in rejection", ""))
-                continue
-            slew = sample.params["ramp"] * 1e12 * 0.6
-            unit = self.space.to_unit([[slew, sample.params["load"] * 1e15, sample.params["vdd"], sample.temp]])[0]
-            delay = 20.0 * np.sinh(2.0 + 0.5 * unit[0] + 0.8 * unit[1] - 0.6 * unit[2] + 0.1 * unit[3])
-            slope = np.exp(3.0 + 0.4 * unit[0] + 0.9 * unit[1] - 0.5 * unit[2])
-            depth = sample.params.get("depth", 0.0)
-            bump = 1.0 + 0.8 * depth + 20.0 * depth ** 2
-            values = {}
-            for measure_ in sample.measures:
-                if not measure_.response:
-                    continue
-                base = delay if ".cell_" in measure_.response else slope
-                values[measure_.response] = base * bump * (1.1 if "fall" in measure_.response else 1.0)
-            accepted[sample.index] = values
-        return accepted, failures
-
-    def folders(self, name):
-        """Sample indices of every job in one run folder, and whether each was drooped."""
-        return [pair for folder, pairs in self.jobs if folder == name for pair in pairs]
-
-
 def write_study(folder, curve=CURVE):
     path = folder / "droopcurve.toml"
     path.write_text(STUDY.replace("CURVE\n", curve))
@@ -124,7 +87,7 @@ def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("droopcurve")
     path = write_study(folder)
     build = folder / "build"
-    stand_in = StandIn()
+    stand_in = DroopStandIn()
     print("\nbuilding the stand-in droop study and measuring its curve at 72, 80 and 88 runs")
     with pytest.MonkeyPatch.context() as patcher:
         patcher.setattr(runner, "run_job", stand_in)
@@ -196,7 +159,7 @@ def test_rejected_lola_placement(built, tmp_path, monkeypatch):
     print("a LOLA-Voronoi point whose placement run is rejected is left out, and a third rejection stops it")
     flow = make_flow(built.path, tmp_path / "build", say=lambda text: None)
     cell = built.cells[0]
-    monkeypatch.setattr(runner, "run_job", StandIn(rejected={5}))
+    monkeypatch.setattr(runner, "run_job", DroopStandIn(rejected={5}))
     taken = lola_runs(flow, "tt", cell, cell.tables[0], 80)
     print(f"  {sum(run.results is None for run in taken)} of {len(taken)} points rejected")
     assert [run.index for run in taken if run.results is None] == [5]
@@ -205,14 +168,14 @@ def test_rejected_lola_placement(built, tmp_path, monkeypatch):
     assert [row["index"] for row in rows] == ["5"] and "was rejected, so the dip has no placement" in rows[0]["reason"]
 
     # stop when the rejections pass 2 % of the points
-    monkeypatch.setattr(runner, "run_job", StandIn(rejected={5, 70}))
+    monkeypatch.setattr(runner, "run_job", DroopStandIn(rejected={5, 70}))
     with pytest.raises(FlowError, match="2 of 80 train samples failed"):
         lola_runs(flow, "tt", cell, cell.tables[0], 80)
 
 
 def test_curve_command_and_report(built, monkeypatch, capsys):
     print("mocorr curve --family droop writes the report, CSV and JSON with the groups and their status")
-    monkeypatch.setattr(runner, "run_job", StandIn())
+    monkeypatch.setattr(runner, "run_job", DroopStandIn())
     assert cli.main(["curve", "--family", "droop", "--study", str(built.path), "--build", str(built.build)]) == 0
     out = capsys.readouterr().out
     assert "fitting 0 of 24 responses" in out
@@ -320,7 +283,7 @@ def test_bad_budgets(budgets, message):
 
 def test_study_stage_on_the_droop_curve(built, monkeypatch, capsys):
     print("the study stage runs on the droop curve alone and gives the claims at D = 6")
-    monkeypatch.setattr(runner, "run_job", StandIn())
+    monkeypatch.setattr(runner, "run_job", DroopStandIn())
     reports = built.build / "reports"
     assert cli.main(["study", "--study", str(built.path), "--build", str(built.build), "--reports",
                      str(reports)]) == 0
@@ -407,7 +370,7 @@ def test_study_without_a_droop_curve(tmp_path, monkeypatch, capsys):
     assert "(Observation 6) | not measured at D = 4." in claims and "D = 6" not in claims
 
     # refuse the droop curve
-    monkeypatch.setattr(runner, "run_job", StandIn())
+    monkeypatch.setattr(runner, "run_job", DroopStandIn())
     assert cli.main(["curve", "--family", "droop", "--study", str(path), "--build", str(tmp_path / "build")]) == 2
     assert "sets no [droop] curve" in capsys.readouterr().err
 

@@ -2,14 +2,14 @@
 
 import json
 
-import numpy as np
 import pytest
 
 from mocorr import droop, runner
 from mocorr.flow import Flow, FlowError
 from mocorr.kit import find_kit
-from mocorr.space import Transform
 from mocorr.study import load
+
+from support import DroopStandIn
 
 STUDY = """\
 name = "droopflow"
@@ -51,34 +51,6 @@ seen = ["droop"]
 """
 
 
-def stand_in_runs(rejected=()):
-    """A stand-in for runner.run_job: smooth responses of the quiet inputs, slower in proportion to the depth
-    of a droop, and a rejection for each placement sample index given."""
-    space = Transform().space()
-
-    def run_job(job, folder, kit, cache, workers=1, progress=None, batch_size=None):
-        accepted, failures = {}, []
-        for sample in job.samples:
-            drooped = "depth" in sample.params
-            if str(folder).endswith("-place") and sample.index in rejected:
-                failures.append(runner.Failure(sample.index, "stand-in rejection", ""))
-                continue
-            slew = sample.params["ramp"] * 1e12 * 0.6
-            unit = space.to_unit([[slew, sample.params["load"] * 1e15, sample.params["vdd"], sample.temp]])[0]
-            delay = 20.0 * np.sinh(2.0 + 0.5 * unit[0] + 0.8 * unit[1] - 0.6 * unit[2] + 0.1 * unit[3])
-            slope = np.exp(3.0 + 0.4 * unit[0] + 0.9 * unit[1] - 0.5 * unit[2])
-            factor = 1.0 + (sample.params["depth"] if drooped else 0.0)
-            values = {}
-            for measure in sample.measures:
-                if not measure.response:
-                    continue
-                base = delay if ".cell_" in measure.response else slope
-                values[measure.response] = base * factor * (1.1 if "fall" in measure.response else 1.0)
-            accepted[sample.index] = values
-        return accepted, failures
-    return run_job
-
-
 def make_flow(tmp_path, budget=None):
     text = STUDY + (DROOP.replace("BUDGET", str(budget)) if budget else "")
     path = tmp_path / "droopflow.toml"
@@ -104,7 +76,7 @@ def quiet_files(flow):
 
 def test_quiet_family_unmoved(tmp_path, monkeypatch):
     print("the quiet family is the same with and without the droop family, and every quiet fit is reused")
-    monkeypatch.setattr(runner, "run_job", stand_in_runs())
+    monkeypatch.setattr(runner, "run_job", DroopStandIn())
     quiet = make_flow(tmp_path)
     build(quiet)
     before = quiet_files(quiet)
@@ -132,7 +104,7 @@ def test_quiet_family_unmoved(tmp_path, monkeypatch):
 
 def test_verdicts_and_report(tmp_path, monkeypatch):
     print("the evaluate stage judges the droop family on its groups and reports it")
-    monkeypatch.setattr(runner, "run_job", stand_in_runs())
+    monkeypatch.setattr(runner, "run_job", DroopStandIn())
     flow = make_flow(tmp_path, budget=40)
     build(flow, ("plan", "simulate", "fit", "evaluate"))
     summary = json.loads((flow.evaluate_folder / "verdicts.json").read_text())
@@ -152,7 +124,7 @@ def test_verdicts_and_report(tmp_path, monkeypatch):
 
 def test_rejected_quiet_sample_fails_its_droop_point(tmp_path, monkeypatch):
     print("a point whose quiet sample was rejected gets no droop run and counts as a failed sample")
-    monkeypatch.setattr(runner, "run_job", stand_in_runs(rejected={0}))
+    monkeypatch.setattr(runner, "run_job", DroopStandIn(rejected={0}))
     flow = make_flow(tmp_path, budget=64)
     build(flow, ("plan", "simulate"))
     with droop.failure_path(flow, "tt", "sg13g2_dfrbp_1.clock_arc.CLK").open() as handle:
@@ -163,14 +135,14 @@ def test_rejected_quiet_sample_fails_its_droop_point(tmp_path, monkeypatch):
     assert sum(row["group"] == "train" for row in rows) == 63
 
     # stop when a second rejection takes the group past 2 %
-    monkeypatch.setattr(runner, "run_job", stand_in_runs(rejected={0, 1}))
+    monkeypatch.setattr(runner, "run_job", DroopStandIn(rejected={0, 1}))
     with pytest.raises(FlowError, match="2 of 64 train samples failed"):
         flow.simulate(flow.catalogue())
 
 
 def test_droop_fit_needs_the_quiet_fit(tmp_path, monkeypatch):
     print("a droop fit without the quiet fit of its response is refused")
-    monkeypatch.setattr(runner, "run_job", stand_in_runs())
+    monkeypatch.setattr(runner, "run_job", DroopStandIn())
     flow = make_flow(tmp_path, budget=40)
     cells = build(flow, ("plan", "simulate"))
     with pytest.raises(FlowError, match="no quiet fit"):
@@ -179,7 +151,7 @@ def test_droop_fit_needs_the_quiet_fit(tmp_path, monkeypatch):
 
 def test_unplaceable_point_refused_alone(tmp_path, monkeypatch):
     print("a point whose dips can't be placed is refused with its reason, and the others are built")
-    monkeypatch.setattr(runner, "run_job", stand_in_runs())
+    monkeypatch.setattr(runner, "run_job", DroopStandIn())
     flow = make_flow(tmp_path, budget=40)
     cells = build(flow, ("plan", "simulate"))
     table = cells[0].tables[0]

@@ -8,7 +8,7 @@ You need the machine's ngspice, OpenSTA (`sta`), Yosys, the kit under `$PDK_ROOT
 
 | command | what it does |
 |---|---|
-| `make run` | creates `.venv`, installs the package, runs the shipped `daily` study and signs its libraries off with `signoff run signoff/mocorr-daily.toml`; on six cores it took 1269 s (run daily-20261221-5308c1: 1321 new ngspice runs 204 s, every fit again 678 s, Liberty at both conditions 39 s, study stage 253 s, sign-off about 110 s, SIGNOFF PASS) after the other ngspice runs of the seven cells were in the cache; the 17,456 runs of the previous release took 2462 s on five cores and 1957 s on two more beside them, and the corner groups and edge points of this release added 3,817 (960, 1,536 and 1,321 in three simulate stages) |
+| `make run` | creates `.venv`, installs the package, runs the shipped `daily` study and signs its libraries off with `signoff run signoff/mocorr-daily.toml`; in run daily-20261221-4bf920 on six workers, beside other runs, `mocorr run` took 1996 s (7,637 new ngspice runs, nearly all of them the droop family's, 1382 s; its 28 droop fits 65 s with every quiet fit reused; Liberty at both conditions 44 s; the study stage with the droop learning curve 428 s), and a rerun with every run and fit cached (run daily-20261221-feecb0) took 315 s and its sign-off about 100 s, SIGNOFF PASS |
 | `make test` | installs the same, runs the unit tests beside the build of the `ci` study, checks its accuracy against `signoff/pending` and runs `signoff run signoff/mocorr.toml`; `.ci/run` took 2101 s (35.0 min) on a clean clone pinned to two cores with an empty `HOME` and the other cores idle (run ci-20261221-5c4c9d; 2643 s in run ci-20261221-4db440 of the same content on a slower host, and 2010 and 2241 s in two runs of this release that shared the machine) |
 
 Ctrl-C or SIGTERM stops any `mocorr` command with one line and no worker left behind. The cache keeps every finished ngspice run, so a rerun starts where the stopped one ended.
