@@ -1247,7 +1247,7 @@ Droop family results
 ~~~~~~~~~~~~~~~~~~~~
 
 At 320 droop points a table, the chosen model of each droop response had these worst errors over every
-droop group, seen and unseen (``ci``: run ``ci-20261221-7dcdce``, groups ``droop`` and ``droop-3`` of 100
+droop group, seen and unseen (``ci``: run ``ci-20261221-3bef00``, groups ``droop`` and ``droop-3`` of 100
 points; ``daily``: run ``daily-20261221-feecb0``, groups ``droop``, ``droop-3`` and ``droop-8`` of 200
 points). A figure marked claimed is within 5 % or 2 ps on every point; every other model stands in
 ``signoff/pending`` with its figures on each group.
@@ -1436,71 +1436,64 @@ same locked limits.
 Budget
 ------
 
-Run ``ci-20261221-5c4c9d`` ran ``.ci/run`` on a clean clone of commit 32ca0a9, pinned to two cores with
+Run ``ci-20261221-3bef00`` ran ``.ci/run`` on a clean clone of commit 93bb3cd, pinned to two cores with
 ``taskset``, with an empty ``HOME``, beside a read-only copy of ``../shared``, while the six other cores
-idled. It took 2101 s (35.0 minutes), 3.3 minutes more than run ``ci-20261221-0aa118`` of the previous
-release, which leaves 25 of the 60 minutes for the parts still to come. The unit tests run beside the
-``ci`` build, so their time is part of the build's. The two runs before it shared the machine: run
-``ci-20261221-b3d578`` (commit db17031) with a ``daily`` run for its first 20 minutes, and run
-``ci-20261221-5d924a`` (commit 06b99ab, before the MARS support rule) with learning curves. A check on
-commit 40213b9, which changed only documents, reports and libraries after commit 32ca0a9, ran pinned and
-alone like the first, as run ``ci-20261221-4db440``, and took 2643 s (44.1 minutes): install 68 s, unit tests
-1101 s beside runs of 1100 s and fitting of 415 s, and faults of 953 s. Every step of the same work took
-25 to 30 % longer than in run ``ci-20261221-5c4c9d``, so the host's speed alone moved the whole by 9
-minutes. All four gave ``SIGNOFF PASS``.
+idled. It took 2842 s (47.4 minutes) and gave ``SIGNOFF PASS``. The unit tests run beside the ``ci``
+build, so their time is part of the build's. Run ``ci-20261221-916f00`` (commit f25ad1e, the same build
+with an older pending list) ran pinned in the same way while a ``daily`` run and a learning curve held the
+other six cores, and took 2983 s. The host was slower today than for run ``ci-20261221-5c4c9d`` of the
+previous release: the faults, which build no droop family, took 977 s against 769 s, and the quiet fits
+608 s of work against 520 s, close to run ``ci-20261221-4db440`` of the previous release's content on a
+slow host (2643 s, faults 953 s). Against that run the droop family added about 3.3 minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - Run ``ci-20261221-5c4c9d``
-     - Run ``ci-20261221-b3d578``
-     - Run ``ci-20261221-5d924a``
-     - Run ``ci-20261221-0aa118`` (previous release)
+     - Run ``ci-20261221-3bef00``
+     - Run ``ci-20261221-916f00``
+     - Run ``ci-20261221-5c4c9d`` (previous release)
    * - install (venv, pip)
+     - 72 s
+     - 70 s
      - 55 s
-     - 46 s
-     - 59 s
-     - 76 s
-   * - unit tests beside the build (1223 passed and 6 listed misses; 1196 passed before)
+   * - unit tests beside the build (1324 passed and 10 listed misses; 1223 and 6 before)
+     - 962 s
+     - 929 s
      - 860 s
-     - 772 s
-     - 709 s
-     - 995 s
-   * - runs of the training designs and judging groups: sg13g2_dfrbp_1 856 (312 training, 400 spread,
-       120 in ``corner-2``, 24 at the conditions) and sg13g2_nand2_1 2 x 1440 (896, 400, 120, 24);
-       before, 704 and 2 x 1096
+   * - runs: sg13g2_dfrbp_1 856 quiet and 528 droop (320 training, 8 placement runs and 2 x 100 in
+       ``droop`` and ``droop-3``), sg13g2_nand2_1 2 x 1440; before, 856 and 2 x 1440 without the droop family
+     - 1283 s
+     - 1370 s
      - 870 s
-     - 880 s
-     - 784 s
-     - 832 s
-   * - fitting (five methods over the menus, 16 responses)
+   * - fitting: 16 quiet responses over the menus, and four six-input droop responses
+     - 402 s (quiet 379 s, 608 s of work; droop 22 s)
+     - 476 s (quiet 453 s; droop 23 s)
      - 322 s, 520 s of work
-     - 385 s, 610 s of work
-     - 347 s, 562 s of work
-     - 303 s, 480 s of work
    * - evaluation and Liberty at two conditions
+     - 42 s
+     - 43 s
      - 30 s
-     - 35 s
-     - 28 s
-     - 29 s
    * - whole ``mocorr run --study ci``
+     - 1733 s
+     - 1901 s
      - 1229 s
-     - 1306 s
-     - 1166 s
-     - 1175 s
    * - ``mocorr accuracy``, ``signoff run`` with four faults, ``mocorr signoff-compare``
+     - about 1030 s, of which the faults took 977 s
+     - about 1010 s, of which the faults took 951 s
      - 817 s, of which the faults took 769 s
-     - 889 s, of which the faults took 839 s
-     - 785 s, of which the faults took 741 s
-     - 650 s, of which the faults took 599 s
    * - whole ``.ci/run``
+     - 2842 s (47.4 min)
+     - 2983 s (49.7 min)
      - 2101 s (35.0 min)
-     - 2241 s (37.4 min)
-     - 2010 s (33.5 min)
-     - 1901 s (31.7 min)
 
-The corner group and the corner-line points of this release cost, at the rates below: 120 flop runs and
+The droop family's part is its 520 drooped transients and 8 placement runs (the build's runs took 413 s longer than in run ``ci-20261221-5c4c9d``, and about
+180 s longer than in run ``ci-20261221-4db440`` on a host as slow as today's), its four fits (22 s), and
+the droop tests among the unit tests (``tests/test_droop_deck.py`` with five ngspice processes, about
+35 s alone, and the stand-in tests of the droop flow and curve, about 45 s). The fault builds leave the
+droop family out (``--written-only``), so it costs them nothing. The forecast below gave it 6 minutes.
+
+The corner group and the corner-line points of the previous release cost, at the rates below: 120 flop runs and
 2 x 120 nand2 runs of ``corner-2`` (115 s on one core), 32 flop and 2 x 224 nand2 edge points (62 s), the
 same flop runs again in the fault that doubles the output stage (about 190 s, its transients being
 longer), and nand2 fits of 896 points instead of 672 (the 16 fits took 520 s of work against 480 s). On
@@ -1552,45 +1545,40 @@ that repeat them, on two cores.
      - Runs, fits and fault builds
      - Two-core minutes
      - Total
-   * - today's content
-     - measured
-     - 35.0
-     - 35.0
+   * - today's content, with the droop family
+     - measured in run ``ci-20261221-3bef00``
+     - 47.4
+     - 47.4
    * - sg13g2_inv_1, for mapping and paths
      - 1440 runs (115 s), four responses (220 s)
      - 3
-     - 38.0
+     - 50.4
    * - Yosys mapping and ten paths at one off-grid condition with SPEF and SDF
      - about 50 runs of the condition's group and capacitance, 20 path transients of 3 s, OpenSTA and Yosys
      - 1.5
-     - 39.5
-   * - droop family of the sg13g2_dfrbp_1 clock-to-Q responses, 320 points and two groups
-     - 520 drooped transients (420 s), four six-input responses (160 s), refitted in the supply fault
-       (160 s)
-     - 6
-     - 45.5
+     - 51.9
    * - ss and ff: sg13g2_nand2_1 written at each, both tables
      - 4 x 1440 runs (about 460 s), 16 responses (880 s), sign-off of four libraries
      - 12
-     - 57.5
+     - 63.9
    * - constraints of sg13g2_dfrbp_1 at one written condition
      - 108 points by bisection, about 6 rounds (650 s), run again in the fault that changes the netlist
      - 11
-     - 68.5
+     - 74.9
    * - leakage and internal power of the CI cells
      - about 20 leakage runs; internal power from the existing runs
      - 0.5
-     - 69.0
+     - 75.4
 
-By this forecast the parts up to the droop sample fit within 55 minutes, 45.5 with 9.5 to spare, and ss
-and ff do not: with their tables at 1440 runs and 896-point fits they would bring CI to about 57.5
-minutes. They enter the CI flow only if the measured whole after the droop sample leaves that room;
-otherwise CI runs the clock and combinational decks at the ``mos_ss`` and ``mos_ff`` sections in the unit
-tests against second decks, and the ``daily`` study builds, gates and signs them off. The constraints do
-not fit either, and are run in CI by the constraint deck's unit tests against a second deck at one point.
-Leakage and internal power (0.5 minutes) fit. The faults alone took 599 to 953 s in the runs above, and
-the same content took 35.0 and 44.1 minutes in two pinned runs on an otherwise idle machine, so a part
-enters the CI flow only with room for the slower host.
+By this forecast, measured on today's slow host, the inverter, the mapping and the paths fit within 55
+minutes, 51.9 with 3.1 to spare, and ss and ff do not: with their tables at 1440 runs and 896-point fits
+they would bring CI to about 63.9 minutes. CI therefore runs the clock and combinational decks at the
+``mos_ss`` and ``mos_ff`` sections in the unit tests against second decks, and the ``daily`` study builds,
+gates and signs them off. The constraints do not fit either, and are run in CI by the constraint deck's
+unit tests against a second deck at one point. Leakage and internal power (0.5 minutes) fit. The faults
+alone took 599 to 977 s in the runs above, and the previous release's content took 35.0 and 44.1 minutes
+in two pinned runs on an otherwise idle machine, so a part enters the CI flow only with room for the
+slower host.
 
 Kriging menu search
 ~~~~~~~~~~~~~~~~~~~

@@ -9,39 +9,11 @@ from mocorr.flow import Flow, FlowError
 from mocorr.kit import find_kit
 from mocorr.study import load
 
-from support import DroopStandIn
+from support import DroopStandIn, stand_in_study
 
-STUDY = """\
-name = "droopflow"
-seed = 5
-processes = ["tt"]
-cells = ["sg13g2_dfrbp_1"]
-methods = ["rbf", "mars"]
-workers = 1
-
-[quiet]
-train = { clock_arc = 24 }
-faces = 8
-spread = 12
-spread_groups = ["spread", "spread-2"]
-corner_groups = ["corner"]
-seen = ["spread"]
-
-[mars]
-pairs = 4
-
-[transforms]
-delay_scale_ps = [20]
-load_shift_ff = [0]
-slew_shift_ps = [0]
-supply_shift_v = [0.45]
-
-[[condition]]
-name = "typ_1p20V_25C"
-process = "tt"
-vdd = 1.2
-temp = 25
-"""
+# The quiet design holds 24 + 16 + 8 = 48 training points of the flop's clock table
+STUDY = stand_in_study("droopflow", "{ clock_arc = 24 }", 12, ["spread", "spread-2"], ["spread"],
+                       cell="sg13g2_dfrbp_1").replace('methods = ["rbf"]', 'methods = ["rbf", "mars"]')
 
 DROOP = """
 [droop]

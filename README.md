@@ -9,7 +9,7 @@ You need the machine's ngspice, OpenSTA (`sta`), Yosys, the kit under `$PDK_ROOT
 | command | what it does |
 |---|---|
 | `make run` | creates `.venv`, installs the package, runs the shipped `daily` study and signs its libraries off with `signoff run signoff/mocorr-daily.toml`; in run daily-20261221-4bf920 on six workers, beside other runs, `mocorr run` took 1996 s (7,637 new ngspice runs, nearly all of them the droop family's, 1382 s; its 28 droop fits 65 s with every quiet fit reused; Liberty at both conditions 44 s; the study stage with the droop learning curve 428 s), and a rerun with every run and fit cached (run daily-20261221-feecb0) took 315 s and its sign-off about 100 s, SIGNOFF PASS |
-| `make test` | installs the same, runs the unit tests beside the build of the `ci` study, checks its accuracy against `signoff/pending` and runs `signoff run signoff/mocorr.toml`; `.ci/run` took 2101 s (35.0 min) on a clean clone pinned to two cores with an empty `HOME` and the other cores idle (run ci-20261221-5c4c9d; 2643 s in run ci-20261221-4db440 of the same content on a slower host, and 2010 and 2241 s in two runs of this release that shared the machine) |
+| `make test` | installs the same, runs the unit tests beside the build of the `ci` study, checks its accuracy against `signoff/pending` and runs `signoff run signoff/mocorr.toml`; `.ci/run` took 2842 s (47.4 min) on a clean clone pinned to two cores with an empty `HOME` and the other cores idle (run ci-20261221-3bef00, with the droop family of sg13g2_dfrbp_1 on a slow host; the previous release's content took 2101 s and 2643 s in two such runs) |
 
 Ctrl-C or SIGTERM stops any `mocorr` command with one line and no worker left behind. The cache keeps every finished ngspice run, so a rerun starts where the stopped one ended.
 
