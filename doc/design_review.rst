@@ -795,10 +795,11 @@ Findings of the droop step
        agree within 0.030 %.
      - Listed as ``test:droop-deck:depth-zero-slew``.
    * - DR-74
-     - No droop budget of the learning curve brought a slew of sg13g2_dfrbp_1 within 5 % (8.9 % and
-       10.1 % at 640 points). The misses lie at small loads, where Q's edge lasts 15 to 70 ps and a dip
-       that starts inside it bends the edge's last part, so the slew changes within a fifth of the share
-       axis. 640 Latin hypercube points also did worse than 320 on cell_fall (5.36 % against 4.27 %).
+     - No droop budget of the learning curve brought a slew of sg13g2_dfrbp_1 within 5 % (8.92 % and
+       11.25 % at 640 Latin hypercube points, 9.31 % and 10.06 % under LOLA-Voronoi). The worst slew
+       points lie at loads of 1.3 to 26 fF, where Q's edge lasts 15 to 95 ps, with the dip starting
+       inside or just before that edge. 640 Latin hypercube points also did worse than 320 on cell_fall
+       (5.36 % against 4.27 %).
      - medium
      - Models that miss are not claimed and stand in ``signoff/pending`` with their figures; the count is
        320, where every delay passed the curve's groups.

@@ -853,10 +853,10 @@ falls below the 80 % slew threshold. Input sources keep their DC levels, and del
 measured at 50 % and 20 to 80 % of the DC supply. One dip is placed for each measured edge of the true
 output: Q of a flip-flop (rising at the first clock edge, falling at the second), Q of a latch after each
 opening of its enable, and GCLK of the clock gate on both clock edges. Q_N is measured but not modelled,
-because its edge lies 0.78 to 1.18 times Q's delay over the load range and one placement cannot keep
-both overlap regions in one place. Because the share is measured in quiet delays, the region where the
-dip overlaps the output edge stays near share 1 at every slew, load, supply and temperature. The report
-also gives the onsets in ps.
+because its edge lies 0.78 to 1.18 times Q's delay over the load range in the kit's tt tables, and one
+placement cannot keep both overlap regions in one place. Because the share is measured in quiet delays,
+the region where the dip overlaps the output edge stays near share 1 at every slew, load, supply and
+temperature. The report also gives the onsets in ps.
 
 Each droop point is a quiet point of the same table, and its dips are placed from the delays that its own
 quiet sample measured, so the quiet table runs first and a droop point costs one drooped transient. The
@@ -970,9 +970,9 @@ The chosen method's worst error on either group:
 The ``ci`` and ``daily`` studies take 320 points, the least budget at which every delay model passed both
 groups. No budget brought a slew within 5 %, and 640 Latin hypercube points did not do better on the
 delays (cell_fall 5.36 % on ``droop-2``), so 640 would double the runs without a model gained. Both groups
-are seen in the later studies. The slew misses lie at small loads, where Q's edge lasts 15 to 70 ps and a
-dip that starts inside it (share 0.2 to 1.0) bends the edge's last part; the worst errors there are 2 to 7
-ps. LOLA-Voronoi at 640 points brought both delays to 2.6 % and under, at twice the transients.
+are seen in the later studies. The six worst slew points of each edge in run ``ci-20261221-3bef00`` lie at
+loads of 1.3 to 26 fF, where Q's edge lasts 15 to 95 ps, with the dip starting at shares of 0.2 to 1.0,
+inside or just before that edge; the errors there are 1 to 8 ps. LOLA-Voronoi at 640 points brought both delays to 2.6 % and under, at twice the transients.
 
 Accuracy
 --------
