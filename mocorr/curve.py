@@ -18,11 +18,11 @@ class CurveError(ValueError):
     pass
 
 
-def check_budgets(budgets, least=1):
-    """Three or more distinct whole budgets of at least `least`, smallest first."""
+def check_budgets(budgets, least=1, count=3):
+    """`count` or more distinct whole budgets of at least `least`, smallest first."""
     budgets = list(budgets)
-    if len(budgets) < 3:
-        raise CurveError(f"a learning curve needs at least three budgets, got {budgets}")
+    if len(budgets) < count:
+        raise CurveError(f"a learning curve needs at least {count} budgets, got {budgets}")
     if any(isinstance(budget, bool) or not isinstance(budget, int) or budget < least for budget in budgets):
         raise CurveError(f"budgets must be whole numbers of at least {least}, got {budgets}")
     if len(set(budgets)) != len(budgets):

@@ -10,6 +10,7 @@ import numpy as np
 from . import adaptive, droop, runner, sampling
 from . import evaluate as judging
 from .curve import CurveError, group_statuses
+from .curve import check_budgets as check_counts
 from .records import INPUTS, read_choice, read_plan, replacing, response_kind
 from .space import Space, response_forward
 from .stages.simulate import check_failure_share, job
@@ -72,14 +73,7 @@ def curve_budgets(study):
 
 def check_budgets(budgets, start):
     """Two or more distinct whole budgets, the least at or past LOLA-Voronoi's first design, smallest first."""
-    budgets = list(budgets)
-    if len(budgets) < 2:
-        raise CurveError(f"a droop learning curve needs two or more budgets, got {budgets}")
-    if any(isinstance(budget, bool) or not isinstance(budget, int) or budget < LEAST_BUDGET for budget in budgets):
-        raise CurveError(f"droop budgets must be whole numbers of at least {LEAST_BUDGET}, got {budgets}")
-    if len(set(budgets)) != len(budgets):
-        raise CurveError(f"a budget is listed twice in {budgets}")
-    budgets = sorted(budgets)
+    budgets = check_counts(budgets, LEAST_BUDGET, count=2)
     if budgets[0] < start:
         raise CurveError(f"the least droop budget {budgets[0]} is smaller than LOLA-Voronoi's first design of "
                          f"{start} points ({2 ** DIMENSION} corners of the six-input box and the [sampling] initial "

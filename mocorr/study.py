@@ -373,17 +373,21 @@ def checked_names(value, kind, pattern, where):
     return list(value)
 
 
-def check_seen(value, study, where):
-    """Judging groups that served a decision; at least one spread and one corner group must stay unseen."""
-    known = study.table_groups + study.condition_groups
+def checked_seen(value, known, table, what, where):
+    """Refuse a seen list of a [TABLE] that is no list of names, names another group or names one twice."""
     if not isinstance(value, list) or not all(isinstance(name, str) for name in value):
-        raise StudyError(f"{where}: [quiet] seen must be a list of judging group names")
+        raise StudyError(f"{where}: [{table}] seen must be a list of names of {what}")
     unknown = [name for name in value if name not in known]
     if unknown:
-        raise StudyError(f"{where}: [quiet] seen names {unknown}, which are not judging groups of the study; "
-                         f"known: {', '.join(known)}")
+        raise StudyError(f"{where}: [{table}] seen names {unknown}, which are not {what}; known: "
+                         f"{', '.join(known)}")
     if len(set(value)) != len(value):
-        raise StudyError(f"{where}: [quiet] a group is listed twice in seen {value}")
+        raise StudyError(f"{where}: [{table}] a group is listed twice in seen {value}")
+
+
+def check_seen(value, study, where):
+    """Judging groups that served a decision; at least one spread and one corner group must stay unseen."""
+    checked_seen(value, study.table_groups + study.condition_groups, "quiet", "judging groups of the study", where)
     # keep one spread group and one corner group unseen
     for kind, names in (("spread", study.spread_names), ("corner", study.corner_names)):
         if set(names) <= set(value):
@@ -420,14 +424,7 @@ def check_droop(table, study, where):
             raise StudyError(f"{where}: [droop] group {name} takes the points of {spread!r}, which is not a spread "
                              f"group of the study; known: {', '.join(study.spread_names)}")
     seen = table.get("seen", [])
-    if not isinstance(seen, list) or not all(isinstance(name, str) for name in seen):
-        raise StudyError(f"{where}: [droop] seen must be a list of droop group names")
-    unknown = [name for name in seen if name not in groups]
-    if unknown:
-        raise StudyError(f"{where}: [droop] seen names {unknown}, which are not droop groups; known: "
-                         f"{', '.join(groups)}")
-    if len(set(seen)) != len(seen):
-        raise StudyError(f"{where}: [droop] a group is listed twice in seen {seen}")
+    checked_seen(seen, list(groups), "droop", "droop groups", where)
     if set(groups) <= set(seen):
         raise StudyError(f"{where}: [droop] every droop group is seen; at least one must stay unseen, so add a "
                          f"new group and leave it out of seen")

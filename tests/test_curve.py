@@ -10,7 +10,7 @@ STUDY = stand_in_study("curve", 24, 8)
 
 
 @pytest.mark.parametrize("budgets, message", [
-    ([100, 200], "at least three budgets"),
+    ([100, 200], "at least 3 budgets"),
     ([100, 200, 200], "listed twice"),
     ([100, 0, 300], "whole numbers of at least 1"),
     ([100, 200.5, 300], "whole numbers of at least 1"),

@@ -269,7 +269,7 @@ def test_missing_group_fails(built, monkeypatch):
 
 
 @pytest.mark.parametrize("budgets, message", [
-    ([80], "two or more budgets"),
+    ([80], "at least 2 budgets"),
     ([31, 80], "at least 32"),
     ([72, 80, 72], "listed twice"),
     ([71, 80], "smaller than LOLA-Voronoi's first design of 72 points"),

@@ -242,8 +242,8 @@ def test_seen_groups(tmp_path):
     ('["condition:cool"]', r"seen names \['condition:cool'\]"),
     ('["typ_1p20V_25C"]', r"seen names \['typ_1p20V_25C'\]"),
     ('["spread-2", "spread-2"]', "a group is listed twice in seen"),
-    ('"spread"', "seen must be a list of judging group names"),
-    ('["spread", 2]', "seen must be a list of judging group names"),
+    ('"spread"', "seen must be a list of names of judging groups"),
+    ('["spread", 2]', "seen must be a list of names of judging groups"),
 ])
 def test_bad_seen(tmp_path, seen, message):
     print(f"checking that seen = {seen} fails with the file named")
