@@ -820,3 +820,23 @@ Findings of the droop step
        the quiet libraries are unaffected. A droop response that follows such features needs a design
        that places more points where the dip meets an input or output edge.
      - Run ``daily-20261221-feecb0``; ``mocorr accuracy --study daily``.
+
+
+Findings after the droop step
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-77
+     - The user guide never named the edge its tables hold for: a linear ramp whose 20 to 80 % time is
+       the table slew.
+     - low
+     - The user guide, section Accuracy, names it.
+     - None; a change to the documents alone.

@@ -977,8 +977,13 @@ inside or just before that edge; the errors there are 1 to 8 ps. LOLA-Voronoi at
 Accuracy
 --------
 
-A judging point meets the specification when its error is at most 5 % or 2 ps, whichever is larger. A
-response is written at a condition only when every point of every spread group and every corner group,
+A judging point meets the specification when its error is at most 5 % or 2 ps, whichever is larger.
+Every training and judging run drives the related pin with a linear ramp whose 20 to 80 % time is the
+table slew, and the library carries no ``driver_waveform``, so the tables hold for such a ramp. A real
+driver's edge has a slower tail above 80 %, and a cell that switches in that tail can be later and
+slower than its table says.
+
+A response is written at a condition only when every point of every spread group and every corner group,
 seen or unseen, and of that condition's own group lies within 3.5 % or 1.5 ps, because the table adds interpolation error (0.5 %) and
 signoff's simulation may differ from the project's (1 %). An arc is written only when all four of its
 tables pass, and a cell only when all of its built arcs do. ``mocorr accuracy`` fails when a miss has no
